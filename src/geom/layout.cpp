@@ -1,0 +1,100 @@
+#include "geom/layout.hpp"
+
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace geom {
+
+const char* layer_name(Layer l) {
+    switch (l) {
+        case Layer::nwell: return "nwell";
+        case Layer::pwell: return "pwell";
+        case Layer::ndiff: return "ndiff";
+        case Layer::pdiff: return "pdiff";
+        case Layer::psubdiff: return "psubdiff";
+        case Layer::nsubdiff: return "nsubdiff";
+        case Layer::poly: return "poly";
+        case Layer::nmoslvt: return "nmoslvt";
+        case Layer::nmos: return "nmos";
+        case Layer::pmos: return "pmos";
+        case Layer::pmoshvt: return "pmoshvt";
+        case Layer::locali: return "locali";
+        case Layer::metal1: return "metal1";
+        case Layer::polycont: return "polycont";
+        case Layer::ndiffc: return "ndiffc";
+        case Layer::pdiffc: return "pdiffc";
+        case Layer::psubdiffcont: return "psubdiffcont";
+        case Layer::nsubdiffcont: return "nsubdiffcont";
+        case Layer::viali: return "viali";
+    }
+    return "?";
+}
+
+void Layout::add(Layer l, Rect r) {
+    if (r.x1 <= r.x0 || r.y1 <= r.y0)
+        throw std::logic_error(std::string("empty rectangle on ") + layer_name(l) + " in " + name_);
+    rects_[l].push_back(r);
+}
+
+const std::vector<Rect>& Layout::rects(Layer l) const {
+    static const std::vector<Rect> none;
+    auto it = rects_.find(l);
+    return it == rects_.end() ? none : it->second;
+}
+
+static std::string rect_text(const Rect& r) {
+    std::ostringstream s;
+    s << r.x0 << ' ' << r.y0 << ' ' << r.x1 << ' ' << r.y1;
+    return s.str();
+}
+
+std::string Layout::mag_text() const {
+    std::ostringstream o;
+    o << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
+    for (const auto& [layer, rs] : rects_) {  // std::map keeps the enum's paint order
+        o << "<< " << layer_name(layer) << " >>\n";
+        for (const Rect& r : rs) o << "rect " << rect_text(r) << '\n';
+    }
+    if (!ports_.empty()) {
+        o << "<< labels >>\n";
+        int index = 1;
+        for (const Port& p : ports_) {
+            const char* dir = p.dir == PortDir::input ? "input" : p.dir == PortDir::output ? "output" : "bidirectional";
+            o << "flabel " << layer_name(p.layer) << " s " << rect_text(p.at) << " 0 FreeSans 100 0 0 0 " << p.name
+              << '\n';
+            o << "port " << index++ << " nsew " << p.use << ' ' << dir << '\n';
+        }
+    }
+    o << "<< properties >>\n";
+    o << "string LEFclass CORE\nstring LEFsite unithd\nstring LEFsymmetry X Y\n";
+    for (const auto& [mask, rs] : hints_) {
+        o << "string MASKHINTS_" << mask;
+        for (const Rect& r : rs) o << ' ' << rect_text(r);
+        o << '\n';
+    }
+    for (const auto& [k, v] : props_) o << "string " << k << ' ' << v << '\n';
+    o << "string FIXED_BBOX 0 0 " << width_ << ' ' << height_ << '\n';
+    o << "<< end >>\n";
+    return o.str();
+}
+
+void Layout::write_mag(const std::string& path) const {
+    const std::string tmp = path + ".tmp";
+    {
+        std::ofstream f(tmp);
+        if (!f) throw std::runtime_error("cannot write " + path);
+        f << mag_text();
+        if (!f.flush()) {
+            std::remove(tmp.c_str());
+            throw std::runtime_error("cannot write " + path);
+        }
+    }
+    if (std::rename(tmp.c_str(), path.c_str()) != 0) {
+        std::remove(tmp.c_str());
+        throw std::runtime_error("cannot write " + path);
+    }
+}
+
+}  // namespace geom

@@ -1,0 +1,36 @@
+// The slice frame (docs/frame.md): row height, rails, wells, implants, device
+// regions, columns and met1 tracks, all derived from the rule table and the
+// bit pitch in 0.34 um tracks.
+#pragma once
+#include <vector>
+
+#include "rules/rules.hpp"
+
+namespace rules {
+
+struct Frame {
+    int tracks;          // bit pitch in 0.34 um tracks
+    int height;          // row height (dbu)
+    int site;            // 0.46 um unithd site
+    int rail_m1_half;    // met1 rail half-height
+    int rail_li_half;    // li1 rail half-height
+    int nwell_y0;        // nwell bottom edge
+    int well_ext;        // nwell overhang past the cell's left/right edge
+    int ndiff_y0;        // nfet diffusion bottom
+    int pdiff_y1;        // pfet diffusion top
+    int nw_max, pw_max;  // widest finger that keeps the frame
+    int pc_y;            // polycont centre
+    int col_x0;          // first column centre
+    int col_pitch;       // column pitch
+    int edge_diff;       // diff keep-out from the cell edge (half of difftap.3)
+    std::vector<int> m1_tracks;  // met1 track centres inside the cell
+    int m1_wire;         // met1 wire height over an mcon
+
+    // Implant and NPC bands (kit layout), as [y0, y1].
+    int nsdm_y1, psdm_y0, npc_y0, npc_y1;
+};
+
+// Throws std::invalid_argument when the pitch cannot hold a row cell.
+Frame make_frame(const Table& t, int tracks);
+
+}  // namespace rules

@@ -1,0 +1,246 @@
+// The layout model, solved with z3's optimiser.
+//
+// A leaf is a row of gate columns. Each column holds at most one nfet and one
+// pfet on a shared vertical poly gate, with a diffusion column on either side
+// (0.36 um column pitch from the rule table). The model chooses:
+//   pos[c]     the left-to-right order of the gate columns (a permutation);
+//   slot[c]    the column index of each gate (diffusion columns at slot-1, slot+1);
+//   flip_n/p   which diffusion terminal of each device faces left;
+//   lo/hi[n]   the leftmost and rightmost column that net n touches;
+//   track[n]   the met1 track of every net that spans more than one column.
+// Constraints:
+//   - neighbours share a diffusion column (2 columns apart) when the facing
+//     terminals carry the same net, in every row that has a device on both
+//     sides; otherwise the diffusions break, and the gap follows difftap.3;
+//   - two nets on one met1 track keep m1.2 between their wire ends;
+//   - in each diffusion column the li1 stub of the nfet terminal (from its
+//     contacts to its rail or track) stays li.3 below the pfet terminal's stub;
+//   - a two-terminal internal node shared in diffusion needs no contact.
+// Objective, lexicographic: fewest columns (cell width), then least met1 length.
+#include "solve/placer.hpp"
+
+#include <z3++.h>
+
+#include <algorithm>
+#include <chrono>
+#include <set>
+#include <stdexcept>
+
+namespace solve {
+
+using cells::Circuit;
+using cells::Device;
+
+ContactSpan diff_contact(const rules::Frame& f, const rules::Table& t, bool n_row, int w) {
+    const int li_keep = f.rail_li_half + t["li.3"] + t["li.5"];  // contact edge to rail li1
+    if (n_row) return {std::max(f.ndiff_y0 + t["licon.5c"], li_keep), f.ndiff_y0 + w - t["licon.5c"]};
+    return {f.pdiff_y1 - w + t["licon.5c"], std::min(f.pdiff_y1 - t["licon.5c"], f.height - li_keep)};
+}
+
+std::vector<Column> pair_columns(const Circuit& c) {
+    std::vector<Column> cols;
+    std::vector<bool> used(c.devices.size(), false);
+    for (size_t i = 0; i < c.devices.size(); ++i) {
+        if (used[i]) continue;
+        used[i] = true;
+        Column col;
+        (cells::is_n(c.devices[i].kind) ? col.n : col.p) = static_cast<int>(i);
+        for (size_t j = i + 1; j < c.devices.size(); ++j) {
+            const Device& a = c.devices[i];
+            const Device& b = c.devices[j];
+            if (used[j] || cells::is_n(a.kind) == cells::is_n(b.kind) || a.gate != b.gate || a.l != b.l) continue;
+            used[j] = true;
+            (cells::is_n(b.kind) ? col.n : col.p) = static_cast<int>(j);
+            break;
+        }
+        cols.push_back(col);
+    }
+    return cols;
+}
+
+namespace {
+
+struct Pin {
+    int col;
+    int dev;          // -1 for the gate pin
+    bool n_row;
+    bool terminal_a;  // which diffusion terminal
+    std::string net;
+};
+
+}  // namespace
+
+Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, const Options& o) {
+    const auto start = std::chrono::steady_clock::now();
+    std::vector<Column> cols = pair_columns(c);
+    const int C = static_cast<int>(cols.size());
+    const int T = static_cast<int>(f.m1_tracks.size());
+    const int pitch = f.col_pitch;
+    const int diff_end = t["licon.1"] / 2 + t["licon.5c"];       // diff beyond a contact column centre
+    const int wire_end = t["ct.1"] / 2 + t["m1.5"];             // met1 beyond an mcon centre
+    const int d_share = 2;
+    const int d_break = 2 + (2 * diff_end + t["difftap.3"] + pitch - 1) / pitch;
+    const int m1_gap = (2 * wire_end + t["m1.2"] + pitch - 1) / pitch;
+
+    z3::context z;
+    z3::optimize opt(z);
+    z3::params prm(z);
+    prm.set("timeout", o.timeout_ms);
+    opt.set(prm);
+
+    std::vector<z3::expr> pos, slot, fn, fp;
+    for (int i = 0; i < C; ++i) {
+        const std::string s = std::to_string(i);
+        pos.push_back(z.int_const(("pos" + s).c_str()));
+        slot.push_back(z.int_const(("slot" + s).c_str()));
+        fn.push_back(z.bool_const(("flipn" + s).c_str()));
+        fp.push_back(z.bool_const(("flipp" + s).c_str()));
+        opt.add(pos[i] >= 0 && pos[i] < C && slot[i] >= 1);
+        if (cols[i].n < 0) opt.add(!fn[i]);
+        if (cols[i].p < 0) opt.add(!fp[i]);
+    }
+    {
+        z3::expr_vector v(z);
+        for (auto& e : pos) v.push_back(e);
+        opt.add(z3::distinct(v));
+    }
+
+    // Terminal nets facing left/right, as net ids.
+    std::map<std::string, int> id;
+    auto net_id = [&](const std::string& n) {
+        auto it = id.find(n);
+        if (it != id.end()) return it->second;
+        const int k = static_cast<int>(id.size());
+        id[n] = k;
+        return k;
+    };
+    auto side = [&](int dev, const z3::expr& flip, bool right) {
+        const Device& d = c.devices[dev];
+        const int a = net_id(d.a), b = net_id(d.b);
+        return right ? z3::ite(flip, z.int_val(a), z.int_val(b)) : z3::ite(flip, z.int_val(b), z.int_val(a));
+    };
+    for (int i = 0; i < C; ++i)
+        for (int j = 0; j < C; ++j) {
+            if (i == j) continue;
+            z3::expr brk = z.bool_val(false);
+            if (cols[i].n >= 0 && cols[j].n >= 0) brk = brk || side(cols[i].n, fn[i], true) != side(cols[j].n, fn[j], false);
+            if (cols[i].p >= 0 && cols[j].p >= 0) brk = brk || side(cols[i].p, fp[i], true) != side(cols[j].p, fp[j], false);
+            opt.add(z3::implies(pos[j] == pos[i] + 1, slot[j] - slot[i] >= z3::ite(brk, z.int_val(d_break), z.int_val(d_share))));
+        }
+    z3::expr width = z.int_const("width");
+    for (int i = 0; i < C; ++i) opt.add(width >= slot[i] + 2);
+
+    // Pins: each gate, each diffusion terminal.
+    std::vector<Pin> pins;
+    std::vector<z3::expr> px;
+    for (int i = 0; i < C; ++i) {
+        const int g = cols[i].n >= 0 ? cols[i].n : cols[i].p;
+        pins.push_back({i, -1, false, false, c.devices[g].gate});
+        px.push_back(slot[i]);
+        for (int dev : {cols[i].n, cols[i].p}) {
+            if (dev < 0) continue;
+            const bool n_row = dev == cols[i].n;
+            const z3::expr& flip = n_row ? fn[i] : fp[i];
+            pins.push_back({i, dev, n_row, true, c.devices[dev].a});
+            px.push_back(slot[i] + z3::ite(flip, z.int_val(1), z.int_val(-1)));
+            pins.push_back({i, dev, n_row, false, c.devices[dev].b});
+            px.push_back(slot[i] + z3::ite(flip, z.int_val(-1), z.int_val(1)));
+        }
+    }
+
+    // Net extents, tracks.
+    std::set<std::string> nets;
+    for (const Pin& p : pins)
+        if (!cells::is_rail(p.net)) nets.insert(p.net);
+    std::map<std::string, z3::expr> lo, hi, trk, spread;
+    std::map<std::string, bool> contactless;  // candidate: shared internal node
+    for (const std::string& n : nets) {
+        lo.emplace(n, z.int_const(("lo_" + n).c_str()));
+        hi.emplace(n, z.int_const(("hi_" + n).c_str()));
+        trk.emplace(n, z.int_const(("trk_" + n).c_str()));
+        opt.add(trk.at(n) >= 0 && trk.at(n) < T);
+        z3::expr any_lo = z.bool_val(false), any_hi = z.bool_val(false);
+        int gates = 0, terms = 0;
+        for (size_t k = 0; k < pins.size(); ++k) {
+            if (pins[k].net != n) continue;
+            (pins[k].dev < 0 ? gates : terms)++;
+            opt.add(lo.at(n) <= px[k] && px[k] <= hi.at(n));
+            any_lo = any_lo || lo.at(n) == px[k];
+            any_hi = any_hi || hi.at(n) == px[k];
+        }
+        opt.add(any_lo && any_hi);
+        spread.emplace(n, hi.at(n) > lo.at(n));
+        contactless[n] = gates == 0 && terms == 2 && !c.is_port(n);
+    }
+    auto routed = [&](const std::string& n) { return cells::is_rail(n) ? z.bool_val(false) : spread.at(n); };
+    auto needs_contact = [&](const std::string& n) {
+        return cells::is_rail(n) || !contactless.at(n) ? z.bool_val(true) : spread.at(n);
+    };
+    auto track_y = [&](const z3::expr& k) {
+        z3::expr y = z.int_val(f.m1_tracks.back());
+        for (int i = T - 2; i >= 0; --i) y = z3::ite(k == i, z.int_val(f.m1_tracks[i]), y);
+        return y;
+    };
+    std::vector<std::string> nl(nets.begin(), nets.end());
+    for (size_t a = 0; a < nl.size(); ++a)
+        for (size_t b = a + 1; b < nl.size(); ++b) {
+            const auto &m = nl[a], &n = nl[b];
+            opt.add(z3::implies(spread.at(m) && spread.at(n) && trk.at(m) == trk.at(n),
+                                hi.at(m) + m1_gap <= lo.at(n) || hi.at(n) + m1_gap <= lo.at(m)));
+        }
+
+    // li1 stubs in diffusion columns: nfet stub top below pfet stub bottom.
+    const int li5 = t["li.5"], half = t["ct.1"] / 2;
+    auto stub_top = [&](const Pin& p) {  // n-row pin
+        const ContactSpan s = diff_contact(f, t, true, c.devices[p.dev].w);
+        const int top = s.y1 + li5;
+        if (p.net == cells::kVdd) return z.int_val(f.height);
+        if (p.net == cells::kGnd) return z.int_val(top);
+        z3::expr ty = track_y(trk.at(p.net)) + half;
+        return z3::ite(routed(p.net) && ty > top, ty, z.int_val(top));
+    };
+    auto stub_bottom = [&](const Pin& p) {  // p-row pin
+        const ContactSpan s = diff_contact(f, t, false, c.devices[p.dev].w);
+        const int bot = s.y0 - li5;
+        if (p.net == cells::kGnd) return z.int_val(0);
+        if (p.net == cells::kVdd) return z.int_val(bot);
+        z3::expr by = track_y(trk.at(p.net)) - half;
+        return z3::ite(routed(p.net) && by < bot, by, z.int_val(bot));
+    };
+    for (size_t u = 0; u < pins.size(); ++u) {
+        if (pins[u].dev < 0 || !pins[u].n_row) continue;
+        for (size_t v = 0; v < pins.size(); ++v) {
+            if (pins[v].dev < 0 || pins[v].n_row || pins[u].net == pins[v].net) continue;
+            opt.add(z3::implies(px[u] == px[v] && needs_contact(pins[u].net) && needs_contact(pins[v].net),
+                                stub_top(pins[u]) + t["li.3"] <= stub_bottom(pins[v])));
+        }
+    }
+
+    opt.minimize(width);
+    z3::expr wire = z.int_val(0);
+    for (const std::string& n : nets) wire = wire + (hi.at(n) - lo.at(n));
+    opt.minimize(wire);
+
+    const z3::check_result r = opt.check();
+    if (r != z3::sat) {
+        const std::string why = r == z3::unsat ? "unsatisfiable" : std::string("no solution within the time limit");
+        throw std::runtime_error(why);
+    }
+    z3::model m = opt.get_model();
+    auto val = [&](const z3::expr& e) { return m.eval(e, true).get_numeral_int(); };
+    Placement pl;
+    for (int i = 0; i < C; ++i) {
+        cols[i].slot = val(slot[i]);
+        cols[i].flip_n = m.eval(fn[i], true).is_true();
+        cols[i].flip_p = m.eval(fp[i], true).is_true();
+    }
+    std::sort(cols.begin(), cols.end(), [](const Column& a, const Column& b) { return a.slot < b.slot; });
+    pl.columns = cols;
+    pl.slots = val(width);
+    for (const std::string& n : nets)
+        if (m.eval(spread.at(n), true).is_true()) pl.track[n] = val(trk.at(n));
+    pl.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return pl;
+}
+
+}  // namespace solve

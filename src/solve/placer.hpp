@@ -1,0 +1,39 @@
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cells/circuit.hpp"
+#include "rules/frame.hpp"
+
+namespace solve {
+
+// A gate column: at most one nfet and one pfet sharing a gate net.
+struct Column {
+    int n = -1, p = -1;        // device indices into Circuit::devices, -1 if none
+    bool flip_n = false, flip_p = false;  // false: terminal a on the left
+    int slot = 0;              // column index of the gate; diffusion columns at slot-1, slot+1
+};
+
+struct Placement {
+    std::vector<Column> columns;          // left to right
+    std::map<std::string, int> track;     // met1 track index of each net routed on met1
+    int slots = 0;                        // columns used, including the last diffusion column
+    double seconds = 0;
+};
+
+struct Options {
+    unsigned timeout_ms = 60000;
+};
+
+// Throws std::runtime_error naming the cell when unsat or out of time.
+Placement place(const cells::Circuit& c, const rules::Frame& f, const rules::Table& t, const Options& o);
+
+// Pairs devices into gate columns (same gate net and L), before ordering.
+std::vector<Column> pair_columns(const cells::Circuit& c);
+
+// Pure geometry of a pin's contact span, shared by the model and the drawer.
+struct ContactSpan { int y0, y1; };
+ContactSpan diff_contact(const rules::Frame& f, const rules::Table& t, bool n_row, int w);
+
+}  // namespace solve
