@@ -25,6 +25,7 @@ void leaf_help() {
                  "  --pitch N          bit pitch in 0.34 um tracks (default 8 = the 2.72 um unithd row)\n"
                  "  -o PATH.mag        output; the file name must be the cell name (default ./CELL.mag)\n"
                  "  --timeout S        solver time limit in seconds (default 60)\n"
+                 "  --max-sites N      widest cell allowed, in 0.46 um sites (unsatisfiable if too narrow)\n"
                  "  --drop-rule NAME   fault injection: the solver reads rule NAME as 0 (DRC must catch it)\n"
                  "leaves:\n";
     for (const cells::Recipe& r : cells::recipes()) {
@@ -54,6 +55,7 @@ int leaf(const std::vector<std::string>& args) {
 
     cells::LeafArgs la;
     std::string out, pitch = "8", drop;
+    int max_sites = 0;
     for (size_t i = 1; i < args.size(); ++i) {
         const std::string& a = args[i];
         if (a == "--help" || a == "-h") {
@@ -65,7 +67,10 @@ int leaf(const std::vector<std::string>& args) {
         if (a == "-o") out = v;
         else if (a == "--pitch") pitch = v;
         else if (a == "--drop-rule") drop = v;
-        else if (a == "--timeout") {
+        else if (a == "--max-sites") {
+            if (!whole_number(v) || v == "0") return fail("--max-sites takes a whole number of sites");
+            max_sites = std::stoi(v);
+        } else if (a == "--timeout") {
             if (!whole_number(v) || v == "0") return fail("--timeout takes whole seconds");
             la.solver.timeout_ms = static_cast<unsigned>(std::stoi(v)) * 1000u;
         } else if (a.rfind("--", 0) == 0) {
@@ -88,6 +93,7 @@ int leaf(const std::vector<std::string>& args) {
         rules::Table table;
         if (!drop.empty() && !table.drop(drop)) return fail("no rule named '" + drop + "' to drop");
         const rules::Frame frame = rules::make_frame(table, std::stoi(pitch));
+        la.solver.max_width = max_sites * frame.site;
         cells::Built b = recipe->build(la, frame, table);
         const std::string cell = b.layout.name();
         if (out.empty()) out = cell + ".mag";
@@ -99,10 +105,15 @@ int leaf(const std::vector<std::string>& args) {
         std::printf("%s: %.2f x %.2f um (%d sites)", cell.c_str(), b.layout.width() / 200.0, b.layout.height() / 200.0,
                     b.layout.width() / frame.site);
         if (b.solved) {
-            std::printf(", %zu gate columns, %zu met1 nets, solved in %.3f s", b.placement.columns.size(),
-                        b.placement.track.size(), b.placement.seconds);
+            std::printf(", %zu gate columns, %zu met1 nets, solved in %.3f s%s", b.placement.columns.size(),
+                        b.placement.track.size(), b.placement.seconds,
+                        b.placement.width_proven ? " (width proven minimal)" : " (best width within the step budget)");
         }
         std::printf(" -> %s\n", out.c_str());
+        for (const std::string& net : b.report_nets) {
+            const auto& w = b.placement.wiring.at(net);
+            std::printf("  wiring %-4s li1 %.2f um, met1 %.2f um\n", net.c_str(), w.li1 / 200.0, w.met1 / 200.0);
+        }
     } catch (const std::exception& e) {
         return fail(e.what());
     }

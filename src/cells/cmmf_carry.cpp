@@ -18,18 +18,24 @@ Recipe cmmf_carry_recipe() {
                           {{"A", geom::PortDir::input}, {"B", geom::PortDir::input}, {"C", geom::PortDir::input},
                            {"EN", geom::PortDir::input}, {"PC", geom::PortDir::input},
                            {"CO", geom::PortDir::output}, {"CON", geom::PortDir::output}}};
+                const int n65 = um(0.65), n42 = um(0.42), p98 = um(0.98), p84 = um(0.84), l15 = um(0.15);
                 c.devices = {
-                    {"MP", Kind::pfet, "EN", kVdd, "CON", um(0.42), um(0.15)},
-                    {"ME", Kind::nfet_lvt, "PC", "CON", "S", um(0.65), um(0.15)},
-                    {"MA", Kind::nfet_lvt, "A", "S", kGnd, um(0.42), um(0.15)},
-                    {"MB", Kind::nfet_lvt, "B", "S", kGnd, um(0.42), um(0.15)},
-                    {"MC", Kind::nfet_lvt, "C", "S", kGnd, um(0.42), um(0.15)},
-                    {"MN1", Kind::nfet_lvt, "CON", kGnd, "CO", um(0.42), um(0.15)},
-                    {"MP1", Kind::pfet, "CON", kVdd, "CO", um(0.42), um(0.15)},
-                    {"MN2", Kind::nfet_lvt, "CO", kGnd, "CON", um(0.42), um(0.15)},
-                    {"MP2", Kind::pfet, "CO", kVdd, "CON", um(0.42), um(0.15)},
+                    {"MPC0", Kind::pfet, "EN", kVdd, "CON", p98, l15},  // precharge
+                    {"MPC1", Kind::pfet, "EN", kVdd, "CON", p98, l15},
+                    {"MEV0", Kind::nfet_lvt, "PC", "CON", "S", n65, l15},  // evaluate
+                    {"MEV1", Kind::nfet_lvt, "PC", "CON", "S", n65, l15},
+                    {"MEV2", Kind::nfet_lvt, "PC", "CON", "S", n65, l15},
+                    {"MA", Kind::nfet_lvt, "A", "S", kGnd, n42, l15},  // unit current sources
+                    {"MB", Kind::nfet_lvt, "B", "S", kGnd, n42, l15},
+                    {"MC", Kind::nfet_lvt, "C", "S", kGnd, n42, l15},
+                    {"MI1N", Kind::nfet_lvt, "CON", kGnd, "CO", n42, l15},  // INV1: X -> CO
+                    {"MI1P0", Kind::pfet, "CON", kVdd, "CO", p98, l15},
+                    {"MI1P1", Kind::pfet, "CON", kVdd, "CO", p98, l15},
+                    {"MI2N", Kind::nfet_lvt, "CO", kGnd, "CON", n42, um(0.35)},  // INV2: CO -> X, keeper
+                    {"MI2P0", Kind::pfet, "CO", kVdd, "CON", p84, l15},
+                    {"MI2P1", Kind::pfet, "CO", kVdd, "CON", p84, l15},
                 };
-                return solve_and_draw(c, a, f, t);
+                return solve_and_draw(c, a.solver, f, t);
             }};
 }
 

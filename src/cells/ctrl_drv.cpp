@@ -26,7 +26,7 @@ Recipe ctrl_drv_recipe() {
                     c.devices.push_back({"MN2_" + s, Kind::nfet_lvt, "AN", kGnd, "X", um(0.65), um(0.15)});
                     c.devices.push_back({"MP2_" + s, Kind::pfet, "AN", kVdd, "X", um(0.98), um(0.15)});
                 }
-                return solve_and_draw(c, a, f, t);
+                return solve_and_draw(c, a.solver, f, t);
             }};
 }
 

@@ -23,7 +23,7 @@ int LeafArgs::get(const std::string& key, int fallback) const {
 
 const std::vector<Recipe>& recipes() {
     static const std::vector<Recipe> all{tap_recipe(), fill_recipe(), endcap_recipe(), ctrl_drv_recipe(),
-                                         cmmf_carry_recipe()};
+                                         cmmf_carry_recipe(), dly_trim_recipe()};
     return all;
 }
 
@@ -33,16 +33,16 @@ const Recipe* find_recipe(const std::string& name) {
     return nullptr;
 }
 
-Built solve_and_draw(const Circuit& c, const LeafArgs& a, const rules::Frame& f, const rules::Table& t) {
+Built solve_and_draw(const Circuit& c, const solve::Options& o, const rules::Frame& f, const rules::Table& t) {
     for (const Device& d : c.devices) {
         const int wmax = is_n(d.kind) ? f.nw_max : f.pw_max;
-        if (d.w < t["dev.wmin"] || d.w > wmax || d.l < t["dev.lmin"])
+        if (d.w < t["dev.wmin"] || d.w > wmax || d.l < t["dev.lmin"] || d.l > f.l_max)
             throw std::invalid_argument(c.name + ": device " + d.name + " does not fit the frame (W " +
-                                        std::to_string(d.w / 200.0) + " um)");
+                                        std::to_string(d.w / 200.0) + " um, L " + std::to_string(d.l / 200.0) + " um)");
     }
     solve::Placement p;
     try {
-        p = solve::place(c, f, t, a.solver);
+        p = solve::place(c, f, t, o);
     } catch (const std::runtime_error& e) {
         throw std::runtime_error(c.name + " at pitch " + std::to_string(f.tracks) + ": " + e.what());
     }

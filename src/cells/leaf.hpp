@@ -23,6 +23,7 @@ struct Built {
     geom::Layout layout;
     bool solved = false;    // false for leaves drawn without the layout model
     solve::Placement placement;
+    std::vector<std::string> report_nets;  // nets whose wiring the tool prints
 };
 
 struct Recipe {
@@ -37,7 +38,7 @@ const Recipe* find_recipe(const std::string& name);
 
 // Solve and draw a transistor leaf.
 struct Circuit;
-Built solve_and_draw(const Circuit& c, const LeafArgs& a, const rules::Frame& f, const rules::Table& t);
+Built solve_and_draw(const Circuit& c, const solve::Options& o, const rules::Frame& f, const rules::Table& t);
 
 // A cell of `sites` sites with well and substrate taps in site x_site (tap.cpp).
 geom::Layout draw_taps(const std::string& name, int sites, int x_site, const rules::Frame& f, const rules::Table& t);
@@ -48,5 +49,6 @@ Recipe fill_recipe();
 Recipe endcap_recipe();
 Recipe ctrl_drv_recipe();
 Recipe cmmf_carry_recipe();
+Recipe dly_trim_recipe();
 
 }  // namespace cells

@@ -44,6 +44,7 @@ Frame make_frame(const Table& t, int tracks) {
     // Columns: neighbouring li1 lines (li.1 + li.3) and neighbouring mcons (ct.1 + ct.2).
     f.col_pitch = std::max(t["li.1"] + t["li.3"], t["ct.1"] + t["ct.2"]);
     f.edge_diff = (t["difftap.3"] + 1) / 2;
+    f.l_max = 2 * (f.col_pitch - t["licon.1"] / 2 - t["licon.5c"] - t["poly.4"]);
     f.col_x0 = f.edge_diff + t["licon.1"] / 2 + t["licon.5c"];
     f.col_x0 = (f.col_x0 + 1) / 2 * 2;   // keep half-widths on the 0.005 um grid
     // met1 tracks: wire over an mcon is ct.1 + 2*m1.4 high; keep m1.2 from the rails and each other.

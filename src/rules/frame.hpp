@@ -22,6 +22,7 @@ struct Frame {
     int pc_y;            // polycont centre
     int col_x0;          // first column centre
     int col_pitch;       // column pitch
+    int l_max;           // longest gate whose poly keeps poly.4 from a neighbour's diffusion jog
     int edge_diff;       // diff keep-out from the cell edge (half of difftap.3)
     std::vector<int> m1_tracks;  // met1 track centres inside the cell
     int m1_wire;         // met1 wire height over an mcon

@@ -3,20 +3,30 @@
 // A leaf is a row of gate columns. Each column holds at most one nfet and one
 // pfet on a shared vertical poly gate, with a diffusion column on either side
 // (0.36 um column pitch from the rule table). The model chooses:
-//   pos[c]     the left-to-right order of the gate columns (a permutation);
-//   slot[c]    the column index of each gate (diffusion columns at slot-1, slot+1);
+//   slot[c]    the column index of each gate (diffusion columns at slot-1,
+//              slot+1); their order is the left-to-right order of the columns;
 //   flip_n/p   which diffusion terminal of each device faces left;
 //   lo/hi[n]   the leftmost and rightmost column that net n touches;
 //   track[n]   the met1 track of every net that spans more than one column.
 // Constraints:
 //   - neighbours share a diffusion column (2 columns apart) when the facing
 //     terminals carry the same net, in every row that has a device on both
-//     sides; otherwise the diffusions break, and the gap follows difftap.3;
+//     sides; otherwise the diffusions break, and the gap follows difftap.3.
+//     Stated for every pair of columns: a pair with a column between is 4
+//     apart anyway, so this is exact while a break needs at most 4;
+//   - identical columns (fingers) keep their given order (symmetry breaking);
 //   - two nets on one met1 track keep m1.2 between their wire ends;
 //   - in each diffusion column the li1 stub of the nfet terminal (from its
 //     contacts to its rail or track) stays li.3 below the pfet terminal's stub;
-//   - a two-terminal internal node shared in diffusion needs no contact.
-// Objective, lexicographic: fewest columns (cell width), then least met1 length.
+//   - a two-terminal internal node shared in diffusion needs no contact;
+//   - for balanced net pairs (delay leaves, --balance rf) the rise and fall
+//     paths should see the same R and C: after the width, the model minimises
+//     the sum of |li1(a) - li1(b)| + |met1(a) - met1(b)|, where li1 of a net =
+//     sum over its pins of |track - contact| and met1 = its span.
+// Objective, lexicographic: fewest columns (cell width), then (if asked)
+// the rise/fall wiring mismatch, then least met1 length; each improved by tightening a bound under a fixed z3 resource limit
+// (deterministic, unlike a timer, so the same input always gives the same
+// cell). The tool says whether the width was proven minimal.
 #include "solve/placer.hpp"
 
 #include <z3++.h>
@@ -82,28 +92,33 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
     const int d_break = 2 + (2 * diff_end + t["difftap.3"] + pitch - 1) / pitch;
     const int m1_gap = (2 * wire_end + t["m1.2"] + pitch - 1) / pitch;
 
+    if (d_break > 2 * d_share) throw std::logic_error("diffusion break wider than two columns is not modelled");
+
     z3::context z;
-    z3::optimize opt(z);
+    z3::solver opt(z);
     z3::params prm(z);
-    prm.set("timeout", o.timeout_ms);
+    prm.set("random_seed", 1u);
     opt.set(prm);
 
-    std::vector<z3::expr> pos, slot, fn, fp;
+    std::vector<z3::expr> slot, fn, fp;
     for (int i = 0; i < C; ++i) {
         const std::string s = std::to_string(i);
-        pos.push_back(z.int_const(("pos" + s).c_str()));
         slot.push_back(z.int_const(("slot" + s).c_str()));
         fn.push_back(z.bool_const(("flipn" + s).c_str()));
         fp.push_back(z.bool_const(("flipp" + s).c_str()));
-        opt.add(pos[i] >= 0 && pos[i] < C && slot[i] >= 1);
+        opt.add(slot[i] >= 1);
         if (cols[i].n < 0) opt.add(!fn[i]);
         if (cols[i].p < 0) opt.add(!fp[i]);
     }
-    {
-        z3::expr_vector v(z);
-        for (auto& e : pos) v.push_back(e);
-        opt.add(z3::distinct(v));
-    }
+    auto same_device = [&](int a, int b) {
+        if (a < 0 || b < 0) return a == b;
+        const Device &x = c.devices[a], &y = c.devices[b];
+        return x.kind == y.kind && x.w == y.w && x.l == y.l && x.gate == y.gate &&
+               ((x.a == y.a && x.b == y.b) || (x.a == y.b && x.b == y.a));
+    };
+    for (int i = 0; i < C; ++i)
+        for (int j = i + 1; j < C; ++j)
+            if (same_device(cols[i].n, cols[j].n) && same_device(cols[i].p, cols[j].p)) opt.add(slot[i] < slot[j]);
 
     // Terminal nets facing left/right, as net ids.
     std::map<std::string, int> id;
@@ -119,16 +134,18 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
         const int a = net_id(d.a), b = net_id(d.b);
         return right ? z3::ite(flip, z.int_val(a), z.int_val(b)) : z3::ite(flip, z.int_val(b), z.int_val(a));
     };
+    auto gap = [&](int i, int j) {  // columns needed from gate i to gate j when j is right of i
+        z3::expr brk = z.bool_val(false);
+        if (cols[i].n >= 0 && cols[j].n >= 0) brk = brk || side(cols[i].n, fn[i], true) != side(cols[j].n, fn[j], false);
+        if (cols[i].p >= 0 && cols[j].p >= 0) brk = brk || side(cols[i].p, fp[i], true) != side(cols[j].p, fp[j], false);
+        return z3::ite(brk, z.int_val(d_break), z.int_val(d_share));
+    };
     for (int i = 0; i < C; ++i)
-        for (int j = 0; j < C; ++j) {
-            if (i == j) continue;
-            z3::expr brk = z.bool_val(false);
-            if (cols[i].n >= 0 && cols[j].n >= 0) brk = brk || side(cols[i].n, fn[i], true) != side(cols[j].n, fn[j], false);
-            if (cols[i].p >= 0 && cols[j].p >= 0) brk = brk || side(cols[i].p, fp[i], true) != side(cols[j].p, fp[j], false);
-            opt.add(z3::implies(pos[j] == pos[i] + 1, slot[j] - slot[i] >= z3::ite(brk, z.int_val(d_break), z.int_val(d_share))));
-        }
+        for (int j = i + 1; j < C; ++j)
+            opt.add((slot[j] - slot[i] >= gap(i, j)) || (slot[i] - slot[j] >= gap(j, i)));
     z3::expr width = z.int_const("width");
     for (int i = 0; i < C; ++i) opt.add(width >= slot[i] + 2);
+    if (o.max_width > 0) opt.add(2 * f.col_x0 + (width - 1) * pitch <= o.max_width);
 
     // Pins: each gate, each diffusion terminal.
     std::vector<Pin> pins;
@@ -216,17 +233,66 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
         }
     }
 
-    opt.minimize(width);
+    // Wiring per net: met1 span and li1 stub lengths (balance, report).
+    auto anchor = [&](const Pin& p) {  // y where the pin's li1 starts
+        if (p.dev < 0) return f.pc_y;
+        const ContactSpan s = diff_contact(f, t, p.n_row, c.devices[p.dev].w);
+        return (s.y0 + s.y1) / 2;
+    };
+    auto li_len = [&](const std::string& n) {
+        z3::expr sum = z.int_val(0);
+        const z3::expr ty = track_y(trk.at(n));
+        for (const Pin& p : pins) {
+            if (p.net != n) continue;
+            const z3::expr d = ty - anchor(p);
+            sum = sum + z3::ite(d >= 0, d, -d);
+        }
+        return z3::ite(spread.at(n), sum, z.int_val(0));
+    };
+    auto m1_len = [&](const std::string& n) { return z3::ite(spread.at(n), hi.at(n) - lo.at(n), z.int_val(0)); };
+    auto absd = [&](const z3::expr& x, const z3::expr& y) { return z3::ite(x >= y, x - y, y - x); };
+    z3::expr mismatch = z.int_val(0);
+    for (const auto& [a, b] : o.balance) {
+        if (!nets.count(a) || !nets.count(b)) throw std::invalid_argument("balance: no net " + (nets.count(a) ? b : a));
+        mismatch = mismatch + absd(li_len(a), li_len(b)) + pitch * absd(m1_len(a), m1_len(b));
+    }
+
     z3::expr wire = z.int_val(0);
     for (const std::string& n : nets) wire = wire + (hi.at(n) - lo.at(n));
-    opt.minimize(wire);
 
-    const z3::check_result r = opt.check();
-    if (r != z3::sat) {
-        const std::string why = r == z3::unsat ? "unsatisfiable" : std::string("no solution within the time limit");
-        throw std::runtime_error(why);
-    }
+    // First any placement (wall-clock limit), then descend: each step asks for
+    // a narrower cell, then a shorter met1 total, under a fixed resource budget
+    // so the result does not depend on the machine's speed.
+    const int w_max = d_break * (C - 1) + 3;
+    opt.add(width <= w_max);
+    z3::params tp(z);
+    tp.set("timeout", o.timeout_ms);
+    opt.set(tp);
+    const z3::check_result first = opt.check();
+    if (first == z3::unsat) throw std::runtime_error("unsatisfiable");
+    if (first != z3::sat) throw std::runtime_error("no solution within the time limit");
     z3::model m = opt.get_model();
+    z3::params rp(z);
+    rp.set("timeout", 0u);
+    rp.set("rlimit", o.step_rlimit);
+    opt.set(rp);
+    auto descend = [&](const z3::expr& cost) {  // true when the last step proved no better exists
+        for (int best = m.eval(cost, true).get_numeral_int();;) {
+            z3::expr_vector bound(z);
+            bound.push_back(cost < best);
+            const z3::check_result r = opt.check(bound);
+            if (r != z3::sat) return r == z3::unsat;
+            m = opt.get_model();
+            best = m.eval(cost, true).get_numeral_int();
+        }
+    };
+    const bool width_proven = descend(width);
+    opt.add(width == m.eval(width, true));
+    if (!o.balance.empty()) {
+        descend(mismatch);
+        opt.add(mismatch == m.eval(mismatch, true));
+    }
+    descend(wire);
     auto val = [&](const z3::expr& e) { return m.eval(e, true).get_numeral_int(); };
     Placement pl;
     for (int i = 0; i < C; ++i) {
@@ -237,8 +303,11 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
     std::sort(cols.begin(), cols.end(), [](const Column& a, const Column& b) { return a.slot < b.slot; });
     pl.columns = cols;
     pl.slots = val(width);
+    pl.width_proven = width_proven;
     for (const std::string& n : nets)
         if (m.eval(spread.at(n), true).is_true()) pl.track[n] = val(trk.at(n));
+    for (const std::string& n : nets)
+        pl.wiring[n] = {val(li_len(n)), val(m1_len(n)) * pitch};
     pl.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return pl;
 }

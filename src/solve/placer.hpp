@@ -20,10 +20,17 @@ struct Placement {
     std::map<std::string, int> track;     // met1 track index of each net routed on met1
     int slots = 0;                        // columns used, including the last diffusion column
     double seconds = 0;
+    bool width_proven = false;            // the model proved no narrower cell exists
+    struct Wiring { int li1 = 0, met1 = 0; };  // dbu of routing (li1 stubs to the track, met1 span)
+    std::map<std::string, Wiring> wiring;      // every net that is not a rail
 };
 
 struct Options {
     unsigned timeout_ms = 60000;
+    int max_width = 0;  // dbu; 0 = no limit (the slice may fix the width)
+    // Net pairs whose wiring should match (rise and fall paths of a delay).
+    std::vector<std::pair<std::string, std::string>> balance;
+    unsigned step_rlimit = 4000000;  // z3 resource budget per improvement step
 };
 
 // Throws std::runtime_error naming the cell when unsat or out of time.

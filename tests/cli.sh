@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+# Bad input to `ixslice leaf`: a one-line error, non-zero exit, nothing written.
+# Usage: tests/cli.sh TOOL RESULTDIR
+set -u
+tool=$1 res=$2
+tmp=$(mktemp -d)
+trap 'rm -rf "$tmp"' EXIT
+mkdir -p "$res"
+
+expect_error() {  # name, expected message fragment, command...
+    local name=$1 frag=$2; shift 2
+    local err rc line
+    err=$("$@" 2>&1 >/dev/null); rc=$?
+    if [ $rc -ne 0 ] && [ "$(printf '%s\n' "$err" | wc -l)" -eq 1 ] && [[ $err == *"$frag"* ]] && [ -z "$(ls -A "$tmp/out")" ]; then
+        line="PASS cli $name"
+    else
+        line="FAIL cli $name: rc=$rc, said '$err', wrote '$(ls -A "$tmp/out")'"
+    fi
+    echo "$line" | tee "$res/cli__$name.txt"
+    rm -rf "$tmp/out"; mkdir -p "$tmp/out"
+}
+mkdir -p "$tmp/out" "$tmp/ro"; chmod 555 "$tmp/ro"
+
+expect_error unknown_leaf "unknown leaf" "$tool" leaf nosuchcell -o "$tmp/out/nosuchcell.mag"
+expect_error fractional_pitch "not a whole number" "$tool" leaf cmmf_carry --pitch 8.5 -o "$tmp/out/cmmf_carry.mag"
+expect_error small_pitch "below the 8-track" "$tool" leaf cmmf_carry --pitch 6 -o "$tmp/out/cmmf_carry.mag"
+expect_error wrong_name "must be named" "$tool" leaf tap -o "$tmp/out/other.mag"
+expect_error bad_option "takes no option" "$tool" leaf tap --drive 4 -o "$tmp/out/tap.mag"
+expect_error bad_drive "--drive must be" "$tool" leaf ctrl_drv --drive 3 -o "$tmp/out/ctrl_drv_3.mag"
+expect_error unsat "cmmf_carry at pitch 8: unsatisfiable" "$tool" leaf cmmf_carry --max-sites 6 -o "$tmp/out/cmmf_carry.mag"
+expect_error timeout "no solution within" "$tool" leaf cmmf_carry --timeout 1 -o "$tmp/out/cmmf_carry.mag"
+expect_error unknown_rule "no rule named" "$tool" leaf tap --drop-rule nosuch.1 -o "$tmp/out/tap.mag"
+expect_error no_pdk "PDK_ROOT" env -u PDK_ROOT "$tool" leaf tap -o "$tmp/out/tap.mag"
+if [ "$(id -u)" -eq 0 ]; then  # root writes anywhere: use a path under a file instead
+    touch "$tmp/file"
+    expect_error unwritable "cannot write" "$tool" leaf tap -o "$tmp/file/tap.mag"
+else
+    expect_error unwritable "cannot write" "$tool" leaf tap -o "$tmp/ro/tap.mag"
+fi

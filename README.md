@@ -1,0 +1,52 @@
+# ixslice
+
+A C++17 tool that draws its own SKY130 leaf cells (Magic .mag), solves their
+layout with z3, and proves them with the real sign-off tools: Magic and KLayout
+DRC, netgen LVS against hand-written schematics, ngspice on the extracted R+C
+netlist against Verilog models, and a KLayout XOR against the kit.
+
+## Two commands
+
+```
+make            # installs missing system packages (idempotent), builds the tool and every leaf
+make check      # every check and every damaged copy; ends with "N passed, N failed"
+```
+
+Needs `PDK_ROOT` (default /opt/pdk) with sky130A, and magic, netgen, klayout,
+ngspice, iverilog, z3 (libz3-dev) on the machine. `make check` runs its checks
+in parallel on all cores; one check reruns alone by its target (see checks/check.mk).
+
+## Use
+
+```
+ixslice leaf cmmf_carry --pitch 8 -o slices/cmmf_carry.mag
+ixslice leaf ctrl_drv --drive 4 -o ctrl_drv_4.mag
+ixslice leaf --help          # leaves and options
+```
+
+The tool prints the solved width and solve time. Bad input (unknown leaf, a pitch
+that is not a whole number of 0.34 um tracks or is too small, an unsatisfiable or
+timed-out model, an unwritable path, no PDK) gives a one-line error, a non-zero
+exit and no file. `--drop-rule NAME` is a fault-injection flag: the model reads
+that rule as 0, and the checks must catch the result.
+
+`ixslice array` and `ixslice compare` are not implemented yet (exit 2).
+
+## Layout
+
+| path | what |
+|---|---|
+| src/rules | rule table (kit rule names) and the slice frame |
+| src/geom | rectangles, ports, .mag writer |
+| src/solve | the z3 layout model (prose account at the top of placer.cpp) |
+| src/cells | one file per leaf recipe; row.cpp draws placed circuits |
+| cells/ | hand-written SPICE schematics and Verilog models |
+| checks/ | Magic/KLayout/netgen/ngspice scripts and the check Makefile |
+| docs/ | frame.md (pitch, rails, wells, taps), per-leaf rationale |
+| reports/ | benchmark and short reports |
+
+Generated layouts, GDS, extraction output and waveforms live under build/ (git-ignored).
+
+## Tools used in place of those named in the brief
+
+None so far: z3's C++ API is linked directly (`libz3-dev`).
