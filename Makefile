@@ -4,8 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 BUILD := build
 TOOL := $(BUILD)/tool/ixslice
 MAG := $(BUILD)/mag
-LEAVES := tap fill_1 fill_2 endcap ctrl_drv_1 ctrl_drv_4 cmmf_carry
-LOGIC_LEAVES := ctrl_drv_1 ctrl_drv_4 cmmf_carry
+LEAVES := $(shell awk '!/^\#/ && NF {print $$1}' cells/leaves.txt)
 
 .PHONY: all setup tool library check bench clean
 all: setup tool library
@@ -21,13 +20,15 @@ $(TOOL): CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.hpp')
 
 library: $(foreach c,$(LEAVES),$(MAG)/$(c).mag)
 
-# Leaf name and options from the cell name.
-$(MAG)/fill_%.mag: $(TOOL)
-	@mkdir -p $(MAG) $(BUILD)/log && $(TOOL) leaf fill --sites $* -o $@ | tee $(BUILD)/log/leaf_fill_$*.txt
-$(MAG)/ctrl_drv_%.mag: $(TOOL)
-	@mkdir -p $(MAG) $(BUILD)/log && $(TOOL) leaf ctrl_drv --drive $* -o $@ | tee $(BUILD)/log/leaf_ctrl_drv_$*.txt
-$(MAG)/%.mag: $(TOOL)
-	@mkdir -p $(MAG) $(BUILD)/log && $(TOOL) leaf $* -o $@ | tee $(BUILD)/log/leaf_$*.txt
+# Leaf name and options from cells/leaves.txt.
+$(MAG)/%.mag: $(TOOL) cells/leaves.txt
+	@mkdir -p $(MAG) $(BUILD)/log
+	@args=$$(awk '$$1 == "$*" {$$1 = ""; print}' cells/leaves.txt); \
+	 [ -n "$$args" ] || { echo "no leaf $* in cells/leaves.txt" >&2; exit 1; }; \
+	 $(TOOL) leaf $$args -o $@ | tee $(BUILD)/log/leaf_$*.txt
+
+bench: library
+	@scripts/bench.sh $(TOOL) reports/bench.md
 
 include checks/check.mk
 

@@ -15,12 +15,9 @@ Recipe ctrl_drv_recipe() {
                 const int drive = a.get("drive", 1);
                 if (drive != 1 && drive != 4) throw std::invalid_argument("ctrl_drv: --drive must be 1 or 4");
                 Circuit c{"ctrl_drv_" + std::to_string(drive), {}, {{"A", geom::PortDir::input}, {"X", geom::PortDir::output}}};
-                const int first = drive == 4 ? 2 : 1;  // fingers of the first inverter
-                for (int i = 0; i < first; ++i) {
-                    const std::string s = std::to_string(i);
-                    c.devices.push_back({"MN1_" + s, Kind::nfet_lvt, "A", kGnd, "AN", um(0.42), um(0.15)});
-                    c.devices.push_back({"MP1_" + s, Kind::pfet, "A", kVdd, "AN", um(0.65), um(0.15)});
-                }
+                const bool big = drive > 1;  // first inverter: minimum, or one full finger
+                c.devices.push_back({"MN1", Kind::nfet_lvt, "A", kGnd, "AN", um(big ? 0.65 : 0.42), um(0.15)});
+                c.devices.push_back({"MP1", Kind::pfet, "A", kVdd, "AN", um(big ? 0.98 : 0.65), um(0.15)});
                 for (int i = 0; i < drive; ++i) {
                     const std::string s = std::to_string(i);
                     c.devices.push_back({"MN2_" + s, Kind::nfet_lvt, "AN", kGnd, "X", um(0.65), um(0.15)});

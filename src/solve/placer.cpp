@@ -260,9 +260,10 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
     z3::expr wire = z.int_val(0);
     for (const std::string& n : nets) wire = wire + (hi.at(n) - lo.at(n));
 
-    // First any placement (wall-clock limit), then descend: each step asks for
-    // a narrower cell, then a shorter met1 total, under a fixed resource budget
-    // so the result does not depend on the machine's speed.
+    // First any placement, then descend: each step asks for a narrower cell,
+    // then a shorter met1 total, under a fixed resource budget so the result
+    // does not depend on the machine's speed. The wall-clock limit covers the
+    // whole search; running out of it is an error, never a different cell.
     const int w_max = d_break * (C - 1) + 3;
     opt.add(width <= w_max);
     z3::params tp(z);
@@ -272,15 +273,20 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
     if (first == z3::unsat) throw std::runtime_error("unsatisfiable");
     if (first != z3::sat) throw std::runtime_error("no solution within the time limit");
     z3::model m = opt.get_model();
-    z3::params rp(z);
-    rp.set("timeout", 0u);
-    rp.set("rlimit", o.step_rlimit);
-    opt.set(rp);
+    const auto deadline = start + std::chrono::milliseconds(o.timeout_ms);
     auto descend = [&](const z3::expr& cost) {  // true when the last step proved no better exists
         for (int best = m.eval(cost, true).get_numeral_int();;) {
+            const auto left = std::chrono::duration_cast<std::chrono::milliseconds>(deadline - std::chrono::steady_clock::now());
+            if (left.count() <= 0) throw std::runtime_error("no solution within the time limit");
+            z3::params rp(z);
+            rp.set("timeout", static_cast<unsigned>(left.count()));
+            rp.set("rlimit", o.step_rlimit);
+            opt.set(rp);
             z3::expr_vector bound(z);
             bound.push_back(cost < best);
             const z3::check_result r = opt.check(bound);
+            if (r == z3::unknown && std::chrono::steady_clock::now() >= deadline)
+                throw std::runtime_error("no solution within the time limit");
             if (r != z3::sat) return r == z3::unsat;
             m = opt.get_model();
             best = m.eval(cost, true).get_numeral_int();
