@@ -1,0 +1,4 @@
+// endcap: no logic. Power ports are inout in every ixslice model.
+`timescale 1ps/1ps
+module endcap (inout VPWR, inout VGND, inout VPB, inout VNB);
+endmodule

@@ -1,0 +1,4 @@
+// fill_2: no logic. Power ports are inout in every ixslice model.
+`timescale 1ps/1ps
+module fill_2 (inout VPWR, inout VGND, inout VPB, inout VNB);
+endmodule

@@ -1,0 +1,5 @@
+* tap: ixslice leaf with no devices (hand-written schematic)
+* tap connects VPWR-VPB and VGND-VNB in layout through the tap diffusions;
+* these are well/substrate contacts, not devices, so the schematic is empty.
+.subckt tap VPWR VGND VPB VNB
+.ends tap

@@ -1,0 +1,4 @@
+// tap: no logic. Power ports are inout in every ixslice model.
+`timescale 1ps/1ps
+module tap (inout VPWR, inout VGND, inout VPB, inout VNB);
+endmodule
