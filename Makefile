@@ -1,5 +1,9 @@
 # ixslice: `make` builds the tool and the leaf library; `make check` proves it.
 SHELL := /bin/bash
+# Checks run in parallel on every core unless -j is given.
+ifeq ($(filter -j%,$(MAKEFLAGS)),)
+MAKEFLAGS += -j$(shell nproc)
+endif
 export PDK_ROOT ?= /opt/pdk
 BUILD := build
 TOOL := $(BUILD)/tool/ixslice
@@ -25,12 +29,16 @@ $(MAG)/%.mag: $(TOOL) cells/leaves.txt
 	@mkdir -p $(MAG) $(BUILD)/log
 	@args=$$(awk '$$1 == "$*" {$$1 = ""; print}' cells/leaves.txt); \
 	 [ -n "$$args" ] || { echo "no leaf $* in cells/leaves.txt" >&2; exit 1; }; \
-	 $(TOOL) leaf $$args -o $@ | tee $(BUILD)/log/leaf_$*.txt
+	 $(TOOL) leaf $$args --timeout 600 -o $@ | tee $(BUILD)/log/leaf_$*.txt
 
 bench: library
 	@scripts/bench.sh $(TOOL) reports/bench.md
 
 include checks/check.mk
+include checks/sim.mk
+
+# `make check` first builds what it checks.
+check-results: all
 
 clean:
 	rm -rf $(BUILD)

@@ -105,7 +105,7 @@ def main():
     if a.kind:
         Path(a.write or f"{CELL}.{a.kind}.spice").write_text(mutate(text, a.kind))
         return 0
-    wd = Path(a.out or tempfile.mkdtemp(prefix="ixdamage_"))
+    wd = Path(a.out or tempfile.mkdtemp(prefix="ixdamage_")).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     files = {}
     for k in EXPECT:

@@ -184,8 +184,9 @@ def connect(ports, cell, wanted, vdd):
     up = [p.upper() for p in ports]
     for w in wanted:
         if w.upper() not in up:
-            if w in ("VPB", "VNB"):
-                notes.append(f"port {w} absent (merged into VPWR/VGND in extraction?)")
+            partner = {"VPB": "VPWR", "VNB": "VGND", "VPWR": "VPB", "VGND": "VNB"}.get(w)
+            if partner and partner in up:  # same supply in the bench; extraction merged the two nets
+                notes.append(f"port {w} absent (merged with {partner} in extraction)")
             else:
                 problems.append(f"port {w} missing from .subckt {cell}")
     for p in ports:
@@ -362,7 +363,7 @@ def main():
     a = ap.parse_args()
     t_start = time.time()
     tag = f"{a.cell} {a.corner} {a.vdd:g}"
-    wd = Path(a.out) if a.out else Path(tempfile.mkdtemp(prefix="ixbench_"))
+    wd = Path(a.out).resolve() if a.out else Path(tempfile.mkdtemp(prefix="ixbench_"))
     wd.mkdir(parents=True, exist_ok=True)
     try:
         sub, subs, opts = read_spice(a.netlist)

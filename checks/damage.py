@@ -1,0 +1,236 @@
+#!/usr/bin/env python3
+"""Write a damaged copy of a Magic .mag leaf (same cell name, new directory).
+
+  damage.py space   IN.mag OUT.mag [--layer metal1|poly|locali]
+      Move one rect of the layer (or, if it is part of a larger shape, push out
+      one of its edges) so that it sits closer than the spacing rule to another
+      shape of the same layer.  Writes OUT.mag.expect with the rule names that
+      Magic and the KLayout deck must report.
+  damage.py contact IN.mag OUT.mag (--label NAME | --at X Y) [--layer polycont]
+      Remove the contact(s) of that type on the net of label NAME (or the one at
+      X,Y um).  The cut area is refilled with its lower layer and li1, so only the
+      connection is gone.
+  damage.py swap    IN.mag OUT.mag NAME1 NAME2
+      Swap the text of two port labels.
+Exit 1 (and no OUT) if the damage cannot be applied.  Coordinates in .mag units (0.005 um).
+"""
+import argparse, os, re, sys
+
+U = 200  # .mag units per um
+
+# spacing rule (um), damaged spacing (um), Magic rule tag, KLayout rule name, min width (um)
+SPACE = {
+    "metal1": (0.14, 0.10, r"\(met1\.2\)", r"^m1\.2$", 0.14),
+    "poly":   (0.21, 0.15, r"\(poly\.2\)", r"^poly\.2$", 0.15),
+    "locali": (0.17, 0.12, r"\(li\.3\)", r"^li\.3$", 0.17),
+}
+FET = re.compile(r"(mos|fet|var)")
+DIFF = {"ndiff", "pdiff", "mvndiff", "mvpdiff", "psubdiff", "nsubdiff", "ndiffc", "pdiffc",
+        "psubdiffcont", "nsubdiffcont"}
+LI_CONTACTS = {"polycont": "poly", "ndiffc": "ndiff", "pdiffc": "pdiff",
+               "psubdiffcont": "psubdiff", "nsubdiffcont": "nsubdiff", "viali": None}
+CONTACTS = set(LI_CONTACTS) | {"via1", "m2contact"}
+
+
+def family(layer):
+    """Magic types that carry the given routing layer (contacts include both layers)."""
+    if layer == "metal1":
+        return lambda t: t in ("metal1", "viali", "via1", "m2contact")
+    if layer == "locali":
+        return lambda t: t in ("locali",) or t in LI_CONTACTS
+    if layer == "poly":
+        return lambda t: t in ("poly", "polycont") or bool(FET.search(t))
+    sys.exit(f"damage: unknown layer {layer}")
+
+
+class Mag:
+    def __init__(self, path):
+        self.lines = open(path).read().splitlines()
+
+    def rects(self):
+        """[(line index, type, [x0,y0,x1,y1])] for all paint rects."""
+        out, cur = [], None
+        for i, l in enumerate(self.lines):
+            m = re.match(r"<< (\S+) >>", l)
+            if m:
+                cur = m.group(1)
+            elif l.startswith("rect ") and cur not in ("labels", "properties", "checkpaint", None):
+                out.append((i, cur, [int(v) for v in l.split()[1:5]]))
+        return out
+
+    def add(self, layer, r):
+        """Add a rect of layer (creating the section before << labels >> if needed)."""
+        txt = "rect %d %d %d %d" % tuple(r)
+        if f"<< {layer} >>" in self.lines:
+            self.lines.insert(self.lines.index(f"<< {layer} >>") + 1, txt)
+            return
+        for stop in ("<< labels >>", "<< properties >>", "<< end >>"):
+            if stop in self.lines:
+                k = self.lines.index(stop)
+                self.lines[k:k] = [f"<< {layer} >>", txt]
+                return
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        with open(path, "w") as f:
+            f.write("\n".join(self.lines) + "\n")
+
+
+def touch(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def overlap(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def space(mag, layer):
+    rule, target = (int(round(v * U)) for v in SPACE[layer][:2])
+    minw = int(round(SPACE[layer][4] * U))
+    fam = family(layer)
+    rs = mag.rects()
+    famr = [(i, t, r) for i, t, r in rs if fam(t)]
+    block = [r for i, t, r in rs if layer == "poly" and t in DIFF]
+    cands = []
+    for i1, t1, a in famr:
+        if t1 != layer:
+            continue
+        isolated = not any(touch(a, b) for i2, _, b in famr if i2 != i1)
+        for i2, _, b in famr:
+            if i2 == i1:
+                continue
+            for ax in (0, 1):              # 0: gap along x, 1: along y
+                o = 1 - ax
+                ov = min(a[o + 2], b[o + 2]) - max(a[o], b[o])
+                if ov < minw:              # facing edges at least a min width long
+                    continue
+                for sgn in (1, -1):        # b after / before a
+                    gap = b[ax] - a[ax + 2] if sgn > 0 else a[ax] - b[ax + 2]
+                    if gap < rule:
+                        continue
+                    d = gap - target
+                    new = list(a)
+                    if isolated:           # move the whole rect
+                        new[ax] += sgn * d; new[ax + 2] += sgn * d
+                    elif sgn > 0:          # push out one edge
+                        new[ax + 2] += d
+                    else:
+                        new[ax] -= d
+                    # added area: the whole swept box for a move, the new strip for a stretch
+                    sweep = [min(a[0], new[0]), min(a[1], new[1]), max(a[2], new[2]), max(a[3], new[3])]
+                    strip = list(sweep)
+                    if not isolated:
+                        if new[ax + 2] != a[ax + 2]: strip[ax] = a[ax + 2]
+                        else: strip[ax + 2] = a[ax]
+                    others = [(c, touch(a, c)) for j, _, c in famr if j != i1]
+                    if any(overlap(strip, c) or (touch(strip, c) and not ta) for c, ta in others):
+                        continue
+                    if any(overlap(sweep, c) for c in block):
+                        continue
+                    cands.append((d, i1, new, "move" if isolated else "stretch", b))
+    if not cands:
+        sys.exit(f"damage: no {layer} rect can be pushed into a spacing error")
+    cands.sort(key=lambda c: (c[0], c[1]))
+    d, i1, new, how, b = cands[0]
+    old = mag.lines[i1]
+    mag.lines[i1] = "rect %d %d %d %d" % tuple(new)
+    print(f"damage space {layer}: {how} '{old}' -> '{mag.lines[i1]}' "
+          f"({target / U:.3f} um from rect {b}, rule {rule / U:.2f} um)")
+    return {"magic": SPACE[layer][2], "klayout": SPACE[layer][3]}
+
+
+def labels(mag):
+    """[(line index, layer, rect, name)]"""
+    out, cur = [], None
+    for i, l in enumerate(mag.lines):
+        m = re.match(r"<< (\S+) >>", l)
+        if m:
+            cur = m.group(1)
+        elif cur == "labels" and l.split()[0] in ("rlabel", "flabel"):
+            w = l.split()
+            r = [int(v) for v in (w[2:6] if w[0] == "rlabel" else w[3:7])]
+            out.append((i, w[1], r, w[-1]))
+    return out
+
+
+def contact(mag, label, at, ctype):
+    rs = mag.rects()
+    if label:
+        hit = [(t, r) for _, t, r, n in labels(mag) if n == label]
+        if not hit:
+            sys.exit(f"damage: no label {label}")
+        lt, lr = hit[0]
+        fam = family("locali" if lt in ("locali",) or lt in LI_CONTACTS else
+                     "metal1" if lt == "metal1" else "poly")
+        comp = [r for _, t, r in rs if fam(t) and touch(r, lr)]
+        grow = True
+        while grow:                      # flood fill over touching rects of the family
+            grow = False
+            for _, t, r in rs:
+                if fam(t) and r not in comp and any(touch(r, c) for c in comp):
+                    comp.append(r); grow = True
+        kill = [(i, t, r) for i, t, r in rs if t == ctype and r in comp]
+    else:
+        x, y = (int(round(v * U)) for v in at)
+        kill = [(i, t, r) for i, t, r in rs if (t == ctype if ctype else t in CONTACTS)
+                and r[0] <= x <= r[2] and r[1] <= y <= r[3]]
+        if kill:
+            ctype = kill[0][1]
+            kill = [k for k in kill if k[1] == ctype]
+    if not kill:
+        sys.exit(f"damage: no {ctype} contact found")
+    for i, t, r in sorted(kill, reverse=True):
+        del mag.lines[i]
+    for i, t, r in kill:
+        lower = LI_CONTACTS.get(t, None)
+        if lower:
+            mag.add(lower, r)
+        mag.add("locali", r)
+        if t == "viali":
+            mag.add("metal1", r)
+    print(f"damage contact: removed {len(kill)} {ctype} rect(s) {[r for _, _, r in kill]}"
+          + (f" on net {label}" if label else ""))
+
+
+def swap(mag, n1, n2):
+    ls = labels(mag)
+    names = [n for *_, n in ls]
+    for n in (n1, n2):
+        if n not in names:
+            sys.exit(f"damage: no label {n}")
+    for i, _, _, n in ls:
+        if n in (n1, n2):
+            w = mag.lines[i].rsplit(None, 1)
+            mag.lines[i] = w[0] + " " + (n2 if n == n1 else n1)
+    print(f"damage swap: labels {n1} <-> {n2}")
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    sub = ap.add_subparsers(dest="kind", required=True)
+    s = sub.add_parser("space"); s.add_argument("inp"); s.add_argument("out")
+    s.add_argument("--layer", default="metal1", choices=sorted(SPACE))
+    c = sub.add_parser("contact"); c.add_argument("inp"); c.add_argument("out")
+    c.add_argument("--label"); c.add_argument("--at", nargs=2, type=float)
+    c.add_argument("--layer", default=None)
+    w = sub.add_parser("swap"); w.add_argument("inp"); w.add_argument("out")
+    w.add_argument("names", nargs=2)
+    a = ap.parse_args()
+    mag = Mag(a.inp)
+    if a.kind == "space":
+        exp = space(mag, a.layer)
+        mag.write(a.out)
+        with open(a.out + ".expect", "w") as f:
+            f.write(f"magic {exp['magic']}\nklayout {exp['klayout']}\n")
+    elif a.kind == "contact":
+        if not (a.label or a.at):
+            sys.exit("damage: contact needs --label or --at")
+        contact(mag, a.label, a.at, a.layer or ("polycont" if a.label else None))
+        mag.write(a.out)
+    else:
+        swap(mag, *a.names)
+        mag.write(a.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,37 @@
+#!/bin/bash
+# PEX of one cell into WORKDIR/CELL.rc.spice, then check that the subckt line has the
+# schematic's ports and that the netlist has devices (if the schematic has any).
+#   pex.sh CELL MAG SCHEMATIC WORKDIR      -> prints PEX_PASS or "PEX_FAIL reason"
+set -u
+cell=$1 mag=$2 sch=$(realpath -m "$3") work=$(realpath -m "$4")
+here=$(cd "$(dirname "$0")" && pwd)
+RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+rm -rf "$work"; mkdir -p "$work"; cp "$mag" "$work/$cell.mag"
+CELL=$cell MAGDIR=$work magic -dnull -noconsole -rcfile "$RC" "$here/pex.tcl" </dev/null > "$work/pex.log" 2>&1
+out=$work/$cell.rc.spice
+[ -s "$out" ] || { echo "PEX_FAIL no $out (see $work/pex.log)"; exit 1; }
+python3 - "$out" "$sch" "$cell" <<'PY'
+import re, sys
+out, sch, cell = sys.argv[1:4]
+def sub(path):
+    ports, ndev, rc, inside = None, 0, 0, False
+    for l in open(path):
+        w = l.split()
+        if not w: continue
+        if w[0].lower() == ".subckt" and w[1] == cell: ports, inside = w[2:], True
+        elif w[0].lower() == ".ends": inside = False
+        elif inside and w[0][0] in "Xx": ndev += 1
+        elif inside and w[0][0] in "RrCc": rc += 1
+    return ports, ndev, rc
+lp, ln, lrc = sub(out)
+if lp is None: sys.exit(print("PEX_FAIL no subckt %s" % cell) or 1)
+try: sp, sn, _ = sub(sch)
+except OSError: sp, sn = None, 0
+miss = [p for p in (sp or []) if p not in lp] if sp is not None else []
+if not lp: err = "subckt has no ports"
+elif sn and miss: err = "ports missing: " + " ".join(miss)
+elif sn and ln == 0: err = "no devices"
+else: err = None
+print("PEX_FAIL " + err if err else "PEX_PASS ports=%d devices=%d rc=%d" % (len(lp), ln, lrc))
+sys.exit(1 if err else 0)
+PY

@@ -1,0 +1,110 @@
+#!/bin/bash
+# One check, one result line.  Called by check.mk; usable by hand.
+#   run.sh drc-magic   SUBJECT MAGDIR CELL            Magic drc(full) of CELL, PASS if 0
+#   run.sh drc-klayout SUBJECT GDS                    kit deck (feol+beol+offgrid), PASS if 0
+#   run.sh lvs         SUBJECT MAG SCH                netgen, PASS on "Circuits match uniquely"
+#   run.sh pex         SUBJECT MAG SCH                R+C netlist with the cell's ports
+#   run.sh gds         CELL MAGDIR OUT                (helper, no result line)
+#   run.sh caught-drc-magic   SUBJECT DMGMAG BASELOG LEAFDIR [TAP]  the damaged copy (between TAP cells)
+#                                      must show more of its expected rule (DMGMAG.expect) than BASELOG
+#   run.sh caught-drc-klayout SUBJECT DMGMAG BASELOG                  same, kit deck on the damaged leaf
+#   run.sh caught-lvs  SUBJECT DMGMAG SCH BASERESULT  damaged copy must FAIL LVS (netgen mismatch)
+# CHK_NAME=<name> in the environment names the result (default: the check).
+# Result: $CHK_BUILD/results/<check>__<subject>.txt ("PASS <check> <subject>" or
+# "FAIL <check> <subject>: reason"), log in $CHK_BUILD/logs/, work files in $CHK_BUILD/work/<subject>/<check>/.
+set -u
+here=$(cd "$(dirname "$0")" && pwd)
+B=${CHK_BUILD:-build}
+RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+magic_run() { magic -dnull -noconsole -rcfile "$RC" "$@" </dev/null; }
+abs() { realpath -m "$1"; }
+
+check=$1; shift
+if [ "$check" = gds ]; then
+  cell=$1 magdir=$(abs "$2") out=$(abs "$3")
+  mkdir -p "$(dirname "$out")"; w=$(abs "$B/work/$cell/gds.$$"); mkdir -p "$w"
+  (cd "$w" && CELL=$cell MAGDIR=$magdir OUT=${out%.gds}.tmp.gds magic_run "$here/gds.tcl") > "$w/gds.log" 2>&1
+  grep -q GDS_OK "$w/gds.log" && mv "${out%.gds}.tmp.gds" "$out" && rm -rf "$w" && exit 0
+  echo "gds of $cell failed, see $w/gds.log" >&2; exit 1
+fi
+
+subj=$1; shift
+name=${CHK_NAME:-$check}   # result name (the damage checks run caught-* under their own name)
+res=$(abs "$B/results"); logs=$(abs "$B/logs"); work=$(abs "$B/work/$subj/$name")
+mkdir -p "$res" "$logs"; rm -rf "$work"; mkdir -p "$work"
+log=$logs/${name}__$subj.log
+t0=$(date +%s.%N)
+result() {  # result PASS|FAIL [reason]
+  local dt; dt=$(awk -v a="$t0" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
+  local line="$1 $name $subj${2:+: $2}"
+  [ "$1" = PASS ] && line="PASS $name $subj"
+  echo "$line" | tee "$res/${name}__$subj.txt"
+  echo "$line (${dt}s)" >> "$log"
+  [ "$1" = PASS ]; exit
+}
+count_rule() {  # count_rule LOG PREFIX REGEX -> sum of counts of the rules matching REGEX
+  awk -v p="$2" -v re="$3" '$1==p { n=$2; $1=""; $2=""; sub(/^ +/, ""); if ($0 ~ re) s+=n } END { print s+0 }' "$1"
+}
+magic_drc() {  # magic_drc MAGDIR CELL -> log; echo total
+  local dir; dir=$(abs "$1")
+  (cd "$work" && CELL=$2 MAGDIR=$dir magic_run "$here/magic_drc.tcl") > "$log" 2>&1
+  awk '$1=="DRC_TOTAL" {print $2}' "$log" | tail -1
+}
+
+damaged() {  # a damage.py failure leaves a marker instead of a .mag
+  grep -q '^DAMAGE_FAILED' "$1" && result FAIL "damage could not be applied: $(sed -n 2p "$1")"
+}
+
+case $check in
+fail) result FAIL "$*" ;;
+drc-magic)
+  n=$(magic_drc "$1" "$2")
+  [ -z "$n" ] || [ "$n" -lt 0 ] && result FAIL "magic run broke (see $log)"
+  [ "$n" -eq 0 ] && result PASS
+  result FAIL "$n errors: $(grep '^DRC_RULE' "$log" | cut -d' ' -f2- | head -3 | paste -sd';')" ;;
+drc-klayout)
+  "$here/klayout_drc.sh" "$(abs "$1")" "$work/$subj.lyrdb" > "$log" 2>&1
+  n=$(awk '$1=="KLAYOUT_TOTAL" {print $2}' "$log")
+  [ -z "$n" ] && result FAIL "klayout run broke (see $log)"
+  [ "$n" -eq 0 ] && result PASS
+  result FAIL "$n errors: $(grep '^KLAYOUT_RULE' "$log" | cut -d' ' -f2- | head -5 | paste -sd';')" ;;
+lvs)
+  out=$("$here/lvs.sh" "$subj" "$1" "$2" "$work" 2>&1); echo "$out" > "$log"
+  [ "${out%% *}" = LVS_PASS ] && result PASS
+  result FAIL "${out#LVS_FAIL }" ;;
+pex)
+  out=$("$here/pex.sh" "$subj" "$1" "$2" "$work" 2>&1); echo "$out" > "$log"
+  [ "${out%% *}" = PEX_PASS ] && result PASS
+  result FAIL "${out#PEX_FAIL }" ;;
+caught-drc-magic)  # DMGMAG BASELOG LEAFDIR [SANDWICH]: DRC the damaged leaf (between taps if SANDWICH)
+  damaged "$1"
+  dmag=$(abs "$1"); cell=$(basename "$1" .mag); re=$(awk '$1=="magic" {print $2}' "$1.expect")
+  top=$cell; dir=$(dirname "$dmag")
+  if [ -n "${4:-}" ]; then
+    top=w_$4_$cell; dir=$work
+    "$here/mkwrap.py" -o "$work/$top.mag" -I "$(dirname "$dmag")" -I "$3" "$4 $cell $4" || result FAIL "mkwrap failed"
+  fi
+  n=$(magic_drc "$dir" "$top")
+  [ -z "$n" ] && result FAIL "magic run broke (see $log)"
+  got=$(count_rule "$log" DRC_RULE "$re"); base=$(count_rule "$2" DRC_RULE "$re")
+  [ "$got" -gt "$base" ] && result PASS
+  result FAIL "damage NOT caught: $re count $got (baseline $base), total $n" ;;
+caught-drc-klayout)  # DMGMAG BASELOG
+  damaged "$1"
+  cell=$(basename "$1" .mag); re=$(awk '$1=="klayout" {print $2}' "$1.expect")
+  "$0" gds "$cell" "$(dirname "$1")" "$work/$cell.gds" || result FAIL "gds failed"
+  "$here/klayout_drc.sh" "$work/$cell.gds" "$work/$subj.lyrdb" > "$log" 2>&1
+  grep -q KLAYOUT_TOTAL "$log" || result FAIL "klayout run broke (see $log)"
+  got=$(count_rule "$log" KLAYOUT_RULE "$re"); base=$(count_rule "$2" KLAYOUT_RULE "$re")
+  [ "$got" -gt "$base" ] && result PASS
+  result FAIL "damage NOT caught: $re count $got (baseline $base)" ;;
+caught-lvs)  # DMGMAG SCH BASERESULT: caught only if the intact leaf passes and netgen finds a difference
+  damaged "$1"
+  grep -q '^PASS' "$3" 2>/dev/null || result FAIL "baseline LVS of the intact leaf does not pass: cannot judge"
+  cell=$(basename "$1" .mag)
+  out=$(LVS_SHORTS=${LVS_SHORTS:-} "$here/lvs.sh" "$cell" "$1" "$2" "$work" 2>&1); rc=$?; echo "$out" > "$log"
+  [ $rc -eq 1 ] && result PASS
+  [ $rc -eq 0 ] && result FAIL "damage NOT caught: LVS passed"
+  result FAIL "LVS run broke: ${out#LVS_FAIL }" ;;
+*) echo "run.sh: unknown check $check" >&2; exit 2 ;;
+esac

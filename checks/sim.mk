@@ -1,0 +1,63 @@
+# Simulation checks on the extracted R+C netlists, CLI tests and the solver fault.
+# Included by the top Makefile after checks/check.mk (uses CHK_* from there).
+#   sim-tt/<leaf>, sim-ss/<leaf>  logic_bench.py on build/work/<leaf>/pex/<leaf>.rc.spice
+#                                 against the Verilog model (tt 1.8 V, ss 1.6 V);
+#                                 cells with no logic get the bench's DC test
+#   dmg-sim/<leaf>                the bench must fail the damaged netlists (checks/sim/damage.py)
+#   dmg-droprule-{magic,klayout}/<leaf>  leaf solved with --drop-rule difftap.3: DRC must catch it
+#   cli                           bad input to ixslice (tests/cli.sh)
+
+SIM_LEAVES  ?= $(CHK_LEAVES)
+SIM_SWING   ?= cmmf_carry           # reduced-swing node checked too (bound in checks/sim/logic_bench.py)
+SIM_DMG     ?= cmmf_carry
+DROP_LEAVES ?= cmmf_carry
+DROP_RULE   ?= difftap.3
+sim_pex = $(CHK_BUILD)/work/$(1)/pex/$(1).rc.spice
+
+# $(1) leaf, $(2) corner, $(3) vdd
+define SIM_T
+$(CHK_R)/sim-$(2)__$(1).txt sim-$(2)/$(1): $(CHK_R)/pex__$(1).txt cells/$(1).v checks/sim/logic_bench.py
+	@mkdir -p $(CHK_BUILD)/logs
+	@python3 checks/sim/logic_bench.py --cell $(1) --netlist $(call sim_pex,$(1)) --corner $(2) --vdd $(3) \
+	  $(if $(filter $(1),$(SIM_SWING)),--check-swing) --out $(abspath $(CHK_BUILD))/work/$(1)/sim-$(2) \
+	  2> $(CHK_BUILD)/logs/sim-$(2)__$(1).log | tail -1 | sed 's/^\(PASS\|FAIL\) sim /\1 sim-$(2) /' | tee $(CHK_R)/sim-$(2)__$(1).txt
+CHK_RESULTS += $(CHK_R)/sim-$(2)__$(1).txt
+CHK_PHONY += sim-$(2)/$(1)
+endef
+$(foreach c,$(SIM_LEAVES),$(eval $(call SIM_T,$(c),tt,1.8))$(eval $(call SIM_T,$(c),ss,1.6)))
+
+define SIM_DMG_T
+$(CHK_R)/dmg-sim__$(1).txt dmg-sim/$(1): $(CHK_R)/pex__$(1).txt checks/sim/damage.py checks/sim/logic_bench.py
+	@python3 checks/sim/damage.py --netlist $(call sim_pex,$(1)) --out $(abspath $(CHK_BUILD))/work/$(1)/dmg-sim \
+	  > $(CHK_BUILD)/logs/dmg-sim__$(1).log 2>&1; \
+	 line=$$$$(tail -1 $(CHK_BUILD)/logs/dmg-sim__$(1).log); \
+	 case "$$$$line" in PASS*) echo "PASS dmg-sim $(1)";; *) echo "FAIL dmg-sim $(1): $$$$line";; esac | tee $$@
+CHK_RESULTS += $(CHK_R)/dmg-sim__$(1).txt
+endef
+$(foreach c,$(SIM_DMG),$(eval $(call SIM_DMG_T,$(c))))
+
+# The solver with one spacing rule dropped: the layout it writes must fail both DRC decks.
+define DROP_T
+$(CHK_D)/droprule/$(1)/$(1).mag: $(TOOL) cells/leaves.txt
+	@mkdir -p $$(@D)
+	@args=$$$$(awk '$$$$1 == "$(1)" {$$$$1 = ""; print}' cells/leaves.txt); \
+	 $(TOOL) leaf $$$$args --timeout 600 --drop-rule $(DROP_RULE) -o $$@ > $$@.log 2>&1 || echo DAMAGE_FAILED > $$@
+	@printf 'magic \\(diff/tap\\.3\\)\nklayout ^difftap\\.3$$$$\n' > $$@.expect
+# the kit deck sees the dropped spacing in abutment, between two taps
+$(CHK_D)/droprule/$(1)/w_tap_$(1).mag: $(CHK_D)/droprule/$(1)/$(1).mag
+	@$(CHK)/mkwrap.py -o $$@ -I $(CHK_D)/droprule/$(1) -I $(CHK_MAG) "$(CHK_TAP) $(1) $(CHK_TAP)"
+	@cp $$<.expect $$@.expect
+$(CHK_R)/dmg-droprule-magic__$(1).txt: $(CHK_D)/droprule/$(1)/$(1).mag $(CHK_R)/drc-magic__$(1).txt $(CHK_SRC_DRC)
+	@CHK_NAME=dmg-droprule-magic $(CHK_RUN) caught-drc-magic $(1) $$< $(CHK_BUILD)/logs/drc-magic__$(1).log $(CHK_MAG) $(CHK_TAP) || true
+$(CHK_R)/dmg-droprule-klayout__$(1).txt: $(CHK_D)/droprule/$(1)/w_tap_$(1).mag $(CHK_R)/drc-klayout__$(1).txt $(CHK_SRC_KL)
+	@CHK_NAME=dmg-droprule-klayout $(CHK_RUN) caught-drc-klayout $(1) $$< $(CHK_BUILD)/logs/drc-klayout__$(1).log || true
+CHK_RESULTS += $(CHK_R)/dmg-droprule-magic__$(1).txt $(CHK_R)/dmg-droprule-klayout__$(1).txt
+endef
+$(foreach c,$(DROP_LEAVES),$(eval $(call DROP_T,$(c))))
+
+$(CHK_R)/cli__unknown_leaf.txt: $(TOOL) tests/cli.sh
+	@tests/cli.sh $(TOOL) $(CHK_R)
+CHK_RESULTS += $(CHK_R)/cli__unknown_leaf.txt
+
+# check.mk's aggregate rule was read before these results were added.
+check-results: $(CHK_RESULTS)
