@@ -34,6 +34,20 @@ $(MAG)/%.mag: $(TOOL) cells/leaves.txt
 bench: library
 	@scripts/bench.sh $(TOOL) reports/bench.md
 
+# Check lists (defaults in checks/check.mk): damaged copies and their swapped pins
+# (two pins the circuit is not symmetric in), and a row of adder slices.
+ADDERS := cmmf_carry cmmf_sum maj3i mf5_sum mirror_co mirror_s
+CHK_DMG := ctrl_drv_1 ctrl_drv_4 $(ADDERS)
+CHK_SWAP_cmmf_sum := A CON
+CHK_SWAP_mf5_sum := A CON
+CHK_SWAP_mirror_s := A CON
+CHK_SWAP_maj3i := A CON
+CHK_SWAP_mirror_co := A CO
+CHK_WRAPS := w_taps w_row w_block2 w_kit w_adders
+CHK_ROWS_w_adders := tap cmmf_carry cmmf_sum tap maj3i mf5_sum tap mirror_co mirror_s tap | \
+                     tap mirror_s mf5_sum tap cmmf_sum maj3i tap cmmf_carry mirror_co tap
+SIM_MARGINS := $(filter-out cmmf_carry,$(ADDERS))
+
 include checks/check.mk
 include checks/sim.mk
 

@@ -7,7 +7,9 @@
 #   dmg-droprule-{magic,klayout}/<leaf>  leaf solved with --drop-rule difftap.3: DRC must catch it
 #   cli                           bad input to ixslice (tests/cli.sh)
 
-SIM_LEAVES  ?= $(CHK_LEAVES)
+SIM_MARGINS ?=                      # adder slices: checks/sim/margins.py truth (EN/pulse sequences)
+SIM_LEAVES  ?= $(filter-out $(SIM_MARGINS),$(CHK_LEAVES))
+SIM_LOW     ?= 1.2                   # the project's low supply (docs/frame.md)
 SIM_SWING   ?= cmmf_carry           # reduced-swing node checked too (bound in checks/sim/logic_bench.py)
 SIM_DMG     ?= cmmf_carry
 DROP_LEAVES ?= cmmf_carry
@@ -25,6 +27,31 @@ CHK_RESULTS += $(CHK_R)/sim-$(2)__$(1).txt
 CHK_PHONY += sim-$(2)/$(1)
 endef
 $(foreach c,$(SIM_LEAVES),$(eval $(call SIM_T,$(c),tt,1.8))$(eval $(call SIM_T,$(c),ss,1.6)))
+
+# Adder slices: full truth table on the extracted netlist at tt/ss, 1.8/1.6 V and the low supply;
+# planted faults on the hand-written schematic (inner nodes keep their names there).
+# At the low supply the sequence runs 10x slower (evaluate pulse 10 ns: cmmf_sum needs 4.1 ns at ss 1.2 V).
+# $(1) leaf, $(2) corner, $(3) vdd, $(4) result name
+define MARGINS_T
+$(CHK_R)/$(4)__$(1).txt: $(CHK_R)/pex__$(1).txt cells/$(1).v checks/sim/margins.py
+	@mkdir -p $(CHK_BUILD)/logs
+	@python3 checks/sim/margins.py truth --cell $(1) --netlist $(call sim_pex,$(1)) --corner $(2) --vdd $(3) \
+	  $(if $(findstring low,$(4)),--tscale 10) --out $(abspath $(CHK_BUILD))/work/$(1)/$(4) 2> $(CHK_BUILD)/logs/$(4)__$(1).log | tail -1 \
+	  | sed 's/^\(PASS\|FAIL\) margins truth /\1 $(4) /' | tee $$@
+CHK_RESULTS += $(CHK_R)/$(4)__$(1).txt
+endef
+define FAULTS_T
+$(CHK_R)/dmg-faults__$(1).txt: cells/$(1).sch.spice checks/sim/faults.py checks/sim/margins.py
+	@mkdir -p $(CHK_BUILD)/logs
+	@python3 checks/sim/faults.py --cell $(1) --netlist cells/$(1).sch.spice > $(CHK_BUILD)/logs/dmg-faults__$(1).log 2>&1; \
+	 line=$$$$(tail -1 $(CHK_BUILD)/logs/dmg-faults__$(1).log); \
+	 case "$$$$line" in PASS*) echo "PASS dmg-faults $(1)";; *) echo "FAIL dmg-faults $(1): $$$$line";; esac | tee $$@
+CHK_RESULTS += $(CHK_R)/dmg-faults__$(1).txt
+endef
+$(foreach c,$(SIM_MARGINS) cmmf_carry,\
+  $(eval $(call MARGINS_T,$(c),tt,1.8,truth-tt))$(eval $(call MARGINS_T,$(c),ss,1.6,truth-ss))\
+  $(eval $(call MARGINS_T,$(c),tt,$(SIM_LOW),truth-tt-low))$(eval $(call MARGINS_T,$(c),ss,$(SIM_LOW),truth-ss-low)))
+$(foreach c,$(SIM_MARGINS),$(eval $(call FAULTS_T,$(c))))
 
 define SIM_DMG_T
 $(CHK_R)/dmg-sim__$(1).txt dmg-sim/$(1): $(CHK_R)/pex__$(1).txt checks/sim/damage.py checks/sim/logic_bench.py

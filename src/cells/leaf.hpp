@@ -50,5 +50,10 @@ Recipe endcap_recipe();
 Recipe ctrl_drv_recipe();
 Recipe cmmf_carry_recipe();
 Recipe dly_trim_recipe();
+Recipe cmmf_sum_recipe();
+Recipe maj3i_recipe();
+Recipe mf5_sum_recipe();
+Recipe mirror_co_recipe();
+Recipe mirror_s_recipe();
 
 }  // namespace cells

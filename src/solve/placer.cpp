@@ -11,7 +11,8 @@
 // Constraints:
 //   - neighbours share a diffusion column (2 columns apart) when the facing
 //     terminals carry the same net, in every row that has a device on both
-//     sides; otherwise the diffusions break, and the gap follows difftap.3.
+//     sides; otherwise the diffusions break, and the gap follows difftap.3
+//     (never one column in between: two diffusion columns a pitch apart);
 //     Stated for every pair of columns: a pair with a column between is 4
 //     apart anyway, so this is exact while a break needs at most 4;
 //   - identical columns (fingers) keep their given order (symmetry breaking);
@@ -134,15 +135,22 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
         const int a = net_id(d.a), b = net_id(d.b);
         return right ? z3::ite(flip, z.int_val(a), z.int_val(b)) : z3::ite(flip, z.int_val(b), z.int_val(a));
     };
-    auto gap = [&](int i, int j) {  // columns needed from gate i to gate j when j is right of i
+    // Gate i left of gate j at distance d: a row with a device on both sides
+    // shares one diffusion column (d = 2, same net) or breaks (d >= d_break);
+    // in between, the two diffusion columns would sit one pitch apart.
+    auto spaced = [&](int i, int j, const z3::expr& d) {
         z3::expr brk = z.bool_val(false);
-        if (cols[i].n >= 0 && cols[j].n >= 0) brk = brk || side(cols[i].n, fn[i], true) != side(cols[j].n, fn[j], false);
-        if (cols[i].p >= 0 && cols[j].p >= 0) brk = brk || side(cols[i].p, fp[i], true) != side(cols[j].p, fp[j], false);
-        return z3::ite(brk, z.int_val(d_break), z.int_val(d_share));
+        const bool both_n = cols[i].n >= 0 && cols[j].n >= 0, both_p = cols[i].p >= 0 && cols[j].p >= 0;
+        if (both_n) brk = brk || side(cols[i].n, fn[i], true) != side(cols[j].n, fn[j], false);
+        if (both_p) brk = brk || side(cols[i].p, fp[i], true) != side(cols[j].p, fp[j], false);
+        z3::expr ok = d >= d_share && z3::implies(brk, d >= d_break);
+        if (both_n || both_p) ok = ok && (d == d_share || d >= d_break);
+        return ok;
     };
     for (int i = 0; i < C; ++i)
         for (int j = i + 1; j < C; ++j)
-            opt.add((slot[j] - slot[i] >= gap(i, j)) || (slot[i] - slot[j] >= gap(j, i)));
+            opt.add((slot[j] > slot[i] && spaced(i, j, slot[j] - slot[i])) ||
+                    (slot[i] > slot[j] && spaced(j, i, slot[i] - slot[j])));
     z3::expr width = z.int_const("width");
     for (int i = 0; i < C; ++i) opt.add(width >= slot[i] + 2);
     if (o.max_width > 0) opt.add(2 * f.col_x0 + (width - 1) * pitch <= o.max_width);
