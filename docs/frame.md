@@ -24,3 +24,11 @@ enforced in code (`src/rules/frame.hpp`); a leaf that breaks one is not written.
 Pitches above 8 tracks keep the lower half (nfets, gate contacts) fixed and move the
 pfets, nwell and top rail up; more met1 tracks fit in between. Below 8 tracks the tool
 refuses the pitch.
+
+## Supplies and corners
+
+Every logic leaf is proven at tt 1.8 V and ss 1.6 V (kit corners, 27 C). The adder slices are
+also proven at the project's low supply, **1.2 V**, at tt and ss, with the whole sequence run
+10x slower (checks/sim.mk `SIM_LOW`). 1.2 V is the lowest round supply at which every slice
+passes at both corners with margin (the floors found by sweep are in docs/cmmf_*.md and the
+datasheets).
