@@ -50,6 +50,7 @@ SIM_MARGINS := $(filter-out cmmf_carry,$(ADDERS))
 
 include checks/check.mk
 include checks/sim.mk
+include checks/datasheet.mk
 
 # `make check` first builds what it checks.
 check-results: all

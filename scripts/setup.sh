@@ -17,5 +17,7 @@ if [ ${#need[@]} -gt 0 ]; then
     export DEBIAN_FRONTEND=noninteractive
     apt-get update -qq && apt-get install -y -qq "${need[@]}" >/dev/null
 fi
+# plots in the datasheets (make datasheets)
+python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib >/dev/null 2>&1 || echo "setup: no matplotlib; datasheet plots fall back to a plain PNG writer"
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT=${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
 echo "setup: tools present"

@@ -1,0 +1,13 @@
+# Adder-slice datasheets (not part of `make check`).  Included by the top Makefile after checks/check.mk.
+#   datasheets   reports/datasheet/{cmmf,mf5,mirror28}.md + cmmf_evaluate.png, from the extracted R+C
+#                netlists of the six adder leaves, beside sky130_fd_sc_hd__fa_1 / maj3_1
+#                (checks/sim/datasheet.py; about 3 min on 2 cores)
+DS_LEAVES ?= cmmf_carry cmmf_sum maj3i mf5_sum mirror_co mirror_s
+DS_OUT    ?= reports/datasheet
+DS_JOBS   ?= 2
+DS_R      := $(or $(CHK_R),build/results)
+
+.PHONY: datasheets
+datasheets: $(foreach c,$(DS_LEAVES),$(DS_R)/pex__$(c).txt)
+	@for c in $(DS_LEAVES); do grep -q '^PASS' $(DS_R)/pex__$$c.txt || { echo "datasheets: pex of $$c failed" >&2; exit 1; }; done
+	@python3 checks/sim/datasheet.py --out $(DS_OUT) --jobs $(DS_JOBS)
