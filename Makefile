@@ -43,14 +43,22 @@ CHK_SWAP_mf5_sum := A CON
 CHK_SWAP_mirror_s := A CON
 CHK_SWAP_maj3i := A CON
 CHK_SWAP_mirror_co := A CO
-CHK_WRAPS := w_taps w_row w_block2 w_kit w_adders
+CHK_WRAPS := w_taps w_row w_block3 w_kit w_adders
+# three rows: the mirrored middle row shares VPWR with the first and VGND with the third
+CHK_ROWS_w_block3 := tap ctrl_drv_1 cmmf_carry ctrl_drv_4 tap | tap ctrl_drv_4 fill_2 cmmf_carry fill_1 ctrl_drv_1 tap | \
+                     tap cmmf_carry ctrl_drv_1 fill_1 ctrl_drv_4 tap
 CHK_ROWS_w_adders := tap cmmf_carry cmmf_sum tap maj3i mf5_sum tap mirror_co mirror_s tap | \
-                     tap mirror_s mf5_sum tap cmmf_sum maj3i tap cmmf_carry mirror_co tap
+                     tap mirror_s mf5_sum tap cmmf_sum maj3i tap cmmf_carry mirror_co tap | \
+                     tap maj3i mirror_co tap mf5_sum cmmf_carry tap mirror_s cmmf_sum tap
 SIM_MARGINS := $(filter-out cmmf_carry,$(ADDERS))
 
 include checks/check.mk
 include checks/sim.mk
 include checks/datasheet.mk
+include views/views.mk
+
+# Row-cell views (LEF, Liberty, STA, the routed block) are checked with the rest.
+check-results: views-check
 
 # `make check` first builds what it checks.
 check-results: all

@@ -2,10 +2,18 @@
 // IN -> inverter -> D1 -> inverter -> OUT. Each trim bit Ti with weight w
 // hangs w unit pfet gate capacitors on D1 and w on OUT, their source/drain
 // tied to Ti: with Ti high a cap inverts while its node is low and adds load;
-// with Ti low it stays in depletion and adds little. D1 and OUT carry the same
-// load, and every output edge passes one rising and one falling node, so the
-// rise and fall delays move together. --balance rf makes the layout model
-// give D1 and OUT the same met1 span and li1 length.
+// with Ti low it stays in depletion and adds little. Every output edge passes
+// one rising and one falling node, so the rise and fall delays move together.
+// Sizes (measured with checks/sim/trim_bench.py, tt/ss, 1.8 V and 1.2 V):
+//  * regular-Vt nfets (nfet_01v8): their strength against pfet_01v8 changes
+//    less with the supply than the lvt nfet's (rise/fall drift at 1.2 V);
+//  * the OUT caps are 0.55/0.98 of the D1 caps: a cap on OUT slows the output
+//    rise more than a cap on D1 slows the fall, and this ratio cancels the
+//    rise-fall drift per code at both supplies;
+//  * MN1 0.50 / MN2 0.63 against 0.98 pfets centre the code-0 rise-fall offset
+//    between 1.8 V and 1.2 V.
+// --balance rf makes the layout model give D1 and OUT the same met1 span and
+// li1 length.
 #include <sstream>
 #include <stdexcept>
 
@@ -52,10 +60,10 @@ Recipe dly_trim_recipe() {
                 Circuit c{name, {}, {{"IN", geom::PortDir::input}, {"OUT", geom::PortDir::output}}};
                 const int l15 = um(0.15);
                 c.devices = {
-                    {"MN1", Kind::nfet_lvt, "IN", kGnd, "D1", um(0.42), l15},
-                    {"MP1", Kind::pfet, "IN", kVdd, "D1", um(0.84), l15},
-                    {"MN2", Kind::nfet_lvt, "D1", kGnd, "OUT", um(0.42), l15},
-                    {"MP2", Kind::pfet, "D1", kVdd, "OUT", um(0.84), l15},
+                    {"MN1", Kind::nfet, "IN", kGnd, "D1", um(0.50), l15},
+                    {"MP1", Kind::pfet, "IN", kVdd, "D1", um(0.98), l15},
+                    {"MN2", Kind::nfet, "D1", kGnd, "OUT", um(0.63), l15},
+                    {"MP2", Kind::pfet, "D1", kVdd, "OUT", um(0.98), l15},
                 };
                 for (size_t i = 0; i < weights.size(); ++i) {
                     const std::string bit = "T" + std::to_string(i);
@@ -63,7 +71,7 @@ Recipe dly_trim_recipe() {
                     for (const char* node : {"D1", "OUT"})
                         for (int k = 0; k < weights[i]; ++k)
                             c.devices.push_back({"MC" + std::to_string(i) + node + std::to_string(k), Kind::pfet, node,
-                                                 bit, bit, um(0.98), um(0.28)});
+                                                 bit, bit, um(std::string(node) == "D1" ? 0.98 : 0.55), um(0.28)});
                 }
                 solve::Options o = a.solver;
                 if (bal != a.opts.end()) o.balance = {{"D1", "OUT"}};

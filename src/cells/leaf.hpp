@@ -50,6 +50,8 @@ Recipe endcap_recipe();
 Recipe ctrl_drv_recipe();
 Recipe cmmf_carry_recipe();
 Recipe dly_trim_recipe();
+Recipe pulsegen_recipe();
+Recipe enable_recipe();
 Recipe cmmf_sum_recipe();
 Recipe maj3i_recipe();
 Recipe mf5_sum_recipe();

@@ -72,6 +72,13 @@ Layout draw_placed(const Circuit& c, const solve::Placement& p, const rules::Fra
 
     Layout l(c.name, W, f.height);
     draw_frame(l, f, t, Implants::logic);
+    // LVTN as a full-width band over the nfet half (like NSDM): Magic's own LVTN stops
+    // inside the cell and leaves lvtn.2 gaps between mirrored rows that share VGND.
+    int lvt = 0, nfets = 0;
+    for (const Device& d : c.devices)
+        if (is_n(d.kind)) nfets++, lvt += d.kind == Kind::nfet_lvt;
+    if (lvt > 0 && lvt != nfets) throw std::invalid_argument(c.name + ": mixes lvt and standard nfets; the LVTN band would cover both");
+    if (lvt > 0) l.hint("LVTN", {0, -f.well_ext, W, f.nsdm_y1});
 
     // Count gate and diffusion pins per net (for contact-less shared nodes).
     std::map<std::string, int> gates, terms;

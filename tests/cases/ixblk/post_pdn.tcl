@@ -1,0 +1,2 @@
+set ::env(IX_PDN_PHASE) post
+source [file join [file dirname [info script]] pdn_dont_touch.tcl]

@@ -1,0 +1,25 @@
+# Cell count, area and the use of our cells in the routed block. Env: none; paths from the repo root.
+read_db build/views/orfs/results/sky130hd/ixblk/base/6_final.odb
+set block [ord::get_db_block]
+set n 0
+array set per {}
+set ours {tap fill_1 fill_2 endcap ctrl_drv_1 ctrl_drv_4 cmmf_carry}
+foreach inst [$block getInsts] {
+    incr n
+    set m [[$inst getMaster] getName]
+    if {[lsearch $ours $m] >= 0} { incr per($m) } else { incr per(kit) }
+}
+set die [$block getDieArea]
+set core [$block getCoreArea]
+set dbu [$block getDefUnits]
+proc um2 {r dbu} { expr {double([$r dx]) * [$r dy] / $dbu / $dbu} }
+puts [format "BLOCK instances %d" $n]
+foreach k [lsort [array names per]] { puts [format "BLOCK cell %s %d" $k $per($k)] }
+puts [format "BLOCK die_area_um2 %.1f" [um2 $die $dbu]]
+puts [format "BLOCK core_area_um2 %.1f" [um2 $core $dbu]]
+set a 0.0
+foreach inst [$block getInsts] {
+    set m [$inst getMaster]
+    set a [expr {$a + double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}]
+}
+puts [format "BLOCK cell_area_um2 %.1f" $a]

@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""LEF pins against the layout: every LEF pin rectangle must lie on drawn geometry of its
+layer in the cell's .mag, every .mag port must be a LEF pin whose geometry covers the port
+label (or the label must sit on another pin's geometry: Magic merges ports of one net, e.g.
+VPB into VPWR in a tap), SIZE must equal the FIXED_BBOX and the pin directions must match the
+port classes.
+
+  python3 views/lefcheck.py --lef FILE.lef --mag DIR --cells "a b c" [--result build/results/X.txt --name N]
+
+Prints one line "PASS lef_pins <subject>" or "FAIL lef_pins <subject>: reason"; exit 0/1.
+"""
+import argparse, re, sys
+from pathlib import Path
+
+# Magic type -> LEF layers it contributes to (contacts carry the layers they join).
+MAG2LEF = {
+    "locali": ["li1"], "viali": ["li1", "met1"], "ndiffc": ["li1"], "pdiffc": ["li1"],
+    "polycont": ["li1"], "psubdiffcont": ["li1"], "nsubdiffcont": ["li1"], "metal1": ["met1"],
+    "via": ["met1", "met2"], "metal2": ["met2"], "nwell": ["nwell"], "pwell": ["pwell"],
+}
+DIRS = {"input": "INPUT", "output": "OUTPUT", "bidirectional": "INOUT", "inout": "INOUT"}
+
+
+def read_mag(path):
+    rects, labels, props, layer = {}, [], {}, None
+    lines = Path(path).read_text().splitlines()
+    i = 0
+    while i < len(lines):
+        t = lines[i].split()
+        if not t:
+            i += 1
+            continue
+        if t[0] == "<<":
+            layer = t[1]
+        elif t[0] == "rect" and layer in MAG2LEF:
+            r = tuple(int(x) for x in t[1:5])
+            for L in MAG2LEF[layer]:
+                rects.setdefault(L, []).append(r)
+        elif t[0] == "flabel" or t[0] == "rlabel":
+            lay = t[1]
+            xy = [int(x) for x in (t[3:7] if t[0] == "flabel" else t[2:6])]
+            name = t[-1]
+            port = None
+            if i + 1 < len(lines) and lines[i + 1].startswith("port"):
+                pt = lines[i + 1].split()
+                port = {"cls": pt[3] if len(pt) > 3 else "", "dir": pt[4] if len(pt) > 4 else ""}
+                i += 1
+            labels.append({"name": name, "layer": (MAG2LEF.get(lay) or [lay])[0], "rect": tuple(xy), "port": port})
+        elif t[0] == "string":
+            props[t[1]] = t[2:]
+        i += 1
+    return rects, labels, props
+
+
+def read_lef(path):
+    macros, cur, pin, layer = {}, None, None, None
+    for ln in Path(path).read_text().splitlines():
+        t = ln.replace(";", " ").split()
+        if not t:
+            continue
+        if t[0] == "MACRO":
+            cur = macros.setdefault(t[1], {"pins": {}, "size": None})
+        elif cur is None:
+            continue
+        elif t[0] == "SIZE":
+            cur["size"] = (float(t[1]), float(t[3]))
+        elif t[0] == "PIN":
+            pin = cur["pins"].setdefault(t[1], {"rects": [], "dir": None, "use": None})
+        elif t[0] == "END" and pin is not None and len(t) > 1 and t[1] in cur["pins"]:
+            pin = None
+        elif t[0] == "OBS":
+            pin = None
+        elif pin is not None and t[0] == "DIRECTION":
+            pin["dir"] = t[1]
+        elif pin is not None and t[0] == "USE":
+            pin["use"] = t[1]
+        elif t[0] == "LAYER":
+            layer = t[1]
+        elif pin is not None and t[0] == "RECT":
+            pin["rects"].append((layer, tuple(round(float(x) * 200) for x in t[1:5])))
+        elif t[0] == "END" and len(t) > 1 and cur is not None and t[1] not in cur["pins"] and t[1] != "LIBRARY":
+            pass
+    return macros
+
+
+def covered(r, union):
+    """True if rectangle r is fully covered by the union of rectangles."""
+    x0, y0, x1, y1 = r
+    cand = [u for u in union if u[0] < x1 and u[2] > x0 and u[1] < y1 and u[3] > y0]
+    xs = sorted({x0, x1} | {min(max(u[0], x0), x1) for u in cand} | {min(max(u[2], x0), x1) for u in cand})
+    ys = sorted({y0, y1} | {min(max(u[1], y0), y1) for u in cand} | {min(max(u[3], y0), y1) for u in cand})
+    for a, b in zip(xs, xs[1:]):
+        for c, d in zip(ys, ys[1:]):
+            if a == b or c == d:
+                continue
+            cx, cy = (a + b) / 2, (c + d) / 2
+            if not any(u[0] <= cx <= u[2] and u[1] <= cy <= u[3] for u in cand):
+                return False
+    return True
+
+
+def touches(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def check_cell(cell, macro, magpath):
+    errs = []
+    rects, labels, props = read_mag(magpath)
+    bb = [int(x) for x in props.get("FIXED_BBOX", [])]
+    if len(bb) == 4 and macro["size"] != ((bb[2] - bb[0]) / 200, (bb[3] - bb[1]) / 200):
+        errs.append(f"SIZE {macro['size']} != FIXED_BBOX {bb}")
+    for pname, p in sorted(macro["pins"].items()):
+        if not p["rects"]:
+            errs.append(f"pin {pname} has no geometry")
+        for layer, r in p["rects"]:
+            if not covered(r, rects.get(layer, [])):
+                errs.append(f"pin {pname} {layer} rect {[x / 200 for x in r]} is not on drawn {layer}")
+    for lab in labels:
+        if lab["port"] is None:
+            continue
+        n = lab["name"]
+        if n in macro["pins"]:
+            p = macro["pins"][n]
+            if not any(l == lab["layer"] and touches(r, lab["rect"]) for l, r in p["rects"]):
+                errs.append(f"pin {n}: no {lab['layer']} geometry at its port label {[x / 200 for x in lab['rect']]}")
+            want = DIRS.get(lab["port"]["dir"])
+            if want and p["dir"] != want:
+                errs.append(f"pin {n}: DIRECTION {p['dir']} != port {want}")
+            use = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND"}.get(lab["port"]["cls"])
+            if use and p["use"] != use:
+                errs.append(f"pin {n}: USE {p['use']} != port {use}")
+        else:
+            hosts = [q for q, p in macro["pins"].items()
+                     if any(l == lab["layer"] and touches(r, lab["rect"]) for l, r in p["rects"])]
+            if not hosts:
+                errs.append(f"port {n} has no LEF pin and no pin geometry at its label")
+    return errs
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--lef", required=True)
+    ap.add_argument("--mag", required=True)
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--subject", default="ixslice")
+    ap.add_argument("--check", default="lef-pins")
+    ap.add_argument("--result")
+    a = ap.parse_args()
+    macros = read_lef(a.lef)
+    errs = []
+    for cell in a.cells.split():
+        if cell not in macros:
+            errs.append(f"{cell}: no MACRO")
+            continue
+        errs += [f"{cell}: {e}" for e in check_cell(cell, macros[cell], Path(a.mag) / f"{cell}.mag")]
+    line = f"PASS {a.check} {a.subject}" if not errs else f"FAIL {a.check} {a.subject}: " + "; ".join(errs[:4]) + \
+        (f" (+{len(errs) - 4} more)" if len(errs) > 4 else "")
+    print(line)
+    if a.result:
+        Path(a.result).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.result).write_text(line + "\n")
+    sys.exit(0 if not errs else 1)
+
+
+if __name__ == "__main__":
+    main()

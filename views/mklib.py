@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Write one Liberty file from the characterisation JSONs of one corner.
+
+  python3 views/mklib.py --corner tt|ss --lef lef/ixslice.lef --json DIR --cells "..." --out lib/X.lib
+
+Power/ground pins come from the LEF (Magic merges VPB/VNB into VPWR/VGND in tap and endcap,
+so those carry two pg_pins); areas from the LEF SIZE. Cells without a JSON (tap, fill, endcap)
+get pg_pins and area only. Fixed number formats: ns %.5f, pF %.6f, pJ %.6f, nW %.5f.
+"""
+import argparse, json, sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lefcheck import read_lef  # noqa: E402
+
+CORNERS = {"tt": ("tt_025C_1v80", 1.8, 25.0), "ss": ("ss_100C_1v60", 1.6, 100.0)}
+PHYS_ONLY = {"tap", "endcap"}
+
+
+def f5(x):
+    return f"{x:.5f}"
+
+
+def f6(x):
+    return f"{x:.6f}"
+
+
+def idx(vals, f=f5):
+    return '"' + ", ".join(f(v) for v in vals) + '"'
+
+
+def table(kind, tmpl, i1, i2, vals, ind, fmt=f5, f2=f6):
+    o = [f"{ind}{kind} ({tmpl}) {{", f"{ind}  index_1 ({idx(i1)});"]
+    if i2 is not None:
+        o.append(f"{ind}  index_2 ({idx(i2, f2)});")
+        rows = ['"' + ", ".join(fmt(v) for v in r) + '"' for r in vals]
+        sep = ", \\\n" + ind + "          "
+        o.append(f"{ind}  values ({sep.join(rows)});")
+    else:
+        o.append(f"{ind}  values ({idx(vals, fmt)});")
+    o.append(f"{ind}}}")
+    return o
+
+
+def lef_pg(macro):
+    """pg pins from LEF pins with USE POWER/GROUND: nwell/pwell-only pins are bias pins."""
+    pg = []
+    for name, p in macro["pins"].items():
+        if p["use"] not in ("POWER", "GROUND"):
+            continue
+        layers = {l for l, _ in p["rects"]}
+        if layers == {"nwell"}:
+            t = "nwell"
+        elif layers == {"pwell"}:
+            t = "pwell"
+        else:
+            t = "primary_power" if p["use"] == "POWER" else "primary_ground"
+        pg.append((name, t))
+    order = {"primary_power": 0, "primary_ground": 1, "nwell": 2, "pwell": 3}
+    return sorted(pg, key=lambda x: order[x[1]])
+
+
+def pg_block(pg):
+    o = []
+    names = {t: n for n, t in pg}
+    for n, t in pg:
+        o += [f"    pg_pin ({n}) {{", f"      pg_type : {t};", f"      voltage_name : {n};"]
+        if t == "primary_power" and "nwell" in names:
+            o.append(f"      related_bias_pin : {names['nwell']};")
+        if t == "primary_ground" and "pwell" in names:
+            o.append(f"      related_bias_pin : {names['pwell']};")
+        if t in ("nwell", "pwell"):
+            o.append("      physical_connection : device_layer;")
+        o.append("    }")
+    return o
+
+
+def sig_pin_head(name, direction, pg, extra=()):
+    names = {t: n for n, t in pg}
+    o = [f"    pin ({name}) {{", f"      direction : {direction};",
+         f"      related_power_pin : {names['primary_power']};", f"      related_ground_pin : {names['primary_ground']};"]
+    if "nwell" in names and "pwell" in names:
+        o.append(f'      related_bias_pin : "{names["nwell"]} {names["pwell"]}";')
+    return o + [f"      {e}" for e in extra]
+
+
+def cap_lines(c):
+    return [f"capacitance : {f6((c['rise'] + c['fall']) / 2)};", f"rise_capacitance : {f6(c['rise'])};",
+            f"fall_capacitance : {f6(c['fall'])};", "max_transition : 1.50000;"]
+
+
+def leak_lines(leak):
+    o = []
+    for w in sorted(leak):
+        o += ["    leakage_power () {", f'      when : "{w}";', f"      value : {f5(leak[w])};", "    }"]
+    avg = sum(leak.values()) / len(leak)
+    return [f"    cell_leakage_power : {f5(avg)};"] + o
+
+
+def comb_cell(j, pg):
+    s, l, T = j["slews"], j["loads"], j["tables"]
+    inp = next(iter(j["pin_cap"]))
+    o = leak_lines(j["leak"])
+    o += sig_pin_head(inp, "input", pg, cap_lines(j["pin_cap"][inp])) + ["    }"]
+    o += sig_pin_head("X", "output", pg, [f'function : "{inp}";', f"max_capacitance : {f6(l[-1])};"])
+    o += ["      timing () {", f'        related_pin : "{inp}";', "        timing_sense : positive_unate;",
+          "        timing_type : combinational;"]
+    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        o += table(k, "delay_6x6", s, l, T[k], "        ")
+    o += ["      }", "      internal_power () {", f'        related_pin : "{inp}";']
+    for k in ("rise_power", "fall_power"):
+        o += table(k, "power_6x6", s, l, T[k], "        ", f6)
+    o += ["      }", "    }"]
+    return o
+
+
+def cmmf_cell(j, pg):
+    s, l, T, cs = j["slews"], j["loads"], j["tables"], j["cslews"]
+    o = leak_lines(j["leak"])
+    o += ['    ff (IQ, IQN) {', '      clocked_on : "PC";', '      next_state : "IQ | (A & B) | (A & C) | (B & C)";',
+          '      clear : "!EN";', "    }"]
+    for p in "ABC":
+        o += sig_pin_head(p, "input", pg, cap_lines(j["pin_cap"][p]))
+        o += ["      timing () {", '        related_pin : "PC";', "        timing_type : setup_rising;"]
+        o += table("rise_constraint", "constraint_3x3", cs, cs, j["setup"][f"{p}_rise"], "        ", f5, f5)
+        o += table("fall_constraint", "constraint_3x3", cs, cs, j["setup"][f"{p}_fall"], "        ", f5, f5)
+        o += ["      }", "    }"]
+    o += sig_pin_head("EN", "input", pg, cap_lines(j["pin_cap"]["EN"])) + ["    }"]
+    e = j["pc_noflip_energy"] / 2
+    o += sig_pin_head("PC", "input", pg, ["clock : true;"] + cap_lines(j["pin_cap"]["PC"]))
+    o += ["      timing () {", '        related_pin : "PC";', "        timing_type : min_pulse_width;"]
+    o += table("rise_constraint", "mpw_3", cs, None, j["mpw_pc"], "        ")
+    o += ["      }", "      internal_power () {", f"        rise_power (scalar) {{ values (\"{f6(e)}\"); }}",
+          f"        fall_power (scalar) {{ values (\"{f6(e)}\"); }}", "      }", "    }"]
+    for out, fn, edge_pc, edge_en in (("CO", "IQ", "rise", "fall"), ("CON", "IQN", "fall", "rise")):
+        t = T[out]
+        o += sig_pin_head(out, "output", pg, [f'function : "{fn}";', f"max_capacitance : {f6(l[-1])};"])
+        o += ["      timing () {", '        related_pin : "PC";', "        timing_sense : non_unate;",
+              "        timing_type : rising_edge;"]
+        o += table(f"cell_{edge_pc}", "delay_6x6", s, l, t["pc_d"], "        ")
+        o += table(f"{edge_pc}_transition", "delay_6x6", s, l, t["pc_t"], "        ")
+        o += ["      }", "      timing () {", '        related_pin : "EN";']
+        if out == "CO":
+            o += ["        timing_sense : positive_unate;", "        timing_type : clear;"]
+        else:
+            o += ["        timing_sense : negative_unate;", "        timing_type : preset;"]
+        o += table(f"cell_{edge_en}", "delay_6x6", s, l, t["en_d"], "        ")
+        o += table(f"{edge_en}_transition", "delay_6x6", s, l, t["en_t"], "        ")
+        o += ["      }"]
+        if out == "CO":          # the whole evaluate / precharge energy is booked on CO only
+            o += ["      internal_power () {", '        related_pin : "PC";']
+            o += table("rise_power", "power_6x6", s, l, t["pc_e"], "        ", f6)
+            o += ["      }", "      internal_power () {", '        related_pin : "EN";']
+            o += table("fall_power", "power_6x6", s, l, t["en_e"], "        ", f6)
+            o += ["      }"]
+        o += ["    }"]
+    return o
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--corner", required=True, choices=sorted(CORNERS))
+    ap.add_argument("--lef", required=True)
+    ap.add_argument("--json", required=True)
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    name, v, temp = CORNERS[a.corner]
+    macros = read_lef(a.lef)
+    o = [f"/* ixslice row cells, {name}: characterised in ngspice on Magic-extracted R+C netlists",
+         "   (views/char.py); generated by views/mklib.py, do not edit. */",
+         f"library (ixslice_{name}) {{", "  technology (cmos);", "  delay_model : table_lookup;",
+         '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
+         '  pulling_resistance_unit : "1kohm";', '  leakage_power_unit : "1nW";',
+         "  capacitive_load_unit (1, pf);",
+         "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
+         "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_upper_threshold_pct_rise : 80;", "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_derate_from_library : 1;", "  default_max_transition : 1.5;",
+         "  nom_process : 1;", f"  nom_temperature : {temp:.1f};", f"  nom_voltage : {v:.2f};",
+         f"  operating_conditions ({name}) {{", "    process : 1;", f"    temperature : {temp:.1f};",
+         f"    voltage : {v:.2f};", "    tree_type : balanced_tree;", "  }",
+         f"  default_operating_conditions : {name};",
+         f"  voltage_map (VPWR, {v:.2f});", "  voltage_map (VGND, 0.00);",
+         f"  voltage_map (VPB, {v:.2f});", "  voltage_map (VNB, 0.00);",
+         "  lu_table_template (delay_6x6) {", "    variable_1 : input_net_transition;",
+         "    variable_2 : total_output_net_capacitance;",
+         '    index_1 ("1, 2, 3, 4, 5, 6");', '    index_2 ("1, 2, 3, 4, 5, 6");', "  }",
+         "  power_lut_template (power_6x6) {", "    variable_1 : input_transition_time;",
+         "    variable_2 : total_output_net_capacitance;",
+         '    index_1 ("1, 2, 3, 4, 5, 6");', '    index_2 ("1, 2, 3, 4, 5, 6");', "  }",
+         "  lu_table_template (constraint_3x3) {", "    variable_1 : related_pin_transition;",
+         "    variable_2 : constrained_pin_transition;",
+         '    index_1 ("1, 2, 3");', '    index_2 ("1, 2, 3");', "  }",
+         "  lu_table_template (mpw_3) {", "    variable_1 : related_pin_transition;",
+         '    index_1 ("1, 2, 3");', "  }"]
+    for cell in a.cells.split():
+        if cell not in macros:
+            sys.exit(f"mklib: {cell} not in {a.lef}")
+        m = macros[cell]
+        pg = lef_pg(m)
+        o += [f"  cell ({cell}) {{", f"    area : {m['size'][0] * m['size'][1]:.4f};"]
+        jf = Path(a.json) / f"{cell}_{a.corner}.json"
+        if cell in PHYS_ONLY or not jf.exists():
+            if cell not in PHYS_ONLY and not cell.startswith("fill"):
+                sys.exit(f"mklib: no characterisation for {cell}: {jf}")
+            o += ["    dont_touch : true;", "    dont_use : true;", "    cell_leakage_power : 0.00000;"]
+            o += pg_block(pg)
+        else:
+            j = json.loads(jf.read_text())
+            o += pg_block(pg)
+            o += comb_cell(j, pg) if j["kind"] == "comb" else cmmf_cell(j, pg)
+        o.append("  }")
+    o.append("}")
+    Path(a.out).write_text("\n".join(o) + "\n")
+
+
+if __name__ == "__main__":
+    main()

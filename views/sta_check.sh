@@ -1,0 +1,19 @@
+#!/bin/bash
+# sta_check.sh LIB LOG SUBJECT RESULT: OpenSTA reads LIB (alone) with views/sta.tcl; PASS when
+# there is no warning or error and the reports show paths through cmmf_carry and the drivers.
+lib=$1 log=$2 subj=$3 res=$4
+here=$(cd "$(dirname "$0")" && pwd)
+mkdir -p "$(dirname "$log")" "$(dirname "$res")"
+LIB=$lib sta -no_init -no_splash -exit "$here/sta.tcl" > "$log" 2>&1
+rc=$?
+why=""
+[ $rc -ne 0 ] && why="sta exit $rc"
+w=$(grep -ciE "warning|error" "$log")
+[ "$w" -ne 0 ] && why="${why:+$why; }$w warning/error lines: $(grep -iE -m1 'warning|error' "$log")"
+grep -q STA_DONE "$log" || why="${why:+$why; }no STA_DONE"
+for p in "u4/CO" "u4/A" "u2/X" "u3/X" "u6/X" "u4/CON"; do
+  grep -q " $p " "$log" || grep -q " $p (" "$log" || why="${why:+$why; }no $p in the paths"
+done
+grep -q "setup time" "$log" || why="${why:+$why; }no setup check of u4/A"
+if [ -z "$why" ]; then echo "PASS sta $subj" > "$res"; else echo "FAIL sta $subj: $why" > "$res"; fi
+cat "$res"
