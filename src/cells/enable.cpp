@@ -6,9 +6,12 @@
 // input devices (gate EN, high during evaluation): the carry's slowest flip, two
 // inputs on against the keeper's ~1.55 units. A 1.5-unit reference never beats
 // that keeper (it stalled at ss 1.8 V in simulation: ENO never rose).
-// X -> INV3 -> ENO (= CO). INV3 has a strong nfet and a weak pfet: its low threshold makes
-// ENO rise only when X is well past the latch threshold, the margin after the carry's CO.
-// Completion after the carry: checks/sim/pulse_bench.py.
+// CO carries five gate-capacitor loads (n 0.65 + p 0.98, channel on the rail; about 10 fF,
+// twice the 5 fF CO load the carry is checked with): the replica's keeper turns off
+// later than the carry's, which is the timing margin. X -> INV3 ->
+// ENO (= CO); INV3 has a strong nfet and a weak pfet, so ENO rises only when X is well
+// past the latch threshold. Margin after the carry's CO (extracted, tt/ss, 1.8/1.2 V):
+// 14-23 % of the EN -> CO time (checks/sim/pulse_bench.py). Loads on X instead gave less.
 #include "cells/circuit.hpp"
 #include "cells/leaf.hpp"
 
@@ -37,13 +40,14 @@ Recipe enable_recipe() {
                     {"MI2N", Kind::nfet_lvt, "CO", kGnd, "X", n42, um(0.28)},  // INV2: keeper
                     {"MI2P0", Kind::pfet, "CO", kVdd, "X", p98, l15},
                     {"MI2P1", Kind::pfet, "CO", kVdd, "X", p98, l15},
-                    {"MLXN", Kind::nfet_lvt, "X", kGnd, kGnd, n65, l15},  // extra load on X (margin)
-                    {"MLXP", Kind::pfet, "X", kVdd, kVdd, p98, l15},
-                    {"MLCN", Kind::nfet_lvt, "CO", kGnd, kGnd, n65, l15},  // CO load (as the carry's CO)
-                    {"MLCP", Kind::pfet, "CO", kVdd, kVdd, p98, l15},
                     {"MI3N", Kind::nfet_lvt, "X", kGnd, "ENO", n65, l15},  // INV3: X -> ENO, low threshold
                     {"MI3P", Kind::pfet, "X", kVdd, "ENO", n42, l15},
                 };
+                for (int i = 0; i < 5; ++i) {  // gate-capacitor loads on CO (timing margin)
+                    const std::string k = std::to_string(i);
+                    c.devices.push_back({"MLCN" + k, Kind::nfet_lvt, "CO", kGnd, kGnd, n65, l15});
+                    c.devices.push_back({"MLCP" + k, Kind::pfet, "CO", kVdd, kVdd, p98, l15});
+                }
                 return solve_and_draw(c, a.solver, f, t);
             }};
 }

@@ -1,0 +1,129 @@
+"""Shared pieces of the ixslice timing benches (trim_bench, pulse_bench, drive_bench).
+
+* read_spice: the .subckt blocks of a netlist (schematic or Magic-extracted), with their ports.
+* Inst: one instance line connected BY PORT NAME (extracted netlists reorder ports, add
+  VSUBS, may merge VPB/VNB into VPWR/VGND).
+* run: one ngspice batch transient, waveforms written with wrdata and read back.
+* cross: interpolated threshold crossings of a waveform.
+Every deck sets `.option rshunt=1e12` (a 1 Tohm shunt on every node) so that a cut, floating
+node is simulated as a defined (leaking) node instead of stopping ngspice; its effect on a
+driven node is nil (1.8 V / 1e12 = 1.8 pA).
+"""
+import os, re, subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+# The combined (continuous) models stop ngspice-45 at ss on pfet_01v8_hvt bin 46
+# (W 0.42 L 0.5: "Dsub is negative", BSIM4 fatal) -- the kit's dlygate4sd3_1 uses it.
+# Kit reference cells fall back to the binned ngspice library when that happens.
+LIB_LEGACY = f"{PDK_ROOT}/sky130A/libs.tech/ngspice/sky130.lib.spice"
+KIT_SPICE = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+POWER = ["VPWR", "VGND", "VPB", "VNB"]
+SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
+
+
+def read_spice(path):
+    """Return (text of all .subckt blocks, {lower name: (name, [ports])}, .param/.option lines)."""
+    raw = Path(path).read_text(errors="replace").splitlines()
+    lines = []
+    for ln in raw:
+        s = ln.rstrip()
+        if s.lstrip().startswith("+") and lines:
+            lines[-1] += " " + s.lstrip()[1:]
+        else:
+            lines.append(s)
+    keep, subs, opts, depth = [], {}, [], 0
+    for ln in lines:
+        low = ln.strip().lower()
+        if low.startswith(".subckt"):
+            tok = ln.split()
+            subs[tok[1].lower()] = (tok[1], [t for t in tok[2:] if "=" not in t])
+            depth += 1
+            keep.append(ln)
+        elif low.startswith(".ends"):
+            depth -= 1
+            keep.append(ln)
+        elif depth > 0:
+            keep.append(ln)
+        elif low.startswith((".param", ".option")):
+            opts.append(ln)
+    return "\n".join(keep), subs, opts
+
+
+def inst(name, cell, ports, nets):
+    """Instance line of `cell` (ports as in its .subckt) with nets given by port name.
+    VPB/VNB missing from nets default to VPWR/VGND; substrate aliases go to VGND;
+    any other unknown port is left on its own node with a 1e12 ohm leak."""
+    nodes, extra = [], []
+    up = {k.upper(): v for k, v in nets.items()}
+    up.setdefault("VPB", up.get("VPWR"))
+    up.setdefault("VNB", up.get("VGND"))
+    for p in ports:
+        P = p.upper()
+        if P in up and up[P] is not None:
+            nodes.append(up[P])
+        elif P in SUBSTRATE:
+            nodes.append(up["VGND"])
+        else:
+            n = name + "_open_" + re.sub(r"\W", "_", p)
+            nodes.append(n)
+            extra.append(f"R{n} {n} 0 1e12")
+    missing = [k for k in up if k not in (p.upper() for p in ports) and k not in ("VPB", "VNB")]
+    if missing:
+        raise ValueError(f"{cell}: port(s) {' '.join(missing)} not on its .subckt line")
+    return "\n".join(extra + [f"X{name} {' '.join(nodes)} {cell}"])
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g}p {v:.6g}" for t, v in points) + ")"
+
+
+def run(deck, wd, tag, vecs, tstop_ps, step_ps, maxstep_ps):
+    """Run one transient; return {vector: list} with 'time' in seconds, or raise."""
+    wd = Path(wd)
+    wave = wd / f"{tag}.wave"
+    if wave.exists():
+        wave.unlink()
+    ctl = (".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+           f"tran {step_ps:g}p {tstop_ps:g}p 0 {maxstep_ps:g}p\n"
+           f"wrdata {wave.name} {' '.join(vecs)}\n.endc\n.end\n")
+    f = wd / f"{tag}.sp"
+    f.write_text(deck + ctl)
+    r = subprocess.run(["ngspice", "-b", f.name], capture_output=True, text=True, cwd=wd)
+    (wd / f"{tag}.log").write_text(r.stdout + r.stderr)
+    if not wave.exists():
+        why = [l.strip() for l in (r.stdout + r.stderr).splitlines()
+               if "rror" in l or "atal" in l or "too small" in l or "abort" in l]
+        raise RuntimeError(f"ngspice {tag} failed: " + " | ".join(why[:4]))
+    rows = [l.split() for l in wave.read_text().splitlines() if l.strip()]
+    head = [h.lower() for h in rows[0]]
+    cols = {h: [] for h in head}
+    for r_ in rows[1:]:
+        for h, x in zip(head, r_):
+            cols[h].append(float(x))
+    if cols["time"][-1] < 0.999 * tstop_ps * 1e-12:
+        raise RuntimeError(f"ngspice {tag} stopped at {cols['time'][-1]:.3g} s")
+    return cols
+
+
+def cross(ts, vs, level, rising, t_after=0.0):
+    """First time >= t_after where vs crosses level in the given direction (None if never)."""
+    for i in range(1, len(ts)):
+        if ts[i] < t_after:
+            continue
+        a, b = vs[i - 1], vs[i]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            if ts[i - 1] < t_after:
+                continue
+            return ts[i - 1] + (level - a) / (b - a) * (ts[i] - ts[i - 1])
+    return None
+
+
+def window(ts, vs, t0, t1):
+    return [v for t, v in zip(ts, vs) if t0 <= t <= t1]
+
+
+def header(lib, corner):
+    return f"* ixslice timing bench\n.lib {lib} {corner}\n.option temp=27 rshunt=1e12\n"
