@@ -96,7 +96,7 @@ def columns(a, drivers, caps, corner, wd):
                     deck += f"R{tag}_{r} c{tag}_{r} c{tag}_{r + 1} {ROW_R}\nC{tag}_{r} c{tag}_{r + 1} 0 {crow:.4g}\n"
                 vecs.append(f"v(c{tag}_{rows})")
                 tags.append((v, di, rows, tag))
-    W = tb.run(deck, wd, f"cols_{corner}", vecs, tstop, 2, 10)
+    W = tb.run(deck, wd, f"cols_{corner}", vecs, tstop, 5, 20)
     res = []
     for v, di, rows, tag in tags:
         ts = tscale(v)

@@ -107,10 +107,16 @@ Summary:
 Checks:
 {gen('trim')}
 
+Planted fault (trim bits 0 and 2 swapped inside the cell, schematic), must make the bench FAIL:
+{chr(10).join('    ' + l for l in checks['faults'] if 'trim_swap02' in l)}
+
 Layout model, `ixslice leaf dly_trim --weights 1,2,4` without / with `--balance rf`:
 
     {chr(10).join('    ' + l for l in wiring['plain']).strip()}
     {chr(10).join('    ' + l for l in wiring['balance']).strip()}
+
+{"The two solutions have the same wiring: the model already balances D1 and OUT for this recipe."
+ if wiring['plain'][1:] == wiring['balance'][1:] else "The wiring differs between the two solutions (above)."}
 """
     (out / "dly_trim_1_2_4.md").write_text(txt)
 
@@ -135,8 +141,8 @@ ideal, long PC; bound 1.25 t_eval <= width <= 4 t_eval. Times from EN 50 %.
 Checks:
 {gen('pulse')}
 
-Planted fault (inner delay node D4 cut, schematic), must FAIL:
-{gen('faults')}
+Planted fault (inner delay node D4 cut, on the schematic), must make the bench FAIL:
+{chr(10).join('    ' + l for l in checks['faults'] if 'pulse_cut' in l)}
 """
     (out / "pulsegen.md").write_text(ptxt)
     etxt = f"""# enable: self-timed stage enable ENO
