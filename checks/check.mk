@@ -10,6 +10,7 @@
 #   wrap/<w>        wrapper .mag only (no result line)
 #   dmg-space-<layer>-magic/<leaf>, dmg-space-<layer>-klayout/<leaf>, dmg-contact-lvs/<leaf>,
 #   dmg-swap-lvs/<leaf>   damaged copies; PASS when the checker catches the damage
+#   dmg-node-lvs/<leaf>   the only contact of an internal node removed (leaves with CHK_NODE_<leaf>)
 # `check` runs everything and prints the summary; `check-clean` removes the check outputs.
 # The `<check>/<subject>` targets always rerun; the result files rerun only when out of date.
 
@@ -32,6 +33,8 @@ CHK_SPACE_LAYERS ?= metal1 poly
 CHK_CONTACT_LABEL ?= A
 CHK_SWAP          ?= A X
 CHK_SWAP_cmmf_carry ?= A EN
+# point (um) on an internal node's contact whose removal splits that node (damage.py nodes lists them)
+CHK_NODE_cmmf_carry ?= 1.200 0.495
 # wrappers: rows separated by |, odd rows mirrored
 CHK_WRAPS ?= w_taps w_row w_block2 w_kit
 CHK_ROWS_w_taps   ?= tap tap tap tap
@@ -127,6 +130,14 @@ $(CHK_R)/dmg-swap-lvs__$(1).txt dmg-swap-lvs/$(1): $(CHK_D)/swap/$(1)/$(1).mag $
 	@CHK_NAME=dmg-swap-lvs $(CHK_RUN) caught-lvs $(1) $$< $(CHK_SCH)/$(1).sch.spice $(CHK_R)/lvs__$(1).txt $$(CHK_OK)
 CHK_RESULTS += $(CHK_R)/dmg-contact-lvs__$(1).txt $(CHK_R)/dmg-swap-lvs__$(1).txt
 CHK_PHONY += dmg-contact-lvs/$(1) dmg-swap-lvs/$(1)
+$(if $(CHK_NODE_$(1)),
+$(CHK_D)/node/$(1)/$(1).mag: $(CHK_MAG)/$(1).mag $(CHK)/damage.py
+	$$(call CHK_DAMAGE,node $$< $$@ --at $(CHK_NODE_$(1)))
+$(CHK_R)/dmg-node-lvs__$(1).txt dmg-node-lvs/$(1): $(CHK_D)/node/$(1)/$(1).mag $(CHK_SCH)/$(1).sch.spice $(CHK_R)/lvs__$(1).txt $(CHK_SRC_LVS)
+	@CHK_NAME=dmg-node-lvs $(CHK_RUN) caught-lvs $(1) $$< $(CHK_SCH)/$(1).sch.spice $(CHK_R)/lvs__$(1).txt $$(CHK_OK)
+CHK_RESULTS += $(CHK_R)/dmg-node-lvs__$(1).txt
+CHK_PHONY += dmg-node-lvs/$(1)
+)
 endef
 $(foreach c,$(CHK_DMG),$(eval $(call CHK_DMG_T,$(c))))
 

@@ -12,6 +12,13 @@
       connection is gone.
   damage.py swap    IN.mag OUT.mag NAME1 NAME2
       Swap the text of two port labels.
+  damage.py node    IN.mag OUT.mag --at X Y
+      Remove the only contact (licon/mcon) that joins one piece of an INTERNAL node (no
+      port label) to the rest of it: the contact at X,Y um, or, if none is there, on the
+      node whose li1/met1 is at X,Y.  Refused unless the node is unlabelled and the cut
+      splits it (so LVS must see it).
+  damage.py nodes   IN.mag
+      List the internal nodes and, per node, the contacts whose removal splits it.
 Exit 1 (and no OUT) if the damage cannot be applied.  Coordinates in .mag units (0.005 um).
 """
 import argparse, os, re, sys
@@ -179,6 +186,105 @@ def contact(mag, label, at, ctype):
             kill = [k for k in kill if k[1] == ctype]
     if not kill:
         sys.exit(f"damage: no {ctype} contact found")
+    _remove_contact(mag, kill)
+    print(f"damage contact: removed {len(kill)} {ctype} rect(s) {[r for _, _, r in kill]}"
+          + (f" on net {label}" if label else ""))
+
+
+# conducting planes; a contact belongs to two, a transistor joins only its gate (poly)
+PLANES = {
+    "diff": DIFF,
+    "poly": {"poly", "polycont"},
+    "li": {"locali"} | set(LI_CONTACTS),
+    "m1": {"metal1", "viali", "via1", "m2contact"},
+}
+
+
+def minus(r, c):
+    """r minus c as up to four rects."""
+    if not overlap(r, c):
+        return [r]
+    out = []
+    if r[1] < c[1]: out.append([r[0], r[1], r[2], c[1]])
+    if c[3] < r[3]: out.append([r[0], c[3], r[2], r[3]])
+    y0, y1 = max(r[1], c[1]), min(r[3], c[3])
+    if r[0] < c[0]: out.append([r[0], y0, c[0], y1])
+    if c[2] < r[2]: out.append([c[2], y0, r[2], y1])
+    return out
+
+
+def joined(a, b):
+    """Rects share an edge piece or overlap (a corner alone does not connect)."""
+    ox = min(a[2], b[2]) - max(a[0], b[0])
+    oy = min(a[3], b[3]) - max(a[1], b[1])
+    return ox >= 0 and oy >= 0 and (ox > 0 or oy > 0)
+
+
+def nodes(rs):
+    """Electrical nodes of the paint: (pieces [(type, rect)], node id per piece).
+    Diffusion under a transistor is cut out, so each diffusion island is its own piece."""
+    fets = [r for _, t, r in rs if FET.search(t)]
+    pieces = []
+    for _, t, r in rs:
+        if t in DIFF and not t.endswith(("c", "cont")):
+            parts = [r]
+            for f in fets:
+                parts = [q for p in parts for q in minus(p, f)]
+            pieces += [(t, p) for p in parts]
+        elif any(t in pl for pl in PLANES.values()) or FET.search(t):
+            pieces.append((t, r))
+    planes = [{n for n, pl in PLANES.items() if t in pl} | ({"poly"} if FET.search(t) else set())
+              for t, _ in pieces]
+    up = list(range(len(pieces)))
+    def root(i):
+        while up[i] != i:
+            up[i] = up[up[i]]; i = up[i]
+        return i
+    for i in range(len(pieces)):
+        for j in range(i):
+            if planes[i] & planes[j] and joined(pieces[i][1], pieces[j][1]):
+                up[root(i)] = root(j)
+    return pieces, [root(i) for i in range(len(pieces))]
+
+
+def node_at(pieces, ids, x, y, types):
+    for (t, r), n in zip(pieces, ids):
+        if t in types and r[0] <= x <= r[2] and r[1] <= y <= r[3]:
+            return n
+    return None
+
+
+def port_nodes(mag, pieces, ids):
+    out = {}
+    for _, lt, r, name in labels(mag):
+        if lt in ("nwell", "pwell"):
+            continue
+        x, y = (r[0] + r[2]) // 2, (r[1] + r[3]) // 2
+        fam = PLANES["li"] if lt == "locali" else PLANES["m1"] if lt == "metal1" else {lt}
+        n = node_at(pieces, ids, x, y, fam)
+        if n is not None:
+            out[n] = name
+    return out
+
+
+def splitting_contacts(mag, node):
+    """Contact rects of `node` whose removal splits it (as _remove_contact would do)."""
+    rs = mag.rects()
+    pieces, ids = nodes(rs)
+    cons = [(i, t, r) for i, t, r in rs if t in CONTACTS and
+            node_at(pieces, ids, (r[0] + r[2]) // 2, (r[1] + r[3]) // 2, {t}) == node]
+    base = len(set(ids))
+    out = []
+    for i, t, r in cons:
+        trial = Mag.__new__(Mag)
+        trial.lines = list(mag.lines)
+        _remove_contact(trial, [(i, t, r)])
+        if len(set(nodes(trial.rects())[1])) > base:
+            out.append((i, t, r))
+    return out
+
+
+def _remove_contact(mag, kill):
     for i, t, r in sorted(kill, reverse=True):
         del mag.lines[i]
     for i, t, r in kill:
@@ -188,8 +294,42 @@ def contact(mag, label, at, ctype):
         mag.add("locali", r)
         if t == "viali":
             mag.add("metal1", r)
-    print(f"damage contact: removed {len(kill)} {ctype} rect(s) {[r for _, _, r in kill]}"
-          + (f" on net {label}" if label else ""))
+
+
+def internal_nodes(mag):
+    rs = mag.rects()
+    pieces, ids = nodes(rs)
+    ports = port_nodes(mag, pieces, ids)
+    return [n for n in dict.fromkeys(ids) if n not in ports
+            and any(t in CONTACTS for (t, _), m in zip(pieces, ids) if m == n)], pieces, ids
+
+
+def list_nodes(mag):
+    inner, pieces, ids = internal_nodes(mag)
+    for n in inner:
+        li = [r for (t, r), m in zip(pieces, ids) if m == n and t == "locali"]
+        cut = splitting_contacts(mag, n)
+        print(f"internal node: li1 {[[v / U for v in r] for r in li[:2]]}; only contacts: "
+              + (", ".join(f"{t} at {(r[0] + r[2]) / 2 / U:.3f} {(r[1] + r[3]) / 2 / U:.3f}" for _, t, r in cut) or "none"))
+
+
+def node_cut(mag, at):
+    x, y = (int(round(v * U)) for v in at)
+    rs = mag.rects()
+    pieces, ids = nodes(rs)
+    inner = internal_nodes(mag)[0]
+    hit = [(i, t, r) for i, t, r in rs if t in CONTACTS and r[0] <= x <= r[2] and r[1] <= y <= r[3]]
+    n = node_at(pieces, ids, x, y, {hit[0][1]} if hit else PLANES["li"] | PLANES["m1"])
+    if n is None or n not in inner:
+        sys.exit(f"damage: nothing or a port node at {at[0]} {at[1]} um (an internal node is needed)")
+    cut = splitting_contacts(mag, n)
+    if hit:
+        cut = [c for c in cut if c in hit]
+    if not cut:
+        sys.exit(f"damage: no contact of the node at {at[0]} {at[1]} um is its only link")
+    i, t, r = cut[0]
+    _remove_contact(mag, [cut[0]])
+    print(f"damage node: removed the only {t} {r} of the internal node at {at[0]} {at[1]} um")
 
 
 def swap(mag, n1, n2):
@@ -215,6 +355,9 @@ def main():
     c.add_argument("--layer", default=None)
     w = sub.add_parser("swap"); w.add_argument("inp"); w.add_argument("out")
     w.add_argument("names", nargs=2)
+    n = sub.add_parser("node"); n.add_argument("inp"); n.add_argument("out")
+    n.add_argument("--at", nargs=2, type=float, required=True)
+    l = sub.add_parser("nodes"); l.add_argument("inp")
     a = ap.parse_args()
     mag = Mag(a.inp)
     if a.kind == "space":
@@ -227,6 +370,11 @@ def main():
             sys.exit("damage: contact needs --label or --at")
         contact(mag, a.label, a.at, a.layer or ("polycont" if a.label else None))
         mag.write(a.out)
+    elif a.kind == "node":
+        node_cut(mag, a.at)
+        mag.write(a.out)
+    elif a.kind == "nodes":
+        list_nodes(mag)
     else:
         swap(mag, *a.names)
         mag.write(a.out)

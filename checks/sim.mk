@@ -3,22 +3,23 @@
 #   sim-tt/<leaf>, sim-ss/<leaf>  logic_bench.py on build/work/<leaf>/pex/<leaf>.rc.spice
 #                                 against the Verilog model (tt 1.8 V, ss 1.6 V);
 #                                 cells with no logic get the bench's DC test
-#   dmg-sim/<leaf>                the bench must fail the damaged netlists (checks/sim/damage.py)
+#   dmg-sim/<leaf>                the bench must fail the damaged netlists (checks/sim/damage.py;
+#                                 cmmf_carry and cmmf_sum: precharge cut, net swaps, weak keeper vs swing)
 #   dmg-droprule-{magic,klayout}/<leaf>  leaf solved with --drop-rule difftap.3: DRC must catch it
 #   cli                           bad input to ixslice (tests/cli.sh)
 
 SIM_MARGINS ?=                      # adder slices: checks/sim/margins.py truth (EN/pulse sequences)
 SIM_LEAVES  ?= $(filter-out $(SIM_MARGINS),$(CHK_LEAVES))
 SIM_LOW     ?= 1.2                   # the project's low supply (docs/frame.md)
-SIM_SWING   ?= cmmf_carry           # reduced-swing node checked too (bound in checks/sim/logic_bench.py)
-SIM_DMG     ?= cmmf_carry
+SIM_SWING   ?= cmmf_carry cmmf_sum  # reduced-swing node checked too (bound: logic_bench.py / margins.py)
+SIM_DMG     ?= cmmf_carry cmmf_sum
 DROP_LEAVES ?= cmmf_carry
 DROP_RULE   ?= difftap.3
 sim_pex = $(CHK_BUILD)/work/$(1)/pex/$(1).rc.spice
 
 # $(1) leaf, $(2) corner, $(3) vdd
 define SIM_T
-$(CHK_R)/sim-$(2)__$(1).txt sim-$(2)/$(1): $(CHK_R)/pex__$(1).txt cells/$(1).v checks/sim/logic_bench.py
+$(CHK_R)/sim-$(2)__$(1).txt sim-$(2)/$(1): $(CHK_R)/pex__$(1).txt cells/$(1).v checks/sim/logic_bench.py checks/sim/spice.py
 	@mkdir -p $(CHK_BUILD)/logs
 	@python3 checks/sim/logic_bench.py --cell $(1) --netlist $(call sim_pex,$(1)) --corner $(2) --vdd $(3) \
 	  $(if $(filter $(1),$(SIM_SWING)),--check-swing) --out $(abspath $(CHK_BUILD))/work/$(1)/sim-$(2) \
@@ -33,15 +34,15 @@ $(foreach c,$(SIM_LEAVES),$(eval $(call SIM_T,$(c),tt,1.8))$(eval $(call SIM_T,$
 # At the low supply the sequence runs 10x slower (evaluate pulse 10 ns: cmmf_sum needs 4.1 ns at ss 1.2 V).
 # $(1) leaf, $(2) corner, $(3) vdd, $(4) result name
 define MARGINS_T
-$(CHK_R)/$(4)__$(1).txt: $(CHK_R)/pex__$(1).txt cells/$(1).v checks/sim/margins.py
+$(CHK_R)/$(4)__$(1).txt: $(CHK_R)/pex__$(1).txt cells/$(1).v checks/sim/margins.py checks/sim/spice.py
 	@mkdir -p $(CHK_BUILD)/logs
 	@python3 checks/sim/margins.py truth --cell $(1) --netlist $(call sim_pex,$(1)) --corner $(2) --vdd $(3) \
-	  $(if $(findstring low,$(4)),--tscale 10) --out $(abspath $(CHK_BUILD))/work/$(1)/$(4) 2> $(CHK_BUILD)/logs/$(4)__$(1).log | tail -1 \
+	  $(if $(findstring low,$(4)),--tscale 10) $(if $(filter $(1),$(SIM_SWING)),--check-swing) --out $(abspath $(CHK_BUILD))/work/$(1)/$(4) 2> $(CHK_BUILD)/logs/$(4)__$(1).log | tail -1 \
 	  | sed 's/^\(PASS\|FAIL\) margins truth /\1 $(4) /' | tee $$@
 CHK_RESULTS += $(CHK_R)/$(4)__$(1).txt
 endef
 define FAULTS_T
-$(CHK_R)/dmg-faults__$(1).txt: cells/$(1).sch.spice checks/sim/faults.py checks/sim/margins.py
+$(CHK_R)/dmg-faults__$(1).txt: cells/$(1).sch.spice checks/sim/faults.py checks/sim/margins.py checks/sim/spice.py
 	@mkdir -p $(CHK_BUILD)/logs
 	@python3 checks/sim/faults.py --cell $(1) --netlist cells/$(1).sch.spice > $(CHK_BUILD)/logs/dmg-faults__$(1).log 2>&1; \
 	 line=$$$$(tail -1 $(CHK_BUILD)/logs/dmg-faults__$(1).log); \
@@ -54,8 +55,8 @@ $(foreach c,$(SIM_MARGINS) cmmf_carry,\
 $(foreach c,$(SIM_MARGINS),$(eval $(call FAULTS_T,$(c))))
 
 define SIM_DMG_T
-$(CHK_R)/dmg-sim__$(1).txt dmg-sim/$(1): $(CHK_R)/pex__$(1).txt checks/sim/damage.py checks/sim/logic_bench.py
-	@python3 checks/sim/damage.py --netlist $(call sim_pex,$(1)) --out $(abspath $(CHK_BUILD))/work/$(1)/dmg-sim \
+$(CHK_R)/dmg-sim__$(1).txt dmg-sim/$(1): $(CHK_R)/pex__$(1).txt checks/sim/damage.py checks/sim/spice.py checks/sim/logic_bench.py checks/sim/margins.py
+	@python3 checks/sim/damage.py --cell $(1) --netlist $(call sim_pex,$(1)) --out $(abspath $(CHK_BUILD))/work/$(1)/dmg-sim \
 	  > $(CHK_BUILD)/logs/dmg-sim__$(1).log 2>&1; \
 	 line=$$$$(tail -1 $(CHK_BUILD)/logs/dmg-sim__$(1).log); \
 	 case "$$$$line" in PASS*) echo "PASS dmg-sim $(1)";; *) echo "FAIL dmg-sim $(1): $$$$line";; esac | tee $$@

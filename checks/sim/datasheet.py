@@ -49,15 +49,17 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
-import margins  # noqa: E402  (read_spice, pwl)
+import margins  # noqa: E402  (pwl)
+import spice  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 KITMAG = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
 CLOAD = 5.0          # fF on every block's carry out and sum out
-SWING_MIN_FRAC, SWING_MAX_OVER = 0.65, 0.15     # checks/sim/logic_bench.py
+from margins import SWING_MIN_FRAC, SWING_MAX_OVER  # noqa: E402  (the bound make check applies)
 # (corner, vdd, T): T stretches the whole cycle (margins.py default tscale for the supply)
-CONDS = [("tt", 1.8, 1), ("ss", 1.6, 1), ("tt", 1.2, 3)]
+# ss 1.2 V at T = 10 as in make check (SIM_LOW): cmmf_sum needs a 4.1 ns evaluate pulse there
+CONDS = [("tt", 1.8, 1), ("ss", 1.6, 1), ("tt", 1.2, 3), ("ss", 1.2, 10)]
 PERIOD = 4000        # ps x T
 EN_UP, PC_UP, GAP, EN_DN_AFTER = 400, 600, 300, 300
 PW = 1000            # evaluate pulse, ps x T
@@ -138,19 +140,8 @@ def extract_kit(work):
 
 # ---------------------------------------------------------------- deck
 def inst_lines(leaf, ports, pfx, supply, netmap):
-    nodes, extra = [], []
-    for p in ports:
-        P = p.upper()
-        if P in ("VPWR", "VPB"):
-            nodes.append(supply)
-        elif P in ("VGND", "VNB") or P in margins.SUBSTRATE:
-            nodes.append("0")
-        elif p in netmap or P in netmap:
-            nodes.append(f"{pfx}{netmap.get(p, netmap.get(P))}")
-        else:
-            n = f"{pfx}{leaf}_x_{re.sub(r'[^A-Za-z0-9_]', '_', p)}"
-            nodes.append(n)
-            extra.append(f"R{n} {n} 0 1e12")
+    nets = {"VPWR": supply, "VGND": "0", **{k: f"{pfx}{v}" for k, v in netmap.items()}}
+    nodes, extra, _, _ = spice.connect(ports, nets, f"{pfx}{leaf}_x_")
     return nodes, extra
 
 
@@ -536,8 +527,8 @@ def write_reports(out, R, L, M, areas, png_ok):
         "all netlists Magic R+C extractions, the kit cells extracted here with the same recipe from the kit .mag): "
         f"ideal PWL inputs (50 ps edges, PC/PS 20 ps, all x T), {CLOAD:g} fF on the carry out and on the sum out, "
         "27 C. Add cycle 4 ns x T: inputs change at 0, EN rises at 0.4, PC high 0.6..1.6, PS high 1.9..2.9, EN falls "
-        "at 3.2 (x T ns); static blocks see the same data edges. T = 1 at 1.8/1.6 V, 3 at 1.2 V "
-        "(pulse 1 ns x T).\n"
+        "at 3.2 (x T ns); static blocks see the same data edges. T = 1 at 1.8/1.6 V, 3 at tt 1.2 V, 10 at ss 1.2 V "
+        "(pulse 1 ns x T; at ss 1.2 V cmmf_sum needs about 4 ns).\n"
         "- **delay**: static blocks: worst of the four carry-in (C) 50 % -> carry-out 50 % arcs, C toggling with "
         "A != B, both edges. cmmf: PC rise 50 % -> CO rise 50 %, worst over the carry-1 vectors (the carry "
         "half is timed by the evaluate pulse, not by C).\n"
@@ -618,7 +609,7 @@ def write_reports(out, R, L, M, areas, png_ok):
                       "vmin: 0.6-1.8 V in 0.1 V steps, then 0.02 V steps below the first pass (logic only, no swing "
                       "bound).", "",
                       "## Swing of the current-summing node X (cmmf slice, evaluate phase EN rise .. EN fall)", "",
-                      f"Bound (checks/sim/logic_bench.py): min >= {SWING_MIN_FRAC} VDD, max <= VDD + {SWING_MAX_OVER} V. "
+                      f"Bound (checks/sim/margins.py --check-swing and logic_bench.py, in make check for both halves at all four conditions): min >= {SWING_MIN_FRAC} VDD, max <= VDD + {SWING_MAX_OVER} V. "
                       "cmmf_carry: one input on (001, 010, 100). cmmf_sum: the vectors that must not flip "
                       "(two units on: 000 with CON, 011, 101, 110). Ratioed current: mean supply current of "
                       "the leaf in the second half of its pulse (worst vector); it flows as long as the pulse is "
@@ -665,7 +656,7 @@ def main():
     extract_kit(work)
     ports_of, texts = {}, []
     for lf in leaves:
-        sub, subs, opts = margins.read_spice(netlist_of(lf, work))
+        sub, subs, opts = spice.read_spice(netlist_of(lf, work))
         if lf.lower() not in subs:
             raise RuntimeError(f"no .subckt {lf} in {netlist_of(lf, work)}")
         ports_of[lf] = subs[lf.lower()]

@@ -5,7 +5,7 @@ margins.py (truth table) FAILS on each, and PASSES on the controls.
   faults.py --cell C --netlist F [--corner tt --vdd 1.8] [--keep DIR] [--only NAME]
   faults.py --cell C --netlist F --write NAME OUT.spice     (just write one variant)
 
-Operations (applied to the text of the .subckt, nothing hand-copied):
+Operations (checks/sim/spice.py, applied to the text of the .subckt, nothing hand-copied):
   cut NET GATE   every device whose gate net is GATE gets its channel terminal NET moved
                  to a new floating net NET_cut (the node is cut between those devices
                  and the rest)
@@ -21,11 +21,13 @@ before the first '.' or '#'. Port-line and gate-net operations work on extracted
 Stdout: one line per variant, then "PASS faults <cell>" (every verdict as expected) or
 "FAIL faults <cell>: ...". Exit 0/1.
 """
-import argparse, re, subprocess, sys, tempfile
+import argparse, subprocess, sys, tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import spice  # noqa: E402
 
 # cell -> [(name, op, args, expected margins verdict)]
 FAULTS = {
@@ -71,75 +73,14 @@ FAULTS = {
 }
 
 
-def base(net):
-    return re.split(r"[.#]", net)[0]
-
-
-def joined_lines(text):
-    out = []
-    for ln in text.splitlines():
-        if ln.lstrip().startswith("+") and out:
-            out[-1] += " " + ln.lstrip()[1:]
-        else:
-            out.append(ln)
-    return out
+EDITS = {"cut": spice.cut_net, "swap": spice.swap_nets, "gates": spice.swap_gates}
 
 
 def apply(text, cell, op, args):
-    lines = joined_lines(text)
-    inside, hit, out = False, 0, []
-    for ln in lines:
-        tok = ln.split()
-        low = ln.strip().lower()
-        if low.startswith(".subckt") and len(tok) > 1 and tok[1].lower() == cell.lower():
-            inside = True
-            out.append(ln)
-            continue
-        if inside and low.startswith(".ends"):
-            inside = False
-        if inside and op == "swap" and tok and tok[0][0] in "xXmMrRcC":
-            a, b = args
-            model_at = next((i for i, t in enumerate(tok) if i > 0 and "=" not in t and
-                             t.lower().startswith("sky130")), len(tok))
-            last = model_at if tok[0][0] in "xXmM" else 3   # nodes before the model / value
-            for i in range(1, min(last, len(tok))):
-                if "=" in tok[i]:
-                    break
-                nb = base(tok[i])
-                if nb == a or nb == b:
-                    tok[i] = (b if nb == a else a) + tok[i][len(nb):]
-                    hit += 1
-            ln = " ".join(tok)
-        if inside and tok and tok[0][0] in "xXmM" and len(tok) >= 5:
-            d, g, s = tok[1], tok[2], tok[3]
-            if op == "cut":
-                net, gate = args
-                if base(g) == gate:
-                    if base(d) == net:
-                        tok[1] = net + "_cut"
-                        hit += 1
-                    elif base(s) == net:
-                        tok[3] = net + "_cut"
-                        hit += 1
-                    ln = " ".join(tok)
-            elif op == "gates":
-                pass
-        out.append(ln)
-    if op == "gates":
-        d1, d2 = args
-        idx = {}
-        for i, ln in enumerate(out):
-            tok = ln.split()
-            if tok and tok[0] in (d1, d2):
-                idx[tok[0]] = i
-        if len(idx) == 2:
-            t1, t2 = out[idx[d1]].split(), out[idx[d2]].split()
-            t1[2], t2[2] = t2[2], t1[2]
-            out[idx[d1]], out[idx[d2]] = " ".join(t1), " ".join(t2)
-            hit = 2
+    out, hit = EDITS[op](text, cell, *args)
     if not hit:
         raise SystemExit(f"fault {op} {args} changed nothing in {cell}")
-    return "\n".join(out) + "\n", hit
+    return out, hit
 
 
 def run_one(cell, netlist, corner, vdd, name, op, args, exp, wd):

@@ -24,11 +24,13 @@ Details go to stderr (and to DIR/report.txt with --out). Exit code 0 = PASS, 1 =
 import argparse, os, re, shutil, subprocess, sys, tempfile, time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 POWER = ["VPWR", "VGND", "VPB", "VNB"]
-SUBSTRATE_ALIASES = {"VSUBS", "VSUB", "SUB", "GND"}
 DC_IMAX = 10e-9          # A, bound for cells without logic
 SWING_MIN_FRAC = 0.65    # X min >= 0.65*VDD in the one-input case
 SWING_MAX_OVER = 0.15    # X max <= VDD + 0.15 V
@@ -37,38 +39,6 @@ HI, LO = 0.75, 0.25      # logic thresholds (fraction of VDD)
 
 def log(*a):
     print(*a, file=sys.stderr)
-
-
-# ---------------------------------------------------------------- netlist
-def read_spice(path):
-    """Return (subckt_text, {lower_name: (name, [ports])}, top_option_lines)."""
-    raw = Path(path).read_text(errors="replace").splitlines()
-    lines = []
-    for ln in raw:                                   # join '+' continuations
-        s = ln.rstrip()
-        if s.lstrip().startswith("+") and lines:
-            lines[-1] += " " + s.lstrip()[1:]
-        else:
-            lines.append(s)
-    keep, subs, opts, depth = [], {}, [], 0
-    for ln in lines:
-        s = ln.strip()
-        low = s.lower()
-        if low.startswith(".subckt"):
-            tok = s.split()
-            ports = [t for t in tok[2:] if "=" not in t]
-            subs[tok[1].lower()] = (tok[1], ports)
-            depth += 1
-            keep.append(ln)
-        elif low.startswith(".ends"):
-            depth -= 1
-            keep.append(ln)
-        elif depth > 0:
-            keep.append(ln)
-        elif low.startswith((".param", ".option")):
-            opts.append(ln)
-        # everything else outside subckts (.end, top-level instances, .lib) is dropped
-    return "\n".join(keep), subs, opts
 
 
 # ---------------------------------------------------------------- verilog
@@ -178,30 +148,10 @@ def run_verilog(cell, vfile, ins, outs, st, wd):
 
 
 # ---------------------------------------------------------------- spice
-def connect(ports, cell, wanted, vdd):
-    """Map subckt ports to bench nets. Returns (nodes, extra_lines, problems, notes)."""
-    nodes, extra, problems, notes = [], [], [], []
-    up = [p.upper() for p in ports]
-    for w in wanted:
-        if w.upper() not in up:
-            partner = {"VPB": "VPWR", "VNB": "VGND", "VPWR": "VPB", "VGND": "VNB"}.get(w)
-            if partner and partner in up:  # same supply in the bench; extraction merged the two nets
-                notes.append(f"port {w} absent (merged with {partner} in extraction)")
-            else:
-                problems.append(f"port {w} missing from .subckt {cell}")
-    for p in ports:
-        P = p.upper()
-        if P in (x.upper() for x in wanted):
-            nodes.append("n_" + P.lower())
-        elif P in SUBSTRATE_ALIASES:
-            nodes.append("n_vgnd")
-            notes.append(f"port {p} tied to VGND")
-        else:
-            n = "n_extra_" + re.sub(r"\W", "_", p)
-            nodes.append(n)
-            extra.append(f"R{n} {n} 0 1e12")
-            notes.append(f"extra port {p} left open")
-    return nodes, extra, problems, notes
+def connect(ports, cell, wanted):
+    """Map subckt ports to bench nets n_<port>. Returns (nodes, extra_lines, problems, notes)."""
+    nodes, extra, missing, notes = spice.connect(ports, {w: "n_" + w.lower() for w in wanted}, "n_extra_")
+    return nodes, extra, [f"port {w} missing from .subckt {cell}" for w in missing], notes
 
 
 def pwl(evs, vdd, tr_ps, tstop_ps):
@@ -255,7 +205,7 @@ def header(corner, vdd):
 
 
 def bench_dc(cell, sub, opts, ports, corner, vdd, wd):
-    nodes, extra, problems, notes = connect(ports, cell, POWER, vdd)
+    nodes, extra, problems, notes = connect(ports, cell, POWER)
     if problems and any(("VPWR" in p or "VGND" in p) for p in problems):
         return problems, notes
     # a netlist with no kit device needs no model library (saves the 4 s load)
@@ -284,7 +234,7 @@ def bench_logic(cell, sub, opts, ports, corner, vdd, wd, a, vfile, ins, outs):
     pw_ns = a.pw if a.pw else 1.0 * tscale
     st, tstop = build_stim(cell, ins, outs, tscale, pw_ns)
     exp = run_verilog(cell, vfile, ins, outs, st, wd)
-    nodes, extra, problems, notes = connect(ports, cell, ins + outs + POWER, vdd)
+    nodes, extra, problems, notes = connect(ports, cell, ins + outs + POWER)
     notes.append(f"tscale {tscale}, PC pulse {pw_ns:g} ns, load {a.cload:g} fF" if cell == "cmmf_carry"
                  else f"tscale {tscale}, load {a.cload:g} fF")
     if problems:
@@ -366,7 +316,7 @@ def main():
     wd = Path(a.out).resolve() if a.out else Path(tempfile.mkdtemp(prefix="ixbench_"))
     wd.mkdir(parents=True, exist_ok=True)
     try:
-        sub, subs, opts = read_spice(a.netlist)
+        sub, subs, opts = spice.read_spice(a.netlist)
         if a.cell.lower() not in subs:
             problems, notes = [f"no .subckt {a.cell} in {a.netlist}"], []
         else:

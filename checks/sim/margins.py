@@ -34,11 +34,13 @@ Exit 0 = PASS, 1 = FAIL (truth: any mismatch; pulse/vmin: nothing passes, or
 import argparse, math, os, re, shutil, subprocess, sys, tempfile, time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 POWER = ["VPWR", "VGND", "VPB", "VNB"]
-SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
 HI, LO = 0.75, 0.25
 
 
@@ -63,37 +65,15 @@ CELLS = {
 }
 
 
+# current-summing node X (an output pin of both halves) and its bound: in the evaluate phases
+# that must not flip the latch, X stays >= 0.65 VDD (the sense inverter trips at 0.49 VDD in
+# cmmf_carry, 0.52-0.54 VDD in cmmf_sum) and <= VDD + 0.15 V
+SWING_NODE = {"cmmf_carry": "CON", "cmmf_sum": "SN"}
+from logic_bench import SWING_MIN_FRAC, SWING_MAX_OVER  # noqa: E402  (one bound for both halves)
+
+
 def default_tscale(v):
     return 1 if v >= 1.4 else 3 if v >= 1.1 else 10 if v >= 0.9 else 30 if v >= 0.75 else 100
-
-
-# ---------------------------------------------------------------- netlist
-def read_spice(path):
-    raw = Path(path).read_text(errors="replace").splitlines()
-    lines = []
-    for ln in raw:
-        s = ln.rstrip()
-        if s.lstrip().startswith("+") and lines:
-            lines[-1] += " " + s.lstrip()[1:]
-        else:
-            lines.append(s)
-    keep, subs, opts, depth = [], {}, [], 0
-    for ln in lines:
-        s = ln.strip()
-        low = s.lower()
-        if low.startswith(".subckt"):
-            tok = s.split()
-            subs[tok[1].lower()] = (tok[1], [t for t in tok[2:] if "=" not in t])
-            depth += 1
-            keep.append(ln)
-        elif low.startswith(".ends"):
-            depth -= 1
-            keep.append(ln)
-        elif depth > 0:
-            keep.append(ln)
-        elif low.startswith((".param", ".option")):
-            opts.append(ln)
-    return "\n".join(keep), subs, opts
 
 
 # ---------------------------------------------------------------- vectors
@@ -106,9 +86,10 @@ def vectors(cell, all_combos):
 
 
 class Sched:
-    """Events (t_ps, name, bit) and samples (t_ps, label, expected outs) of one copy."""
+    """Events (t_ps, name, bit), samples (t_ps, label, expected outs) and swing windows
+    (t0_ps, t1_ps, label: evaluate phases that must not flip the latch) of one copy."""
     def __init__(self):
-        self.ev, self.samples = [], []
+        self.ev, self.samples, self.windows = [], [], []
 
 
 def schedule(cell, vecs, tscale, pw_ps, pw_slot_ps):
@@ -130,6 +111,8 @@ def schedule(cell, vecs, tscale, pw_ps, pw_slot_ps):
             s.ev.append((t0 + tpre + tgap + pw_ps, pc, 0))
             s.ev += [(t0 + tpre + tgap + pw_slot_ps + tgap, i, 1 - b) for i, b in zip(ins, v)]
             s.samples.append((t0 + per - 100 * T, f"{lab}/eval", fn(*v)))
+            if fn(*v) == reset:
+                s.windows.append((t0 + tpre, t0 + per - 100 * T, lab))
         return s, len(vecs) * per
     per = 2000 * T
     seq = list(vecs) + [vecs[0]]
@@ -193,28 +176,23 @@ def verilog_check(cell, sch, wd):
 
 # ---------------------------------------------------------------- deck
 def connect(ports, wanted, pfx):
-    nodes, extra, problems = [], [], []
-    up = {w.upper() for w in wanted}
-    have = {p.upper() for p in ports}
-    for w in wanted:
-        if w.upper() not in have and w not in ("VPB", "VNB"):
-            problems.append(f"port {w} missing")
-    for p in ports:
-        P = p.upper()
-        if P in up:
-            nodes.append(f"{pfx}{P.lower()}" if P not in ("VGND", "VNB") else "0")
-        elif P in SUBSTRATE:
-            nodes.append("0")
-        else:
-            n = f"{pfx}x_{re.sub(r'[^A-Za-z0-9_]', '_', p)}"
-            nodes.append(n)
-            extra.append(f"R{n} {n} 0 1e12")
-    return nodes, extra, problems
+    """Ports to copy pfx's nodes (grounds to 0). Returns (nodes, extra_lines, problems)."""
+    nets = {w: "0" if w.upper() in ("VGND", "VNB") else pfx + w.lower() for w in wanted}
+    nodes, extra, missing, _ = spice.connect(ports, nets, pfx + "x_")
+    return nodes, extra, [f"port {w} missing" for w in missing]
 
 
-def simulate(cell, netlist, corner, copies, cload, wd):
-    """copies: list of dicts {vdd, tscale, sched, tstop}. Returns per-copy (problems, notes)."""
-    sub, subs, opts = read_spice(netlist)
+def swing_of(ts, xs, windows):
+    """(min, max, label of the min) of the summing node over the no-flip evaluate windows."""
+    segs = [([v for t, v in zip(ts, xs) if t0 * 1e-12 <= t <= t1 * 1e-12], lab) for t0, t1, lab in windows]
+    lo, lab = min((min(seg), lab) for seg, lab in segs)
+    return lo, max(max(seg) for seg, _ in segs), lab
+
+
+def simulate(cell, netlist, corner, copies, cload, wd, swing=False):
+    """copies: list of dicts {vdd, tscale, sched, tstop}. Returns per-copy problems; with swing,
+    each copy also gets c["swing"] = (min, max, vector) of its summing node (SWING_NODE)."""
+    sub, subs, opts = spice.read_spice(netlist)
     if cell.lower() not in subs:
         raise RuntimeError(f"no .subckt {cell} in {netlist}")
     name, ports = subs[cell.lower()]
@@ -267,6 +245,11 @@ def simulate(cell, netlist, corner, copies, cload, wd):
                 got.append(1 if v >= HI * c["vdd"] else 0 if v <= LO * c["vdd"] else "X")
             if got != list(exp):
                 bad.append(f"{lab} {'/'.join(outs)} exp {''.join(map(str, exp))} got {''.join(map(str, got))}")
+        if swing:
+            lo, hi, lab = c["swing"] = swing_of(ts, W[f"v(k{k}_{SWING_NODE[cell].lower()})"], c["sched"].windows)
+            if lo < SWING_MIN_FRAC * c["vdd"] or hi > c["vdd"] + SWING_MAX_OVER:
+                bad.append(f"swing {SWING_NODE[cell]} min {lo:.3f} V ({lo / c['vdd']:.3f} VDD, {lab}) max {hi:.3f} V "
+                           f"out of bound [{SWING_MIN_FRAC} VDD, VDD + {SWING_MAX_OVER} V]")
         res.append(bad)
     return res
 
@@ -295,8 +278,13 @@ def mode_truth(a, wd):
     pw = a.pw or 1.0 * ts
     c = copy_for(a.cell, vecs, a.vdd, ts, pw, pw)
     bad = verilog_check(a.cell, c["sched"], wd)
-    bad += simulate(a.cell, a.netlist, a.corner, [c], a.cload, wd)[0]
+    if a.check_swing and a.cell not in SWING_NODE:
+        return [f"--check-swing: {a.cell} has no current-summing node"], ""
+    bad += simulate(a.cell, a.netlist, a.corner, [c], a.cload, wd, a.check_swing)[0]
     info = f"{len(c['sched'].samples)} samples, tscale {ts:g}" + (f", pulse {pw:g} ns" if CELLS[a.cell][1] else "")
+    if a.check_swing:
+        lo, hi, lab = c["swing"]
+        info += f", swing {SWING_NODE[a.cell]} min {lo / a.vdd:.3f} VDD ({lab}) max {hi:.3f} V"
     return bad, f"{a.vdd:g} V ({info})"
 
 
@@ -368,6 +356,8 @@ def main():
     ap.add_argument("--pw", type=float, help="evaluate pulse, ns (default 1 ns x tscale)")
     ap.add_argument("--tscale", type=float)
     ap.add_argument("--cload", type=float, default=5.0)
+    ap.add_argument("--check-swing", action="store_true",
+                    help="truth: also bound the summing node in the no-flip evaluate phases")
     ap.add_argument("--all", action="store_true", help="cmmf_sum: all 16 A B C CON combinations")
     ap.add_argument("--lo", type=float, default=0.005, help="pulse: narrowest width, ns x tscale")
     ap.add_argument("--hi", type=float, default=1.0, help="pulse: widest width, ns x tscale")

@@ -1,7 +1,7 @@
 """Shared pieces of the ixslice timing benches (trim_bench, pulse_bench, drive_bench).
 
-* read_spice: the .subckt blocks of a netlist (schematic or Magic-extracted), with their ports.
-* Inst: one instance line connected BY PORT NAME (extracted netlists reorder ports, add
+* read_spice (from spice.py): the .subckt blocks of a netlist (schematic or Magic-extracted), with their ports.
+* inst: one instance line connected BY PORT NAME (extracted netlists reorder ports, add
   VSUBS, may merge VPB/VNB into VPWR/VGND).
 * run: one ngspice batch transient, waveforms written with wrdata and read back.
 * cross: interpolated threshold crossings of a waveform.
@@ -9,8 +9,10 @@ Every deck sets `.option rshunt=1e12` (a 1 Tohm shunt on every node) so that a c
 node is simulated as a defined (leaking) node instead of stopping ngspice; its effect on a
 driven node is nil (1.8 V / 1e12 = 1.8 pA).
 """
-import os, re, subprocess
+import os, subprocess
 from pathlib import Path
+
+from spice import read_spice, connect, SUBSTRATE  # noqa: F401  (read_spice, SUBSTRATE: used by the benches)
 
 ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -21,56 +23,13 @@ LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 LIB_LEGACY = f"{PDK_ROOT}/sky130A/libs.tech/ngspice/sky130.lib.spice"
 KIT_SPICE = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 POWER = ["VPWR", "VGND", "VPB", "VNB"]
-SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
-
-
-def read_spice(path):
-    """Return (text of all .subckt blocks, {lower name: (name, [ports])}, .param/.option lines)."""
-    raw = Path(path).read_text(errors="replace").splitlines()
-    lines = []
-    for ln in raw:
-        s = ln.rstrip()
-        if s.lstrip().startswith("+") and lines:
-            lines[-1] += " " + s.lstrip()[1:]
-        else:
-            lines.append(s)
-    keep, subs, opts, depth = [], {}, [], 0
-    for ln in lines:
-        low = ln.strip().lower()
-        if low.startswith(".subckt"):
-            tok = ln.split()
-            subs[tok[1].lower()] = (tok[1], [t for t in tok[2:] if "=" not in t])
-            depth += 1
-            keep.append(ln)
-        elif low.startswith(".ends"):
-            depth -= 1
-            keep.append(ln)
-        elif depth > 0:
-            keep.append(ln)
-        elif low.startswith((".param", ".option")):
-            opts.append(ln)
-    return "\n".join(keep), subs, opts
 
 
 def inst(name, cell, ports, nets):
     """Instance line of `cell` (ports as in its .subckt) with nets given by port name.
     VPB/VNB missing from nets default to VPWR/VGND; substrate aliases go to VGND;
-    any other unknown port is left on its own node with a 1e12 ohm leak."""
-    nodes, extra = [], []
-    up = {k.upper(): v for k, v in nets.items()}
-    up.setdefault("VPB", up.get("VPWR"))
-    up.setdefault("VNB", up.get("VGND"))
-    for p in ports:
-        P = p.upper()
-        if P in up and up[P] is not None:
-            nodes.append(up[P])
-        elif P in SUBSTRATE:
-            nodes.append(up["VGND"])
-        else:
-            n = name + "_open_" + re.sub(r"\W", "_", p)
-            nodes.append(n)
-            extra.append(f"R{n} {n} 0 1e12")
-    missing = [k for k in up if k not in (p.upper() for p in ports) and k not in ("VPB", "VNB")]
+    any other unknown port is left on its own node with a 1e12 ohm leak (spice.connect)."""
+    nodes, extra, missing, _ = connect(ports, nets, name + "_open_")
     if missing:
         raise ValueError(f"{cell}: port(s) {' '.join(missing)} not on its .subckt line")
     return "\n".join(extra + [f"X{name} {' '.join(nodes)} {cell}"])

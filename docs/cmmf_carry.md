@@ -85,3 +85,6 @@ The limit comes from the pfet keeper against the lvt nfets. The keeper's relativ
 (ratio 1.55 at 1.8 V, 1.19 at 1.2 V), so no single keeper size covers both 1.8 V and below about 1.1 V.
 The thesis' sub-threshold operation would need a timed (pulse-width) design or a keeper that tracks the nfets.
 With 2 MPC fingers, reset already failed at ss 1.0 V. The third finger fixed that.
+
+**Layout fault.** The only mcon of the common source node S (checks/damage.py node, CHK_NODE_cmmf_carry) removed:
+LVS fails (dmg-node-lvs/cmmf_carry, in `make check`).

@@ -61,7 +61,52 @@ The effective trip is lower than the DC ratio, because S rising cuts the keeper 
 The keeper window above is the measure that counts.
 
 X with two units on (no flip), minimum during evaluation: 0.70 VDD at tt 1.8, 0.75 at ss 1.6,
-0.73 at tt 1.2, 0.79 at ss 1.2.
+0.73 at tt 1.2, 0.79 at ss 1.2 (schematic).
+
+## Reduced swing of X (stated before measuring)
+
+**What swing means here.** X (= SN) is the current-summing node. It is precharged to VDD; during evaluation
+it sits at the level where the keeper current equals the pulled-down current. In the vectors the latch must
+NOT flip, Iy = 2 I (with CON = !MAJ(A,B,C) every S = 0 vector has exactly two units on: 000 with CON = 1,
+and 011, 101, 110 with CON = 0). The swing is the lowest X from EN rise to the end-of-cycle sample in those
+four vectors (evaluate pulse and hold phase included), and the highest X over the same windows.
+This is the same definition as cmmf_carry's (there: the one-input vectors, the ones that must not flip).
+
+**Bound** (the same numbers as cmmf_carry, `checks/sim/logic_bench.py` SWING_*):
+**X min >= 0.65 VDD, X max <= VDD + 0.15 V.** Why it fits cmmf_sum: the sense inverter INV1
+(n 0.42/0.15 standard Vt, p 2 x 0.98) trips at 0.515 VDD at tt 1.8 V, 0.526 at tt 1.2, 0.516 at ss 1.8 and
+0.539 at ss 1.2 V (DC, kit models). 0.65 VDD keeps X at least 0.11 VDD above the trip at every condition;
+cmmf_carry's inverter trips lower (0.486 VDD), so for it the same bound leaves 0.16 VDD.
+
+**Checked in `make check`:** `margins.py truth --check-swing` on the extracted netlist at tt 1.8, ss 1.6,
+tt 1.2 and ss 1.2 V (results truth-*__cmmf_sum). Damaged input that proves it bites (`make dmg-sim/cmmf_sum`,
+checks/sim/damage.py): the three keeper fingers 10 % narrower leave the truth table right at tt 1.8 V
+(the same netlist PASSES without --check-swing) but X falls to 0.454 VDD, and the check FAILs.
+
+**Measured** (extracted R+C, margins.py truth bench, 1 ns pulse at 1.8/1.6 V, 10 ns at 1.2 V):
+
+| | tt 1.8 | ss 1.6 | tt 1.2 | ss 1.2 |
+|---|---|---|---|---|
+| X min (vector A B C CON) | 0.651 VDD (1010) | 0.720 VDD (1010) | 0.718 VDD (1100) | 0.785 VDD (1010) |
+| X max | 1.852 V | 1.665 V | 1.214 V | 1.215 V |
+
+The datasheet bench (other timing, the slice's own carry driving CON) gives 0.649 VDD at tt 1.8 V:
+**the circuit meets the bound with no margin at tt 1.8 V** (the X level there is a DC level, 1.183 V, while PS is high).
+Sizing tried on the extracted netlist (widths scaled in the netlist, not re-drawn), all at the bench above:
+
+| change | X min tt 1.8 | ss 1.6 (1 ns) | ss 1.2 (10 ns) |
+|---|---|---|---|
+| keeper x0.90 | 0.454 VDD (logic still right) | | |
+| keeper x1.03 (3 x 0.96 um) | 0.665 | FAIL: 3 units do not flip in 1 ns (x1.06 still flips with a 3 ns pulse) | |
+| keeper x1.10 | 0.690 | FAIL | |
+| units x1.2, keeper x1.06 | two units flip the latch | | |
+| keeper x1.06, MEV x1.2, INV1 pfet x1.5 | 0.663 | PASS | PASS |
+| keeper x1.08, MEV x1.4, INV1 pfet x1.5 | 0.662 | PASS | PASS |
+
+The keeper cannot grow: at ss the keeper-referenced threshold moves up (pfet/nfet skew) and three units no longer
+flip the latch within the 1 ns pulse. The best combination found gains 0.012 VDD for two more device columns,
+so the layout was **not** changed. A real fix needs a threshold that tracks the nfet units (an nfet reference
+branch instead of the pfet keeper); that is open.
 
 **Measured** (`margins.py`, schematic; pulse widths at 50 %, bisection over all 8 vectors, one run per round):
 
@@ -82,4 +127,7 @@ X with two units on (no flip), minimum during evaluation: 0.70 VDD at tt 1.8, 0.
 - A <-> CON (CON weighs 2);
 - PS <-> B.
 
-The control A <-> B passes. EN <-> PS is *not* detectable with an EN-then-PS sequence, because the swapped cell still computes S.
+The control A <-> B passes. On the extracted netlist (`checks/sim/damage.py --cell cmmf_sum`, in `make check`
+as dmg-sim/cmmf_sum) the precharge cut, PS <-> A and the weak keeper (swing) also FAIL. On the layout,
+`checks/damage.py node` removes the only licon (ndiffc) of the inner node Y: LVS fails (dmg-node-lvs/cmmf_sum).
+EN <-> PS is *not* detectable with an EN-then-PS sequence, because the swapped cell still computes S.

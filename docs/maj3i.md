@@ -13,6 +13,7 @@ Measured with `checks/sim/margins.py`, schematic, 5 fF load:
 - Truth table (8 vectors plus the return edge): PASS at tt 1.8, ss 1.6, tt 1.2 and ss 1.2 V.
 - Lowest supply (600 ns per vector): tt 0.45 V, ss 0.55 V.
 - Faults: an inner-node cut (N2, the C.(A+B) branch) FAILs. Gates A <-> C on MN3/MN4 FAIL.
+- Layout faults (`make check`): the only ndiffc of an inner nfet node (checks/damage.py node, CHK_NODE_maj3i) removed: LVS fails; ports A <-> CON swapped: LVS fails.
   A, B and C are interchangeable at the pins, so the asymmetric swap is inside the network.
   The control B <-> C at the pins passes.
 

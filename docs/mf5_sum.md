@@ -20,5 +20,8 @@ Measured with `checks/sim/margins.py`, schematic:
 - Lowest supply (600 ns per vector): tt 0.45 V, ss 0.50 V.
 - Faults (`faults.py --cell mf5_sum`): plain input A swapped with the inverted carry CON FAILs, and so does C <-> CON.
   Cutting N3 (the CON.(A+B+C) branch) FAILs. The control A <-> C passes.
+- In `make check`: the A <-> CON swap FAILs the truth table (dmg-faults/mf5_sum) and, on the layout (port labels A and
+  CON swapped), LVS (dmg-swap-lvs/mf5_sum). The only polycont of the inner node (the first stage output driving the
+  output inverter, CHK_NODE_mf5_sum) removed: LVS fails (dmg-node-lvs/mf5_sum).
 
 Layout: 6.44 x 2.72 um (14 sites), 8 gate columns, 6 met1 nets, solved in about 17 s (width proven minimal).

@@ -14,6 +14,8 @@ Measured with `checks/sim/margins.py`, schematic:
   - Cutting N2 (carry C.(A+B) branch) FAILs, and cutting N3 (sum COB.(A+B+C) branch) FAILs.
   - The gates of MN6/MN7 (COB <-> A on one nfet) FAIL.
   - The control A <-> B passes. A, B and C are logically interchangeable at the pins.
+- Layout faults (`make check`): the only contact of an internal node removed (mirror_co: an nfet-stack ndiffc,
+  mirror_s: the polycont of the sum node into its inverter; CHK_NODE_* in the Makefile): LVS fails (dmg-node-lvs/*).
 
 **Layout: two leaves.** As one leaf it does not fit the 8-track pitch: A, B and C each gate 4
 columns and six internal nets join 3-4 terminals, more nets than the 5 met1 tracks hold over one

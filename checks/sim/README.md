@@ -8,7 +8,15 @@
   - Cells with no logic get a DC test: |I| < 10 nA from each supply.
   - A run takes about 4-5 s, almost all of it the kit model load.
 - `run_all.py [--source sch|pex]`: every leaf at tt 1.8 V and ss 1.6 V.
-- `damage.py --netlist F`: runs the cmmf_carry damage variants and checks that the bench catches them.
-  - Expected FAIL: precharge cut, PC<->A, EN<->PC, CO<->CON.
-  - Expected PASS (controls): A<->B, permuted port order.
+- `spice.py`: the one SPICE reader (`read_spice`: continuation lines, .subckt ports), port-to-bench
+  connection by name (`connect`: VPB/VNB and merged rails, VSUBS, unknown ports left open) and the net
+  edits inside one .subckt (`swap_nets`, `cut_net`, `swap_gates`, `scale_width`, `reverse_ports`).
+  logic_bench, margins, datasheet, damage, faults and tbench use it.
+- `margins.py truth --check-swing`: also bounds the current-summing node (cmmf_carry CON, cmmf_sum SN) in the
+  evaluate phases that must not flip: min >= 0.65 VDD, max <= VDD + 0.15 V (docs/cmmf_sum.md).
+- `damage.py --cell cmmf_carry|cmmf_sum --netlist F`: runs the damage variants on the extracted netlist and
+  checks that the bench catches them.
+  - cmmf_carry (logic_bench): FAIL expected for precharge cut, PC<->A, EN<->PC, CO<->CON; PASS for A<->B, permuted ports.
+  - cmmf_sum (margins truth --check-swing): FAIL for precharge cut, PS<->A, keeper 10 % narrower (swing only);
+    PASS for the same keeper netlist without --check-swing, A<->B, permuted ports.
 - `cmmf_sweep.py keeper|ratio|pulse|vdd`: the sizing sweeps quoted in docs/cmmf_carry.md.
