@@ -10,6 +10,9 @@
       Remove the contact(s) of that type on the net of label NAME (or the one at
       X,Y um).  The cut area is refilled with its lower layer and li1, so only the
       connection is gone.
+  damage.py contact IN.mag OUT.mag --nth K --layer via1
+      Remove the K-th (from 0, in file order) contact rect of that type; a via1 is
+      refilled with met1 and met2.
   damage.py swap    IN.mag OUT.mag NAME1 NAME2
       Swap the text of two port labels.
 Exit 1 (and no OUT) if the damage cannot be applied.  Coordinates in .mag units (0.005 um).
@@ -153,9 +156,11 @@ def labels(mag):
     return out
 
 
-def contact(mag, label, at, ctype):
+def contact(mag, label, at, ctype, nth=None):
     rs = mag.rects()
-    if label:
+    if nth is not None:
+        kill = [k for k in rs if k[1] == ctype][nth:nth + 1]
+    elif label:
         hit = [(t, r) for _, t, r, n in labels(mag) if n == label]
         if not hit:
             sys.exit(f"damage: no label {label}")
@@ -182,6 +187,10 @@ def contact(mag, label, at, ctype):
     for i, t, r in sorted(kill, reverse=True):
         del mag.lines[i]
     for i, t, r in kill:
+        if t in ("via1", "m2contact"):
+            mag.add("metal1", r)
+            mag.add("metal2", r)
+            continue
         lower = LI_CONTACTS.get(t, None)
         if lower:
             mag.add(lower, r)
@@ -211,7 +220,7 @@ def main():
     s = sub.add_parser("space"); s.add_argument("inp"); s.add_argument("out")
     s.add_argument("--layer", default="metal1", choices=sorted(SPACE))
     c = sub.add_parser("contact"); c.add_argument("inp"); c.add_argument("out")
-    c.add_argument("--label"); c.add_argument("--at", nargs=2, type=float)
+    c.add_argument("--label"); c.add_argument("--at", nargs=2, type=float); c.add_argument("--nth", type=int)
     c.add_argument("--layer", default=None)
     w = sub.add_parser("swap"); w.add_argument("inp"); w.add_argument("out")
     w.add_argument("names", nargs=2)
@@ -223,9 +232,9 @@ def main():
         with open(a.out + ".expect", "w") as f:
             f.write(f"magic {exp['magic']}\nklayout {exp['klayout']}\n")
     elif a.kind == "contact":
-        if not (a.label or a.at):
-            sys.exit("damage: contact needs --label or --at")
-        contact(mag, a.label, a.at, a.layer or ("polycont" if a.label else None))
+        if not (a.label or a.at or (a.nth is not None and a.layer)):
+            sys.exit("damage: contact needs --label, --at or --nth with --layer")
+        contact(mag, a.label, a.at, a.layer or ("polycont" if a.label else None), a.nth)
         mag.write(a.out)
     else:
         swap(mag, *a.names)

@@ -1,5 +1,5 @@
 # Write the GDS of one cell (and its subcells).
-#   CELL=<name> MAGDIR=<dir> OUT=<file.gds> magic -dnull -noconsole -rcfile $RC gds.tcl
+#   [GDS_NOHIER=1] CELL=<name> MAGDIR=<dir> OUT=<file.gds> magic -dnull -noconsole -rcfile $RC gds.tcl
 set cell $::env(CELL)
 addpath $::env(MAGDIR)
 if {![file exists $::env(MAGDIR)/$cell.mag] || [catch {load $::env(MAGDIR)/$cell} err]} {
@@ -7,5 +7,8 @@ if {![file exists $::env(MAGDIR)/$cell.mag] || [catch {load $::env(MAGDIR)/$cell
 }
 select top cell
 expand
+# GDS_NOHIER=1: no hierarchical fix-up geometry in the parent: every cell's layers as
+# it writes them alone, as a GDS merge by KLayout or ORFS sees them (lvtn.2 between rows)
+if {[info exists ::env(GDS_NOHIER)]} { cif *hier write disable; cif *array write disable }
 if {[catch {gds write $::env(OUT)} err]} { puts "GDS_ERROR $err" } else { puts "GDS_OK $::env(OUT)" }
 quit -noprompt

@@ -10,7 +10,7 @@ RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 SETUP=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
 rm -rf "$work"; mkdir -p "$work"
 [ -f "$sch" ] || { echo "LVS_FAIL no schematic $sch"; exit 2; }
-cp "$mag" "$work/$cell.mag" || { echo "LVS_FAIL no layout $mag"; exit 2; }
+python3 "$here/localize.py" "$mag" "$work" || { echo "LVS_FAIL no layout $mag"; exit 2; }
 CELL=$cell MAGDIR=$work OUT=$work/$cell.spice \
   magic -dnull -noconsole -rcfile "$RC" "$here/ext_lvs.tcl" </dev/null > "$work/ext.log" 2>&1
 [ -s "$work/$cell.spice" ] || { echo "LVS_FAIL extraction failed (see $work/ext.log)"; exit 2; }

@@ -1,24 +1,29 @@
 #!/bin/bash
 # PEX of one cell into WORKDIR/CELL.rc.spice, then check that the subckt line has the
 # schematic's ports and that the netlist has devices (if the schematic has any).
-#   pex.sh CELL MAG SCHEMATIC WORKDIR      -> prints PEX_PASS or "PEX_FAIL reason"
+#   [FLATTEN=1] pex.sh CELL MAG SCHEMATIC WORKDIR      -> prints PEX_PASS or "PEX_FAIL reason"
+# FLATTEN=1: a block, extracted flat as CELL_flat (checks/pex.tcl)
 set -u
 cell=$1 mag=$2 sch=$(realpath -m "$3") work=$(realpath -m "$4")
 here=$(cd "$(dirname "$0")" && pwd)
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
-rm -rf "$work"; mkdir -p "$work"; cp "$mag" "$work/$cell.mag"
+rm -rf "$work"; mkdir -p "$work"; python3 "$here/localize.py" "$mag" "$work"
 CELL=$cell MAGDIR=$work magic -dnull -noconsole -rcfile "$RC" "$here/pex.tcl" </dev/null > "$work/pex.log" 2>&1
 out=$work/$cell.rc.spice
 [ -s "$out" ] || { echo "PEX_FAIL no $out (see $work/pex.log)"; exit 1; }
-python3 - "$out" "$sch" "$cell" <<'PY'
+python3 - "$out" "$sch" "$cell" "${FLATTEN:+_flat}" <<'PY'
 import re, sys
-out, sch, cell = sys.argv[1:4]
+out, sch, cell, flat = sys.argv[1:5]
 def sub(path):
     ports, ndev, rc, inside = None, 0, 0, False
-    for l in open(path):
+    lines = []
+    for l in open(path):  # join "+" continuation lines
+        if l.startswith("+") and lines: lines[-1] += " " + l[1:]
+        else: lines.append(l)
+    for l in lines:
         w = l.split()
         if not w: continue
-        if w[0].lower() == ".subckt" and w[1] == cell: ports, inside = w[2:], True
+        if w[0].lower() == ".subckt" and w[1] in (cell, cell + flat): ports, inside = w[2:], True
         elif w[0].lower() == ".ends": inside = False
         elif inside and w[0][0] in "Xx": ndev += 1
         elif inside and w[0][0] in "RrCc": rc += 1

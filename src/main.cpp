@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "array/array.hpp"
 #include "cells/leaf.hpp"
 #include "rules/frame.hpp"
 #include "rules/rules.hpp"
@@ -17,7 +18,8 @@ const char* kUsage =
     "usage: ixslice <command> [options]\n"
     "commands:\n"
     "  leaf NAME [--pitch N] [-o PATH.mag]   solve and write one leaf (ixslice leaf --help)\n"
-    "  array NAME ...                        tile slices into an array (not yet implemented)\n"
+    "  array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o DIR/NAME.mag]\n"
+    "                                        tile leaves into an N-bit array (ixslice array --help)\n"
     "  compare NAME ...                      compare against sky130_fd_sc_hd rows (not yet implemented)\n";
 
 void leaf_help() {
@@ -44,6 +46,19 @@ bool whole_number(const std::string& s) {
     return !s.empty() && s.size() < 4 && s.find_first_not_of("0123456789") == std::string::npos;
 }
 
+// "NAME -x V --y W ..." after NAME as (flag, value) pairs. Returns -1 to go on, or the
+// exit code when --help was asked for (help printed) or an argument is stray (reported).
+int options(const std::vector<std::string>& args, std::vector<std::pair<std::string, std::string>>& out,
+            void (*help)()) {
+    for (size_t i = 1; i < args.size(); ++i) {
+        const std::string& a = args[i];
+        if (a == "--help" || a == "-h") return help(), 0;
+        if (i + 1 >= args.size() || a.rfind("-", 0) != 0) return fail("unexpected argument '" + a + "'");
+        out.push_back({a, args[++i]});
+    }
+    return -1;
+}
+
 int leaf(const std::vector<std::string>& args) {
     if (args.empty() || args[0] == "--help" || args[0] == "-h") {
         leaf_help();
@@ -56,14 +71,9 @@ int leaf(const std::vector<std::string>& args) {
     cells::LeafArgs la;
     std::string out, pitch = "8", drop;
     int max_sites = 0;
-    for (size_t i = 1; i < args.size(); ++i) {
-        const std::string& a = args[i];
-        if (a == "--help" || a == "-h") {
-            leaf_help();
-            return 0;
-        }
-        if (i + 1 >= args.size() || a.rfind("-", 0) != 0) return fail("unexpected argument '" + a + "'");
-        const std::string& v = args[++i];
+    std::vector<std::pair<std::string, std::string>> opts;
+    if (const int rc = options(args, opts, leaf_help); rc >= 0) return rc;
+    for (const auto& [a, v] : opts) {
         if (a == "-o") out = v;
         else if (a == "--pitch") pitch = v;
         else if (a == "--drop-rule") drop = v;
@@ -120,6 +130,56 @@ int leaf(const std::vector<std::string>& args) {
     return 0;
 }
 
+void array_help() {
+    std::cout << "usage: ixslice array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o DIR/NAME.mag]\n"
+                 "  --bits N      bits = rows (1..999)\n"
+                 "  --slice S     enable: a ctrl_drv_16 in row 0 drives one met2 EN line through N rows of\n"
+                 "                `tap enable tap`; each enable's PC is tied to EN and its ENO is pin ENO<i>\n"
+                 "  --timing T    timing leaf of the slice (none for enable)\n"
+                 "  --leaves DIR  where the leaf .mag files are (default: the output directory, then build/mag)\n"
+                 "  -o PATH.mag   output; the file name must be NAME.mag (default ./NAME.mag)\n";
+}
+
+int array_cmd(const std::vector<std::string>& args) {
+    if (args.empty() || args[0] == "--help" || args[0] == "-h") {
+        array_help();
+        return args.empty() ? 2 : 0;
+    }
+    array::Spec spec;
+    spec.name = args[0];
+    std::string out, bits, leaves;
+    std::vector<std::pair<std::string, std::string>> opts;
+    if (const int rc = options(args, opts, array_help); rc >= 0) return rc;
+    for (const auto& [a, v] : opts) {
+        if (a == "-o") out = v;
+        else if (a == "--bits") bits = v;
+        else if (a == "--slice") spec.slice = v;
+        else if (a == "--timing") spec.timing = v;
+        else if (a == "--leaves") leaves = v;
+        else return fail("array takes no option " + a);
+    }
+    if (spec.slice.empty()) return fail("array needs --slice (ixslice array --help)");
+    if (!whole_number(bits) || std::stoi(bits) < 1) return fail("--bits takes a whole number of bits from 1 to 999, not '" + bits + "'");
+    spec.bits = std::stoi(bits);
+    if (out.empty()) out = spec.name + ".mag";
+    const std::filesystem::path op(out);
+    if (op.extension() != ".mag" || op.stem() != spec.name)
+        return fail("output must be named " + spec.name + ".mag (Magic names a cell by its file), not " + out);
+    if (!leaves.empty()) spec.leaf_dirs.push_back(leaves);
+    spec.leaf_dirs.push_back(op.parent_path().empty() ? "." : op.parent_path().string());
+    spec.leaf_dirs.push_back("build/mag");
+    try {
+        const rules::Table table;
+        const geom::Layout l = array::build(spec, rules::make_frame(table, 8), table);
+        l.write_mag(out);
+        std::printf("%s: %d bits of %s, %.2f x %.2f um -> %s\n", spec.name.c_str(), spec.bits, spec.slice.c_str(),
+                    l.width() / 200.0, l.height() / 200.0, out.c_str());
+    } catch (const std::exception& e) {
+        return fail(e.what());
+    }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -132,7 +192,8 @@ int main(int argc, char** argv) {
     const std::string cmd = args[0];
     args.erase(args.begin());
     if (cmd == "leaf") return leaf(args);
-    if (cmd == "array" || cmd == "compare") {
+    if (cmd == "array") return array_cmd(args);
+    if (cmd == "compare") {
         std::cerr << "ixslice: " << cmd << " is not yet implemented\n";
         return 2;
     }

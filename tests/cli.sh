@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
-# Bad input to `ixslice leaf`: a one-line error, non-zero exit, nothing written.
+# Bad input to `ixslice leaf` and `ixslice array`: a one-line error, non-zero exit, nothing written.
 # Usage: tests/cli.sh TOOL RESULTDIR
 set -u
-tool=$1 res=$2
+tool=$(realpath "$1") res=$2
 tmp=$(mktemp -d)
 trap 'rm -rf "$tmp"' EXIT
 mkdir -p "$res"
@@ -36,4 +36,18 @@ if [ "$(id -u)" -eq 0 ]; then  # root writes anywhere: use a path under a file i
     expect_error unwritable "cannot write" "$tool" leaf tap -o "$tmp/file/tap.mag"
 else
     expect_error unwritable "cannot write" "$tool" leaf tap -o "$tmp/ro/tap.mag"
+fi
+
+# array (leaves from the library next to the tool: build/tool/ixslice -> build/mag)
+leaves=$(dirname "$tool")/../mag
+expect_error array_unknown_slice "unknown slice" "$tool" array col --bits 4 --slice nosuch --leaves "$leaves" -o "$tmp/out/col.mag"
+expect_error array_zero_bits "--bits takes a whole number" "$tool" array col --bits 0 --slice enable --leaves "$leaves" -o "$tmp/out/col.mag"
+expect_error array_bits_nan "--bits takes a whole number" "$tool" array col --bits four --slice enable --leaves "$leaves" -o "$tmp/out/col.mag"
+expect_error array_no_slice "needs --slice" "$tool" array col --bits 4 --leaves "$leaves" -o "$tmp/out/col.mag"
+expect_error array_wrong_name "must be named" "$tool" array col --bits 4 --slice enable --leaves "$leaves" -o "$tmp/out/other.mag"
+expect_error array_no_leaves "not found" env -C "$tmp" "$tool" array col --bits 4 --slice enable --leaves "$tmp/ro" -o "$tmp/out/col.mag"
+if [ "$(id -u)" -eq 0 ]; then
+    expect_error array_unwritable "cannot write" "$tool" array col --bits 4 --slice enable --leaves "$leaves" -o "$tmp/file/col.mag"
+else
+    expect_error array_unwritable "cannot write" "$tool" array col --bits 4 --slice enable --leaves "$leaves" -o "$tmp/ro/col.mag"
 fi

@@ -22,12 +22,14 @@ const char* layer_name(Layer l) {
         case Layer::pmoshvt: return "pmoshvt";
         case Layer::locali: return "locali";
         case Layer::metal1: return "metal1";
+        case Layer::metal2: return "metal2";
         case Layer::polycont: return "polycont";
         case Layer::ndiffc: return "ndiffc";
         case Layer::pdiffc: return "pdiffc";
         case Layer::psubdiffcont: return "psubdiffcont";
         case Layer::nsubdiffcont: return "nsubdiffcont";
         case Layer::viali: return "viali";
+        case Layer::via1: return "via1";
     }
     return "?";
 }
@@ -67,8 +69,13 @@ std::string Layout::mag_text() const {
             o << "port " << index++ << " nsew " << p.use << ' ' << dir << '\n';
         }
     }
+    for (const Use& u : uses_) {
+        o << "use " << u.cell << ' ' << u.instance << (u.dir.empty() ? "" : " " + u.dir) << "\ntimestamp 0\n";
+        o << "transform " << u.a << ' ' << u.b << ' ' << u.c << ' ' << u.d << ' ' << u.e << ' ' << u.f << '\n';
+        o << "box " << rect_text(u.box) << '\n';
+    }
     o << "<< properties >>\n";
-    o << "string LEFclass CORE\nstring LEFsite unithd\nstring LEFsymmetry X Y\n";
+    if (!block_) o << "string LEFclass CORE\nstring LEFsite unithd\nstring LEFsymmetry X Y\n";
     for (const auto& [mask, rs] : hints_) {
         o << "string MASKHINTS_" << mask;
         for (const Rect& r : rs) o << ' ' << rect_text(r);

@@ -17,12 +17,20 @@ struct Rect {
 // wells, diffusion, poly, device types, li1, met1, then contacts on top.
 enum class Layer {
     nwell, pwell, ndiff, pdiff, psubdiff, nsubdiff, poly,
-    nmoslvt, nmos, pmos, pmoshvt, locali, metal1,
-    polycont, ndiffc, pdiffc, psubdiffcont, nsubdiffcont, viali,
+    nmoslvt, nmos, pmos, pmoshvt, locali, metal1, metal2,
+    polycont, ndiffc, pdiffc, psubdiffcont, nsubdiffcont, viali, via1,
 };
 const char* layer_name(Layer l);
 
 enum class PortDir { input, output, inout };
+
+// A subcell placed by Magic's `use`: transform a b c d e f maps child (x, y) to
+// (a x + b y + c, d x + e y + f); box is the child's bounding box in its own units.
+struct Use {
+    std::string cell, instance, dir;  // dir: where cell.mag lies ("" = next to the parent)
+    int a, b, c, d, e, f;
+    Rect box;
+};
 
 struct Port {
     std::string name;
@@ -39,6 +47,10 @@ public:
     void port(Port p) { ports_.push_back(std::move(p)); }
     void hint(const std::string& mask, Rect r) { hints_[mask].push_back(r); }
     void property(const std::string& key, const std::string& value) { props_[key] = value; }
+    void use(Use u) { uses_.push_back(std::move(u)); }
+    // A block of subcells, not a row cell: no LEF row-cell properties.
+    void set_block() { block_ = true; }
+    void set_size(int width, int height) { width_ = width, height_ = height; }
 
     const std::string& name() const { return name_; }
     int width() const { return width_; }
@@ -57,6 +69,8 @@ private:
     std::vector<Port> ports_;
     std::map<std::string, std::vector<Rect>> hints_;
     std::map<std::string, std::string> props_;
+    std::vector<Use> uses_;
+    bool block_ = false;
 };
 
 }  // namespace geom

@@ -43,6 +43,15 @@ Table::Table()
           {"m1.2", "met1 spacing", um(0.14)},
           {"m1.4", "met1 enclosure of mcon", um(0.03)},
           {"m1.5", "met1 enclosure of mcon, one direction", um(0.06)},
+          // via1 and met2 (Magic draws via1 at via.1a + 2 * via.4a = 0.26 um)
+          {"via.1a", "via1 size", um(0.15)},
+          {"via.2", "via1 spacing", um(0.17)},
+          {"via.4a", "met1 enclosure of via1", um(0.055)},
+          {"via.5a", "met1 enclosure of via1, one direction", um(0.085)},
+          {"m2.1", "met2 width", um(0.14)},
+          {"m2.2", "met2 spacing", um(0.14)},
+          {"m2.4", "met2 enclosure of via1", um(0.055)},
+          {"m2.5", "met2 enclosure of via1, one direction", um(0.085)},
           // devices (sky130_fd_pr model limits)
           {"dev.wmin", "minimum transistor W", um(0.42)},
           {"dev.lmin", "minimum L, nfet_01v8_lvt / pfet_01v8", um(0.15)},

@@ -1,0 +1,33 @@
+// Landing of a vertical met2 line on a leaf's li1 pin: a via1 (met1 -> met2) on a
+// met1 pad, with an mcon (li1 -> met1) under it, or on the pin's own met1 wire
+// (lengthened along its track when the wire itself has no room between its neighbours).
+// All in the leaf's own coordinates.
+#pragma once
+#include <string>
+#include <vector>
+
+#include "array/leafmag.hpp"
+#include "rules/rules.hpp"
+
+namespace array {
+
+struct Landing {
+    geom::Rect m1, via, m2;  // met1 pad, via1 (drawn at Magic's 0.26 um), met2 pad
+    bool has_mcon = false;
+    geom::Rect mcon{};
+    bool has_strip = false;  // the pin's own met1 wire, lengthened along its track to the pad
+    geom::Rect strip{};
+    int x() const { return (via.x0 + via.x1) / 2; }
+    int y() const { return (via.y0 + via.y1) / 2; }
+};
+
+// The landing nearest the pin's centre (least added met1) whose met1 keeps m1.2 from every met1 shape
+// of another net in the leaf, whose mcon keeps ct.2 from the leaf's mcons, and whose
+// met2 keeps m2.2 from keep_m2 (met2 of other nets). Throws if there is none.
+Landing land(const LeafView& leaf, const std::string& pin, const std::vector<geom::Rect>& keep_m2,
+             const rules::Table& t);
+
+// true if a and b, each grown by `space`/2, do not overlap (edge distance >= space in x or in y)
+bool apart(const geom::Rect& a, const geom::Rect& b, int space);
+
+}  // namespace array

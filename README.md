@@ -30,7 +30,13 @@ timed-out model, an unwritable path, no PDK) gives a one-line error, a non-zero
 exit and no file. `--drop-rule NAME` is a fault-injection flag: the model reads
 that rule as 0, and the checks must catch the result.
 
-`ixslice array` and `ixslice compare` are not implemented yet (exit 2).
+```
+ixslice array encol16 --bits 16 --slice enable -o build/array/encol16.mag   # leaves from build/mag
+```
+
+`ixslice array` tiles leaves into one-bit-per-row blocks with vertical met2 control lines
+(docs/array.md); so far the `enable` column (issue 4's skew proof). `ixslice compare` is not
+implemented yet (exit 2).
 
 ## Layout
 
@@ -40,6 +46,7 @@ that rule as 0, and the checks must catch the result.
 | src/geom | rectangles, ports, .mag writer |
 | src/solve | the z3 layout model (prose account at the top of placer.cpp) |
 | src/cells | one file per leaf recipe; row.cpp draws placed circuits |
+| src/array | `ixslice array`: rows of leaves as subcells, met2 landings and lines |
 | cells/ | hand-written SPICE schematics and Verilog models |
 | checks/ | Magic/KLayout/netgen/ngspice scripts and the check Makefile |
 | docs/ | frame.md (pitch, rails, wells, taps), per-leaf rationale |
