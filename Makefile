@@ -56,6 +56,7 @@ include checks/check.mk
 include checks/sim.mk
 include checks/datasheet.mk
 include views/views.mk
+include checks/compare.mk
 
 # Row-cell views (LEF, Liberty, STA, the routed block) are checked with the rest.
 check-results: views-check

@@ -91,7 +91,7 @@ $(CHK_R)/drc-klayout__$(1).txt drc-klayout/$(1): $(CHK_G)/$(1).gds $(CHK_SRC_KL)
 	@$(CHK_RUN) drc-klayout $(1) $(CHK_G)/$(1).gds $$(CHK_OK)
 $(CHK_R)/lvs__$(1).txt lvs/$(1): $(CHK_MAG)/$(1).mag $(CHK_SCH)/$(1).sch.spice $(CHK_SRC_LVS)
 	@LVS_SHORTS='$(CHK_LVS_SHORTS_$(1))' $(CHK_RUN) lvs $(1) $(CHK_MAG)/$(1).mag $(CHK_SCH)/$(1).sch.spice $$(CHK_OK)
-$(CHK_R)/pex__$(1).txt pex/$(1): $(CHK_MAG)/$(1).mag $(CHK_SCH)/$(1).sch.spice $(CHK)/run.sh $(CHK)/pex.sh $(CHK)/pex.tcl
+$(CHK_R)/pex__$(1).txt pex/$(1): $(CHK_MAG)/$(1).mag $(CHK_SCH)/$(1).sch.spice $(CHK)/run.sh $(CHK)/pex.sh $(CHK)/pex.tcl $(CHK)/rc_extract.tcl
 	@$(CHK_RUN) pex $(1) $(CHK_MAG)/$(1).mag $(CHK_SCH)/$(1).sch.spice $$(CHK_OK)
 $(CHK_R)/xor__$(1).txt xor/$(1): $(CHK_G)/$(1).gds $(CHK)/xor_kit.py
 	@rm -f $(CHK_R)/xor__$(1).txt; $(CHK_PYTHON) $(CHK)/xor_kit.py --results $(CHK_R) $(CHK_G)/$(1).gds \

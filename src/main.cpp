@@ -2,6 +2,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <string>
@@ -18,7 +19,8 @@ const char* kUsage =
     "commands:\n"
     "  leaf NAME [--pitch N] [-o PATH.mag]   solve and write one leaf (ixslice leaf --help)\n"
     "  array NAME ...                        tile slices into an array (not yet implemented)\n"
-    "  compare NAME ...                      compare against sky130_fd_sc_hd rows (not yet implemented)\n";
+    "  compare NAME [--corners tt,ss]        the same Verilog through ORFS with sky130_fd_sc_hd: area, carry delay,\n"
+    "                                        energy per add on the extracted layout (our array side pending)\n";
 
 void leaf_help() {
     std::cout << "usage: ixslice leaf NAME [--pitch N] [-o PATH.mag] [leaf options]\n"
@@ -122,6 +124,73 @@ int leaf(const std::vector<std::string>& args) {
 
 }  // namespace
 
+// ixslice compare NAME [--corners tt,ss]: runs the make targets of checks/compare.mk in the
+// repository (found from the current directory upwards, else from the tool's own path) and
+// prints the table. tests/cases/NAME/config.mk is the design.
+std::filesystem::path repo_root() {
+    namespace fs = std::filesystem;
+    std::error_code ec;
+    for (fs::path p : {fs::current_path(ec), fs::read_symlink("/proc/self/exe", ec).parent_path()}) {
+        for (; !p.empty(); p = p.parent_path()) {
+            if (fs::exists(p / "checks/compare.mk")) return p;
+            if (p == p.parent_path()) break;
+        }
+    }
+    return {};
+}
+
+int compare(const std::vector<std::string>& args) {
+    namespace fs = std::filesystem;
+    if (args.empty() || args[0] == "--help" || args[0] == "-h") {
+        std::cout << "usage: ixslice compare NAME [--corners tt,ss]\n"
+                     "  NAME       a design in tests/cases/NAME (config.mk for ORFS), e.g. add16\n"
+                     "  --corners  comma-separated, from tt (25 C, 1.8 V) and ss (100 C, 1.6 V); default tt,ss\n";
+        return args.empty() ? 2 : 0;
+    }
+    const std::string name = args[0];
+    if (name.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_") != std::string::npos)
+        return fail("design name '" + name + "' must be lower-case letters, digits and _");
+    std::string corners = "tt ss";
+    for (size_t i = 1; i < args.size(); ++i) {
+        if (args[i] == "--corners" && i + 1 < args.size()) {
+            corners.clear();
+            std::string list = args[++i] + ",";
+            for (size_t s = 0, e; (e = list.find(',', s)) != std::string::npos; s = e + 1) {
+                const std::string k = list.substr(s, e - s);
+                if (k != "tt" && k != "ss") return fail("unknown corner '" + k + "' (tt, ss)");
+                corners += (corners.empty() ? "" : " ") + k;
+            }
+        } else
+            return fail("unexpected argument '" + args[i] + "'");
+    }
+    const fs::path root = repo_root();
+    if (root.empty()) return fail("cannot find the ixslice repository (checks/compare.mk) from here or from the tool");
+    if (!fs::exists(root / "tests/cases" / name / "config.mk"))
+        return fail("no design " + name + " (tests/cases/" + name + "/config.mk)");
+    const char* pdk = std::getenv("PDK_ROOT");
+    if (!pdk || !*pdk) return fail("PDK_ROOT is not set (it must hold sky130A)");
+    if (!fs::exists(fs::path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd"))
+        return fail(std::string("no sky130A/sky130_fd_sc_hd under PDK_ROOT=") + pdk);
+    const char* flow = std::getenv("FLOW_HOME");
+    if (!flow || !*flow) return fail("FLOW_HOME is not set (the ORFS flow directory, e.g. /opt/orfs/flow)");
+    if (!fs::exists(fs::path(flow) / "Makefile") || !fs::exists(fs::path(flow) / "platforms/sky130hd"))
+        return fail(std::string("no ORFS flow with platform sky130hd under FLOW_HOME=") + flow);
+
+    std::cout << "compare " << name << ": corners " << corners << ", repository " << root.string() << std::endl;
+    const std::string cmd = "make -C '" + root.string() + "' --no-print-directory compare-table CMP_DESIGN=" + name +
+                            " CMP_CORNERS='" + corners + "'";
+    if (std::system(cmd.c_str()) != 0) return fail("compare " + name + " failed (see the lines above)");
+    int bad = 0;
+    std::string list = corners + " ";
+    for (size_t s = 0, e; (e = list.find(' ', s)) != std::string::npos; s = e + 1) {
+        std::ifstream f(root / "build/results" / ("compare-kit__" + name + "_" + list.substr(s, e - s) + ".txt"));
+        std::string line;
+        if (!std::getline(f, line) || line.rfind("PASS", 0) != 0) ++bad;
+    }
+    if (bad) return fail(std::to_string(bad) + " corner(s) failed the correctness check (see the table)");
+    return 0;
+}
+
 int main(int argc, char** argv) {
     std::vector<std::string> args(argv + 1, argv + argc);
     if (args.empty() || args[0] == "--help" || args[0] == "-h") {
@@ -132,7 +201,8 @@ int main(int argc, char** argv) {
     const std::string cmd = args[0];
     args.erase(args.begin());
     if (cmd == "leaf") return leaf(args);
-    if (cmd == "array" || cmd == "compare") {
+    if (cmd == "compare") return compare(args);
+    if (cmd == "array") {
         std::cerr << "ixslice: " << cmd << " is not yet implemented\n";
         return 2;
     }

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Bad input to `ixslice leaf`: a one-line error, non-zero exit, nothing written.
+# Bad input to `ixslice leaf` and `ixslice compare`: a one-line error, non-zero exit, nothing written.
 # Usage: tests/cli.sh TOOL RESULTDIR
 set -u
 tool=$1 res=$2
@@ -37,3 +37,8 @@ if [ "$(id -u)" -eq 0 ]; then  # root writes anywhere: use a path under a file i
 else
     expect_error unwritable "cannot write" "$tool" leaf tap -o "$tmp/ro/tap.mag"
 fi
+# `ixslice compare`: bad input stops before any flow runs
+expect_error compare_unknown_design "no design nosuch" "$tool" compare nosuch
+expect_error compare_bad_corner "unknown corner 'ff'" "$tool" compare add16 --corners tt,ff
+expect_error compare_no_flow "FLOW_HOME is not set" env -u FLOW_HOME "$tool" compare add16
+expect_error compare_bad_flow "no ORFS flow" env FLOW_HOME="$tmp/ro" "$tool" compare add16

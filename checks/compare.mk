@@ -1,0 +1,65 @@
+# `ixslice compare`: the same Verilog through the kit flow (ORFS sky130hd), extracted R+C with
+# Magic and simulated in ngspice beside our array. Included by the top Makefile.
+#   compare-kit         ORFS -> GDS -> R+C netlist -> ngspice per corner -> build/compare/<design>/kit_<corner>.json
+#                       and build/results/compare-kit__<design>_<corner>.txt (sums of every vector checked)
+#   compare-kit-dmg     the same bench on a copy of the netlist with one full adder's COUT cut: PASS when it fails
+#   compare-table       the table (kit side; our side "n/a" until the array exists)
+# CMP_DESIGN (default add16) names tests/cases/<design>/config.mk; CMP_CORNERS (default tt ss).
+CMP_DESIGN  ?= add16
+CMP_CORNERS ?= tt ss
+FLOW_HOME   ?= /opt/orfs/flow
+CMP         := build/compare/$(CMP_DESIGN)
+CMP_FINAL   := $(CMP)/orfs/results/sky130hd/$(CMP_DESIGN)/base
+CMP_RES     := build/results
+CMP_TIME     = views/timed.sh $(abspath $(CMP)/times)
+CMP_MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: compare-kit compare-kit-dmg compare-table compare-times
+
+$(CMP_FINAL)/6_final.gds: $(wildcard tests/cases/$(CMP_DESIGN)/*)
+	@echo "compare: ORFS sky130hd flow on $(CMP_DESIGN) (log $(CMP)/orfs/flow.log)"
+	@rm -rf $(CMP)/orfs && mkdir -p $(CMP)/orfs
+	@cd $(CMP)/orfs && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(abspath views/timed.sh) $(abspath $(CMP)/times) orfs_flow \
+	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath tests/cases/$(CMP_DESIGN)/config.mk) \
+	  WORK_HOME=$(abspath $(CMP)/orfs) > flow.log 2>&1 || { tail -20 flow.log; exit 1; }
+
+$(CMP)/area.txt: $(CMP_FINAL)/6_final.gds compare/kit_area.tcl
+	@ODB=$(CMP_FINAL)/6_final.odb openroad -no_init -no_splash -exit compare/kit_area.tcl > $(CMP)/area.log 2>&1 </dev/null \
+	  || { cat $(CMP)/area.log; exit 1; }
+	@grep "^AREA" $(CMP)/area.log > $@
+	@grep -h "^Design area" $(CMP)/orfs/logs/sky130hd/$(CMP_DESIGN)/base/6_report.log | tail -1 | sed 's/^/AREA orfs_report /' >> $@
+
+$(CMP)/pex/$(CMP_DESIGN).rc.spice: $(CMP_FINAL)/6_final.gds compare/kit_pex.tcl checks/rc_extract.tcl
+	@echo "compare: Magic R+C extraction of the final GDS"
+	@rm -rf $(CMP)/pex && mkdir -p $(CMP)/pex
+	@GDS=$(abspath $<) TOP=$(CMP_DESIGN) WORK=$(abspath $(CMP)/pex) \
+	  $(CMP_TIME) pex $(CMP_MAGIC) compare/kit_pex.tcl > $(CMP)/pex/pex.log 2>&1 </dev/null
+	@grep -q PEX_OK $(CMP)/pex/pex.log || { tail -20 $(CMP)/pex/pex.log; exit 1; }
+
+define CMP_SIM_T # $(1) corner
+$(CMP)/kit_$(1).json: $(CMP)/pex/$(CMP_DESIGN).rc.spice compare/adder_bench.py
+	@echo "compare: ngspice $(1) (carry chain, 32 random vectors)"
+	@$(CMP_TIME) sim_$(1) python3 compare/adder_bench.py --netlist $$< --top $(CMP_DESIGN) --corner $(1) \
+	  --work $(CMP)/sim --out $$@ --result $(CMP_RES)/compare-kit__$(CMP_DESIGN)_$(1).txt || true
+endef
+$(foreach k,$(CMP_CORNERS),$(eval $(call CMP_SIM_T,$(k))))
+
+compare-kit: $(foreach k,$(CMP_CORNERS),$(CMP)/kit_$(k).json) $(CMP)/area.txt
+	@cat $(foreach k,$(CMP_CORNERS),$(CMP_RES)/compare-kit__$(CMP_DESIGN)_$(k).txt)
+
+# Damaged copy: one kit full adder's COUT net cut from the chain; the bench must fail (tt only).
+compare-kit-dmg: $(CMP)/pex/$(CMP_DESIGN).rc.spice compare/adder_bench.py
+	@mkdir -p $(CMP)/dmg $(CMP_RES)
+	@python3 compare/adder_bench.py --cut-output COUT --netlist $< --damaged $(CMP)/dmg/cut.rc.spice
+	@if python3 compare/adder_bench.py --netlist $(CMP)/dmg/cut.rc.spice --top $(CMP_DESIGN) --corner tt \
+	    --work $(CMP)/dmg --out $(CMP)/dmg/kit_tt.json --result $(CMP)/dmg/result.txt; then \
+	  echo "FAIL compare-kit-dmg $(CMP_DESIGN)_cout_cut: damage not caught" > $(CMP_RES)/compare-kit-dmg__$(CMP_DESIGN)_cout_cut.txt; \
+	else echo "PASS compare-kit-dmg $(CMP_DESIGN)_cout_cut ($$(cut -c1-160 $(CMP)/dmg/result.txt))" \
+	  > $(CMP_RES)/compare-kit-dmg__$(CMP_DESIGN)_cout_cut.txt; fi
+	@cat $(CMP_RES)/compare-kit-dmg__$(CMP_DESIGN)_cout_cut.txt
+
+compare-table: compare-kit
+	@python3 compare/table.py --design $(CMP_DESIGN) --dir $(CMP) --corners "$(CMP_CORNERS)"
+
+compare-times:
+	@cat $(CMP)/times/*.txt 2>/dev/null | awk 'BEGIN {print "step wall_s cpu_s"} {w+=$$2; c+=$$3; print} END {printf "sum %.1f %.1f\n", w, c}'

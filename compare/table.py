@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Print the `ixslice compare` table from build/compare/<design>/:
+kit side  area.txt (kit_area.tcl) and kit_<corner>.json (adder_bench.py);
+our side  array_area.txt and array_<corner>.json in the same formats, "n/a (array pending)" until they exist.
+  table.py --design add16 --dir build/compare/add16 --corners "tt ss"
+"""
+import argparse, json
+from pathlib import Path
+
+PENDING = "n/a (array pending)"
+
+
+def areas(path):
+    if not path.exists():
+        return {}
+    out = {}
+    for ln in path.read_text().splitlines():
+        t = ln.split()
+        if len(t) == 3 and t[0] == "AREA":
+            out[t[1]] = float(t[2])
+    return out
+
+
+def sim(path):
+    return json.loads(path.read_text()) if path.exists() else {}
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--design", default="add16")
+    ap.add_argument("--dir", required=True)
+    ap.add_argument("--corners", default="tt ss")
+    a = ap.parse_args()
+    d = Path(a.dir)
+    rows = []
+    ka, oa = areas(d / "area.txt"), areas(d / "array_area.txt")
+    for key, label in (("die_um2", "die area um^2"), ("core_um2", "core area um^2"),
+                       ("cells_logic_um2", "logic cell area um^2"), ("cells_all_um2", "all cells incl. taps/fill um^2")):
+        rows.append((label, ka.get(key), oa.get(key)))
+    for k in a.corners.split():
+        ks, os_ = sim(d / f"kit_{k}.json"), sim(d / f"array_{k}.json")
+        tag = ks.get("corner", k)
+        for key, label in (("worst_ci_co_ps", "CI->CO ps"), ("worst_ci_s_msb_ps", "CI->S_msb ps"),
+                           ("energy_per_add_fJ", "energy/add fJ")):
+            rows.append((f"{tag} {label}", ks.get(key), os_.get(key)))
+        rows.append((f"{tag} all vectors correct",
+                     (not ks["errors"]) if ks else None, (not os_["errors"]) if os_ else None))
+    fmt = lambda v, miss: miss if v is None else ("yes" if v is True else "NO" if v is False else f"{v:g}")
+    w = max(len(r[0]) for r in rows)
+    print(f"{'':{w}}  {'kit (sky130_fd_sc_hd, ORFS)':>28}  {'ixslice array':>20}")
+    for label, kv, ov in rows:
+        print(f"{label:{w}}  {fmt(kv, 'missing'):>28}  {fmt(ov, PENDING):>20}")
+    ks = sim(d / f"kit_{a.corners.split()[0]}.json")
+    if ks:
+        print(f"stimulus: {ks['bits']}-bit, inputs ideal {ks['input_edge_ps']} ps ramps, {ks['load_fF']:g} fF per output, "
+              f"period {ks['period_ns']:g} ns ({a.corners.split()[0]}), energy over {ks['random_vectors']} random "
+              f"vectors (seed {ks['seed']}), R+C extracted layout")
+
+
+if __name__ == "__main__":
+    main()

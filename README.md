@@ -30,7 +30,15 @@ timed-out model, an unwritable path, no PDK) gives a one-line error, a non-zero
 exit and no file. `--drop-rule NAME` is a fault-injection flag: the model reads
 that rule as 0, and the checks must catch the result.
 
-`ixslice array` and `ixslice compare` are not implemented yet (exit 2).
+`ixslice array` is not implemented yet (exit 2).
+
+```
+ixslice compare add16 --corners tt,ss   # needs PDK_ROOT and FLOW_HOME (ORFS); run from the repo
+```
+runs `make compare-table` (checks/compare.mk): tests/cases/add16/add16.v through ORFS sky130hd, the final
+GDS extracted R+C with Magic, ngspice per corner (carry-chain delay, energy per add, every output checked
+against A+B+CI), and prints the table; our array column says "n/a (array pending)" until the array exists.
+About 27 CPU-minutes (ngspice on the R+C netlist is most of it), so it is not part of `make check` (reports/compare.md).
 
 ## Layout
 
@@ -43,6 +51,7 @@ that rule as 0, and the checks must catch the result.
 | cells/ | hand-written SPICE schematics and Verilog models |
 | checks/ | Magic/KLayout/netgen/ngspice scripts and the check Makefile |
 | docs/ | frame.md (pitch, rails, wells, taps), per-leaf rationale |
+| compare/ | kit side of `ixslice compare`: extraction, adder bench, table |
 | reports/ | benchmark and short reports |
 
 Generated layouts, GDS, extraction output and waveforms live under build/ (git-ignored).
