@@ -64,6 +64,7 @@ include checks/sim.mk
 include checks/datasheet.mk
 include views/views.mk
 include checks/array.mk
+include checks/compare.mk
 
 # Row-cell views (LEF, Liberty, STA, the routed block) are checked with the rest.
 check-results: views-check

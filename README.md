@@ -35,8 +35,15 @@ ixslice array encol16 --bits 16 --slice enable -o build/array/encol16.mag   # le
 ```
 
 `ixslice array` tiles leaves into one-bit-per-row blocks with vertical met2 control lines
-(docs/array.md); so far the `enable` column (issue 4's skew proof). `ixslice compare` is not
-implemented yet (exit 2).
+(docs/array.md); so far the `enable` column (issue 4's skew proof).
+
+```
+ixslice compare add16 --corners tt,ss   # needs PDK_ROOT and FLOW_HOME (ORFS); run from the repo
+```
+runs `make compare-table` (checks/compare.mk): tests/cases/add16/add16.v through ORFS sky130hd, the final
+GDS extracted R+C with Magic, ngspice per corner (carry-chain delay, energy per add, every output checked
+against A+B+CI), and prints the table; our array column says "n/a (array pending)" until the add16 array exists.
+About 27 CPU-minutes (ngspice on the R+C netlist is most of it), so it is not part of `make check` (reports/compare.md).
 
 ## Layout
 
@@ -50,6 +57,7 @@ implemented yet (exit 2).
 | cells/ | hand-written SPICE schematics and Verilog models |
 | checks/ | Magic/KLayout/netgen/ngspice scripts and the check Makefile |
 | docs/ | frame.md (pitch, rails, wells, taps), per-leaf rationale |
+| compare/ | kit side of `ixslice compare`: extraction, adder bench, table |
 | reports/ | benchmark and short reports |
 
 Generated layouts, GDS, extraction output and waveforms live under build/ (git-ignored).
