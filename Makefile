@@ -55,6 +55,7 @@ SIM_MARGINS := $(filter-out cmmf_carry,$(ADDERS))
 include checks/check.mk
 include checks/sim.mk
 include checks/datasheet.mk
+include checks/corners.mk
 include views/views.mk
 
 # Row-cell views (LEF, Liberty, STA, the routed block) are checked with the rest.

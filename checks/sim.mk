@@ -89,22 +89,43 @@ CHK_RESULTS += $(CHK_R)/cli__unknown_leaf.txt
 # check.mk's aggregate rule was read before these results were added.
 check-results: $(CHK_RESULTS)
 
-# Timing leaves: trim codes monotonic with even steps and rise/fall mismatch within the stated
-# bound (tt/ss, 1.8/1.2 V) on the extracted netlist (`make trim`; not yet in `make check`: the
-# extracted dly_trim misses its stated rise/fall bound at ss 1.8 V); planted faults (trim bits
+# Timing leaves: trim codes strictly monotonic with even steps and rise/fall mismatch within the
+# stated bound (tt/ss, 1.8/1.2 V) on the extracted netlist (`make trim`); planted faults (trim bits
 # 0 and 2 swapped, pulse generator's inner delay node cut) must fail their benches (in check).
 TRIM_LEAF ?= dly_trim_1_2_4
-$(CHK_R)/trim__$(TRIM_LEAF).txt: $(CHK_R)/pex__$(TRIM_LEAF).txt checks/sim/trim_bench.py
+$(CHK_R)/trim__$(TRIM_LEAF).txt: $(CHK_R)/pex__$(TRIM_LEAF).txt checks/sim/trim_bench.py checks/sim/tbench.py
+	@mkdir -p $(CHK_BUILD)/logs
 	@python3 checks/sim/trim_bench.py --netlist $(call sim_pex,$(TRIM_LEAF)) --out $(abspath $(CHK_BUILD))/work/$(TRIM_LEAF)/trim \
 	  > $(CHK_BUILD)/logs/trim__$(TRIM_LEAF).log 2>&1 \
 	  && echo "PASS trim $(TRIM_LEAF)" | tee $@ \
 	  || echo "FAIL trim $(TRIM_LEAF): $$(grep '^FAIL' $(CHK_BUILD)/logs/trim__$(TRIM_LEAF).log | head -2 | paste -sd';')" | tee $@
-$(CHK_R)/dmg-timing__$(TRIM_LEAF).txt: $(CHK_R)/pex__$(TRIM_LEAF).txt cells/pulsegen.sch.spice checks/sim/timing_faults.py
+$(CHK_R)/dmg-timing__$(TRIM_LEAF).txt: $(CHK_R)/pex__$(TRIM_LEAF).txt cells/pulsegen.sch.spice checks/sim/timing_faults.py checks/sim/trim_bench.py
+	@mkdir -p $(CHK_BUILD)/logs
 	@python3 checks/sim/timing_faults.py --trim $(call sim_pex,$(TRIM_LEAF)) --out $(abspath $(CHK_BUILD))/work/$(TRIM_LEAF)/dmg-timing \
 	  > $(CHK_BUILD)/logs/dmg-timing__$(TRIM_LEAF).log 2>&1; \
 	 line=$$(tail -1 $(CHK_BUILD)/logs/dmg-timing__$(TRIM_LEAF).log); \
 	 case "$$line" in PASS*) echo "PASS dmg-timing $(TRIM_LEAF)";; *) echo "FAIL dmg-timing $(TRIM_LEAF): $$line";; esac | tee $@
-CHK_RESULTS += $(CHK_R)/dmg-timing__$(TRIM_LEAF).txt
-check-results: $(CHK_R)/dmg-timing__$(TRIM_LEAF).txt
+
+# Rise/fall wiring balance (--balance rf): the li1 mismatch between the two output edges' drain
+# stubs (D1 pull-down + OUT pull-up against D1 pull-up + OUT pull-down) that the tool prints for
+# the library leaf must be within TRIM_WIRE_BOUND um (stated in reports/datasheet/dly_trim_1_2_4.md);
+# the same leaf solved without --balance (balancing constraint removed: the damaged input) must
+# exceed it -> PASS when caught.
+TRIM_WIRE_BOUND ?= 0.5
+TRIM_WIRE_CHECK = python3 checks/sim/wiring_balance.py --nets D1,OUT --bound $(TRIM_WIRE_BOUND)
+$(CHK_R)/wiring__$(TRIM_LEAF).txt: $(MAG)/$(TRIM_LEAF).mag checks/sim/wiring_balance.py
+	@$(TRIM_WIRE_CHECK) --log $(BUILD)/log/leaf_$(TRIM_LEAF).txt | tee $@
+$(CHK_D)/nobalance/$(TRIM_LEAF).log: $(TOOL) cells/leaves.txt
+	@mkdir -p $(@D)
+	@args=$$(awk '$$1 == "$(TRIM_LEAF)" {$$1 = ""; print}' cells/leaves.txt | sed 's/--balance *[a-z]*//'); \
+	 $(TOOL) leaf $$args --timeout 600 -o $(@D)/$(TRIM_LEAF).mag > $@ 2>&1 || echo "DAMAGE_FAILED" >> $@
+$(CHK_R)/dmg-wiring__$(TRIM_LEAF).txt: $(CHK_D)/nobalance/$(TRIM_LEAF).log checks/sim/wiring_balance.py
+	@$(TRIM_WIRE_CHECK) --expect-fail --log $< | sed 's/^\(PASS\|FAIL\) wiring_balance/\1 dmg-wiring/' | tee $@
+
+# The trim sweep itself (`make trim`) is NOT in `make check`: the extracted dly_trim still misses
+# its stated rise/fall bound at tt (1.8 V and 1.2 V); see reports/datasheet/dly_trim_1_2_4.md.
+TRIM_RESULTS := $(addprefix $(CHK_R)/,dmg-timing__$(TRIM_LEAF).txt wiring__$(TRIM_LEAF).txt dmg-wiring__$(TRIM_LEAF).txt)
+CHK_RESULTS += $(TRIM_RESULTS)
+check-results: $(TRIM_RESULTS)
 .PHONY: trim
 trim: $(CHK_R)/trim__$(TRIM_LEAF).txt

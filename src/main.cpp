@@ -112,7 +112,8 @@ int leaf(const std::vector<std::string>& args) {
         std::printf(" -> %s\n", out.c_str());
         for (const std::string& net : b.report_nets) {
             const auto& w = b.placement.wiring.at(net);
-            std::printf("  wiring %-4s li1 %.2f um, met1 %.2f um\n", net.c_str(), w.li1 / 200.0, w.met1 / 200.0);
+            std::printf("  wiring %-4s li1 %.2f um (pull-down %.2f, pull-up %.2f), met1 %.2f um\n", net.c_str(),
+                        w.li1 / 200.0, w.li1_down / 200.0, w.li1_up / 200.0, w.met1 / 200.0);
         }
     } catch (const std::exception& e) {
         return fail(e.what());

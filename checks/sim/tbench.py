@@ -126,4 +126,6 @@ def window(ts, vs, t0, t1):
 
 
 def header(lib, corner):
-    return f"* ixslice timing bench\n.lib {lib} {corner}\n.option temp=27 rshunt=1e12\n"
+    """Deck header; corner is a model section (tt, ss, ff, sf, fs), optionally "@T" for T C (default 27)."""
+    section, _, temp = corner.partition("@")
+    return f"* ixslice timing bench\n.lib {lib} {section}\n.option temp={temp or 27} rshunt=1e12\n"

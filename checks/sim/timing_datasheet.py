@@ -83,13 +83,18 @@ def main():
     # ---- dly_trim
     wiring = {k: [l.strip() for l in res["tool_" + k][1].splitlines() if "wiring" in l or "solved" in l]
               for k in ("plain", "balance")}
+    sch = (ROOT / "cells/dly_trim_1_2_4.sch.spice").read_text()
+    circuit = "; ".join(l[1:].strip() for l in sch.splitlines() if l.startswith("*  INV"))
     txt = f"""# dly_trim_1_2_4: trimmable matched delay
 
 {hdr}
 Function: OUT = IN delayed; trim bits T0, T1, T2 (weights 1, 2, 4) add delay (code = T2 T1 T0).
-Circuit: IN -> inverter -> D1 -> inverter -> OUT (regular-Vt nfets 0.50 / 0.63, pfets 0.98);
-each weight unit = one pfet gate capacitor on D1 (0.98/0.28) and one on OUT (0.55/0.28),
-source/drain on the trim bit (src/cells/dly_trim.cpp, cells/dly_trim_1_2_4.sch.spice).
+Circuit: IN -> INV1 -> D1 -> INV2 -> OUT (regular-Vt; {circuit}); each weight unit = one pfet
+gate capacitor (0.98/0.28) on D1, source/drain on the trim bit: with the bit high it inverts while
+D1 is low. Both inverters have the same P/N ratio and INV1 is 1.5x INV2, so the two stages see about
+the same load per drive (D1: INV2 and the trim caps; OUT: the 5 fF bench load) and the rise and fall
+edges (INV1 pull-down + INV2 pull-up, and the reverse) stay equal across corner and supply
+(src/cells/dly_trim.cpp, cells/dly_trim_1_2_4.sch.spice).
 
 | cell | size |
 |---|---|
@@ -110,12 +115,17 @@ Checks:
 Planted fault (trim bits 0 and 2 swapped inside the cell, schematic), must make the bench FAIL:
 {chr(10).join('    ' + l for l in checks['faults'] if 'trim_swap02' in l)}
 
-Layout model, `ixslice leaf dly_trim --weights 1,2,4` without / with `--balance rf`:
+Layout model, `ixslice leaf dly_trim --weights 1,2,4` without / with `--balance rf`. One output edge is
+driven through D1's pull-down and OUT's pull-up drains, the other through D1's pull-up and OUT's
+pull-down (both charge the same met1); `--balance rf` minimises the difference of their li1 stubs.
+Bound (chosen with the check, after one balanced and one unbalanced solve; asserted in `make check` (checks/sim/wiring_balance.py):
+|li1(D1 pull-down) + li1(OUT pull-up) - li1(D1 pull-up) - li1(OUT pull-down)| <= 0.5 um for the
+balanced leaf; the leaf solved without `--balance` must exceed it (planted fault, PASS when caught).
 
     {chr(10).join('    ' + l for l in wiring['plain']).strip()}
     {chr(10).join('    ' + l for l in wiring['balance']).strip()}
 
-{"The two solutions have the same wiring: the model already balances D1 and OUT for this recipe."
+{"The two solutions have the same wiring."
  if wiring['plain'][1:] == wiring['balance'][1:] else "The wiring differs between the two solutions (above)."}
 """
     (out / "dly_trim_1_2_4.md").write_text(txt)

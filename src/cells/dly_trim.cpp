@@ -1,20 +1,17 @@
 // dly_trim: matched delay with binary-weighted trim bits.
-// IN -> inverter -> D1 -> inverter -> OUT. Each trim bit Ti with weight w
-// hangs w unit pfet gate capacitors on D1 and w on OUT, their source/drain
-// tied to Ti: with Ti high a cap inverts while its node is low and adds load;
-// with Ti low it stays in depletion and adds little. Every output edge passes
-// one rising and one falling node, so the rise and fall delays move together.
-// Sizes (measured with checks/sim/trim_bench.py, tt/ss, 1.8 V and 1.2 V):
-//  * regular-Vt nfets (nfet_01v8): their strength against pfet_01v8 changes
-//    less with the supply than the lvt nfet's (rise/fall drift at 1.2 V);
-//  * the OUT caps are 0.55/0.98 of the D1 caps: a cap on OUT slows the output
-//    rise more than a cap on D1 slows the fall, and this ratio cancels the
-//    rise-fall drift per code at both supplies;
-//  * MN1 0.50 / MN2 0.63 against 0.98 pfets centre the code-0 rise-fall offset
-//    between 1.8 V and 1.2 V.
-// --balance rf makes the layout model give D1 and OUT the same met1 span and
-// li1 length.
+// IN -> INV1 -> D1 -> INV2 -> OUT. Each trim bit Ti with weight w hangs w unit
+// pfet gate capacitors on D1, their source/drain tied to Ti: with Ti high a cap
+// inverts while D1 is low and adds load; with Ti low it stays in depletion.
+// One output edge is INV1's pull-down then INV2's pull-up, the other the reverse:
+// with the same P/N ratio in both inverters and about the same load per drive
+// in both stages, the nfet/pfet strength ratio (which moves with corner and
+// supply) cancels between the edges to first order. Caps on D1 only: a D1 cap
+// slows both output edges about equally; caps on OUT slowed the rise far more
+// than the fall (checks/sim/trim_bench.py sweeps).
+// --balance rf makes the layout model balance the li1 of the two edges' drain
+// stubs (D1 pull-down + OUT pull-up against D1 pull-up + OUT pull-down).
 #include <sstream>
+#include <tuple>
 #include <stdexcept>
 
 #include "cells/circuit.hpp"
@@ -25,6 +22,13 @@ namespace cells {
 using rules::um;
 
 namespace {
+
+// Inverter sizes (um; L 0.15): nfet W, pfet fingers x W. Both have the same P/N ratio;
+// INV1 is 1.5x INV2 so that its load (INV2's gate, the trim caps, D1's wire) per drive
+// matches INV2's (OUT's 5 fF bench load, OUT's wire). Unit trim cap W x L (pfet on D1).
+struct Stage { double n, p; int p_fingers; };
+constexpr Stage kInv1{0.63, 0.98, 3}, kInv2{0.42, 0.98, 2};
+constexpr double kCapW = 0.98, kCapL = 0.28;
 
 std::vector<int> parse_weights(const std::string& s) {
     std::vector<int> w;
@@ -59,19 +63,18 @@ Recipe dly_trim_recipe() {
                 for (int w : weights) name += "_" + std::to_string(w);
                 Circuit c{name, {}, {{"IN", geom::PortDir::input}, {"OUT", geom::PortDir::output}}};
                 const int l15 = um(0.15);
-                c.devices = {
-                    {"MN1", Kind::nfet, "IN", kGnd, "D1", um(0.50), l15},
-                    {"MP1", Kind::pfet, "IN", kVdd, "D1", um(0.98), l15},
-                    {"MN2", Kind::nfet, "D1", kGnd, "OUT", um(0.63), l15},
-                    {"MP2", Kind::pfet, "D1", kVdd, "OUT", um(0.98), l15},
-                };
+                for (auto [in, out, stage, sz] : {std::tuple{"IN", "D1", "1", kInv1}, std::tuple{"D1", "OUT", "2", kInv2}}) {
+                    c.devices.push_back({std::string("MN") + stage, Kind::nfet, in, kGnd, out, um(sz.n), l15});
+                    for (int k = 0; k < sz.p_fingers; ++k)
+                        c.devices.push_back({std::string("MP") + stage + std::to_string(k), Kind::pfet, in, kVdd, out,
+                                             um(sz.p), l15});
+                }
                 for (size_t i = 0; i < weights.size(); ++i) {
                     const std::string bit = "T" + std::to_string(i);
                     c.ports.push_back({bit, geom::PortDir::input});
-                    for (const char* node : {"D1", "OUT"})
-                        for (int k = 0; k < weights[i]; ++k)
-                            c.devices.push_back({"MC" + std::to_string(i) + node + std::to_string(k), Kind::pfet, node,
-                                                 bit, bit, um(std::string(node) == "D1" ? 0.98 : 0.55), um(0.28)});
+                    for (int k = 0; k < weights[i]; ++k)
+                        c.devices.push_back({"MC" + std::to_string(i) + "D1" + std::to_string(k), Kind::pfet, "D1", bit, bit,
+                                             um(kCapW), um(kCapL)});
                 }
                 solve::Options o = a.solver;
                 if (bal != a.opts.end()) o.balance = {{"D1", "OUT"}};

@@ -20,10 +20,12 @@
 //   - in each diffusion column the li1 stub of the nfet terminal (from its
 //     contacts to its rail or track) stays li.3 below the pfet terminal's stub;
 //   - a two-terminal internal node shared in diffusion needs no contact;
-//   - for balanced net pairs (delay leaves, --balance rf) the rise and fall
-//     paths should see the same R and C: after the width, the model minimises
-//     the sum of |li1(a) - li1(b)| + |met1(a) - met1(b)|, where li1 of a net =
-//     sum over its pins of |track - contact| and met1 = its span.
+//   - for balanced net pairs a -> b (the two nodes of a delay, --balance rf) the
+//     rise and fall paths should see the same R: one output edge is driven
+//     through a's nfet and b's pfet drains, the other through a's pfet and b's
+//     nfet drains (both charge the same met1). After the width, the model
+//     minimises |li1_dn(a) + li1_up(b) - li1_up(a) - li1_dn(b)|, where li1_dn/up
+//     of a net = sum over its nfet/pfet drain pins of |track - contact|.
 // Objective, lexicographic: fewest columns (cell width), then (if asked)
 // the rise/fall wiring mismatch, then least met1 length; each improved by tightening a bound under a fixed z3 resource limit
 // (deterministic, unlike a timer, so the same input always gives the same
@@ -247,11 +249,15 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
         const ContactSpan s = diff_contact(f, t, p.n_row, c.devices[p.dev].w);
         return (s.y0 + s.y1) / 2;
     };
-    auto li_len = [&](const std::string& n) {
+    // li1 of net n from its pins to its track: every pin, or only the nfet (pull-down) or
+    // pfet (pull-up) diffusion pins.
+    enum class Pins { all, pull_down, pull_up };
+    auto li_len = [&](const std::string& n, Pins which = Pins::all) {
         z3::expr sum = z.int_val(0);
         const z3::expr ty = track_y(trk.at(n));
         for (const Pin& p : pins) {
             if (p.net != n) continue;
+            if (which != Pins::all && (p.dev < 0 || p.n_row != (which == Pins::pull_down))) continue;
             const z3::expr d = ty - anchor(p);
             sum = sum + z3::ite(d >= 0, d, -d);
         }
@@ -262,7 +268,11 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
     z3::expr mismatch = z.int_val(0);
     for (const auto& [a, b] : o.balance) {
         if (!nets.count(a) || !nets.count(b)) throw std::invalid_argument("balance: no net " + (nets.count(a) ? b : a));
-        mismatch = mismatch + absd(li_len(a), li_len(b)) + pitch * absd(m1_len(a), m1_len(b));
+        // a -> b are the two nodes of a two-inverter delay: one output edge runs through a's
+        // pull-down and b's pull-up, the other through a's pull-up and b's pull-down. Both
+        // edges charge the same nets (same met1); their li1 from the driving drains differs.
+        mismatch = mismatch + absd(li_len(a, Pins::pull_down) + li_len(b, Pins::pull_up),
+                                   li_len(a, Pins::pull_up) + li_len(b, Pins::pull_down));
     }
 
     z3::expr wire = z.int_val(0);
@@ -321,7 +331,7 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
     for (const std::string& n : nets)
         if (m.eval(spread.at(n), true).is_true()) pl.track[n] = val(trk.at(n));
     for (const std::string& n : nets)
-        pl.wiring[n] = {val(li_len(n)), val(m1_len(n)) * pitch};
+        pl.wiring[n] = {val(li_len(n)), val(m1_len(n)) * pitch, val(li_len(n, Pins::pull_down)), val(li_len(n, Pins::pull_up))};
     pl.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     return pl;
 }

@@ -1,0 +1,15 @@
+# `make corners` (outside `make check`): the timing leaves at the remaining model corners and a
+# supply sweep, from the extracted R+C netlists (checks/sim/corners.py) ->
+# reports/corners/timing.md and reports/corners/dly_trim_delay.png.
+# Other parts hook their own corner runs in through CORNERS_EXTRA (targets, empty by default).
+# Included by the top Makefile after checks/check.mk and checks/sim.mk.
+CORNERS_EXTRA ?=
+CORNERS_LIST  ?= ff,sf,fs,ss@125,ff@-40
+CORNERS_SWEEP ?= 1.0,1.2,1.4,1.6,1.8,1.95
+CORNERS_LEAVES := dly_trim_1_2_4 pulsegen enable cmmf_carry cmmf_sum ctrl_drv_4 ctrl_drv_16
+
+.PHONY: corners
+corners: $(foreach c,$(CORNERS_LEAVES),$(CHK_R)/pex__$(c).txt) $(CORNERS_EXTRA)
+	@for c in $(CORNERS_LEAVES); do grep -q '^PASS' $(CHK_R)/pex__$$c.txt || { echo "corners: pex of $$c failed" >&2; exit 1; }; done
+	@python3 checks/sim/corners.py --corners $(CORNERS_LIST) --sweep $(CORNERS_SWEEP) --out reports/corners \
+	  --tmp $(abspath $(CHK_BUILD))/work/corners

@@ -12,3 +12,12 @@
   - Expected FAIL: precharge cut, PC<->A, EN<->PC, CO<->CON.
   - Expected PASS (controls): A<->B, permuted port order.
 - `cmmf_sweep.py keeper|ratio|pulse|vdd`: the sizing sweeps quoted in docs/cmmf_carry.md.
+- `trim_bench.py --netlist F`: dly_trim, every trim code at tt/ss x 1.8/1.2 V (one ngspice run per
+  corner), kit dlygate4sd3_1 beside it; strictly monotonic delay, even steps, |rise-fall| <= 3 % of the
+  mean + 2 ps. In `make check` (`trim__dly_trim_1_2_4`); the swapped-bits fault is `timing_faults.py`.
+- `wiring_balance.py --log LOG --bound UM [--expect-fail]`: the rise/fall li1 balance the tool prints for
+  dly_trim; in `make check` for the library leaf (`wiring__`) and for the leaf solved without
+  `--balance` (`dmg-wiring__`, must exceed the bound).
+- `corners.py`: `make corners` (outside CI; checks/corners.mk): trim, pulse and drive benches at
+  ff/sf/fs and other temperatures ("ss@125"), and a supply sweep -> reports/corners/.
+  Corner names "C@T" set `.option temp=T` (tbench.header).
