@@ -62,6 +62,7 @@ SIM_MARGINS := $(filter-out cmmf_carry,$(ADDERS))
 include checks/check.mk
 include checks/sim.mk
 include checks/datasheet.mk
+include checks/corners.mk
 include views/views.mk
 include checks/array.mk
 include checks/compare.mk
