@@ -59,6 +59,7 @@ CHK_ROWS_w_adders := tap cmmf_carry cmmf_sum tap maj3i mf5_sum tap mirror_co mir
                      tap maj3i mirror_co tap mf5_sum cmmf_carry tap mirror_s cmmf_sum tap
 SIM_MARGINS := $(filter-out cmmf_carry,$(ADDERS))
 
+CORNERS_EXTRA := corners-skew   # 64-bit enable column (checks/array.mk)
 include checks/check.mk
 include checks/sim.mk
 include checks/datasheet.mk

@@ -11,3 +11,11 @@ DS_R      := $(or $(CHK_R),build/results)
 datasheets: $(foreach c,$(DS_LEAVES),$(DS_R)/pex__$(c).txt)
 	@for c in $(DS_LEAVES); do grep -q '^PASS' $(DS_R)/pex__$$c.txt || { echo "datasheets: pex of $$c failed" >&2; exit 1; }; done
 	@python3 checks/sim/datasheet.py --out $(DS_OUT) --jobs $(DS_JOBS)
+
+# Timing-leaf datasheets: reports/datasheet/{dly_trim_1_2_4,pulsegen,enable,ctrl_drv_16}.md beside
+# sky130_fd_sc_hd__dlygate4sd3_1 (checks/sim/timing_datasheet.py, extracted R+C netlists).
+TDS_LEAVES ?= dly_trim_1_2_4 pulsegen enable cmmf_carry cmmf_sum ctrl_drv_4 ctrl_drv_16
+.PHONY: timing-datasheets
+timing-datasheets: $(foreach c,$(TDS_LEAVES),$(DS_R)/pex__$(c).txt)
+	@for c in $(TDS_LEAVES); do grep -q '^PASS' $(DS_R)/pex__$$c.txt || { echo "timing-datasheets: pex of $$c failed" >&2; exit 1; }; done
+	@python3 checks/sim/timing_datasheet.py --out $(DS_OUT)
