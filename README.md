@@ -16,6 +16,17 @@ Needs `PDK_ROOT` (default /opt/pdk) with sky130A, and magic, netgen, klayout,
 ngspice, iverilog, z3 (libz3-dev) on the machine. `make check` runs its checks
 in parallel on all cores; one check reruns alone by its target (see checks/check.mk).
 
+Outside `make check` (longer, or not yet passing - see the session note):
+
+```
+make corners            # timing leaves at ff/sf/fs/ss@125/ff@-40, supply sweep, 64-bit enable column -> reports/corners/
+make datasheets         # adder datasheets beside fa_1 / maj3_1 -> reports/datasheet/
+make timing-datasheets  # timing-leaf datasheets beside dlygate4sd3_1
+make trim               # dly_trim code sweep with the rise/fall bound (fails its bound today: not in check)
+make compare-table      # = ixslice compare add16 (kit side), ~27 CPU-min
+make bench              # solver time per leaf -> reports/bench.md
+```
+
 ## Use
 
 ```
