@@ -160,10 +160,7 @@ def main():
                        f"delay {ps(d)} ps")
     for r in rep:
         print("info: " + r, file=sys.stderr)
-    if a.out:
-        (wd / "report.txt").write_text("\n".join(lines + rep) + "\n")
-    print("\n".join(lines))
-    return 0 if ok else 1
+    return tb.finish(lines, rep, ok, wd, a.out)
 
 
 if __name__ == "__main__":

@@ -198,10 +198,7 @@ def main():
                        " (times from EN 50 %, per cycle)")
     for r in rep:
         print("info: " + r, file=sys.stderr)
-    if a.out:
-        (wd / "report.txt").write_text("\n".join(lines + rep) + "\n")
-    print("\n".join(lines))
-    return 0 if ok else 1
+    return tb.finish(lines, rep, ok, wd, a.out)
 
 
 if __name__ == "__main__":

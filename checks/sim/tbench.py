@@ -88,3 +88,12 @@ def header(lib, corner):
     """Deck header; corner is a model section (tt, ss, ff, sf, fs), optionally "@T" for T C (default 27)."""
     section, _, temp = corner.partition("@")
     return f"* ixslice timing bench\n.lib {lib} {section}\n.option temp={temp or 27} rshunt=1e12\n"
+
+
+def finish(lines, extra, ok, wd, write):
+    """End of a bench: PASS/FAIL lines to stdout, `extra` (report lines) to wd/report.txt
+    beside them when `write`; exit code 0 if ok."""
+    if write:
+        (Path(wd) / "report.txt").write_text("\n".join(lines + extra) + "\n")
+    print("\n".join(lines))
+    return 0 if ok else 1

@@ -197,10 +197,7 @@ def main():
             table.append("|  |  |  |  |  |  |  |  |")
     if a.table:
         Path(a.table).write_text("\n".join(table[:-1]) + "\n")
-    if a.out:
-        (wd / "report.txt").write_text("\n".join(lines + table) + "\n")
-    print("\n".join(lines))
-    return 0 if ok else 1
+    return tb.finish(lines, table, ok, wd, a.out)
 
 
 if __name__ == "__main__":
