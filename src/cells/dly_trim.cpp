@@ -1,13 +1,13 @@
 // dly_trim: matched delay with binary-weighted trim bits.
-// IN -> INV1 -> D1 -> INV2 -> OUT. Each trim bit Ti with weight w hangs w unit
-// pfet gate capacitors on D1, their source/drain tied to Ti: with Ti high a cap
-// inverts while D1 is low and adds load; with Ti low it stays in depletion.
-// One output edge is INV1's pull-down then INV2's pull-up, the other the reverse:
-// with the same P/N ratio in both inverters and about the same load per drive
-// in both stages, the nfet/pfet strength ratio (which moves with corner and
-// supply) cancels between the edges to first order. Caps on D1 only: a D1 cap
-// slows both output edges about equally; caps on OUT slowed the rise far more
-// than the fall (checks/sim/trim_bench.py sweeps).
+// IN -> INV1 -> D1 -> INV2 -> OUT. One output edge is INV1's pull-down then INV2's
+// pull-up, the other the reverse; each trim unit hangs a COMPLEMENTARY MOS cap on D1:
+// a pfet gate cap with source/drain on Ti (inverted while D1 < VDD - |Vtp|) and an
+// nfet gate cap with source/drain on TBi = !Ti (inverted while D1 > Vtn), TBi from a
+// small per-bit inverter. A pfet-only cap loads D1's rising edge far more than its
+// falling one, and by an amount that moves with corner and supply; the pair loads both
+// D1 edges about equally, so a code adds delay to both output edges alike. The
+// remaining rise/fall offset (the two stages' nfet/pfet strength ratio) is set by
+// INV2's nfet (checks/sim/trim_bench.py on the extracted leaf; docs/dly_trim.md).
 // --balance rf makes the layout model balance the li1 of the two edges' drain
 // stubs (D1 pull-down + OUT pull-up against D1 pull-up + OUT pull-down).
 #include <sstream>
@@ -23,12 +23,12 @@ using rules::um;
 
 namespace {
 
-// Inverter sizes (um; L 0.15): nfet W, pfet fingers x W. Both have the same P/N ratio;
-// INV1 is 1.5x INV2 so that its load (INV2's gate, the trim caps, D1's wire) per drive
-// matches INV2's (OUT's 5 fF bench load, OUT's wire). Unit trim cap W x L (pfet on D1).
-struct Stage { double n, p; int p_fingers; };
-constexpr Stage kInv1{0.63, 0.98, 3}, kInv2{0.42, 0.98, 2};
-constexpr double kCapW = 0.98, kCapL = 0.28;
+// Inverter sizes (um; L 0.15): nfet fingers x W, pfet fingers x W. INV2's nfet sets the rise/fall
+// offset (about +4 ps per +0.05 um at 1.8 V, +8 ps at 1.2 V). Unit trim cap W x L:
+// pfet and nfet on D1; the bit inverter Ti -> TBi is minimum size (it drives gates only).
+struct Stage { double n; int n_fingers; double p; int p_fingers; };
+constexpr Stage kInv1{0.60, 2, 0.98, 4}, kInv2{0.65, 1, 0.98, 2}, kBitInv{0.42, 1, 0.42, 1};
+constexpr double kCapPW = 0.98, kCapNW = 0.42, kCapL = 0.28;
 
 std::vector<int> parse_weights(const std::string& s) {
     std::vector<int> w;
@@ -63,18 +63,25 @@ Recipe dly_trim_recipe() {
                 for (int w : weights) name += "_" + std::to_string(w);
                 Circuit c{name, {}, {{"IN", geom::PortDir::input}, {"OUT", geom::PortDir::output}}};
                 const int l15 = um(0.15);
-                for (auto [in, out, stage, sz] : {std::tuple{"IN", "D1", "1", kInv1}, std::tuple{"D1", "OUT", "2", kInv2}}) {
-                    c.devices.push_back({std::string("MN") + stage, Kind::nfet, in, kGnd, out, um(sz.n), l15});
-                    for (int k = 0; k < sz.p_fingers; ++k)
-                        c.devices.push_back({std::string("MP") + stage + std::to_string(k), Kind::pfet, in, kVdd, out,
-                                             um(sz.p), l15});
-                }
+                auto inverter = [&](const std::string& tag, const std::string& in, const std::string& out, Stage sz) {
+                    auto fingers = [&](const char* pre, Kind k, const char* rail, int n, double w) {
+                        for (int j = 0; j < n; ++j)
+                            c.devices.push_back({pre + tag + (n > 1 ? std::to_string(j) : ""), k, in, rail, out, um(w), l15});
+                    };
+                    fingers("MN", Kind::nfet, kGnd, sz.n_fingers, sz.n);
+                    fingers("MP", Kind::pfet, kVdd, sz.p_fingers, sz.p);
+                };
+                inverter("1", "IN", "D1", kInv1);
+                inverter("2", "D1", "OUT", kInv2);
                 for (size_t i = 0; i < weights.size(); ++i) {
-                    const std::string bit = "T" + std::to_string(i);
+                    const std::string id = std::to_string(i), bit = "T" + id, bitn = "TB" + id;
                     c.ports.push_back({bit, geom::PortDir::input});
-                    for (int k = 0; k < weights[i]; ++k)
-                        c.devices.push_back({"MC" + std::to_string(i) + "D1" + std::to_string(k), Kind::pfet, "D1", bit, bit,
-                                             um(kCapW), um(kCapL)});
+                    inverter("B" + id, bit, bitn, kBitInv);
+                    for (int k = 0; k < weights[i]; ++k) {
+                        const std::string u = id + "D1" + std::to_string(k);
+                        c.devices.push_back({"MC" + u, Kind::pfet, "D1", bit, bit, um(kCapPW), um(kCapL)});
+                        c.devices.push_back({"MCN" + u, Kind::nfet, "D1", bitn, bitn, um(kCapNW), um(kCapL)});
+                    }
                 }
                 solve::Options o = a.solver;
                 if (bal != a.opts.end()) o.balance = {{"D1", "OUT"}};

@@ -73,6 +73,10 @@ std::vector<Column> pair_columns(const Circuit& c) {
 
 namespace {
 
+// The rise/fall mismatch descent gets this many step budgets: its steps are harder
+// (sums of absolute stub lengths) and it runs once per balanced leaf.
+constexpr unsigned kBalanceBudget = 8;
+
 struct Pin {
     int col;
     int dev;          // -1 for the gate pin
@@ -292,13 +296,13 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
     if (first != z3::sat) throw std::runtime_error("no solution within the time limit");
     z3::model m = opt.get_model();
     const auto deadline = start + std::chrono::milliseconds(o.timeout_ms);
-    auto descend = [&](const z3::expr& cost) {  // true when the last step proved no better exists
+    auto descend = [&](const z3::expr& cost, unsigned rlimit) {  // true when the last step proved no better exists
         for (int best = m.eval(cost, true).get_numeral_int();;) {
             const auto left = std::chrono::duration_cast<std::chrono::milliseconds>(deadline - std::chrono::steady_clock::now());
             if (left.count() <= 0) throw std::runtime_error("no solution within the time limit");
             z3::params rp(z);
             rp.set("timeout", static_cast<unsigned>(left.count()));
-            rp.set("rlimit", o.step_rlimit);
+            rp.set("rlimit", rlimit);
             opt.set(rp);
             z3::expr_vector bound(z);
             bound.push_back(cost < best);
@@ -310,13 +314,13 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
             best = m.eval(cost, true).get_numeral_int();
         }
     };
-    const bool width_proven = descend(width);
+    const bool width_proven = descend(width, o.step_rlimit);
     opt.add(width == m.eval(width, true));
     if (!o.balance.empty()) {
-        descend(mismatch);
+        descend(mismatch, o.step_rlimit * kBalanceBudget);
         opt.add(mismatch == m.eval(mismatch, true));
     }
-    descend(wire);
+    descend(wire, o.step_rlimit);
     auto val = [&](const z3::expr& e) { return m.eval(e, true).get_numeral_int(); };
     Placement pl;
     for (int i = 0; i < C; ++i) {
