@@ -91,7 +91,7 @@ CHK_RESULTS += $(CHK_R)/cli__unknown_leaf.txt
 check-results: $(CHK_RESULTS)
 
 # Timing leaves: trim codes strictly monotonic with even steps and rise/fall mismatch within the
-# stated bound (tt/ss, 1.8/1.2 V) on the extracted netlist (`make trim`); planted faults (trim bits
+# stated bound (tt/ss, 1.8/1.2 V) on the extracted netlist (in check; alone: `make trim`); planted faults (trim bits
 # 0 and 2 swapped, pulse generator's inner delay node cut) must fail their benches (in check).
 TRIM_LEAF ?= dly_trim_1_2_4
 $(CHK_R)/trim__$(TRIM_LEAF).txt: $(CHK_R)/pex__$(TRIM_LEAF).txt checks/sim/trim_bench.py checks/sim/tbench.py
@@ -123,9 +123,9 @@ $(CHK_D)/nobalance/$(TRIM_LEAF).log: $(TOOL) cells/leaves.txt
 $(CHK_R)/dmg-wiring__$(TRIM_LEAF).txt: $(CHK_D)/nobalance/$(TRIM_LEAF).log checks/sim/wiring_balance.py
 	@$(TRIM_WIRE_CHECK) --expect-fail --log $< | sed 's/^\(PASS\|FAIL\) wiring_balance/\1 dmg-wiring/' | tee $@
 
-# The trim sweep itself (`make trim`) is NOT in `make check`: the extracted dly_trim still misses
-# its stated rise/fall bound at tt (1.8 V and 1.2 V); see reports/datasheet/dly_trim_1_2_4.md.
-TRIM_RESULTS := $(addprefix $(CHK_R)/,dmg-timing__$(TRIM_LEAF).txt wiring__$(TRIM_LEAF).txt dmg-wiring__$(TRIM_LEAF).txt)
+# The trim sweep is in `make check`; `make trim` runs it alone.
+TRIM_RESULTS := $(addprefix $(CHK_R)/,trim__$(TRIM_LEAF).txt dmg-timing__$(TRIM_LEAF).txt wiring__$(TRIM_LEAF).txt \
+  dmg-wiring__$(TRIM_LEAF).txt)
 CHK_RESULTS += $(TRIM_RESULTS)
 check-results: $(TRIM_RESULTS)
 .PHONY: trim

@@ -89,12 +89,14 @@ def main():
 
 {hdr}
 Function: OUT = IN delayed; trim bits T0, T1, T2 (weights 1, 2, 4) add delay (code = T2 T1 T0).
-Circuit: IN -> INV1 -> D1 -> INV2 -> OUT (regular-Vt; {circuit}); each weight unit = one pfet
-gate capacitor (0.98/0.28) on D1, source/drain on the trim bit: with the bit high it inverts while
-D1 is low. Both inverters have the same P/N ratio and INV1 is 1.5x INV2, so the two stages see about
-the same load per drive (D1: INV2 and the trim caps; OUT: the 5 fF bench load) and the rise and fall
-edges (INV1 pull-down + INV2 pull-up, and the reverse) stay equal across corner and supply
-(src/cells/dly_trim.cpp, cells/dly_trim_1_2_4.sch.spice).
+Circuit: IN -> INV1 -> D1 -> INV2 -> OUT (regular-Vt; {circuit}); each weight unit = one
+complementary MOS cap on D1 (L 0.28): a pfet (W 0.98) with source/drain on the trim bit Ti, inverted
+while D1 is low, and an nfet (W 0.42) with source/drain on TBi = !Ti (a minimum inverter per bit),
+inverted while D1 is high. A pfet-only cap loads D1's rising edge far more than its falling edge, by
+an amount that moves with corner and supply; the pair loads both D1 edges alike, so a code adds the
+same delay to both output edges. Every switching device is >= 0.6 um wide so the two stages' nfet/pfet
+ratio tracks across corners; INV2's nfet sets the remaining rise/fall offset
+(docs/dly_trim.md, src/cells/dly_trim.cpp, cells/dly_trim_1_2_4.sch.spice).
 
 | cell | size |
 |---|---|

@@ -22,7 +22,7 @@ Outside `make check` (longer, or not yet passing - see the session note):
 make corners            # timing leaves at ff/sf/fs/ss@125/ff@-40, supply sweep, 64-bit enable column -> reports/corners/
 make datasheets         # adder datasheets beside fa_1 / maj3_1 -> reports/datasheet/
 make timing-datasheets  # timing-leaf datasheets beside dlygate4sd3_1
-make trim               # dly_trim code sweep with the rise/fall bound (fails its bound today: not in check)
+make trim               # dly_trim code sweep with the rise/fall bound alone (also in make check)
 make compare-table      # = ixslice compare add16 (kit side), ~27 CPU-min
 make bench              # solver time per leaf -> reports/bench.md
 ```
