@@ -1,0 +1,42 @@
+# dly_trim: why the circuit looks the way it does
+
+`ixslice leaf dly_trim --weights W0,W1,.. --balance rf` (src/cells/dly_trim.cpp,
+cells/dly_trim_1_2_4.sch.spice). IN -> INV1 -> D1 -> INV2 -> OUT; the trim load sits on D1.
+Bound (checks/sim/trim_bench.py, fixed before any measurement): |t_rise - t_fall| <= 3 % of the
+mean delay + 2 ps for every code at tt/ss x 1.8/1.2 V on the extracted netlist.
+
+## Rise and fall paths
+
+The rising output edge is INV1's pull-down on D1 then INV2's pull-up on OUT; the falling one is
+INV1's pull-up then INV2's pull-down. Their difference is a1 - a2, where a_k = t_HL - t_LH of stage
+k. Each a_k has a load term (pull-down against pull-up resistance times the node's capacitance) and
+an input-slope term (where the switching threshold lies on the input edge). Both move with corner
+and supply; they only cancel if the two stages move together.
+
+## Three things that broke that, and the fix for each
+
+1. **Asymmetric trim cap.** A pfet gate cap with source/drain on Ti is inverted only while
+   D1 < VDD - |Vtp|: it loads D1's rising edge (the output's falling path) much more than its
+   falling edge, and the share changes with supply (at 1.2 V it is inverted over little of the
+   upper half of the swing). Fix: each weight unit is a complementary pair on D1, the pfet on Ti
+   plus an nfet (inverted while D1 > Vtn) on TBi = !Ti from a minimum inverter per bit. The pair
+   loads both D1 edges alike, so a code adds about the same delay to both output edges.
+   (Schematic model with lumped wiring, tt 1.8 V, code 0 -> 7: pfet-only caps move the mismatch by
+   about -4 to -7 ps, the pair by -1 to +1 ps with the 0.42 um nfet.)
+2. **Narrow nfets.** Width-dependent corner shifts in the sky130 models make a 0.42 um nfet far
+   slower at ss than a 0.6 um one. With INV1's pull-down as 2 x 0.42 um the extracted leaf passed at
+   tt but missed by far at ss (+17 ps at ss 1.8 V, +52 ps at ss 1.2 V). Every switching device is
+   now >= 0.6 um (INV1 2 x 0.60 / 4 x 0.98, INV2 0.65 / 2 x 0.98) so both stages' nfet/pfet ratios
+   track. The bit inverters only hold TBi, their size does not matter.
+3. **Offset.** With 1 and 2 fixed the remaining offset is set by the P/N ratios; INV2's nfet moves
+   it by about +4 ps per +0.05 um at 1.8 V and +8 ps at 1.2 V. A fixed OUT cap (the other candidate
+   knob) moved 1.8 V and 1.2 V alike and was not needed; low/high-Vt mixes made 1.2 V worse.
+
+## Result (extracted, checks/sim/trim_bench.py)
+
+Worst |rise - fall| over the 8 codes: tt 1.8 V 2.1 ps, tt 1.2 V 3.8 ps, ss 1.8 V 2.5 ps,
+ss 1.2 V 2.1 ps (bounds 5.3-6.2, 10.4-11.9, 5.9-6.9, 12.6-14.4 ps); before: 6.1, 16.0, 3.7, 6.3 ps.
+Table: reports/datasheet/dly_trim_1_2_4.md.
+
+Cost: 35 sites (was 25): 7 nfet caps share the cap columns, plus one column per trim bit for its
+inverter and one more INV1 pfet column. The ports are unchanged.
