@@ -40,3 +40,8 @@ Table: reports/datasheet/dly_trim_1_2_4.md.
 
 Cost: 35 sites (was 25): 7 nfet caps share the cap columns, plus one column per trim bit for its
 inverter and one more INV1 pfet column. The ports are unchanged.
+
+Not covered: ff (outside the stated check, `make corners` only). ff 1.8 V runs -0.4 ps (code 0) to
+-7.1 ps (code 7) and misses the bound at codes 6 and 7 (5.9 > 5.6, 7.1 > 5.7 ps); ff 1.2 V -2.7 to
+-9.6 ps is within it. A wider nfet cap (0.5, 0.55 um, tried on the extracted netlist) moved the
+ff code-7 figure only to -6.3 / -5.9 ps while pushing ss 1.8 V up, so it was left at 0.42 um.
