@@ -21,20 +21,23 @@ XMEV1 SN PS Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMEV2 SN PS Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMEV3 SN PS Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMEV4 SN PS Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMEV5 SN PS Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * five equal unit current sources: A, B, C and CON twice (m = 2)
-XMA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMD0 Y CON VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMD1 Y CON VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMA Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XMB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XMC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XMD0 Y CON VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
+XMD1 Y CON VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 * INV1: X -> S (n 0.42, p 2 x 0.98)
 XI1N S SN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI1P0 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
 XI1P1 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XI1P2 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
 * INV2: S -> X. pfet = keeper / reference current, 3 x 0.93 (about 2.5 I);
 * nfet 0.42/0.15 standard Vt: weak enough for MPC to reset the latch
 XI2N SN S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI2P0 SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.93 l=0.15
-XI2P1 SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.93 l=0.15
-XI2P2 SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.93 l=0.15
+XI2P0 SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XI2P1 SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XI2P2 SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XI2P3 SN S VPWR VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 .ends cmmf_sum

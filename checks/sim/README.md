@@ -17,7 +17,7 @@
 - `damage.py --cell cmmf_carry|cmmf_sum --netlist F`: runs the damage variants on the extracted netlist and
   checks that the bench catches them.
   - cmmf_carry (logic_bench): FAIL expected for precharge cut, PC<->A, EN<->PC, CO<->CON; PASS for A<->B, permuted ports.
-  - cmmf_sum (margins truth --check-swing): FAIL for precharge cut, PS<->A, keeper 10 % narrower (swing only);
+  - cmmf_sum (margins truth --check-swing): FAIL for precharge cut, PS<->A, keeper 15 % narrower (swing only);
     PASS for the same keeper netlist without --check-swing, A<->B, permuted ports.
 - `cmmf_sweep.py keeper|ratio|pulse|vdd`: the sizing sweeps quoted in docs/cmmf_carry.md.
 - `trim_bench.py --netlist F`: dly_trim, every trim code at tt/ss x 1.8/1.2 V (one ngspice run per
