@@ -6,6 +6,11 @@
   python3 checks/sim/cmmf_sweep.py pulse    # narrowest PC pulse
   python3 checks/sim/cmmf_sweep.py vdd      # lowest supply, tt and ss (+ ff/sf/fs at 1.8 V)
 Results are what docs/cmmf_carry.md quotes. Uses --jobs parallel bench runs (default 6).
+
+  python3 checks/sim/cmmf_sweep.py sum      # cmmf_sum: unit L x keeper W, tt 1.8 / ss 1.6 / tt 1.2 / ss 1.2
+cmmf_sum (docs/cmmf_sum.md): schematic variants, one ngspice run per corner with every variant in it;
+per variant and condition X with two units on (settled, 40 ns of PS high, the level the swing bound
+sees) and whether three units flip the latch (DC window; the 1 ns pulse is checked on the extraction).
 """
 import re, subprocess, sys, tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -42,8 +47,62 @@ def pmap(fn, items, jobs=6):
         return list(ex.map(fn, items))
 
 
+SUM_SCH = ROOT / "cells" / "cmmf_sum.sch.spice"
+SUM_CONDS = [("tt", 1.8), ("ss", 1.6), ("tt", 1.2), ("ss", 1.2)]
+
+
+def sum_variant(name, lu, nk, wk):
+    """cmmf_sum schematic with unit nfets of length lu and nk keeper fingers of width wk."""
+    s = re.sub(r"(XM[ABCD]\d? Y \w+ VGND VNB \S+ w=\S+) l=\S+", rf"\1 l={lu}", SUM_SCH.read_text())
+    s = re.sub(r"XI2P\d .*\n", "", s)
+    dev = "".join(f"XI2P{i} SN S VPWR VPB sky130_fd_pr__pfet_01v8 w={wk} l=0.15\n" for i in range(nk))
+    return s.replace(".ends cmmf_sum", dev + ".ends cmmf_sum").replace("cmmf_sum", name)
+
+
+def sum_corner(corner, variants):
+    """One transient: every variant with 2 and 3 units on, EN and PS high, X from VDD, S from 0."""
+    deck, ics, probes = [f"* cmmf_sum sweep\n.lib {LIB} {corner}"] + list(variants.values()), [], []
+    for v in [v for c, v in SUM_CONDS if c == corner]:
+        d = f"d{str(v).replace('.', 'p')}"
+        deck.append(f"V{d} {d} 0 {v}")
+        for name in variants:
+            for n, ins in ((2, f"{d} {d} 0"), (3, f"{d} {d} {d}")):
+                t = f"{name}_{d}_{n}"
+                deck.append(f"X{t} {ins} 0 {d} {d} s{t} x{t} {d} 0 {d} 0 {name}")
+                ics.append(f"v(x{t})={v} v(s{t})=0")
+                probes.append((t, v))
+    deck += [".ic " + " ".join(ics), ".control", "tran 0.1n 40n"]
+    deck += [f"print v(x{t})[length(time)-1] v(s{t})[length(time)-1]" for t, _ in probes] + [".endc", ".end"]
+    f = TMP / f"sum_{corner}.sp"
+    f.write_text("\n".join(deck) + "\n")
+    out = subprocess.run(["ngspice", "-b", str(f)], capture_output=True, text=True).stdout
+    val = lambda node: float(re.search(rf"v\({node}\)\[length\(time\)-1\] = (\S+)", out).group(1))
+    return {(corner, t): (val(f"x{t}") / v, val(f"s{t}") / v) for t, v in probes}
+
+
+def sum_sweep():
+    variants = {f"v{int(lu * 100)}_{nk}x{int(wk * 100)}": (lu, nk, wk)
+                for lu, ks in ((0.15, ((3, 0.93), (3, 1.0), (3, 1.05))),
+                               (0.25, ((4, 0.6), (4, 0.65), (4, 0.7), (4, 0.75))))
+                for nk, wk in ks}
+    decks = {n: sum_variant(n, *p) for n, p in variants.items()}
+    res = {}
+    for r in pmap(lambda c: sum_corner(c, decks), ["tt", "ss"], 2):
+        res.update(r)
+    for n, (lu, nk, wk) in variants.items():
+        cols = []
+        for c, v in SUM_CONDS:
+            d = f"d{str(v).replace('.', 'p')}"
+            (x2, s2), (x3, s3) = res[(c, f"{n}_{d}_2")], res[(c, f"{n}_{d}_3")]
+            cols.append(f"{c} {v}: X {x2:.3f}{' FLIPS' if s2 > 0.5 else ''}, 3 units {'flip' if s3 > 0.5 else 'NO FLIP'}")
+        print(f"units L {lu}, keeper {nk} x {wk}: " + " | ".join(cols))
+
+
 def main():
     what = sys.argv[1] if len(sys.argv) > 1 else "keeper"
+    if what == "sum":
+        sum_sweep()
+        return 0
     if what == "keeper":
         ks = [(2, w) for w in (0.65, 0.7, 0.74, 0.76, 0.8, 0.9, 0.98)] + \
              [(3, w) for w in (0.74, 0.78, 0.82, 0.9, 0.98)]
