@@ -18,8 +18,8 @@ Machine: 8 cores, x86_64; 2026-12-16. Wall time of each `ixslice leaf` run (solv
 | ctrl_drv_4 | 10 | 4.60 | 10 | 5 | 0.066 | yes |
 | cmmf_carry | 8 | 11.04 | 24 | 14 | 25.256 | best in budget |
 | cmmf_carry | 10 | 11.04 | 24 | 14 | 12.387 | best in budget |
-| cmmf_sum | 8 | 12.88 | 28 | 17 | 9.292 | best in budget |
-| cmmf_sum | 10 | 12.88 | 28 | 17 | 21.200 | best in budget |
+| cmmf_sum | 8 | 15.18 | 33 | 20 | 18.477 | best in budget |
+| cmmf_sum | 10 | 15.18 | 33 | 20 | 17.498 | best in budget |
 | maj3i | 8 | 4.60 | 10 | 5 | 0.234 | yes |
 | maj3i | 10 | 4.60 | 10 | 5 | 0.220 | yes |
 | mf5_sum | 8 | 6.44 | 14 | 8 | 7.884 | yes |
