@@ -31,7 +31,7 @@ $(foreach c,$(SIM_LEAVES),$(eval $(call SIM_T,$(c),tt,1.8))$(eval $(call SIM_T,$
 
 # Adder slices: full truth table on the extracted netlist at tt/ss, 1.8/1.6 V and the low supply;
 # planted faults on the hand-written schematic (inner nodes keep their names there).
-# At the low supply the sequence runs 10x slower (evaluate pulse 10 ns: cmmf_sum needs 4.1 ns at ss 1.2 V).
+# At the low supply the sequence runs 10x slower (evaluate pulse 10 ns: cmmf_sum needs 4.3 ns at ss 1.2 V, extracted).
 # $(1) leaf, $(2) corner, $(3) vdd, $(4) result name
 define MARGINS_T
 $(CHK_R)/$(4)__$(1).txt: $(CHK_R)/pex__$(1).txt cells/$(1).v checks/sim/margins.py checks/sim/spice.py

@@ -58,7 +58,7 @@ KITMAG = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
 CLOAD = 5.0          # fF on every block's carry out and sum out
 from margins import SWING_MIN_FRAC, SWING_MAX_OVER  # noqa: E402  (the bound make check applies)
 # (corner, vdd, T): T stretches the whole cycle (margins.py default tscale for the supply)
-# ss 1.2 V at T = 10 as in make check (SIM_LOW): cmmf_sum needs a 4.1 ns evaluate pulse there
+# ss 1.2 V at T = 10 as in make check (SIM_LOW): cmmf_sum needs a 4.3 ns evaluate pulse there (extracted)
 CONDS = [("tt", 1.8, 1), ("ss", 1.6, 1), ("tt", 1.2, 3), ("ss", 1.2, 10)]
 PERIOD = 4000        # ps x T
 EN_UP, PC_UP, GAP, EN_DN_AFTER = 400, 600, 300, 300

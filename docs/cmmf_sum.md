@@ -81,6 +81,8 @@ X by up to 0.02 VDD and the ss pulse by 0.2 ns: the same circuit drawn with a 4 
 SN on neighbouring met1 (1.5 fF instead of 0.4 fF): X min 0.690 VDD (the PS fall couples X down) and
 min pulse 1.0 ns at ss 1.6 V; 4 x 0.67: 0.689 VDD. The numbers here are for the drawn cell (4 x 0.65).
 A placer objective that keeps PS away from SN would remove this lottery; not done.
+The drawn placement also runs EN further: the EN pin load is 5.4 fF at tt 1.8 V (was 3.0 fF), which adds
+2.3 fF to every row of the EN line (reports/datasheet/ctrl_drv_16.md, row 22.7 fF instead of 20.4 fF).
 
 ## Reduced swing of X (stated before measuring)
 
@@ -111,12 +113,14 @@ checks/sim/damage.py): the four keeper fingers 15 % narrower leave the truth tab
 | CI bench (margins.py truth, 1 ns pulse at 1.8/1.6 V, 10 ns at 1.2 V): X min (A B C CON) | 0.706 VDD (1010) | 0.714 VDD (1010) | 0.750 VDD (0110) | 0.739 VDD (0110) |
 | CI bench: X max | 1.873 V | 1.684 V | 1.219 V | 1.220 V |
 | datasheet bench (the slice's own carry drives CON; reports/datasheet/cmmf.md): X min | 0.703 VDD | 0.709 VDD | 0.745 VDD | 0.739 VDD |
-| narrowest PS pulse (datasheet, margins.py pulse) | 0.371 ns | 0.804 ns | | |
+| narrowest PS pulse (datasheet / margins.py pulse; 1.2 V: `--tscale 10`) | 0.371 ns | 0.804 ns | 2.36 ns | 4.26 ns |
 | lowest supply (datasheet, margins.py vmin, timing x30, 30 ns pulse) | 0.90 V (tt) | 0.96 V (ss) | | |
 
 Previous sizing, same benches: 0.651 / 0.720 / 0.718 / 0.785 VDD (CI) and 0.649 VDD at tt 1.8 V in the datasheet
 bench (out of bound there). Now the bound holds in both benches with 0.05 VDD to spare, the aim of 0.70 VDD is
 met, but only just at tt 1.8 V (0.703 in the datasheet bench): the flip time at ss 1.6 V caps it (see above).
+The slower L 0.25 units cost pulse width at 1.2 V: 2.36 ns at tt (the datasheet bench gives 3 ns there,
+20 % margin) and 4.26 ns at ss (the CI and datasheet benches give 10 ns).
 
 **Measured** (`margins.py`, schematic; pulse widths at 50 %, bisection over all 8 vectors, one run per round):
 

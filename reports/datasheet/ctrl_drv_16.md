@@ -15,57 +15,57 @@ Bench (checks/sim/drive_bench.py): a column of R rows, each row 2.72 um of met2 
 effective capacitance). Bound: far-end 10-90 % transition <= 250 ps x ts (ts 1 at 1.8 V,
 3 at 1.2 V), half the evaluate pulse.
 
-* tt 1.8 V: EN pin C cmmf_carry 4.89 fF, cmmf_sum 3.03 fF, pulsegen 5.12 fF, enable 6.81 fF; row 20.4 fF with wire
-* tt 1.2 V: EN pin C cmmf_carry 4.52 fF, cmmf_sum 2.78 fF, pulsegen 4.63 fF, enable 6.36 fF; row 18.8 fF with wire
-* tt 1.8 V ctrl_drv_4 x 8 rows: far end rise 672 ps, fall 315 ps (10-90 %), delay 355 ps
-* tt 1.8 V ctrl_drv_4 x 16 rows: far end rise 1322 ps, fall 600 ps (10-90 %), delay 633 ps
-* tt 1.8 V ctrl_drv_4 x 64 rows: far end rise 5296 ps, fall 2405 ps (10-90 %), delay 2333 ps
-* tt 1.8 V ctrl_drv_16 x 8 rows: far end rise 219 ps, fall 133 ps (10-90 %), delay 162 ps
-* tt 1.8 V ctrl_drv_16 x 16 rows: far end rise 409 ps, fall 228 ps (10-90 %), delay 239 ps
-* tt 1.8 V ctrl_drv_16 x 64 rows: far end rise 1642 ps, fall 900 ps (10-90 %), delay 741 ps
-* tt 1.2 V ctrl_drv_4 x 8 rows: far end rise 1302 ps, fall 471 ps (10-90 %), delay 764 ps
-* tt 1.2 V ctrl_drv_4 x 16 rows: far end rise 2554 ps, fall 874 ps (10-90 %), delay 1352 ps
-* tt 1.2 V ctrl_drv_4 x 64 rows: far end rise 10118 ps, fall 3401 ps (10-90 %), delay 4913 ps
-* tt 1.2 V ctrl_drv_16 x 8 rows: far end rise 396 ps, fall 203 ps (10-90 %), delay 339 ps
-* tt 1.2 V ctrl_drv_16 x 16 rows: far end rise 734 ps, fall 324 ps (10-90 %), delay 495 ps
-* tt 1.2 V ctrl_drv_16 x 64 rows: far end rise 2822 ps, fall 1125 ps (10-90 %), delay 1461 ps
-* ss 1.8 V: EN pin C cmmf_carry 4.79 fF, cmmf_sum 2.96 fF, pulsegen 5.05 fF, enable 6.67 fF; row 20.0 fF with wire
-* ss 1.2 V: EN pin C cmmf_carry 4.39 fF, cmmf_sum 2.69 fF, pulsegen 4.54 fF, enable 6.18 fF; row 18.3 fF with wire
-* ss 1.8 V ctrl_drv_4 x 8 rows: far end rise 737 ps, fall 354 ps (10-90 %), delay 403 ps
-* ss 1.8 V ctrl_drv_4 x 16 rows: far end rise 1448 ps, fall 674 ps (10-90 %), delay 713 ps
-* ss 1.8 V ctrl_drv_4 x 64 rows: far end rise 5782 ps, fall 2688 ps (10-90 %), delay 2606 ps
-* ss 1.8 V ctrl_drv_16 x 8 rows: far end rise 237 ps, fall 145 ps (10-90 %), delay 183 ps
-* ss 1.8 V ctrl_drv_16 x 16 rows: far end rise 442 ps, fall 247 ps (10-90 %), delay 269 ps
-* ss 1.8 V ctrl_drv_16 x 64 rows: far end rise 1755 ps, fall 957 ps (10-90 %), delay 815 ps
-* ss 1.2 V ctrl_drv_4 x 8 rows: far end rise 1601 ps, fall 574 ps (10-90 %), delay 969 ps
-* ss 1.2 V ctrl_drv_4 x 16 rows: far end rise 3135 ps, fall 1065 ps (10-90 %), delay 1718 ps
-* ss 1.2 V ctrl_drv_4 x 64 rows: far end rise 12385 ps, fall 4122 ps (10-90 %), delay 6238 ps
-* ss 1.2 V ctrl_drv_16 x 8 rows: far end rise 485 ps, fall 245 ps (10-90 %), delay 426 ps
-* ss 1.2 V ctrl_drv_16 x 16 rows: far end rise 892 ps, fall 386 ps (10-90 %), delay 623 ps
-* ss 1.2 V ctrl_drv_16 x 64 rows: far end rise 3386 ps, fall 1298 ps (10-90 %), delay 1827 ps
+* tt 1.8 V: EN pin C cmmf_carry 4.89 fF, cmmf_sum 5.37 fF, pulsegen 5.12 fF, enable 6.81 fF; row 22.7 fF with wire
+* tt 1.2 V: EN pin C cmmf_carry 4.52 fF, cmmf_sum 5.13 fF, pulsegen 4.63 fF, enable 6.36 fF; row 21.2 fF with wire
+* tt 1.8 V ctrl_drv_4 x 8 rows: far end rise 746 ps, fall 347 ps (10-90 %), delay 387 ps
+* tt 1.8 V ctrl_drv_4 x 16 rows: far end rise 1471 ps, fall 666 ps (10-90 %), delay 697 ps
+* tt 1.8 V ctrl_drv_4 x 64 rows: far end rise 5901 ps, fall 2679 ps (10-90 %), delay 2591 ps
+* tt 1.8 V ctrl_drv_16 x 8 rows: far end rise 240 ps, fall 143 ps (10-90 %), delay 170 ps
+* tt 1.8 V ctrl_drv_16 x 16 rows: far end rise 452 ps, fall 249 ps (10-90 %), delay 257 ps
+* tt 1.8 V ctrl_drv_16 x 64 rows: far end rise 1828 ps, fall 1001 ps (10-90 %), delay 816 ps
+* tt 1.2 V ctrl_drv_4 x 8 rows: far end rise 1457 ps, fall 520 ps (10-90 %), delay 837 ps
+* tt 1.2 V ctrl_drv_4 x 16 rows: far end rise 2865 ps, fall 975 ps (10-90 %), delay 1498 ps
+* tt 1.2 V ctrl_drv_4 x 64 rows: far end rise 11369 ps, fall 3820 ps (10-90 %), delay 5502 ps
+* tt 1.2 V ctrl_drv_16 x 8 rows: far end rise 438 ps, fall 218 ps (10-90 %), delay 358 ps
+* tt 1.2 V ctrl_drv_16 x 16 rows: far end rise 817 ps, fall 354 ps (10-90 %), delay 534 ps
+* tt 1.2 V ctrl_drv_16 x 64 rows: far end rise 3165 ps, fall 1257 ps (10-90 %), delay 1619 ps
+* ss 1.8 V: EN pin C cmmf_carry 4.79 fF, cmmf_sum 5.31 fF, pulsegen 5.05 fF, enable 6.67 fF; row 22.4 fF with wire
+* ss 1.2 V: EN pin C cmmf_carry 4.39 fF, cmmf_sum 5.04 fF, pulsegen 4.54 fF, enable 6.18 fF; row 20.7 fF with wire
+* ss 1.8 V ctrl_drv_4 x 8 rows: far end rise 820 ps, fall 391 ps (10-90 %), delay 439 ps
+* ss 1.8 V ctrl_drv_4 x 16 rows: far end rise 1615 ps, fall 750 ps (10-90 %), delay 786 ps
+* ss 1.8 V ctrl_drv_4 x 64 rows: far end rise 6458 ps, fall 3002 ps (10-90 %), delay 2901 ps
+* ss 1.8 V ctrl_drv_16 x 8 rows: far end rise 261 ps, fall 156 ps (10-90 %), delay 193 ps
+* ss 1.8 V ctrl_drv_16 x 16 rows: far end rise 490 ps, fall 271 ps (10-90 %), delay 289 ps
+* ss 1.8 V ctrl_drv_16 x 64 rows: far end rise 1958 ps, fall 1066 ps (10-90 %), delay 899 ps
+* ss 1.2 V ctrl_drv_4 x 8 rows: far end rise 1796 ps, fall 636 ps (10-90 %), delay 1064 ps
+* ss 1.2 V ctrl_drv_4 x 16 rows: far end rise 3526 ps, fall 1191 ps (10-90 %), delay 1909 ps
+* ss 1.2 V ctrl_drv_4 x 64 rows: far end rise 13957 ps, fall 4643 ps (10-90 %), delay 7006 ps
+* ss 1.2 V ctrl_drv_16 x 8 rows: far end rise 537 ps, fall 263 ps (10-90 %), delay 451 ps
+* ss 1.2 V ctrl_drv_16 x 16 rows: far end rise 995 ps, fall 421 ps (10-90 %), delay 673 ps
+* ss 1.2 V ctrl_drv_16 x 64 rows: far end rise 3808 ps, fall 1454 ps (10-90 %), delay 2030 ps
 
 Checks:
-    FAIL drive ctrl_drv_4 8 tt 1.8: far-end transition rise 672 fall 315 ps > 250 ps
-    FAIL drive ctrl_drv_4 16 tt 1.8: far-end transition rise 1322 fall 600 ps > 250 ps
-    FAIL drive ctrl_drv_4 64 tt 1.8: far-end transition rise 5296 fall 2405 ps > 250 ps
+    FAIL drive ctrl_drv_4 8 tt 1.8: far-end transition rise 746 fall 347 ps > 250 ps
+    FAIL drive ctrl_drv_4 16 tt 1.8: far-end transition rise 1471 fall 666 ps > 250 ps
+    FAIL drive ctrl_drv_4 64 tt 1.8: far-end transition rise 5901 fall 2679 ps > 250 ps
     PASS drive ctrl_drv_16 8 tt 1.8
-    FAIL drive ctrl_drv_16 16 tt 1.8: far-end transition rise 409 fall 228 ps > 250 ps
-    FAIL drive ctrl_drv_16 64 tt 1.8: far-end transition rise 1642 fall 900 ps > 250 ps
-    FAIL drive ctrl_drv_4 8 tt 1.2: far-end transition rise 1302 fall 471 ps > 750 ps
-    FAIL drive ctrl_drv_4 16 tt 1.2: far-end transition rise 2554 fall 874 ps > 750 ps
-    FAIL drive ctrl_drv_4 64 tt 1.2: far-end transition rise 10118 fall 3401 ps > 750 ps
+    FAIL drive ctrl_drv_16 16 tt 1.8: far-end transition rise 452 fall 249 ps > 250 ps
+    FAIL drive ctrl_drv_16 64 tt 1.8: far-end transition rise 1828 fall 1001 ps > 250 ps
+    FAIL drive ctrl_drv_4 8 tt 1.2: far-end transition rise 1457 fall 520 ps > 750 ps
+    FAIL drive ctrl_drv_4 16 tt 1.2: far-end transition rise 2865 fall 975 ps > 750 ps
+    FAIL drive ctrl_drv_4 64 tt 1.2: far-end transition rise 11369 fall 3820 ps > 750 ps
     PASS drive ctrl_drv_16 8 tt 1.2
-    PASS drive ctrl_drv_16 16 tt 1.2
-    FAIL drive ctrl_drv_16 64 tt 1.2: far-end transition rise 2822 fall 1125 ps > 750 ps
-    FAIL drive ctrl_drv_4 8 ss 1.8: far-end transition rise 737 fall 354 ps > 250 ps
-    FAIL drive ctrl_drv_4 16 ss 1.8: far-end transition rise 1448 fall 674 ps > 250 ps
-    FAIL drive ctrl_drv_4 64 ss 1.8: far-end transition rise 5782 fall 2688 ps > 250 ps
-    PASS drive ctrl_drv_16 8 ss 1.8
-    FAIL drive ctrl_drv_16 16 ss 1.8: far-end transition rise 442 fall 247 ps > 250 ps
-    FAIL drive ctrl_drv_16 64 ss 1.8: far-end transition rise 1755 fall 957 ps > 250 ps
-    FAIL drive ctrl_drv_4 8 ss 1.2: far-end transition rise 1601 fall 574 ps > 750 ps
-    FAIL drive ctrl_drv_4 16 ss 1.2: far-end transition rise 3135 fall 1065 ps > 750 ps
-    FAIL drive ctrl_drv_4 64 ss 1.2: far-end transition rise 12385 fall 4122 ps > 750 ps
+    FAIL drive ctrl_drv_16 16 tt 1.2: far-end transition rise 817 fall 354 ps > 750 ps
+    FAIL drive ctrl_drv_16 64 tt 1.2: far-end transition rise 3165 fall 1257 ps > 750 ps
+    FAIL drive ctrl_drv_4 8 ss 1.8: far-end transition rise 820 fall 391 ps > 250 ps
+    FAIL drive ctrl_drv_4 16 ss 1.8: far-end transition rise 1615 fall 750 ps > 250 ps
+    FAIL drive ctrl_drv_4 64 ss 1.8: far-end transition rise 6458 fall 3002 ps > 250 ps
+    FAIL drive ctrl_drv_16 8 ss 1.8: far-end transition rise 261 fall 156 ps > 250 ps
+    FAIL drive ctrl_drv_16 16 ss 1.8: far-end transition rise 490 fall 271 ps > 250 ps
+    FAIL drive ctrl_drv_16 64 ss 1.8: far-end transition rise 1958 fall 1066 ps > 250 ps
+    FAIL drive ctrl_drv_4 8 ss 1.2: far-end transition rise 1796 fall 636 ps > 750 ps
+    FAIL drive ctrl_drv_4 16 ss 1.2: far-end transition rise 3526 fall 1191 ps > 750 ps
+    FAIL drive ctrl_drv_4 64 ss 1.2: far-end transition rise 13957 fall 4643 ps > 750 ps
     PASS drive ctrl_drv_16 8 ss 1.2
-    FAIL drive ctrl_drv_16 16 ss 1.2: far-end transition rise 892 fall 386 ps > 750 ps
-    FAIL drive ctrl_drv_16 64 ss 1.2: far-end transition rise 3386 fall 1298 ps > 750 ps
+    FAIL drive ctrl_drv_16 16 ss 1.2: far-end transition rise 995 fall 421 ps > 750 ps
+    FAIL drive ctrl_drv_16 64 ss 1.2: far-end transition rise 3808 fall 1454 ps > 750 ps
