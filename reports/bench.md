@@ -30,3 +30,6 @@ Machine: 8 cores, x86_64; 2026-12-16. Wall time of each `ixslice leaf` run (solv
 | mirror_s | 10 | 6.44 | 14 | 8 | 5.181 | yes |
 
 Last `make check`: 8m4.613s wall for `make check` from built leaves on 8 cores (load from a parallel session; CPU 31m31.664s user); from a clean clone at 01:5x with the first 7 leaves only: 3m35s
+
+Whole library, clean build + `make check` (CI=true `.ci/run`, commit 02c2777, 2026-12-16, 8 cores, unloaded):
+10 min 41 s wall, 78.6 CPU-min user, 251 passed, 0 failed. A 2-core run is estimated at ~40 min (CPU/2); not measured.
