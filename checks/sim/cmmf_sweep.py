@@ -51,6 +51,11 @@ SUM_SCH = ROOT / "cells" / "cmmf_sum.sch.spice"
 SUM_CONDS = [("tt", 1.8), ("ss", 1.6), ("tt", 1.2), ("ss", 1.2)]
 
 
+def supply_node(v):
+    """The bench's supply node for v volts (d1p8)."""
+    return f"d{str(v).replace('.', 'p')}"
+
+
 def sum_variant(name, lu, nk, wk):
     """cmmf_sum schematic with unit nfets of length lu and nk keeper fingers of width wk."""
     s = re.sub(r"(XM[ABCD]\d? Y \w+ VGND VNB \S+ w=\S+) l=\S+", rf"\1 l={lu}", SUM_SCH.read_text())
@@ -63,7 +68,7 @@ def sum_corner(corner, variants):
     """One transient: every variant with 2 and 3 units on, EN and PS high, X from VDD, S from 0."""
     deck, ics, probes = [f"* cmmf_sum sweep\n.lib {LIB} {corner}"] + list(variants.values()), [], []
     for v in [v for c, v in SUM_CONDS if c == corner]:
-        d = f"d{str(v).replace('.', 'p')}"
+        d = supply_node(v)
         deck.append(f"V{d} {d} 0 {v}")
         for name in variants:
             for n, ins in ((2, f"{d} {d} 0"), (3, f"{d} {d} {d}")):
@@ -92,7 +97,7 @@ def sum_sweep():
     for n, (lu, nk, wk) in variants.items():
         cols = []
         for c, v in SUM_CONDS:
-            d = f"d{str(v).replace('.', 'p')}"
+            d = supply_node(v)
             (x2, s2), (x3, s3) = res[(c, f"{n}_{d}_2")], res[(c, f"{n}_{d}_3")]
             cols.append(f"{c} {v}: X {x2:.3f}{' FLIPS' if s2 > 0.5 else ''}, 3 units {'flip' if s3 > 0.5 else 'NO FLIP'}")
         print(f"units L {lu}, keeper {nk} x {wk}: " + " | ".join(cols))
