@@ -2,6 +2,10 @@
 # checks/check.mk and checks/sim.mk (uses CHK_* and TOOL from there).
 #   build/array/<a>.mag          the array (leaves from build/mag)
 #   build/array/<a>.sch.spice    hand-made top netlist (checks/array_netlist.py)
+# Enable columns (ARRAYS) and cmmf adders (ADD_ARRAYS) share drc-magic, drc-klayout, lvs, pex and
+# the damaged via; the columns add the skew bench, the adders the self-timed adder bench
+# (checks/sim/array_adder_bench.py: adder-tt, tt 1.8 V, ADD_VECTORS_<a>_<corner> vectors). `make array-add16`:
+# the 16-bit adder with the bench at tt and ss, results in build/corners/results.
 #   drc-magic, drc-klayout  Magic drc(full); kit deck on the GDS written without Magic's
 #                                hierarchical fix-ups (GDS_NOHIER: each cell as a GDS merge sees it)
 #   lvs, pex                    netgen against the top netlist; flat R+C netlist
@@ -20,16 +24,30 @@ ARR_ARGS_encol64 := --bits 64 --slice enable
 ARR_SKEW_BOUND_encol16 := 20
 ARR_SKEW_BOUND_encol64 := 100
 ARR_VIA_NTH := 24   # via1 rects in file order: driver A, X, then EN, PC, ENO per row: row 8's PC
+ADD_ARRAYS := add4
+ARR_ARGS_add4 := --bits 4 --slice cmmf --timing dly_trim
+ARR_ARGS_add16 := --bits 16 --slice cmmf --timing dly_trim
+# adder-bench vectors per corner: the 6 carry-chain vectors + random ones (energy). add16 at ss
+# (100 C) only 2: the timing leaves stall there (the chain never completes, docs/array.md)
+ADD_VECTORS_add4_tt := 8
+ADD_VECTORS_add16_tt := 14
+ADD_VECTORS_add16_ss := 2
+# damaged copy: the via1 where the carry leaves bit 1 (property ixslice_carry_via1 of the .mag)
+ADD_CUT_add4 := 1
 arr_bits = $(word 2,$(ARR_ARGS_$(1)))
-ARR_LEAVES := $(MAG)/tap.mag $(MAG)/enable.mag $(MAG)/ctrl_drv_16.mag
+arr_slice = $(word 4,$(ARR_ARGS_$(1)))
+ARR_CELLS_enable := tap enable ctrl_drv_16
+ARR_CELLS_cmmf := tap pulsegen enable dly_trim_1_2_4 cmmf_carry cmmf_sum
+arr_leaves = $(patsubst %,$(MAG)/%.mag,$(ARR_CELLS_$(call arr_slice,$(1))))
+arr_sch = $(patsubst %,cells/%.sch.spice,$(filter-out tap,$(ARR_CELLS_$(call arr_slice,$(1)))))
 
 # $(1) array name, $(2) build root of its results, logs and work files ($(CHK_BUILD), or
 # $(ARR_CORNERS) for the arrays outside `make check`)
 ARR_CORNERS := $(CHK_BUILD)/corners
-define ARR_T
-$(ARR)/$(1).mag: $(TOOL) $(ARR_LEAVES)
+define ARR_BASE_T
+$(ARR)/$(1).mag: $(TOOL) $(call arr_leaves,$(1))
 	@mkdir -p $(ARR) && $(TOOL) array $(1) $(ARR_ARGS_$(1)) --leaves $(MAG) -o $$@
-$(ARR)/$(1).sch.spice: $(CHK)/array_netlist.py cells/enable.sch.spice cells/ctrl_drv_16.sch.spice
+$(ARR)/$(1).sch.spice: $(CHK)/array_netlist.py $(call arr_sch,$(1))
 	@mkdir -p $(ARR) && python3 $(CHK)/array_netlist.py $(1) $(ARR_ARGS_$(1)) -o $$@
 $(2)/results/drc-magic__$(1).txt: $(ARR)/$(1).mag $(CHK_SRC_DRC)
 	@CHK_BUILD=$(2) $(CHK_RUN) drc-magic $(1) $(ARR) $(1) || true
@@ -41,6 +59,9 @@ $(2)/results/lvs__$(1).txt: $(ARR)/$(1).mag $(ARR)/$(1).sch.spice $(CHK_SRC_LVS)
 	@CHK_BUILD=$(2) $(CHK_RUN) lvs $(1) $(ARR)/$(1).mag $(ARR)/$(1).sch.spice || true
 $(2)/results/pex__$(1).txt: $(ARR)/$(1).mag $(ARR)/$(1).sch.spice $(CHK)/run.sh $(CHK)/pex.sh $(CHK)/pex.tcl $(CHK)/localize.py
 	@FLATTEN=1 CHK_BUILD=$(2) $(CHK_RUN) pex $(1) $(ARR)/$(1).mag $(ARR)/$(1).sch.spice || true
+endef
+define ARR_T
+$(call ARR_BASE_T,$(1),$(2))
 $(foreach c,tt ss,
 $(2)/results/skew-$(c)__$(1).txt: $(2)/results/pex__$(1).txt checks/sim/skew_bench.py checks/sim/tbench.py
 	@mkdir -p $(2)/logs
@@ -60,6 +81,24 @@ $(foreach a,$(ARRAYS),$(eval $(call ARR_T,$(a),$(CHK_BUILD))))
 $(eval $(call ARR_T,encol64,$(ARR_CORNERS)))
 CHK_RESULTS += $(foreach a,$(ARRAYS),$(call arr_checks,$(a),$(CHK_BUILD)))
 
+# cmmf adders: $(1) array, $(2) results root, $(3) corners of the adder bench
+define ADD_T
+$(call ARR_BASE_T,$(1),$(2))
+$(foreach c,$(3),
+$(2)/results/adder-$(c)__$(1).txt: $(2)/results/pex__$(1).txt checks/sim/array_adder_bench.py checks/sim/tbench.py compare/adder_bench.py
+	@mkdir -p $(2)/logs $(2)/work/$(1)/adder-$(c)
+	@python3 checks/sim/array_adder_bench.py --netlist $(2)/work/$(1)/pex/$(1).rc.spice --bits $(call arr_bits,$(1)) \
+	  --name $(1) --corner $(c) --vectors $(ADD_VECTORS_$(1)_$(c)) --work $(2)/work/$(1)/adder-$(c) \
+	  --out $(2)/work/$(1)/adder-$(c).json > $(2)/logs/adder-$(c)__$(1).log 2>&1; \
+	 line=$$$$(grep -E '^(PASS|FAIL)' $(2)/logs/adder-$(c)__$(1).log | tail -1); \
+	 echo "$$$${line:-FAIL adder-$(c) $(1): bench broke: $$$$(tail -1 $(2)/logs/adder-$(c)__$(1).log)}" | tee $$@
+)
+endef
+add_checks = $(foreach c,drc-magic drc-klayout lvs pex $(foreach k,$(3),adder-$(k)),$(2)/results/$(c)__$(1).txt)
+$(foreach a,$(ADD_ARRAYS),$(eval $(call ADD_T,$(a),$(CHK_BUILD),tt)))
+$(eval $(call ADD_T,add16,$(ARR_CORNERS),tt ss))
+CHK_RESULTS += $(foreach a,$(ADD_ARRAYS),$(call add_checks,$(a),$(CHK_BUILD),tt))
+
 # damaged copies of the arrays in `make check`
 define ARR_DMG_T
 $(CHK_D)/via/$(1)/$(1).mag: $(ARR)/$(1).mag $(CHK)/damage.py
@@ -78,8 +117,45 @@ CHK_RESULTS += $(CHK_R)/dmg-via-lvs__$(1).txt $(CHK_R)/dmg-skew__$(1).txt
 endef
 $(foreach a,$(ARRAYS),$(eval $(call ARR_DMG_T,$(a))))
 
-.PHONY: corners-skew
+# damaged adder: the via1 where the carry leaves bit ADD_CUT (found by the property the tool writes)
+define ADD_DMG_T
+$(CHK_D)/via/$(1)/$(1).mag: $(ARR)/$(1).mag $(CHK)/damage.py
+	$$(call CHK_DAMAGE,contact $$< $$@ --layer via1 --at $$$$(awk '$$$$2 == "ixslice_carry_via$(ADD_CUT_$(1))" {print $$$$3, $$$$4}' $$<))
+$(CHK_R)/dmg-via-lvs__$(1).txt: $(CHK_D)/via/$(1)/$(1).mag $(ARR)/$(1).sch.spice $(CHK_R)/lvs__$(1).txt $(CHK_SRC_LVS)
+	@CHK_NAME=dmg-via-lvs $(CHK_RUN) caught-lvs $(1) $$< $(ARR)/$(1).sch.spice $(CHK_R)/lvs__$(1).txt || true
+# the adder bench on the damaged copy, extracted (first 2 vectors: the carry ripples through bit 1 in
+# the second) must FAIL
+$(CHK_R)/dmg-pex__$(1).txt: $(CHK_D)/via/$(1)/$(1).mag $(ARR)/$(1).sch.spice $(CHK)/pex.sh $(CHK)/pex.tcl
+	@CHK_NAME=dmg-pex FLATTEN=1 $(CHK_RUN) pex $(1) $$< $(ARR)/$(1).sch.spice || true
+$(CHK_R)/dmg-adder-tt__$(1).txt: $(CHK_R)/dmg-pex__$(1).txt checks/sim/array_adder_bench.py
+	@mkdir -p $(CHK_BUILD)/logs
+	@python3 checks/sim/array_adder_bench.py --netlist $(CHK_BUILD)/work/$(1)/dmg-pex/$(1).rc.spice --bits $(call arr_bits,$(1)) \
+	  --corner tt --vectors 2 --work $(CHK_BUILD)/work/$(1)/dmg-adder-tt > $(CHK_BUILD)/logs/dmg-adder-tt__$(1).log 2>&1; \
+	 if grep -q '^FAIL adder-tt.*wrong' $(CHK_BUILD)/logs/dmg-adder-tt__$(1).log; \
+	 then echo "PASS dmg-adder-tt $(1) (caught: $$$$(grep '^FAIL' $(CHK_BUILD)/logs/dmg-adder-tt__$(1).log | cut -d: -f2- | cut -c1-100))"; \
+	 else echo "FAIL dmg-adder-tt $(1): not caught: $$$$(tail -1 $(CHK_BUILD)/logs/dmg-adder-tt__$(1).log)"; fi | tee $$@
+CHK_RESULTS += $(CHK_R)/dmg-via-lvs__$(1).txt $(CHK_R)/dmg-adder-tt__$(1).txt
+endef
+$(foreach a,$(ADD_ARRAYS),$(eval $(call ADD_DMG_T,$(a))))
+
+# Leaves re-solved (the landings and the routing must follow them): add4 rebuilt with dly_trim_1_2_4
+# solved without --balance (other pin columns: T0 moves from 4.6 to 0.35 um), Magic DRC and LVS.
+RESOLVE := $(CHK_BUILD)/resolve
+$(RESOLVE)/mag/dly_trim_1_2_4.mag: $(TOOL)
+	@mkdir -p $(@D) && $(TOOL) leaf dly_trim --weights 1,2,4 --timeout 600 -o $@ > $@.log
+$(foreach c,$(filter-out dly_trim_1_2_4,$(ARR_CELLS_cmmf)),$(eval $(RESOLVE)/mag/$(c).mag: $(MAG)/$(c).mag ; @mkdir -p $$(@D) && cp $$< $$@))
+$(RESOLVE)/array/add4.mag: $(TOOL) $(patsubst %,$(RESOLVE)/mag/%.mag,$(ARR_CELLS_cmmf))
+	@mkdir -p $(@D) && $(TOOL) array add4 $(ARR_ARGS_add4) --leaves $(RESOLVE)/mag -o $@ > $@.log
+$(CHK_R)/resolve-drc-magic__add4.txt: $(RESOLVE)/array/add4.mag $(CHK_SRC_DRC)
+	@CHK_NAME=resolve-drc-magic $(CHK_RUN) drc-magic add4 $(RESOLVE)/array add4 || true
+$(CHK_R)/resolve-lvs__add4.txt: $(RESOLVE)/array/add4.mag $(ARR)/add4.sch.spice $(CHK_SRC_LVS)
+	@CHK_NAME=resolve-lvs $(CHK_RUN) lvs add4 $< $(ARR)/add4.sch.spice || true
+CHK_RESULTS += $(CHK_R)/resolve-drc-magic__add4.txt $(CHK_R)/resolve-lvs__add4.txt
+
+.PHONY: corners-skew array-add16
 corners-skew: $(call arr_checks,encol64,$(ARR_CORNERS))
+	@cat $^
+array-add16: $(call add_checks,add16,$(ARR_CORNERS),tt ss)
 	@cat $^
 
 check-results: $(CHK_RESULTS)

@@ -3,9 +3,13 @@
 (cells/<leaf>.sch.spice) and one .subckt of their instances, written from the slice's
 description below, not from the layout.
 
-  array_netlist.py NAME --bits N --slice enable [-o OUT.spice]
+  array_netlist.py NAME --bits N --slice enable|cmmf [-o OUT.spice]
 
 enable: ctrl_drv_16 A=EN X=ENi; per bit i an enable with EN=PC=ENi, ENO=ENO<i>.
+cmmf (self-timed adder, docs/array.md), per bit i with E0 = EN, E<N> = DONE, C0 = CI, C<N> = CO:
+  pulsegen P EN=E<i> PC=PC<i>;  enable EN=E<i> PC=PC<i> ENO=ENO<i>;
+  dly_trim_1_2_4 IN=ENO<i> OUT=E<i+1> T0..T2;  cmmf_carry A<i> B<i> C=C<i> EN=E<i> PC=PC<i> CO=C<i+1> CON=CON<i>;
+  cmmf_sum A<i> B<i> C=C<i> CON=CON<i> EN=E<i+1> PS=PS<i> S=S<i> SN=SN<i>;  pulsegen Q EN=E<i+1> PC=PS<i>.
 Taps hold no devices; Magic's extraction leaves them out, so the netlist does too.
 VPB/VNB are the rails (the taps tie them)."""
 import argparse, sys
@@ -33,14 +37,36 @@ def enable(bits):
     return ["EN"] + [f"ENO{i}" for i in range(bits)] + ["VPWR", "VGND"], ["ctrl_drv_16", "enable"], lines
 
 
+def cmmf(bits):
+    power = dict(zip(["VPWR", "VGND", "VPB", "VNB"], SUPPLY.split()))
+    e = lambda i: "EN" if i == 0 else "DONE" if i == bits else f"E{i}"
+    c = lambda i: "CI" if i == 0 else "CO" if i == bits else f"C{i}"
+    lines = []
+    for i in range(bits):
+        lines += [
+            inst(f"p{i}", "pulsegen", {"EN": e(i), "PC": f"PC{i}", **power}),
+            inst(f"e{i}", "enable", {"EN": e(i), "PC": f"PC{i}", "ENO": f"ENO{i}", **power}),
+            inst(f"d{i}", "dly_trim_1_2_4", {"IN": f"ENO{i}", "OUT": e(i + 1), "T0": "T0", "T1": "T1", "T2": "T2", **power}),
+            inst(f"c{i}", "cmmf_carry", {"A": f"A{i}", "B": f"B{i}", "C": c(i), "EN": e(i), "PC": f"PC{i}",
+                                         "CO": c(i + 1), "CON": f"CON{i}", **power}),
+            inst(f"s{i}", "cmmf_sum", {"A": f"A{i}", "B": f"B{i}", "C": c(i), "CON": f"CON{i}", "EN": e(i + 1),
+                                       "PS": f"PS{i}", "S": f"S{i}", "SN": f"SN{i}", **power}),
+            inst(f"q{i}", "pulsegen", {"EN": e(i + 1), "PC": f"PS{i}", **power}),
+        ]
+    pins = ["EN", "CI"] + [f"{x}{i}" for x in "AB" for i in range(bits)] + ["T0", "T1", "T2", "DONE", "CO"]
+    pins += [f"S{i}" for i in range(bits)] + ["VPWR", "VGND"]
+    return pins, ["pulsegen", "enable", "dly_trim_1_2_4", "cmmf_carry", "cmmf_sum"], lines
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("name")
     ap.add_argument("--bits", type=int, required=True)
-    ap.add_argument("--slice", required=True, choices=["enable"])
+    ap.add_argument("--slice", required=True, choices=["enable", "cmmf"])
+    ap.add_argument("--timing", default="none")
     ap.add_argument("-o", "--out")
     a = ap.parse_args()
-    pins, leaves, body = {"enable": enable}[a.slice](a.bits)
+    pins, leaves, body = {"enable": enable, "cmmf": cmmf}[a.slice](a.bits)
     text = "".join((CELLS / f"{l}.sch.spice").read_text() + "\n" for l in leaves)
     text += f".subckt {a.name} {' '.join(pins)}\n" + "\n".join(body) + f"\n.ends {a.name}\n"
     if a.out:

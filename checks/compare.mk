@@ -3,7 +3,9 @@
 #   compare-kit         ORFS -> GDS -> R+C netlist -> ngspice per corner -> build/compare/<design>/kit_<corner>.json
 #                       and build/results/compare-kit__<design>_<corner>.txt (sums of every vector checked)
 #   compare-kit-dmg     the same bench on a copy of the netlist with one full adder's COUT cut: PASS when it fails
-#   compare-table       the table (kit side; our side "n/a" until the array exists)
+#   compare-array       our side: build/array/add16 (`make array-add16`: DRC, LVS, R+C, self-timed bench at
+#                       tt and ss) -> build/compare/<design>/array_area.txt, array_<corner>.json
+#   compare-table       the table (kit side, and our side where compare-array has run)
 # CMP_DESIGN (default add16) names tests/cases/<design>/config.mk; CMP_CORNERS (default tt ss).
 CMP_DESIGN  ?= add16
 CMP_CORNERS ?= tt ss
@@ -14,7 +16,7 @@ CMP_RES     := build/results
 CMP_TIME     = views/timed.sh $(abspath $(CMP)/times)
 CMP_MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: compare-kit compare-kit-dmg compare-table compare-times
+.PHONY: compare-kit compare-kit-dmg compare-array compare-table compare-times
 
 $(CMP_FINAL)/6_final.gds: $(wildcard tests/cases/$(CMP_DESIGN)/*)
 	@echo "compare: ORFS sky130hd flow on $(CMP_DESIGN) (log $(CMP)/orfs/flow.log)"
@@ -58,7 +60,18 @@ compare-kit-dmg: $(CMP)/pex/$(CMP_DESIGN).rc.spice compare/adder_bench.py
 	  > $(CMP_RES)/compare-kit-dmg__$(CMP_DESIGN)_cout_cut.txt; fi
 	@cat $(CMP_RES)/compare-kit-dmg__$(CMP_DESIGN)_cout_cut.txt
 
-compare-table: compare-kit
+# our array: area from its FIXED_BBOX (die = core = all cells), logic = the cmmf_carry + cmmf_sum leaves
+$(CMP)/array_area.txt: $(ARR)/$(CMP_DESIGN).mag $(MAG)/cmmf_carry.mag $(MAG)/cmmf_sum.mag
+	@mkdir -p $(CMP)
+	@bbox() { awk '$$2 == "FIXED_BBOX" {print ($$5 - $$3) * ($$6 - $$4) / 40000}' $$1; }; \
+	 all=$$(bbox $<); bits=$(call arr_bits,$(CMP_DESIGN)); \
+	 logic=$$(echo "$$bits * ($$(bbox $(MAG)/cmmf_carry.mag) + $$(bbox $(MAG)/cmmf_sum.mag))" | bc -l); \
+	 printf 'AREA die_um2 %.2f\nAREA core_um2 %.2f\nAREA cells_all_um2 %.2f\nAREA cells_logic_um2 %.2f\n' $$all $$all $$all $$logic > $@
+$(foreach k,$(CMP_CORNERS),$(eval $(CMP)/array_$(k).json: $(ARR_CORNERS)/results/adder-$(k)__$(CMP_DESIGN).txt ; @cp $(ARR_CORNERS)/work/$(CMP_DESIGN)/adder-$(k).json $$@))
+compare-array: $(CMP)/array_area.txt $(foreach k,$(CMP_CORNERS),$(CMP)/array_$(k).json)
+	@cat $(foreach k,$(CMP_CORNERS),$(ARR_CORNERS)/results/adder-$(k)__$(CMP_DESIGN).txt)
+
+compare-table: compare-kit compare-array
 	@python3 compare/table.py --design $(CMP_DESIGN) --dir $(CMP) --corners "$(CMP_CORNERS)"
 
 compare-times:

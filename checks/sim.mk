@@ -83,7 +83,8 @@ CHK_RESULTS += $(CHK_R)/dmg-droprule-magic__$(1).txt $(CHK_R)/dmg-droprule-klayo
 endef
 $(foreach c,$(DROP_LEAVES),$(eval $(call DROP_T,$(c))))
 
-$(CHK_R)/cli__unknown_leaf.txt: $(TOOL) tests/cli.sh $(MAG)/tap.mag $(MAG)/enable.mag $(MAG)/ctrl_drv_16.mag
+$(CHK_R)/cli__unknown_leaf.txt: $(TOOL) tests/cli.sh $(MAG)/tap.mag $(MAG)/enable.mag $(MAG)/ctrl_drv_16.mag \
+  $(MAG)/dly_trim_1_2_4.mag $(MAG)/cmmf_carry.mag $(MAG)/cmmf_sum.mag
 	@tests/cli.sh $(TOOL) $(CHK_R)
 CHK_RESULTS += $(CHK_R)/cli__unknown_leaf.txt
 

@@ -43,6 +43,44 @@ def vectors(n):
     return v
 
 
+def input_sources(bits, vecs, T, vdd):
+    """Deck lines: one PWL source per input node; bits = {port: (node, bit of a vector)}; each
+    input switches T_IN_PS into the period of the vector that changes it, EDGE_PS edges."""
+    out = []
+    for node, bit in bits.values():
+        pts, last = [(0, bit(vecs[0]) * vdd)], bit(vecs[0])
+        for k, v in enumerate(vecs[1:], 1):
+            if bit(v) != last:
+                t0 = k * T + T_IN_PS
+                pts += [(t0, last * vdd), (t0 + EDGE_PS, bit(v) * vdd)]
+                last = bit(v)
+        out.append(f"V{node} {node} 0 {tb.pwl(pts)}")
+    return out
+
+
+def energies(ts, i_vdd, vdd, T, periods):
+    """VDD x the charge drawn from the supply (trapezoid of -i(vdd)) over each period k (T in ps)."""
+    out = []
+    for k in periods:
+        t0, t1 = k * T * 1e-12, (k + 1) * T * 1e-12
+        q = sum(-(i_vdd[j] + i_vdd[j - 1]) / 2 * (ts[j] - ts[j - 1]) for j in range(1, len(ts)) if ts[j - 1] >= t0 and ts[j] <= t1)
+        out.append(q * vdd)
+    return out
+
+
+def finish(res, tag, summary, out, result):
+    """JSON to out, one PASS/FAIL line (PASS: summary) to stdout and result; exit code."""
+    bad = res["errors"]
+    if out:
+        Path(out).write_text(json.dumps(res, indent=1) + "\n")
+    line = f"FAIL {tag}: {len(bad)} wrong: {'; '.join(bad[:3])}" if bad else f"PASS {tag}: {summary}"
+    print(line)
+    if result:
+        Path(result).parent.mkdir(parents=True, exist_ok=True)
+        Path(result).write_text(line + "\n")
+    return 0 if not bad else 1
+
+
 def ports(subs, top):
     name, plist = subs[top.lower()]
     n = 1 + max(int(m.group(1)) for p in plist for m in [re.fullmatch(r"A\[(\d+)\]", p)] if m)
@@ -108,14 +146,7 @@ def main():
     bits["CI"] = ("ci", lambda v: v[2])
     deck = [f"* ixslice compare: {a.top} {a.corner}", f".lib {tb.LIB} {c['lib']}",
             ".option rshunt=1e12 klu", f".temp {c['temp']}", sub, f"Vdd vdd 0 {vdd}"]
-    for port, (node, bit) in bits.items():
-        pts, last = [(0, bit(vecs[0]) * vdd)], bit(vecs[0])
-        for k, v in enumerate(vecs[1:], 1):
-            if bit(v) != last:
-                t0 = k * T + T_IN_PS
-                pts += [(t0, last * vdd), (t0 + EDGE_PS, bit(v) * vdd)]
-                last = bit(v)
-        deck.append(f"V{node} {node} 0 {tb.pwl(pts)}")
+    deck += input_sources(bits, vecs, T, vdd)
     outs = {f"S[{i}]": f"s{i}" for i in range(n)}
     outs["CO"] = "co"
     deck += [f"C{node} {node} 0 {CLOAD}" for node in outs.values()]
@@ -155,15 +186,7 @@ def main():
             else:
                 delays[node].append(tc - tci)
     # energy per add over the random vectors: trapezoid of -i(vdd)
-    i_vdd = w["i(vdd)"]
-    energies = []
-    for k in range(6, len(vecs)):
-        t0, t1 = k * T * 1e-12, (k + 1) * T * 1e-12
-        q = 0.0
-        for j in range(1, len(ts)):
-            if ts[j - 1] >= t0 and ts[j] <= t1:
-                q += -(i_vdd[j] + i_vdd[j - 1]) / 2 * (ts[j] - ts[j - 1])
-        energies.append(q * vdd)
+    e = energies(ts, w["i(vdd)"], vdd, T, range(6, len(vecs)))
     res = {"design": a.top, "corner": c["name"], "vdd": vdd, "temp": c["temp"], "bits": n,
            "period_ns": T / 1000, "input_edge_ps": EDGE_PS, "load_fF": CLOAD * 1e15,
            "vectors": len(vecs), "random_vectors": N_RANDOM, "seed": SEED,
@@ -171,22 +194,12 @@ def main():
            "ci_s_msb_ps": [round(d * 1e12, 1) for d in delays[f"s{n - 1}"]],
            "worst_ci_co_ps": round(max(delays["co"], default=0) * 1e12, 1),
            "worst_ci_s_msb_ps": round(max(delays[f"s{n - 1}"], default=0) * 1e12, 1),
-           "energy_per_add_fJ": round(sum(energies) / len(energies) * 1e15, 2),
-           "energy_min_max_fJ": [round(min(energies) * 1e15, 2), round(max(energies) * 1e15, 2)],
+           "energy_per_add_fJ": round(sum(e) / len(e) * 1e15, 2),
+           "energy_min_max_fJ": [round(min(e) * 1e15, 2), round(max(e) * 1e15, 2)],
            "errors": bad}
-    if a.out:
-        Path(a.out).write_text(json.dumps(res, indent=1) + "\n")
-    tag = f"compare-kit {a.top}_{a.corner}"
-    if bad:
-        line = f"FAIL {tag}: {len(bad)} wrong: {'; '.join(bad[:3])}"
-    else:
-        line = (f"PASS {tag}: {len(vecs)} vectors correct; CI->CO {res['worst_ci_co_ps']} ps, "
-                f"CI->S{n - 1} {res['worst_ci_s_msb_ps']} ps, {res['energy_per_add_fJ']} fJ/add")
-    print(line)
-    if a.result:
-        Path(a.result).parent.mkdir(parents=True, exist_ok=True)
-        Path(a.result).write_text(line + "\n")
-    return 0 if not bad else 1
+    return finish(res, f"compare-kit {a.top}_{a.corner}",
+                  f"{len(vecs)} vectors correct; CI->CO {res['worst_ci_co_ps']} ps, "
+                  f"CI->S{n - 1} {res['worst_ci_s_msb_ps']} ps, {res['energy_per_add_fJ']} fJ/add", a.out, a.result)
 
 
 if __name__ == "__main__":

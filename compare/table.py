@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Print the `ixslice compare` table from build/compare/<design>/:
 kit side  area.txt (kit_area.tcl) and kit_<corner>.json (adder_bench.py);
-our side  array_area.txt and array_<corner>.json in the same formats, "n/a (array pending)" until they exist.
+our side  array_area.txt and array_<corner>.json in the same formats (`make compare-array`), "n/a (array pending)"
+          until they exist. The array's delays are from EN rising (the self-timed add's start), not from CI.
   table.py --design add16 --dir build/compare/add16 --corners "tt ss"
 """
 import argparse, json
@@ -40,16 +41,26 @@ def main():
     for k in a.corners.split():
         ks, os_ = sim(d / f"kit_{k}.json"), sim(d / f"array_{k}.json")
         tag = ks.get("corner", k)
-        for key, label in (("worst_ci_co_ps", "CI->CO ps"), ("worst_ci_s_msb_ps", "CI->S_msb ps"),
+        for key, label in (("worst_ci_co_ps", "carry chain ps (kit CI->CO, array EN->CO)"),
+                           ("worst_ci_s_msb_ps", "to S_msb ps (kit CI->S, array EN->S)"),
+                           ("completion_ps", "completion ps (array EN->DONE)"),
                            ("energy_per_add_fJ", "energy/add fJ")):
-            rows.append((f"{tag} {label}", ks.get(key), os_.get(key)))
+            kit = ks.get(key, "n/a (no such signal)") if ks else None  # the kit adder has no completion output
+            ours = (os_.get(key) if os_.get(key) is not None else "none (failed)") if os_ else None
+            rows.append((f"{tag} {label}", kit, ours))
         rows.append((f"{tag} all vectors correct",
                      (not ks["errors"]) if ks else None, (not os_["errors"]) if os_ else None))
-    fmt = lambda v, miss: miss if v is None else ("yes" if v is True else "NO" if v is False else f"{v:g}")
+    fmt = lambda v, miss: (miss if v is None else v if isinstance(v, str) else
+                           "yes" if v is True else "NO" if v is False else f"{v:g}")
     w = max(len(r[0]) for r in rows)
     print(f"{'':{w}}  {'kit (sky130_fd_sc_hd, ORFS)':>28}  {'ixslice array':>20}")
     for label, kv, ov in rows:
         print(f"{label:{w}}  {fmt(kv, 'missing'):>28}  {fmt(ov, PENDING):>20}")
+    os_ = sim(d / f"array_{a.corners.split()[0]}.json")
+    if os_:
+        print(f"array: {os_['bits']}-bit self-timed (docs/array.md): A, B, CI switch while EN is low, the add starts on "
+              f"EN rising; period {os_['period_ns']:g} ns (EN high {os_['eval_ns']:g} ns), {os_['load_fF']:g} fF per "
+              f"output, energy over {os_['random_vectors']} random vectors (evaluate + reset)")
     ks = sim(d / f"kit_{a.corners.split()[0]}.json")
     if ks:
         print(f"stimulus: {ks['bits']}-bit, inputs ideal {ks['input_edge_ps']} ps ramps, {ks['load_fF']:g} fF per output, "

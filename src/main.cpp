@@ -22,7 +22,7 @@ const char* kUsage =
     "  array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o DIR/NAME.mag]\n"
     "                                        tile leaves into an N-bit array (ixslice array --help)\n"
     "  compare NAME [--corners tt,ss]        the same Verilog through ORFS with sky130_fd_sc_hd: area, carry delay,\n"
-    "                                        energy per add on the extracted layout (our array side pending)\n";
+    "                                        energy per add on the extracted layout, beside our adder array\n";
 
 void leaf_help() {
     std::cout << "usage: ixslice leaf NAME [--pitch N] [-o PATH.mag] [leaf options]\n"
@@ -138,7 +138,8 @@ void array_help() {
                  "  --bits N      bits = rows (1..999)\n"
                  "  --slice S     enable: a ctrl_drv_16 in row 0 drives one met2 EN line through N rows of\n"
                  "                `tap enable tap`; each enable's PC is tied to EN and its ENO is pin ENO<i>\n"
-                 "  --timing T    timing leaf of the slice (none for enable)\n"
+                 "                cmmf: the self-timed CMMF adder, one bit per row (docs/array.md)\n"
+                 "  --timing T    timing leaf of the slice (none for enable, dly_trim for cmmf)\n"
                  "  --leaves DIR  where the leaf .mag files are (default: the output directory, then build/mag)\n"
                  "  -o PATH.mag   output; the file name must be NAME.mag (default ./NAME.mag)\n";
 }

@@ -46,6 +46,10 @@ expect_error array_bits_nan "--bits takes a whole number" "$tool" array col --bi
 expect_error array_no_slice "needs --slice" "$tool" array col --bits 4 --leaves "$leaves" -o "$tmp/out/col.mag"
 expect_error array_wrong_name "must be named" "$tool" array col --bits 4 --slice enable --leaves "$leaves" -o "$tmp/out/other.mag"
 expect_error array_no_leaves "not found" env -C "$tmp" "$tool" array col --bits 4 --slice enable --leaves "$tmp/ro" -o "$tmp/out/col.mag"
+expect_error array_cmmf_zero_bits "--bits takes a whole number" "$tool" array add --bits 0 --slice cmmf --timing dly_trim --leaves "$leaves" -o "$tmp/out/add.mag"
+expect_error array_cmmf_no_timing "needs --timing dly_trim" "$tool" array add --bits 4 --slice cmmf --leaves "$leaves" -o "$tmp/out/add.mag"
+mkdir -p "$tmp/part"; cp "$leaves"/{tap,enable,dly_trim_1_2_4,cmmf_carry,cmmf_sum}.mag "$tmp/part/"  # no pulsegen
+expect_error array_cmmf_missing_leaf "leaf pulsegen.mag not found" env -C "$tmp" "$tool" array add --bits 4 --slice cmmf --timing dly_trim --leaves "$tmp/part" -o "$tmp/out/add.mag"
 if [ "$(id -u)" -eq 0 ]; then
     expect_error array_unwritable "cannot write" "$tool" array col --bits 4 --slice enable --leaves "$leaves" -o "$tmp/file/col.mag"
 else

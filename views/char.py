@@ -17,7 +17,7 @@ Units in the JSON: ns, pF, pJ, nW.
 (lines "arc slew_ns load_pF") and write their measured values (used by the re-simulation
 check, views/resim.py).
 """
-import argparse, json, os, re, subprocess, sys, tempfile, time
+import argparse, json, math, os, re, subprocess, sys, tempfile, time
 from pathlib import Path
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -25,13 +25,19 @@ MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": {"lib": "tt", "vdd": 1.8, "temp": 25.0, "name": "tt_025C_1v80"},
            "ss": {"lib": "ss", "vdd": 1.6, "temp": 100.0, "name": "ss_100C_1v60"}}
 
-# Table axes (ns, pF). Loads scale with the drive of the output stage.
-SLEWS = [0.01, 0.04, 0.1, 0.25, 0.6, 1.5]
+# Table axes (ns, pF), 5x5 for every cell (CI time). Loads scale with the drive of the output stage.
+SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
+LOCAL = [0.0005, 0.002, 0.005, 0.012, 0.03]   # adders, dly_trim, enable: local nets (60 fF gave >1.2 ns transitions)
 LOADS = {
-    "ctrl_drv_1": [0.0005, 0.002, 0.005, 0.012, 0.03, 0.07],
-    "ctrl_drv_4": [0.001, 0.005, 0.015, 0.04, 0.1, 0.25],
-    "cmmf_carry": [0.0005, 0.0015, 0.004, 0.01, 0.025, 0.06],
+    "ctrl_drv_1": [0.0005, 0.003, 0.01, 0.03, 0.07],
+    "ctrl_drv_4": [0.001, 0.006, 0.025, 0.08, 0.25],
+    "ctrl_drv_16": [0.004, 0.02, 0.08, 0.3, 1.0],
+    "cmmf_carry": [0.0005, 0.002, 0.006, 0.02, 0.06],
+    "pulsegen": [0.0005, 0.002, 0.005, 0.012, 0.025],   # PC stays local (a few CMMF + enable)
 }
+LOADS["cmmf_sum"] = LOADS["cmmf_carry"]
+for _c in ("maj3i", "mirror_co", "mf5_sum", "mirror_s", "dly_trim_1_2_4", "enable"):
+    LOADS[_c] = LOCAL
 CSLEWS = [0.02, 0.15, 0.6]        # constraint axes (related PC slew x data slew)
 CMMF_OTHER_LOAD = 0.002           # pF on the output that is not being characterised
 CMMF_CON_LOAD = 0.002             # pF on CO and CON in constraint runs
@@ -41,13 +47,53 @@ BISECT = 7                        # bisection steps (2 ns range -> 16 ps, 3 ns -
 # setup search ranges (ns): falling data may arrive well after PC (the latch needs time to flip)
 SU_RANGE = {"rise": (-1.0, 1.0), "fall": (-2.5, 0.5)}
 
-COMB = {"ctrl_drv_1": ("A", "X"), "ctrl_drv_4": ("A", "X")}
-# Settling time after an input ramp ends (ns) = (0.6 + K * load_pF) * corner factor; every
+# Combinational arcs: cell -> [(input, side values of the other inputs, {output: sense})];
+# the side values make the output follow (sense +1) or invert (-1) the input.
+MAJ_SIDE = {"A": {"B": 1}, "B": {"A": 1}, "C": {"A": 1}}
+MF5_SIDE = {"A": {"CON": 1}, "B": {"CON": 1}, "C": {"CON": 1}, "CON": {"A": 1}}
+COMB = {
+    "ctrl_drv_1": [("A", {}, {"X": 1})],
+    "ctrl_drv_4": [("A", {}, {"X": 1})],
+    "ctrl_drv_16": [("A", {}, {"X": 1})],
+    "maj3i": [(p, MAJ_SIDE[p], {"CON": -1}) for p in "ABC"],
+    "mirror_co": [(p, MAJ_SIDE[p], {"CO": 1, "CON": -1}) for p in "ABC"],
+    "mf5_sum": [(p, MF5_SIDE[p], {"S": 1}) for p in ("A", "B", "C", "CON")],
+    "mirror_s": [(p, MF5_SIDE[p], {"S": 1}) for p in ("A", "B", "C", "CON")],
+    # trim code T2 T1 T0 = 000 (fastest); the trim bits are static inputs (pin cap only)
+    "dly_trim_1_2_4": [("IN", {}, {"OUT": 1})],
+}
+COMB_STATIC = {"dly_trim_1_2_4": ["T0", "T1", "T2"]}
+MAJ3 = "(A&B)|(C&(A|B))"
+MF5 = "(CON&(A|B|C))|(A&B&C)"
+COMB_FUNC = {"ctrl_drv_1": {"X": "A"}, "ctrl_drv_4": {"X": "A"}, "ctrl_drv_16": {"X": "A"},
+             "maj3i": {"CON": f"!({MAJ3})"}, "mirror_co": {"CO": MAJ3, "CON": f"!({MAJ3})"},
+             "mf5_sum": {"S": MF5}, "mirror_s": {"S": MF5}, "dly_trim_1_2_4": {"OUT": "IN"}}
+COMB_OTHER_LOAD = 0.002           # pF on the outputs that are not swept (mirror_co)
+SEQ = ("pulsegen", "enable")
+# Self-timed latches: data inputs, evaluate pulse, outputs, the evaluate input values used for
+# the delay tables (the slowest flip: just enough pull-down current), and per data pin the
+# side values that make the latch function equal that pin (setup searches).
+CMMF = {
+    "cmmf_carry": {"data": ["A", "B", "C"], "clk": "PC", "q": "CO", "qn": "CON",
+                   "on": {"A": 1, "B": 1, "C": 0}, "next_state": "IQ | (A & B) | (A & C) | (B & C)",
+                   "side": MAJ_SIDE},
+    "cmmf_sum": {"data": ["A", "B", "C", "CON"], "clk": "PS", "q": "S", "qn": "SN",
+                 "on": {"A": 1, "B": 0, "C": 0, "CON": 1},
+                 "next_state": "IQ | (CON & (A | B | C)) | (A & B & C)", "side": MF5_SIDE},
+}
+# Settling time after an input ramp ends (ns) = (base + K * load_pF) * corner factor; every
 # window is checked (the output must be within 5% of its rail at the window's end).
-SETTLE_K = {"ctrl_drv_1": 30.0, "ctrl_drv_4": 10.0, "cmmf_carry": 40.0}
+SETTLE_K = {"ctrl_drv_1": (0.6, 30.0), "ctrl_drv_4": (0.6, 10.0), "ctrl_drv_16": (0.6, 3.0),
+            "cmmf_carry": (0.6, 40.0), "cmmf_sum": (1.0, 40.0), "maj3i": (0.6, 40.0),
+            "mirror_co": (0.6, 40.0), "mf5_sum": (0.6, 40.0), "mirror_s": (0.6, 40.0),
+            "dly_trim_1_2_4": (0.8, 40.0), "pulsegen": (1.2, 20.0), "enable": (1.2, 40.0)}
 SETTLE_CORNER = {"tt": 1.0, "ss": 1.7}
-STEP = "2p"                       # max time step of the table runs (2 ps: < 1% against 0.25 ps)
-CSTEP = "5p"                      # max time step of the constraint searches
+SETTLE_RETRY = 4.0                # a point that did not settle runs once more with 4x the window
+# Max time step 5 ps for every run. Against 2 ps (mf5_sum ss, R+C netlist, points slew/load
+# 0.01 ns/0.5 fF, 0.2 ns/5 fF, 1.5 ns/30 fF): delays within 0.1%, transitions within 0.5%,
+# energies within 0.6%, at a fraction of the CPU time (2 ps: 1.4 ms per point and up to 5600
+# points per transient; 5 ps: 2300). 10 ps moved the fastest transition by 1.5%.
+STEP = "5p"
 
 
 def read_ports(netlist, cell):
@@ -84,6 +130,7 @@ class Deck:
         self.ports = read_ports(netlist, cell)
         self.v = self.c["vdd"]
         self.body, self.ctrl = [], []
+        self.settle_mult = 1.0
 
     def head(self):
         v = self.v
@@ -126,87 +173,306 @@ def num(s):
         return None
 
 
-# ------------------------------------------------------------------ combinational buffers
+def settled(m):
+    return bool(m) and None not in m and m[-1] == 1
+
+
+def retry(d, rows, points, body, deck, workdir, tag):
+    """Re-run the points (tag first) whose run failed or did not settle, with SETTLE_RETRY x the
+    settle window (a slower circuit than the window assumes); rows updated. Returns seconds."""
+    bad = [p for p in points if not settled(rows.get(p[0]))]
+    if not bad:
+        return 0.0
+    r = Deck(d.cell, d.corner, d.netlist)
+    r.settle_mult = SETTLE_RETRY
+    body(r)
+    deck(r, bad)
+    res, dt = run_ngspice(r.text(), workdir, tag + "_retry")
+    rows.update({x[0]: [num(v) for v in x[1:]] for x in res})
+    print(f"char {d.cell} {d.corner}: {len(bad)} points re-run with {SETTLE_RETRY}x settle time")
+    return dt
+
+
+# ------------------------------------------------------------------ combinational cells
 def settle(d, load):
-    return (0.6 + SETTLE_K[d.cell] * load) * SETTLE_CORNER[d.corner] * 1e-9
+    base, k = SETTLE_K[d.cell]
+    return (base + k * load) * SETTLE_CORNER[d.corner] * d.settle_mult * 1e-9
+
+
+def comb_outputs(cell):
+    return sorted({o for _, _, outs in COMB[cell] for o in outs})
+
+
+def comb_inputs(cell):
+    return [a[0] for a in COMB[cell]] + COMB_STATIC.get(cell, [])
+
+
+def comb_body(d):
+    """One PWL source per input (v_<pin>, node i_<pin>), one load cap per output (cl_<pin>)."""
+    nodes = {p: f"i_{p.lower()}" for p in comb_inputs(d.cell)}
+    nodes.update({o: f"o_{o.lower()}" for o in comb_outputs(d.cell)})
+    d.body += [f"v_{p.lower()} i_{p.lower()} 0 pwl(0 0 1n 0)" for p in comb_inputs(d.cell)]
+    d.body += [inst(d.cell, d.ports, nodes)] + [f"cl_{o.lower()} o_{o.lower()} 0 1f" for o in comb_outputs(d.cell)]
+
+
+def comb_static(d, inp, side):
+    """alter lines: every input but `inp` held at its side value (0 unless given)."""
+    v = d.v
+    return [f"alter @v_{p.lower()}[pwl] = [ 0 {v * side.get(p, 0)} 1e-9 {v * side.get(p, 0)} ]"
+            for p in comb_inputs(d.cell) if p != inp]
 
 
 def comb_deck(d, points):
-    """points: list of (tag, slew_ns, load_pF). Each: one tran with a rise and a fall of A."""
-    ip, op = COMB[d.cell]
+    """points: (tag, input, output, slew_ns, load_pF). One tran per point: the input rises then
+    falls (others static as the arc's side values), the swept load on `output`, COMB_OTHER_LOAD
+    on the other outputs. Row: out-rise delay, out-fall delay, rise tr, fall tr, supply charge of
+    the input-rise and input-fall windows, input charge of both windows, settled."""
     v = d.v
-    d.body += [f"vin in 0 pwl(0 0 1n 0 1.1n {v})",
-               inst(d.cell, d.ports, {ip: "in", op: "out"}), "cl out 0 1f"]
     h, l8, l2 = v / 2, 0.8 * v, 0.2 * v
-    for tag, s, c in points:
+    arcs = {a[0]: a for a in COMB[d.cell]}
+    for tag, ip, op, s, c in points:
+        _, side, outs = arcs[ip]
+        sense = outs[op]
         r = s * 1e-9 / 0.6
         t1 = 0.1e-9
         t2 = t1 + r + settle(d, c)
         t3 = t2 + r + settle(d, c)
         pts = ["0 0", f"{t1:.6e} 0", f"{t1 + r:.6e} {v}", f"{t2:.6e} {v}", f"{t2 + r:.6e} 0"]
-        d.ctrl += [f"alter @vin[pwl] = {pwl(pts)}", f"alter cl = {c * 1e-12:.6e}",
-                   f"tran {STEP} {t3:.6e}",
-                   f"meas tran dr TRIG v(in) VAL={h} RISE=1 TARG v(out) VAL={h} RISE=1",
-                   f"meas tran df TRIG v(in) VAL={h} FALL=1 TARG v(out) VAL={h} FALL=1",
-                   f"meas tran tr TRIG v(out) VAL={l2} RISE=1 TARG v(out) VAL={l8} RISE=1",
-                   f"meas tran tf TRIG v(out) VAL={l8} FALL=1 TARG v(out) VAL={l2} FALL=1",
+        i, o = f"v(i_{ip.lower()})", f"v(o_{op.lower()})"
+        er, ef = ("RISE", "FALL") if sense > 0 else ("FALL", "RISE")   # input edge of out rise / fall
+        hi1, hi2 = (f"vr gt {0.95 * v:.4g}", f"vf lt {0.05 * v:.4g}") if sense > 0 else \
+                   (f"vr lt {0.05 * v:.4g}", f"vf gt {0.95 * v:.4g}")
+        d.ctrl += comb_static(d, ip, side)
+        d.ctrl += [f"alter @v_{ip.lower()}[pwl] = {pwl(pts)}"]
+        d.ctrl += [f"alter cl_{x.lower()} = {(c if x == op else COMB_OTHER_LOAD) * 1e-12:.6e}" for x in comb_outputs(d.cell)]
+        d.ctrl += [f"tran {STEP} {t3:.6e}",
+                   f"meas tran dr TRIG {i} VAL={h} {er}=1 TARG {o} VAL={h} RISE=1",
+                   f"meas tran df TRIG {i} VAL={h} {ef}=1 TARG {o} VAL={h} FALL=1",
+                   f"meas tran tr TRIG {o} VAL={l2} RISE=1 TARG {o} VAL={l8} RISE=1",
+                   f"meas tran tf TRIG {o} VAL={l8} FALL=1 TARG {o} VAL={l2} FALL=1",
                    f"meas tran er INTEG i(vp) FROM=0 TO={t2:.6e}",
                    f"meas tran ef INTEG i(vp) FROM={t2:.6e} TO={t3:.6e}",
-                   f"meas tran qr INTEG i(vin) FROM=0 TO={t2:.6e}",
-                   f"meas tran qf INTEG i(vin) FROM={t2:.6e} TO={t3:.6e}",
-                   f"meas tran vr FIND v(out) AT={t2 - 1e-12:.6e}", f"meas tran vf FIND v(out) AT={t3 - 1e-12:.6e}",
-                   f"let ok = (vr gt {0.95 * v:.4g}) and (vf lt {0.05 * v:.4g})",
+                   f"meas tran qr INTEG i(v_{ip.lower()}) FROM=0 TO={t2:.6e}",
+                   f"meas tran qf INTEG i(v_{ip.lower()}) FROM={t2:.6e} TO={t3:.6e}",
+                   f"meas tran vr FIND {o} AT={t2 - 1e-12:.6e}", f"meas tran vf FIND {o} AT={t3 - 1e-12:.6e}",
+                   f"let ok = ({hi1}) and ({hi2})",
                    f'echo "RES {tag} $&dr $&df $&tr $&tf $&er $&ef $&qr $&qf $&ok"', "destroy all"]
-    for st, val in (("lo", 0.0), ("hi", v)):
-        d.ctrl += [f"alter @vin[pwl] = [ 0 {val} 1e-9 {val} ]", "op",
-                   f'let lk = -i(vp)', f'echo "RES leak_{st} $&lk"', "destroy all"]
 
 
-def comb_tables(d, res):
+def comb_misc(d):
+    """Leakage in every input state (op); charge of the static inputs (trim bits): each pulses
+    high for 1 ns, the others at their side values of the first arc."""
     v = d.v
-    out = {"kind": "comb", "slews": SLEWS, "loads": LOADS[d.cell]}
-    rows = {r[0]: [num(x) for x in r[1:]] for r in res}
+    ins = comb_inputs(d.cell)
+    for k in range(2 ** len(ins)):
+        bits = {p: (k >> n) & 1 for n, p in enumerate(ins)}
+        d.ctrl += [f"alter @v_{p.lower()}[pwl] = [ 0 {v * b} 1e-9 {v * b} ]" for p, b in bits.items()]
+        d.ctrl += ["op", "let lk = -i(vp)", f'echo "RES leak_{k} $&lk"', "destroy all"]
+    st = COMB_STATIC.get(d.cell, [])
+    if st:
+        r = 0.1e-9 / 0.6
+        side = COMB[d.cell][0][1]
+        d.ctrl += comb_static(d, None, side)
+        for n, p in enumerate(st):
+            t = 1e-9 + 3e-9 * n
+            d.ctrl += [f"alter @v_{p.lower()}[pwl] = [ 0 0 {t:.6e} 0 {t + r:.6e} {v} {t + 1e-9:.6e} {v} {t + 1e-9 + r:.6e} 0 ]"]
+        d.ctrl += [f"tran {STEP} {1e-9 + 3e-9 * len(st):.6e}"]
+        for n, p in enumerate(st):
+            t = 1e-9 + 3e-9 * n
+            d.ctrl += [f"meas tran qr{n} INTEG i(v_{p.lower()}) FROM={t - 0.5e-9:.6e} TO={t + 0.9e-9:.6e}",
+                       f"meas tran qf{n} INTEG i(v_{p.lower()}) FROM={t + 0.9e-9:.6e} TO={t + 2.5e-9:.6e}"]
+        d.ctrl += ['echo "RES cap ' + " ".join(f"$&qr{n} $&qf{n}" for n in range(len(st))) + '"', "destroy all"]
+
+
+def comb_points(cell):
+    """Table points: one per arc input, output and (slew, load)."""
+    return [(f"g_{ip}_{op}_{i}_{j}", ip, op, s, c) for ip, _, outs in COMB[cell] for op in sorted(outs)
+            for i, s in enumerate(SLEWS) for j, c in enumerate(LOADS[cell])]
+
+
+def comb_tables(d, rows):
+    v = d.v
     names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"]
-    tabs = {n: [] for n in names}
-    qr, qf = [], []
-    for i, s in enumerate(SLEWS):
-        row = {n: [] for n in names}
+    out = {"kind": "comb", "slews": SLEWS, "loads": LOADS[d.cell], "arcs": [], "pin_cap": {}}
+    for ip, side, outs in COMB[d.cell]:
+        qr, qf = [], []
+        for n, op in enumerate(sorted(outs)):
+            sense = outs[op]
+            tabs = {k: [] for k in names}
+            for i, s in enumerate(SLEWS):
+                row = {k: [] for k in names}
+                for j, c in enumerate(LOADS[d.cell]):
+                    m = rows.get(f"g_{ip}_{op}_{i}_{j}")
+                    if not m or None in m or m[-1] != 1:
+                        raise SystemExit(f"char: {d.cell} {ip}->{op} point {i},{j} failed or did not settle: {m}")
+                    dr, df, tr, tf, e1, e2, q1, q2, _ = m
+                    others = COMB_OTHER_LOAD * (len(outs) - 1)
+                    half = 0.5 * (c + others) * v * v                 # pJ (pF * V^2)
+                    eu, ed = (e1, e2) if sense > 0 else (e2, e1)      # supply charge of out rise / fall
+                    row["cell_rise"].append(dr * 1e9); row["cell_fall"].append(df * 1e9)
+                    row["rise_transition"].append(tr * 1e9); row["fall_transition"].append(tf * 1e9)
+                    row["rise_power"].append(-eu * v * 1e12 - half); row["fall_power"].append(-ed * v * 1e12 - half)
+                    qr.append(-q1 / v * 1e12); qf.append(q2 / v * 1e12)
+                for k in names:
+                    tabs[k].append(row[k])
+            # the event energy is booked once, on the first output of the arc
+            out["arcs"].append({"in": ip, "out": op, "sense": sense, "power": n == 0, "tables": tabs})
+        out["pin_cap"][ip] = {"rise": sum(qr) / len(qr), "fall": sum(qf) / len(qf)}
+    st = COMB_STATIC.get(d.cell, [])
+    if st:
+        cap = rows["cap"]
+        for n, p in enumerate(st):
+            out["pin_cap"][p] = {"rise": -cap[2 * n] / v * 1e12, "fall": cap[2 * n + 1] / v * 1e12}
+    ins = comb_inputs(d.cell)
+    out["leak"] = {}
+    for k in range(2 ** len(ins)):
+        when = "&".join(p if (k >> n) & 1 else f"!{p}" for n, p in enumerate(ins))
+        out["leak"][when] = rows[f"leak_{k}"][0] * v * 1e9
+    out["function"] = COMB_FUNC[d.cell]
+    return out
+
+
+# ------------------------------------------------------------------ timing leaves (pulsegen, enable)
+def seq_body(d):
+    v = d.v
+    nodes = {"EN": "en", "PC": "pc", "ENO": "eno"}
+    d.body += ["ven en 0 pwl(0 0 1n 0)"]
+    if d.cell == "enable":
+        d.body += ["vpc pc 0 pwl(0 0 1n 0)", inst(d.cell, d.ports, nodes), "cl eno 0 1f"]
+    else:
+        d.body += [inst(d.cell, d.ports, nodes), "cl pc 0 1f"]
+
+
+def seq_deck(d, points):
+    """pulsegen: EN rises (slew s) -> PC pulse (rise, then self-timed fall); later EN falls
+    (no PC event). Row: EN->PC rise delay, EN(rise)->PC fall delay, PC rise tr, fall tr, supply
+    charge of the pulse window, of the EN-fall window, EN charge rise / fall, settled.
+    enable: EN rises (50 ps), PC rises (slew s) -> ENO rises; PC falls, EN falls (slew s) ->
+    ENO falls. Row: PC->ENO rise delay, EN->ENO fall delay, ENO rise tr, fall tr, supply charge
+    of the PC window, of the EN-fall window, PC charge rise / fall, EN charge fall, settled."""
+    v = d.v
+    h, l8, l2 = v / 2, 0.8 * v, 0.2 * v
+    for tag, s, c in points:
+        r = s * 1e-9 / 0.6
+        st = settle(d, c)
+        if d.cell == "pulsegen":
+            t1 = 0.1e-9
+            t2 = t1 + r + st
+            t3 = t2 + r + st
+            en = ["0 0", f"{t1:.6e} 0", f"{t1 + r:.6e} {v}", f"{t2:.6e} {v}", f"{t2 + r:.6e} 0"]
+            d.ctrl += [f"alter @ven[pwl] = {pwl(en)}", f"alter cl = {c * 1e-12:.6e}", f"tran {STEP} {t3:.6e}",
+                       f"meas tran d1 TRIG v(en) VAL={h} RISE=1 TARG v(pc) VAL={h} RISE=1",
+                       f"meas tran d2 TRIG v(en) VAL={h} RISE=1 TARG v(pc) VAL={h} FALL=1",
+                       f"meas tran t1 TRIG v(pc) VAL={l2} RISE=1 TARG v(pc) VAL={l8} RISE=1",
+                       f"meas tran t2 TRIG v(pc) VAL={l8} FALL=1 TARG v(pc) VAL={l2} FALL=1",
+                       f"meas tran e1 INTEG i(vp) FROM=0 TO={t2:.6e}",
+                       f"meas tran e2 INTEG i(vp) FROM={t2:.6e} TO={t3:.6e}",
+                       f"meas tran q1 INTEG i(ven) FROM=0 TO={t2:.6e}",
+                       f"meas tran q2 INTEG i(ven) FROM={t2:.6e} TO={t3:.6e}",
+                       f"meas tran mx MAX v(pc) FROM=0 TO={t2:.6e}",
+                       f"meas tran mx2 MAX v(pc) FROM={t2:.6e} TO={t3:.6e}",
+                       f"meas tran vr FIND v(pc) AT={t2 - 1e-12:.6e}", f"meas tran vf FIND v(pc) AT={t3 - 1e-12:.6e}",
+                       f"let ok = (mx gt {0.95 * v:.4g}) and (vr lt {0.05 * v:.4g}) and (vf lt {0.05 * v:.4g}) and (mx2 lt {0.1 * v:.4g})",
+                       f'echo "RES {tag} $&d1 $&d2 $&t1 $&t2 $&e1 $&e2 $&q1 $&q2 $&ok"', "destroy all"]
+        else:
+            tpc = 0.4e-9
+            tpcf = tpc + r + st
+            ten = tpcf + r + 0.3e-9
+            tend = ten + r + st
+            en = ["0 0", "0.1e-9 0", f"0.1833e-9 {v}", f"{ten:.6e} {v}", f"{ten + r:.6e} 0"]
+            pc = ["0 0", f"{tpc:.6e} 0", f"{tpc + r:.6e} {v}", f"{tpcf:.6e} {v}", f"{tpcf + r:.6e} 0"]
+            d.ctrl += [f"alter @ven[pwl] = {pwl(en)}", f"alter @vpc[pwl] = {pwl(pc)}",
+                       f"alter cl = {c * 1e-12:.6e}", f"tran {STEP} {tend:.6e}",
+                       f"meas tran d1 TRIG v(pc) VAL={h} RISE=1 TARG v(eno) VAL={h} RISE=1",
+                       f"meas tran d2 TRIG v(en) VAL={h} FALL=1 TARG v(eno) VAL={h} FALL=1",
+                       f"meas tran t1 TRIG v(eno) VAL={l2} RISE=1 TARG v(eno) VAL={l8} RISE=1",
+                       f"meas tran t2 TRIG v(eno) VAL={l8} FALL=1 TARG v(eno) VAL={l2} FALL=1",
+                       f"meas tran e1 INTEG i(vp) FROM=0.3e-9 TO={tpcf:.6e}",
+                       f"meas tran e2 INTEG i(vp) FROM={ten - 0.05e-9:.6e} TO={tend:.6e}",
+                       f"meas tran q1 INTEG i(vpc) FROM=0.3e-9 TO={tpcf:.6e}",
+                       f"meas tran q2 INTEG i(vpc) FROM={tpcf:.6e} TO={ten:.6e}",
+                       f"meas tran q3 INTEG i(ven) FROM={ten - 0.05e-9:.6e} TO={tend:.6e}",
+                       f"meas tran vr FIND v(eno) AT={tpcf:.6e}", f"meas tran vf FIND v(eno) AT={tend - 1e-12:.6e}",
+                       f"let ok = (vr gt {0.95 * v:.4g}) and (vf lt {0.05 * v:.4g})",
+                       f'echo "RES {tag} $&d1 $&d2 $&t1 $&t2 $&e1 $&e2 $&q1 $&q2 $&q3 $&ok"', "destroy all"]
+
+
+def seq_run(d, workdir, tag):
+    v = d.v
+    seq_body(d)
+    pts = [(f"g_{i}_{j}", s, c) for i, s in enumerate(SLEWS) for j, c in enumerate(LOADS[d.cell])]
+    seq_deck(d, pts)
+    states = [("!EN", 0, 0), ("EN", v, 0)] if d.cell == "pulsegen" else [("!EN&!PC", 0, 0), ("!EN&PC", 0, v)]
+    for n, (_, en, pc) in enumerate(states):
+        d.ctrl += [f"alter @ven[pwl] = [ 0 {en} 1e-9 {en} ]"]
+        if d.cell == "enable":
+            d.ctrl += [f"alter @vpc[pwl] = [ 0 {pc} 1e-9 {pc} ]"]
+        d.ctrl += ["op", "let lk = -i(vp)", f'echo "RES leak_{n} $&lk"', "destroy all"]
+    res, dt = run_ngspice(d.text(), workdir, tag)
+    rows = {r[0]: [num(x) for x in r[1:]] for r in res}
+    dt += retry(d, rows, pts, seq_body, seq_deck, workdir, tag)
+    tabs = {k: [] for k in ("d1", "d2", "t1", "t2", "p1", "p2")}
+    caps = []
+    for i in range(len(SLEWS)):
+        row = {k: [] for k in tabs}
         for j, c in enumerate(LOADS[d.cell]):
             m = rows.get(f"g_{i}_{j}")
             if not m or None in m or m[-1] != 1:
                 raise SystemExit(f"char: {d.cell} point {i},{j} failed or did not settle: {m}")
-            dr, df, tr, tf, er, ef, q1, q2, _ = m
-            half = 0.5 * c * v * v                            # pJ (pF * V^2)
-            row["cell_rise"].append(dr * 1e9); row["cell_fall"].append(df * 1e9)
-            row["rise_transition"].append(tr * 1e9); row["fall_transition"].append(tf * 1e9)
-            row["rise_power"].append(-er * v * 1e12 - half); row["fall_power"].append(-ef * v * 1e12 - half)
-            qr.append(-q1 / v * 1e12); qf.append(q2 / v * 1e12)
-        for n in names:
-            tabs[n].append(row[n])
-    out["tables"] = tabs
-    ip, _ = COMB[d.cell]
-    out["pin_cap"] = {ip: {"rise": sum(qr) / len(qr), "fall": sum(qf) / len(qf)}}
-    out["leak"] = {f"!{ip}": rows["leak_lo"][0] * v * 1e9, ip: rows["leak_hi"][0] * v * 1e9}
-    return out
+            d1, d2, t1, t2, e1, e2 = m[:6]
+            row["d1"].append(d1 * 1e9); row["d2"].append(d2 * 1e9)
+            row["t1"].append(t1 * 1e9); row["t2"].append(t2 * 1e9)
+            cv2 = c * v * v
+            if d.cell == "pulsegen":      # the pulse window holds both PC edges: split its energy
+                row["p1"].append((-e1 * v * 1e12 - cv2) / 2); row["p2"].append((-e1 * v * 1e12 - cv2) / 2)
+            else:
+                row["p1"].append(-e1 * v * 1e12 - cv2 / 2); row["p2"].append(-e2 * v * 1e12 - cv2 / 2)
+            caps.append(m[6:-1])
+            if d.cell == "pulsegen":
+                caps[-1] = caps[-1] + [-e2 * v * 1e12]
+        for k in tabs:
+            tabs[k].append(row[k])
+    mean = [sum(x[k] for x in caps) / len(caps) for k in range(len(caps[0]))]
+    out = {"kind": d.cell, "slews": SLEWS, "loads": LOADS[d.cell], "tables": tabs}
+    if d.cell == "pulsegen":
+        out["pin_cap"] = {"EN": {"rise": -mean[0] / v * 1e12, "fall": mean[1] / v * 1e12}}
+        out["en_fall_energy"] = mean[2]              # EN falls, PC stays low
+    else:
+        out["pin_cap"] = {"PC": {"rise": -mean[0] / v * 1e12, "fall": mean[1] / v * 1e12},
+                          "EN": {"rise": mean[2] / v * 1e12, "fall": mean[2] / v * 1e12}}  # EN rise is a fixed 50 ps edge: fall charge for both
+    out["leak"] = {w: rows[f"leak_{n}"][0] * v * 1e9 for n, (w, _, _) in enumerate(states)}
+    return out, dt
 
 
 # ------------------------------------------------------------------ cmmf_carry
-def cmmf_nodes():
-    return {"A": "a", "B": "b", "C": "c", "EN": "en", "PC": "pc", "CO": "co", "CON": "con"}
-
-
 def cmmf_body(d):
+    """Nodes = lower-case pin names; sources v<pin>; load caps cl<q>, cl<qn>."""
+    v, k = d.v, CMMF[d.cell]
+    ins = k["data"] + ["EN", k["clk"]]
+    d.body += [f"v{p.lower()} {p.lower()} 0 pwl(0 {v * k['on'][p]} 1n {v * k['on'][p]})" for p in k["data"]]
+    d.body += [f"v{p.lower()} {p.lower()} 0 pwl(0 0 1n 0 1.1n {v})" for p in ("EN", k["clk"])]
+    d.body += [inst(d.cell, d.ports, {p: p.lower() for p in ins + [k["q"], k["qn"]]}),
+               f"cl{k['q'].lower()} {k['q'].lower()} 0 1f", f"cl{k['qn'].lower()} {k['qn'].lower()} 0 1f"]
+
+
+def cmmf_set(d, vals):
+    """alter lines: data sources static at vals (pin -> 0/1, missing = 0)."""
     v = d.v
-    d.body += [f"va a 0 pwl(0 {v} 1n {v})", f"vb b 0 pwl(0 {v} 1n {v})", "vc c 0 pwl(0 0 1n 0)",
-               f"ven en 0 pwl(0 0 1n 0 1.1n {v})", f"vpc pc 0 pwl(0 0 1n 0 1.1n {v})",
-               inst(d.cell, d.ports, cmmf_nodes()), "clco co 0 1f", "clcon con 0 1f"]
+    return [f"alter @v{p.lower()}[pwl] = [ 0 {v * vals.get(p, 0)} 1e-9 {v * vals.get(p, 0)} ]" for p in CMMF[d.cell]["data"]]
+
+
+def cmmf_loads(d, cq, cqn):
+    k = CMMF[d.cell]
+    return [f"alter cl{k['q'].lower()} = {cq * 1e-12:.6e}", f"alter cl{k['qn'].lower()} = {cqn * 1e-12:.6e}"]
 
 
 def cmmf_timing(d, points):
-    """points: (tag, slew_ns, load_pF, which), which = CO or CON (the loaded output; the other
-    one carries CMMF_OTHER_LOAD). A=B=1, C=0. EN rises at 0.1 ns (50 ps), PC rises at 0.4 ns
-    (slew s) -> CO rises / CON falls; PC falls; EN falls (slew s) -> CO falls / CON rises."""
-    v = d.v
+    """points: (tag, slew_ns, load_pF, which), which = q or qn (CO / CON of cmmf_carry; the
+    loaded output, the other one carries CMMF_OTHER_LOAD). Data at the `on` values. EN rises at
+    0.1 ns (50 ps), PC rises at 0.4 ns (slew s) -> CO rises / CON falls; PC falls; EN falls
+    (slew s) -> CO falls / CON rises."""
+    v, k = d.v, CMMF[d.cell]
+    q, qn, pcn = k["q"].lower(), k["qn"].lower(), k["clk"].lower()
     h, l8, l2 = v / 2, 0.8 * v, 0.2 * v
     for tag, s, c, which in points:
         r = s * 1e-9 / 0.6
@@ -217,98 +483,100 @@ def cmmf_timing(d, points):
         tend = ten + r + st
         en = ["0 0", "0.1e-9 0", f"0.1833e-9 {v}", f"{ten:.6e} {v}", f"{ten + r:.6e} 0"]
         pc = ["0 0", f"{tpc:.6e} 0", f"{tpc + r:.6e} {v}", f"{tpcf:.6e} {v}", f"{tpcf + r:.6e} 0"]
-        cco, ccon = (c, CMMF_OTHER_LOAD) if which == "CO" else (CMMF_OTHER_LOAD, c)
+        cco, ccon = (c, CMMF_OTHER_LOAD) if which == k["q"] else (CMMF_OTHER_LOAD, c)
         o = which.lower()
-        if which == "CO":
-            tr = [f"meas tran t1 TRIG v(co) VAL={l2} CROSS=1 TARG v(co) VAL={l8} CROSS=1",
-                  f"meas tran t2 TRIG v(co) VAL={l8} CROSS=2 TARG v(co) VAL={l2} CROSS=2",
-                  f"meas tran v1 FIND v(co) AT={tpcf:.6e}", f"meas tran v2 FIND v(co) AT={tend - 1e-12:.6e}",
+        if which == k["q"]:
+            tr = [f"meas tran t1 TRIG v({q}) VAL={l2} CROSS=1 TARG v({q}) VAL={l8} CROSS=1",
+                  f"meas tran t2 TRIG v({q}) VAL={l8} CROSS=2 TARG v({q}) VAL={l2} CROSS=2",
+                  f"meas tran v1 FIND v({q}) AT={tpcf:.6e}", f"meas tran v2 FIND v({q}) AT={tend - 1e-12:.6e}",
                   f"let ok = (v1 gt {0.95 * v:.4g}) and (v2 lt {0.05 * v:.4g})"]
         else:
-            tr = [f"meas tran t1 TRIG v(con) VAL={l8} CROSS=1 TARG v(con) VAL={l2} CROSS=1",
-                  f"meas tran t2 TRIG v(con) VAL={l2} CROSS=2 TARG v(con) VAL={l8} CROSS=2",
-                  f"meas tran v1 FIND v(con) AT={tpcf:.6e}", f"meas tran v2 FIND v(con) AT={tend - 1e-12:.6e}",
+            tr = [f"meas tran t1 TRIG v({qn}) VAL={l8} CROSS=1 TARG v({qn}) VAL={l2} CROSS=1",
+                  f"meas tran t2 TRIG v({qn}) VAL={l2} CROSS=2 TARG v({qn}) VAL={l8} CROSS=2",
+                  f"meas tran v1 FIND v({qn}) AT={tpcf:.6e}", f"meas tran v2 FIND v({qn}) AT={tend - 1e-12:.6e}",
                   f"let ok = (v1 lt {0.05 * v:.4g}) and (v2 gt {0.95 * v:.4g})"]
-        d.ctrl += [f"alter @ven[pwl] = {pwl(en)}", f"alter @vpc[pwl] = {pwl(pc)}",
-                   f"alter @va[pwl] = [ 0 {v} 1e-9 {v} ]", f"alter @vb[pwl] = [ 0 {v} 1e-9 {v} ]",
-                   "alter @vc[pwl] = [ 0 0 1e-9 0 ]",
-                   f"alter clco = {cco * 1e-12:.6e}", f"alter clcon = {ccon * 1e-12:.6e}",
+        d.ctrl += [f"alter @ven[pwl] = {pwl(en)}", f"alter @v{pcn}[pwl] = {pwl(pc)}"] + cmmf_set(d, k["on"])
+        d.ctrl += cmmf_loads(d, cco, ccon) + [
                    f"tran {STEP} {tend:.6e}",
-                   f"meas tran d1 TRIG v(pc) VAL={h} RISE=1 TARG v({o}) VAL={h} CROSS=1",
+                   f"meas tran d1 TRIG v({pcn}) VAL={h} RISE=1 TARG v({o}) VAL={h} CROSS=1",
                    f"meas tran d2 TRIG v(en) VAL={h} FALL=1 TARG v({o}) VAL={h} CROSS=2"] + tr + [
                    f"meas tran e1 INTEG i(vp) FROM=0.3e-9 TO={tpcf:.6e}",
                    f"meas tran e2 INTEG i(vp) FROM={ten - 0.05e-9:.6e} TO={tend:.6e}",
                    f'echo "RES {tag} $&d1 $&d2 $&t1 $&t2 $&e1 $&e2 $&ok"', "destroy all"]
 
 
-def cmmf_search(d, tag, pin, sclk, sdat, edge, lo, hi):
-    """Bisection (BISECT steps) inside ngspice. Returns the smallest passing value.
+def cmmf_search(d, tag, pin, sclk, sdat, edge, lo, hi, win, steps=BISECT):
+    """Bisection (`steps` steps) inside ngspice. Returns the smallest passing value. win (s): time
+    after the PC ramp for the latch to flip.
     edge 'rise' / 'fall': setup of data pin `pin` to PC rising; the searched value is delta (ns):
-      the data 50% point lies delta BEFORE the PC 50% point. The other inputs make MAJ = data.
+      the data 50% point lies delta BEFORE the PC 50% point. The other inputs (side values)
+      make the latch function equal the data.
       rise: pass = PC->CO delay <= PUSHOUT x its value with the data high from t = 0.
       fall: pass = max v(CO) while PC is high < GLITCH*VDD (the latch must not flip).
-    edge 'mpw': minimum PC high width (50%-50%, ns) with A=B=1, C=0:
+    edge 'mpw': minimum PC high width (50%-50%, ns) with the data at the `on` values:
       pass = CO ends above 0.8*VDD and PC->CO delay <= PUSHOUT x the long-pulse value."""
-    v = d.v
+    v, k = d.v, CMMF[d.cell]
+    q, pcn = k["q"].lower(), k["clk"].lower()
     h = v / 2
     rc, rd = sclk * 1e-9 / 0.6, sdat * 1e-9 / 0.6
-    tpc = 1.6e-9 + (rd if edge != "mpw" else 0.0)              # PC ramp start
+    tpc = 0.6e-9 + max(hi, 1.0) * 1e-9 + rd if edge != "mpw" else 1.6e-9   # PC ramp start (data from t >= 0)
     t50 = tpc + rc / 2
-    stop = tpc + rc + 1.2e-9 * SETTLE_CORNER[d.corner] + max(0.0, -lo) * 1e-9
+    stop = tpc + rc + win + max(0.0, -lo) * 1e-9
     pc = ["0 0", f"{tpc:.6e} 0", f"{tpc + rc:.6e} {v}"]
     c = d.ctrl
     if edge == "mpw":
-        c += [f"alter @va[pwl] = [ 0 {v} 1e-9 {v} ]", f"alter @vb[pwl] = [ 0 {v} 1e-9 {v} ]",
-              "alter @vc[pwl] = [ 0 0 1e-9 0 ]"]
+        c += cmmf_set(d, k["on"])
     else:
-        others = [p for p in "ABC" if p != pin]
-        c += [f"alter @v{others[0].lower()}[pwl] = [ 0 {v} 1e-9 {v} ]",
-              f"alter @v{others[1].lower()}[pwl] = [ 0 0 1e-9 0 ]"]
-    c += [f"alter @ven[pwl] = [ 0 0 0.1e-9 0 0.1833e-9 {v} ]", f"alter @vpc[pwl] = {pwl(pc)}",
-          f"alter clco = {CMMF_CON_LOAD * 1e-12:.6e}", f"alter clcon = {CMMF_CON_LOAD * 1e-12:.6e}"]
+        c += [x for x in cmmf_set(d, k["side"][pin]) if not x.startswith(f"alter @v{pin.lower()}[")]
+    c += [f"alter @ven[pwl] = [ 0 0 0.1e-9 0 0.1833e-9 {v} ]", f"alter @v{pcn}[pwl] = {pwl(pc)}"]
+    c += cmmf_loads(d, CMMF_CON_LOAD, CMMF_CON_LOAD)
     p = pin.lower()
     if edge in ("rise", "mpw"):                                  # reference delay
         if edge == "rise":
             c += [f"alter @v{p}[pwl] = [ 0 {v} 1e-9 {v} ]"]
-        c += [f"tran {CSTEP} {stop:.6e}",
-              f"meas tran dref TRIG v(pc) VAL={h} RISE=1 TARG v(co) VAL={h} RISE=1",
+        c += [f"tran {STEP} {stop:.6e}",
+              f"meas tran dref TRIG v({pcn}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
               'set drefs = "$&dref"', "destroy all", f"let lim = $drefs * {PUSHOUT}"]
     c += [f"let lo = {lo * 1e-9:.6e}", f"let hi = {hi * 1e-9:.6e}", "let k = 0",
-          f"while k lt {BISECT}", "let mid = (lo + hi) / 2"]
+          f"while k lt {steps}", "let mid = (lo + hi) / 2"]
     if edge == "rise":
         c += [f"let ta = {t50 - rd / 2:.6e} - mid", f"let tb = {t50 + rd / 2:.6e} - mid",
-              f"alter @v{p}[pwl] = [ 0 0 $&ta 0 $&tb {v} ]", f"tran {CSTEP} {stop:.6e}", "let dd = 1",
-              f"meas tran dd TRIG v(pc) VAL={h} RISE=1 TARG v(co) VAL={h} RISE=1",
+              f"alter @v{p}[pwl] = [ 0 0 $&ta 0 $&tb {v} ]", f"tran {STEP} {stop:.6e}", "let dd = 1",
+              f"meas tran dd TRIG v({pcn}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
               "let ok = dd le lim"]
     elif edge == "fall":
         c += [f"let ta = {t50 - rd / 2:.6e} - mid", f"let tb = {t50 + rd / 2:.6e} - mid",
-              f"alter @v{p}[pwl] = [ 0 {v} $&ta {v} $&tb 0 ]", f"tran {CSTEP} {stop:.6e}",
-              f"meas tran mx MAX v(co) FROM={tpc:.6e} TO={stop:.6e}", f"let ok = mx lt {GLITCH * v:.4g}"]
+              f"alter @v{p}[pwl] = [ 0 {v} $&ta {v} $&tb 0 ]", f"tran {STEP} {stop:.6e}",
+              f"meas tran mx MAX v({q}) FROM={tpc:.6e} TO={stop:.6e}", f"let ok = mx lt {GLITCH * v:.4g}"]
     else:
         c += [f"let tf = {t50 - rc / 2:.6e} + mid", f"let tg = tf + {rc:.6e}",
-              f"alter @vpc[pwl] = [ 0 0 {tpc:.6e} 0 {tpc + rc:.6e} {v} $&tf {v} $&tg 0 ]",
-              f"tran {CSTEP} {stop:.6e}", f"meas tran fin FIND v(co) AT={stop - 1e-12:.6e}", "let dd = 1",
-              f"meas tran dd TRIG v(pc) VAL={h} RISE=1 TARG v(co) VAL={h} RISE=1",
+              f"alter @v{pcn}[pwl] = [ 0 0 {tpc:.6e} 0 {tpc + rc:.6e} {v} $&tf {v} $&tg 0 ]",
+              f"tran {STEP} {stop:.6e}", f"meas tran fin FIND v({q}) AT={stop - 1e-12:.6e}", "let dd = 1",
+              f"meas tran dd TRIG v({pcn}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
               f"let ok = (fin gt {0.8 * v:.4g}) and (dd le lim)"]
     c += ['set oks = "$&ok"', "destroy all", "if $oks", "let hi = mid", "else", "let lo = mid", "end",
           "let k = k + 1", "end", f'echo "RES {tag} $&hi $&lo"']
 
 
 def cmmf_misc(d):
-    """Pin capacitances, PC-pulse energy without a flip, leakage in three states."""
-    v = d.v
+    """Pin capacitances and the PC-pulse energy without a flip (leakage: cmmf_leak)."""
+    v, k = d.v, CMMF[d.cell]
+    q, pcn = k["q"].lower(), k["clk"].lower()
     r = 0.1e-9 / 0.6
     def pulse(t):
         return f"[ 0 0 {t:.6e} 0 {t + r:.6e} {v} {t + 1e-9:.6e} {v} {t + 1e-9 + r:.6e} 0 ]"
     c = d.ctrl
-    # EN high from 0.5 ns, PC low: A, B, C pulse one after the other (no evaluation).
-    # Then a PC pulse with MAJ = 0 (no flip), then EN pulses low (precharge of an already high X).
-    c += [f"alter @ven[pwl] = [ 0 0 0.5e-9 0 0.6667e-9 {v} 11e-9 {v} {11e-9 + r:.6e} 0 12e-9 0 {12e-9 + r:.6e} {v} ]",
-          f"alter @va[pwl] = {pulse(2e-9)}", f"alter @vb[pwl] = {pulse(4e-9)}", f"alter @vc[pwl] = {pulse(6e-9)}",
-          f"alter @vpc[pwl] = {pulse(8e-9)}",
-          f"alter clco = {CMMF_CON_LOAD * 1e-12:.6e}", f"alter clcon = {CMMF_CON_LOAD * 1e-12:.6e}",
-          f"tran {STEP} 14n"]
-    for n, (p, t) in enumerate((("va", 2), ("vb", 4), ("vc", 6), ("vpc", 8), ("ven", 11))):
+    # EN high from 0.5 ns, PC low: the data inputs pulse one after the other (no evaluation),
+    # every 2 ns from 2 ns. Then a PC pulse with no flip, then EN pulses low (precharge of an
+    # already high X).
+    tpc = 2 + 2 * len(k["data"])
+    ten = tpc + 3
+    c += [f"alter @ven[pwl] = [ 0 0 0.5e-9 0 0.6667e-9 {v} {ten}e-9 {v} {ten * 1e-9 + r:.6e} 0 {ten + 1}e-9 0 {(ten + 1) * 1e-9 + r:.6e} {v} ]"]
+    c += [f"alter @v{p.lower()}[pwl] = {pulse((2 + 2 * n) * 1e-9)}" for n, p in enumerate(k["data"])]
+    c += [f"alter @v{pcn}[pwl] = {pulse(tpc * 1e-9)}"] + cmmf_loads(d, CMMF_CON_LOAD, CMMF_CON_LOAD)
+    c += [f"tran {STEP} {ten + 3}n"]
+    srcs = [(f"v{p.lower()}", 2 + 2 * n) for n, p in enumerate(k["data"])] + [(f"v{pcn}", tpc), ("ven", ten)]
+    for n, (p, t) in enumerate(srcs):
         a0, a1, a2 = t - 0.5, t + 0.9, t + 1.9
         if p == "ven":                                           # falls first, then rises
             c += [f"meas tran qf{n} INTEG i({p}) FROM={a0}n TO={a0 + 0.9}n",
@@ -316,60 +584,90 @@ def cmmf_misc(d):
         else:
             c += [f"meas tran qr{n} INTEG i({p}) FROM={a0}n TO={a1}n",
                   f"meas tran qf{n} INTEG i({p}) FROM={a1}n TO={a2}n"]
-    c += ["meas tran epc INTEG i(vp) FROM=7.5n TO=9.9n",
-          'echo "RES cap $&qr0 $&qf0 $&qr1 $&qf1 $&qr2 $&qf2 $&qr3 $&qf3 $&qr4 $&qf4 $&epc"',
+    c += [f"meas tran epc INTEG i(vp) FROM={tpc - 0.5}n TO={tpc + 1.9}n",
+          'echo "RES cap ' + " ".join(f"$&qr{n} $&qf{n}" for n in range(len(srcs))) + ' $&epc"',
           "destroy all"]
-    # leakage: (1) EN low precharge, inputs 0; (2) EN high, PC low, CO = 0 (after a MAJ=0 pulse);
-    # (3) EN high, PC low, CO = 1 (after a MAJ=1 pulse). Average current over the last 2 ns.
-    for st, ab, en in (("pre", 0.0, "[ 0 0 1e-9 0 ]"), ("hold0", 0.0, f"[ 0 0 0.5e-9 0 0.6e-9 {v} ]"),
-                       ("hold1", v, f"[ 0 0 0.5e-9 0 0.6e-9 {v} ]")):
-        c += [f"alter @ven[pwl] = {en}", f"alter @va[pwl] = [ 0 {ab} 1e-9 {ab} ]",
-              f"alter @vb[pwl] = [ 0 {ab} 1e-9 {ab} ]", "alter @vc[pwl] = [ 0 0 1e-9 0 ]",
-              f"alter @vpc[pwl] = {pulse(1e-9)}", "tran 10p 8n",
-              "meas tran il AVG i(vp) FROM=6n TO=8n", "meas tran co FIND v(co) AT=7.99n",
-              f'echo "RES leak_{st} $&il $&co"', "destroy all"]
+
+
+def cmmf_leak(d, w):
+    """Leakage: (1) EN low precharge, inputs 0; (2) EN high, PC low, CO = 0 (after a PC pulse of
+    width w s with the data at 0); (3) EN high, PC low, CO = 1 (after a pulse with the data at
+    `on`). Average current over the last 2 ns."""
+    v, k = d.v, CMMF[d.cell]
+    q, pcn = k["q"].lower(), k["clk"].lower()
+    r = 0.1e-9 / 0.6
+    pulse = f"[ 0 0 {1e-9:.6e} 0 {1e-9 + r:.6e} {v} {1e-9 + w:.6e} {v} {1e-9 + w + r:.6e} 0 ]"
+    end = 7 + w * 1e9                                            # ns
+    for st, vals, en in (("pre", {}, "[ 0 0 1e-9 0 ]"), ("hold0", {}, f"[ 0 0 0.5e-9 0 0.6e-9 {v} ]"),
+                         ("hold1", k["on"], f"[ 0 0 0.5e-9 0 0.6e-9 {v} ]")):
+        d.ctrl += [f"alter @ven[pwl] = {en}"] + cmmf_set(d, vals)
+        d.ctrl += [f"alter @v{pcn}[pwl] = {pulse}", f"tran 10p {end:g}n",
+                   f"meas tran il AVG i(vp) FROM={end - 2:g}n TO={end:g}n", f"meas tran co FIND v({q}) AT={end - 0.01:g}n",
+                   f'echo "RES leak_{st} $&il $&co"', "destroy all"]
 
 
 def cmmf_run(d, workdir, tag):
+    k = CMMF[d.cell]
+    first = k["data"][0]
     cmmf_body(d)
     pts = []
     for i, s in enumerate(SLEWS):
         for j, c in enumerate(LOADS[d.cell]):
-            for w in ("CO", "CON"):
+            for w in (k["q"], k["qn"]):
                 pts.append((f"g_{w}_{i}_{j}", s, c, w))
     cmmf_timing(d, pts)
-    # Setup: the full 3x3 table for A; B and C at the centre point only (the three inputs are
-    # equal parallel nfets on node S), their tables = A's table shifted by their centre offset.
-    for i, sc in enumerate(CSLEWS):
-        for j, sd in enumerate(CSLEWS):
-            for e in ("rise", "fall"):
-                cmmf_search(d, f"su_A_{e}_{i}_{j}", "A", sc, sd, e, *SU_RANGE[e])
-    for pin in "BC":
-        for e in ("rise", "fall"):
-            cmmf_search(d, f"su_{pin}_{e}_1_1", pin, CSLEWS[1], CSLEWS[1], e, *SU_RANGE[e])
-    for i, sc in enumerate(CSLEWS):                       # a 50-50 width below the ramp time is no pulse
-        cmmf_search(d, f"mpw_{i}", "PC", sc, sc, "mpw", sc / 0.6 + 0.001, 2.0)
     cmmf_misc(d)
     res, dt = run_ngspice(d.text(), workdir, tag)
     rows = {r[0]: [num(x) for x in r[1:]] for r in res}
+    dt += retry(d, rows, pts, cmmf_body, cmmf_timing, workdir, tag)
+    # The searches in a second run: their flip window (after the PC ramp) and the longest pulse
+    # tried scale with the slowest flip after the ramp's 50% point, at 2 fF (a weak latch at ss
+    # can take ns): twice that, at least 1.2 ns x corner and 2 ns.
+    slow = max((rows[f"g_{k['q']}_{i}_1"][0] or 0.0) - SLEWS[i] / 1.2 * 1e-9 for i in range(len(SLEWS)))
+    win = max(1.2e-9 * SETTLE_CORNER[d.corner], 2 * slow)
+    mpw_hi = max(2.0, 2 * slow * 1e9)
+    # setup ranges grow with it too (one more bisection step per doubling: same resolution)
+    grow = max(1.0, 2 * slow * 1e9)
+    su = {e: (lo * grow, hi * grow if hi > 0 else hi) for e, (lo, hi) in SU_RANGE.items()}
+    steps = BISECT + math.ceil(math.log2(grow))
+    srch = Deck(d.cell, d.corner, d.netlist)
+    cmmf_body(srch)
+    # Setup: the full 3x3 table for the first data pin; the others at the centre point only,
+    # their tables = the first pin's table shifted by their centre offset (the data nfets are
+    # parallel pull-downs on one node).
+    for i, sc in enumerate(CSLEWS):
+        for j, sd in enumerate(CSLEWS):
+            for e in ("rise", "fall"):
+                cmmf_search(srch, f"su_{first}_{e}_{i}_{j}", first, sc, sd, e, *su[e], win, steps)
+    for pin in k["data"][1:]:
+        for e in ("rise", "fall"):
+            cmmf_search(srch, f"su_{pin}_{e}_1_1", pin, CSLEWS[1], CSLEWS[1], e, *su[e], win, steps)
+    for i, sc in enumerate(CSLEWS):                       # a 50-50 width below the ramp time is no pulse
+        cmmf_search(srch, f"mpw_{i}", k["clk"], sc, sc, "mpw", sc / 0.6 + 0.001, mpw_hi, win,
+                    BISECT + math.ceil(math.log2(mpw_hi / 2.0)))
+    cmmf_leak(srch, max(1e-9, 2 * slow))
+    res, dt2 = run_ngspice(srch.text(), workdir, tag + "_setup")
+    rows.update({r[0]: [num(x) for x in r[1:]] for r in res})
+    dt += dt2
     v = d.v
-    out = {"kind": "cmmf", "slews": SLEWS, "loads": LOADS[d.cell], "cslews": CSLEWS}
+    out = {"kind": "cmmf", "slews": SLEWS, "loads": LOADS[d.cell], "cslews": CSLEWS,
+           "data": k["data"], "clk": k["clk"], "q": k["q"], "qn": k["qn"], "next_state": k["next_state"]}
     T = {}
-    for w in ("CO", "CON"):
-        t = {k: [] for k in ("pc_d", "pc_t", "en_d", "en_t", "pc_e", "en_e")}
+    for w in (k["q"], k["qn"]):
+        t = {x: [] for x in ("pc_d", "pc_t", "en_d", "en_t", "pc_e", "en_e")}
         for i in range(len(SLEWS)):
-            row = {k: [] for k in t}
+            row = {x: [] for x in t}
             for j, c in enumerate(LOADS[d.cell]):
                 m = rows.get(f"g_{w}_{i}_{j}")
                 if not m or None in m or m[-1] != 1:
-                    raise SystemExit(f"char: cmmf_carry {w} point {i},{j} failed or did not settle: {m}")
+                    raise SystemExit(f"char: {d.cell} {w} point {i},{j} failed or did not settle: {m}")
                 d1, d2, t1, t2, e1, e2, _ = m
                 half = 0.5 * (c + CMMF_OTHER_LOAD) * v * v
                 row["pc_d"].append(d1 * 1e9); row["pc_t"].append(t1 * 1e9)
                 row["en_d"].append(d2 * 1e9); row["en_t"].append(t2 * 1e9)
                 row["pc_e"].append(-e1 * v * 1e12 - half); row["en_e"].append(-e2 * v * 1e12 - half)
-            for k in t:
-                t[k].append(row[k])
+            for x in t:
+                t[x].append(row[x])
         T[w] = t
     out["tables"] = T
 
@@ -385,27 +683,28 @@ def cmmf_run(d, workdir, tag):
         return h * 1e9
     cons = {}
     for e in ("rise", "fall"):
-        a = [[search(f"su_A_{e}_{i}_{j}", *SU_RANGE[e]) for j in range(len(CSLEWS))] for i in range(len(CSLEWS))]
-        cons[f"A_{e}"] = a
-        for pin in "BC":
-            off = search(f"su_{pin}_{e}_1_1", *SU_RANGE[e]) - a[1][1]
+        a = [[search(f"su_{first}_{e}_{i}_{j}", *su[e]) for j in range(len(CSLEWS))] for i in range(len(CSLEWS))]
+        cons[f"{first}_{e}"] = a
+        for pin in k["data"][1:]:
+            off = search(f"su_{pin}_{e}_1_1", *su[e]) - a[1][1]
             cons[f"{pin}_{e}"] = [[x + off for x in r] for r in a]
     out["setup"] = cons
-    out["mpw_pc"] = [search(f"mpw_{i}", CSLEWS[i] / 0.6 + 0.001, 2.0, True) for i in range(len(CSLEWS))]
+    out["mpw_pc"] = [search(f"mpw_{i}", CSLEWS[i] / 0.6 + 0.001, mpw_hi, True) for i in range(len(CSLEWS))]
     cap = rows["cap"]
-    names = ["A", "B", "C", "PC", "EN"]
-    out["pin_cap"] = {n: {"rise": -cap[2 * k] / v * 1e12, "fall": cap[2 * k + 1] / v * 1e12}
-                      for k, n in enumerate(names)}
-    # PC pulse with MAJ = 0: supply energy of the whole pulse (no output moves)
-    out["pc_noflip_energy"] = -cap[10] * v * 1e12
+    names = k["data"] + [k["clk"], "EN"]
+    out["pin_cap"] = {n: {"rise": -cap[2 * x] / v * 1e12, "fall": cap[2 * x + 1] / v * 1e12}
+                      for x, n in enumerate(names)}
+    # PC pulse with no flip: supply energy of the whole pulse (no output moves)
+    out["pc_noflip_energy"] = -cap[2 * len(names)] * v * 1e12
     lk = {}
     for st in ("pre", "hold0", "hold1"):
         il, co = rows[f"leak_{st}"]
         lk[st] = -il * v * 1e9
         lk[st + "_co"] = co
     if lk["hold1_co"] < 0.8 * v or lk["hold0_co"] > 0.2 * v or lk["pre_co"] > 0.2 * v:
-        raise SystemExit(f"char: cmmf_carry leakage states not reached: {lk}")
-    out["leak"] = {"!EN": lk["pre"], "EN&!PC&!CO": lk["hold0"], "EN&!PC&CO": lk["hold1"]}
+        raise SystemExit(f"char: {d.cell} leakage states not reached: {lk}")
+    cq = f"EN&!{k['clk']}"
+    out["leak"] = {"!EN": lk["pre"], f"{cq}&!{k['q']}": lk["hold0"], f"{cq}&{k['q']}": lk["hold1"]}
     return out, dt
 
 
@@ -421,22 +720,36 @@ def main():
     work = Path(a.out).parent / f"{a.cell}_{a.corner}_spice"
     t0 = time.time()
     if a.points:
+        # lines "IN->OUT slew_ns load_pF"; the row holds the values of the cell's table points
         pts = [ln.split() for ln in Path(a.points).read_text().splitlines() if ln.strip()]
         if a.cell in COMB:
-            comb_deck(d, [(f"p_{k}", float(s), float(c)) for k, (_, s, c) in enumerate(pts)])
-            d.ctrl = [x for x in d.ctrl if "leak" not in x]
+            body, deck = comb_body, comb_deck
+            pp = [(f"p_{n}", *arc.split("->"), float(s), float(c)) for n, (arc, s, c) in enumerate(pts)]
+        elif a.cell in SEQ:
+            body, deck = seq_body, seq_deck
+            pp = [(f"p_{n}", float(s), float(c)) for n, (_, s, c) in enumerate(pts)]
         else:
-            cmmf_body(d)
-            cmmf_timing(d, [(f"p_{k}", float(s), float(c), "CON" if arc.endswith("CON") else "CO")
-                            for k, (arc, s, c) in enumerate(pts)])
+            body, deck = cmmf_body, cmmf_timing
+            qn = CMMF[a.cell]["qn"]
+            pp = [(f"p_{n}", float(s), float(c), qn if arc.endswith("->" + qn) else CMMF[a.cell]["q"])
+                  for n, (arc, s, c) in enumerate(pts)]
+        body(d)
+        deck(d, pp)
         res, dt = run_ngspice(d.text(), work, "points")
-        out = {"points": [[p[0], float(p[1]), float(p[2])] + [num(x) for x in r[1:]] for p, r in zip(pts, res)]}
+        rows = {r[0]: [num(x) for x in r[1:]] for r in res}
+        dt += retry(d, rows, pp, body, deck, work, "points")
+        out = {"points": [[p[0], float(p[1]), float(p[2])] + rows.get(q[0], []) for p, q in zip(pts, pp)]}
     elif a.cell in COMB:
-        pts = [(f"g_{i}_{j}", s, c) for i, s in enumerate(SLEWS) for j, c in enumerate(LOADS[a.cell])]
-        comb_deck(d, pts)
+        comb_body(d)
+        comb_deck(d, comb_points(a.cell))
+        comb_misc(d)
         res, dt = run_ngspice(d.text(), work, "char")
-        out = comb_tables(d, res)
-    elif a.cell == "cmmf_carry":
+        rows = {r[0]: [num(x) for x in r[1:]] for r in res}
+        dt += retry(d, rows, comb_points(a.cell), comb_body, comb_deck, work, "char")
+        out = comb_tables(d, rows)
+    elif a.cell in SEQ:
+        out, dt = seq_run(d, work, "char")
+    elif a.cell in CMMF:
         out, dt = cmmf_run(d, work, "char")
     else:
         raise SystemExit(f"char: no recipe for {a.cell}")

@@ -2,15 +2,32 @@
 """Damaged copies of the views, for the expected-failure checks.
 
   damage.py lef-pin-shift IN.lef OUT.lef CELL PIN DX_UM   move every RECT of PIN in CELL by DX
+                                                          (PIN "-": the first signal pin)
+  damage.py lef-obs-over-pin IN.lef OUT.lef CELL PIN     an OBS met1 rectangle over PIN's first li1 rect
   damage.py lib-halve IN.lib OUT.lib CELL PIN RELATED TABLE   halve one delay table
 """
 import re, sys
 from pathlib import Path
 
 
+def first_signal_pin(lines, cell):
+    in_cell = False
+    for k, ln in enumerate(lines):
+        t = ln.split()
+        if t[:1] == ["MACRO"]:
+            in_cell = t[1] == cell
+        elif in_cell and t[:1] == ["PIN"] and "USE SIGNAL ;" in " ".join(lines[k + 1:k + 4]):
+            return t[1]
+    sys.exit(f"damage: no signal pin in {cell}")
+
+
 def lef_pin_shift(src, dst, cell, pin, dx):
+    """pin "-": the cell's first signal pin."""
+    lines = Path(src).read_text().splitlines()
+    if pin == "-":
+        pin = first_signal_pin(lines, cell)
     out, in_cell, in_pin, n = [], False, False, 0
-    for ln in Path(src).read_text().splitlines():
+    for ln in lines:
         t = ln.split()
         if t[:1] == ["MACRO"]:
             in_cell = t[1] == cell
@@ -26,6 +43,15 @@ def lef_pin_shift(src, dst, cell, pin, dx):
     if not n:
         sys.exit(f"damage: no RECT of {cell}/{pin}")
     Path(dst).write_text("\n".join(out) + "\n")
+
+
+def lef_obs_over_pin(src, dst, cell, pin):
+    text = Path(src).read_text()
+    m = re.search(rf"MACRO {cell}\n.*?  PIN {pin}\n.*?LAYER li1 ;\n\s+RECT ([^;]+);.*?\n(  OBS\n)", text, re.S)
+    if not m:
+        sys.exit(f"damage: no li1 pin {cell}/{pin} before an OBS")
+    obs = f"  OBS\n      LAYER met1 ;\n        RECT {m.group(1).strip()} ;\n"
+    Path(dst).write_text(text[:m.start(2)] + obs + text[m.end(2):])
 
 
 def lib_halve(src, dst, cell, pin, related, table):
@@ -68,6 +94,8 @@ def lib_halve(src, dst, cell, pin, related, table):
 if __name__ == "__main__":
     if sys.argv[1] == "lef-pin-shift":
         lef_pin_shift(sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5], float(sys.argv[6]))
+    elif sys.argv[1] == "lef-obs-over-pin":
+        lef_obs_over_pin(*sys.argv[2:6])
     elif sys.argv[1] == "lib-halve":
         lib_halve(*sys.argv[2:8])
     else:

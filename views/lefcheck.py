@@ -3,7 +3,8 @@
 layer in the cell's .mag, every .mag port must be a LEF pin whose geometry covers the port
 label (or the label must sit on another pin's geometry: Magic merges ports of one net, e.g.
 VPB into VPWR in a tap), SIZE must equal the FIXED_BBOX and the pin directions must match the
-port classes.
+port classes. The li1 of a signal pin keeps ct.2 from the pin's own mcons (views/lefmerge.py:
+a router's mcon on the pin cannot then touch ours).
 
   python3 views/lefcheck.py --lef FILE.lef --mag DIR --cells "a b c" [--result build/results/X.txt --name N]
 
@@ -18,6 +19,7 @@ MAG2LEF = {
     "polycont": ["li1"], "psubdiffcont": ["li1"], "nsubdiffcont": ["li1"], "metal1": ["met1"],
     "via": ["met1", "met2"], "metal2": ["met2"], "nwell": ["nwell"], "pwell": ["pwell"],
 }
+CT1, CT2 = 34, 38  # mcon size and spacing (ct.1, ct.2; tech LEF mcon WIDTH/SPACING), .mag units
 DIRS = {"input": "INPUT", "output": "OUTPUT", "bidirectional": "INOUT", "inout": "INOUT"}
 
 
@@ -50,6 +52,23 @@ def read_mag(path):
             props[t[1]] = t[2:]
         i += 1
     return rects, labels, props
+
+
+def mag_rects(path, layer):
+    """Rectangles of one Magic layer in a .mag (0.005 um units)."""
+    out, cur = [], None
+    for ln in Path(path).read_text().splitlines():
+        t = ln.split()
+        if t[:1] == ["<<"]:
+            cur = t[1]
+        elif t[:1] == ["rect"] and cur == layer:
+            out.append(tuple(int(x) for x in t[1:5]))
+    return out
+
+
+def own_cuts(cuts, met1):
+    """The cuts that lie inside one of the met1 rectangles (a pin's own mcons)."""
+    return [c for c in cuts if any(m[0] <= c[0] and c[2] <= m[2] and m[1] <= c[1] and c[3] <= m[3] for m in met1)]
 
 
 def read_lef(path):
@@ -106,6 +125,7 @@ def touches(a, b):
 def check_cell(cell, macro, magpath):
     errs = []
     rects, labels, props = read_mag(magpath)
+    cuts = mag_rects(magpath, "viali")
     bb = [int(x) for x in props.get("FIXED_BBOX", [])]
     if len(bb) == 4 and macro["size"] != ((bb[2] - bb[0]) / 200, (bb[3] - bb[1]) / 200):
         errs.append(f"SIZE {macro['size']} != FIXED_BBOX {bb}")
@@ -115,13 +135,19 @@ def check_cell(cell, macro, magpath):
         for layer, r in p["rects"]:
             if not covered(r, rects.get(layer, [])):
                 errs.append(f"pin {pname} {layer} rect {[x / 200 for x in r]} is not on drawn {layer}")
+        if p["use"] == "SIGNAL":
+            for c in own_cuts(cuts, [r for l, r in p["rects"] if l == "met1"]):
+                for l, r in p["rects"]:
+                    if l == "li1" and max(c[0] - r[2], r[0] - c[2], c[1] - r[3], r[1] - c[3]) < CT2:
+                        errs.append(f"pin {pname} li1 {[x / 200 for x in r]} within ct.2 of its mcon {[x / 200 for x in c]}")
     for lab in labels:
         if lab["port"] is None:
             continue
         n = lab["name"]
         if n in macro["pins"]:
             p = macro["pins"][n]
-            if not any(l == lab["layer"] and touches(r, lab["rect"]) for l, r in p["rects"]):
+            # li1 under the pin's met1 may be left out (ct.2 keep-out): then the met1 covers the label
+            if not any(l in (lab["layer"], "met1") and touches(r, lab["rect"]) for l, r in p["rects"]):
                 errs.append(f"pin {n}: no {lab['layer']} geometry at its port label {[x / 200 for x in lab['rect']]}")
             want = DIRS.get(lab["port"]["dir"])
             if want and p["dir"] != want:

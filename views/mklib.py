@@ -97,64 +97,123 @@ def leak_lines(leak):
     return [f"    cell_leakage_power : {f5(avg)};"] + o
 
 
-def comb_cell(j, pg):
-    s, l, T = j["slews"], j["loads"], j["tables"]
-    inp = next(iter(j["pin_cap"]))
-    o = leak_lines(j["leak"])
-    o += sig_pin_head(inp, "input", pg, cap_lines(j["pin_cap"][inp])) + ["    }"]
-    o += sig_pin_head("X", "output", pg, [f'function : "{inp}";', f"max_capacitance : {f6(l[-1])};"])
-    o += ["      timing () {", f'        related_pin : "{inp}";', "        timing_sense : positive_unate;",
-          "        timing_type : combinational;"]
-    for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        o += table(k, "delay_6x6", s, l, T[k], "        ")
-    o += ["      }", "      internal_power () {", f'        related_pin : "{inp}";']
-    for k in ("rise_power", "fall_power"):
-        o += table(k, "power_6x6", s, l, T[k], "        ", f6)
-    o += ["      }", "    }"]
+def nd(j):
+    return f"{len(j['slews'])}x{len(j['loads'])}"
+
+
+def arc_tables(j, t, keys, ind="        "):
+    """delay/transition tables (keys: liberty name -> JSON table) of one timing group."""
+    o = []
+    for k, src in keys:
+        o += table(k, f"delay_{nd(j)}", j["slews"], j["loads"], t[src], ind)
     return o
+
+
+def power_group(j, related, pairs, ind="      "):
+    o = [f"{ind}internal_power () {{", f'{ind}  related_pin : "{related}";']
+    for k, vals in pairs:
+        o += table(k, f"power_{nd(j)}", j["slews"], j["loads"], vals, ind + "  ", f6)
+    return o + [f"{ind}}}"]
+
+
+def comb_cell(j, pg):
+    l = j["loads"]
+    o = leak_lines(j["leak"])
+    for p in j["pin_cap"]:
+        o += sig_pin_head(p, "input", pg, cap_lines(j["pin_cap"][p])) + ["    }"]
+    for out in sorted(j["function"]):
+        o += sig_pin_head(out, "output", pg, [f'function : "{j["function"][out]}";', f"max_capacitance : {f6(l[-1])};"])
+        for a in (x for x in j["arcs"] if x["out"] == out):
+            t = a["tables"]
+            sense = "positive_unate" if a["sense"] > 0 else "negative_unate"
+            o += ["      timing () {", f'        related_pin : "{a["in"]}";', f"        timing_sense : {sense};",
+                  "        timing_type : combinational;"]
+            o += arc_tables(j, t, [(k, k) for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")])
+            o += ["      }"]
+        for a in (x for x in j["arcs"] if x["out"] == out and x["power"]):
+            o += power_group(j, a["in"], [(k, a["tables"][k]) for k in ("rise_power", "fall_power")])
+        o += ["    }"]
+    return o
+
+
+def pulsegen_cell(j, pg):
+    """EN rising -> PC pulse: PC rise and the self-timed PC fall both timed from EN rising."""
+    l, t = j["loads"], j["tables"]
+    e = j["en_fall_energy"]
+    o = leak_lines(j["leak"])
+    o += sig_pin_head("EN", "input", pg, cap_lines(j["pin_cap"]["EN"]))
+    o += ["      internal_power () {", "        rise_power (scalar) { values (\"0.000000\"); }",
+          f"        fall_power (scalar) {{ values (\"{f6(e)}\"); }}", "      }", "    }"]
+    o += sig_pin_head("PC", "output", pg, [f"max_capacitance : {f6(l[-1])};"])
+    o += ["      timing () {", '        related_pin : "EN";', "        timing_sense : non_unate;",
+          "        timing_type : combinational_rise;"]
+    o += arc_tables(j, t, [("cell_rise", "d1"), ("rise_transition", "t1"), ("cell_fall", "d2"), ("fall_transition", "t2")])
+    o += ["      }"] + power_group(j, "EN", [("rise_power", t["p1"]), ("fall_power", t["p2"])]) + ["    }"]
+    return o
+
+
+def enable_cell(j, pg):
+    """ENO rises after PC rises (EN high), falls with EN."""
+    l, t = j["loads"], j["tables"]
+    o = leak_lines(j["leak"])
+    for p in ("EN", "PC"):
+        o += sig_pin_head(p, "input", pg, cap_lines(j["pin_cap"][p])) + ["    }"]
+    o += sig_pin_head("ENO", "output", pg, [f"max_capacitance : {f6(l[-1])};"])
+    o += ["      timing () {", '        related_pin : "PC";', "        timing_sense : positive_unate;",
+          "        timing_type : combinational_rise;"]
+    o += arc_tables(j, t, [("cell_rise", "d1"), ("rise_transition", "t1")]) + ["      }"]
+    o += ["      timing () {", '        related_pin : "EN";', "        timing_sense : positive_unate;",
+          "        timing_type : combinational_fall;"]
+    o += arc_tables(j, t, [("cell_fall", "d2"), ("fall_transition", "t2")]) + ["      }"]
+    o += power_group(j, "PC", [("rise_power", t["p1"])]) + power_group(j, "EN", [("fall_power", t["p2"])])
+    return o + ["    }"]
 
 
 def cmmf_cell(j, pg):
     s, l, T, cs = j["slews"], j["loads"], j["tables"], j["cslews"]
+    clk, q, qn = j["clk"], j["q"], j["qn"]
     o = leak_lines(j["leak"])
-    o += ['    ff (IQ, IQN) {', '      clocked_on : "PC";', '      next_state : "IQ | (A & B) | (A & C) | (B & C)";',
+    o += ['    ff (IQ, IQN) {', f'      clocked_on : "{clk}";', f'      next_state : "{j["next_state"]}";',
           '      clear : "!EN";', "    }"]
-    for p in "ABC":
+    for p in j["data"]:
         o += sig_pin_head(p, "input", pg, cap_lines(j["pin_cap"][p]))
-        o += ["      timing () {", '        related_pin : "PC";', "        timing_type : setup_rising;"]
+        o += ["      timing () {", f'        related_pin : "{clk}";', "        timing_type : setup_rising;"]
         o += table("rise_constraint", "constraint_3x3", cs, cs, j["setup"][f"{p}_rise"], "        ", f5, f5)
         o += table("fall_constraint", "constraint_3x3", cs, cs, j["setup"][f"{p}_fall"], "        ", f5, f5)
         o += ["      }", "    }"]
     o += sig_pin_head("EN", "input", pg, cap_lines(j["pin_cap"]["EN"])) + ["    }"]
     e = j["pc_noflip_energy"] / 2
-    o += sig_pin_head("PC", "input", pg, ["clock : true;"] + cap_lines(j["pin_cap"]["PC"]))
-    o += ["      timing () {", '        related_pin : "PC";', "        timing_type : min_pulse_width;"]
+    o += sig_pin_head(clk, "input", pg, ["clock : true;"] + cap_lines(j["pin_cap"][clk]))
+    o += ["      timing () {", f'        related_pin : "{clk}";', "        timing_type : min_pulse_width;"]
     o += table("rise_constraint", "mpw_3", cs, None, j["mpw_pc"], "        ")
     o += ["      }", "      internal_power () {", f"        rise_power (scalar) {{ values (\"{f6(e)}\"); }}",
           f"        fall_power (scalar) {{ values (\"{f6(e)}\"); }}", "      }", "    }"]
-    for out, fn, edge_pc, edge_en in (("CO", "IQ", "rise", "fall"), ("CON", "IQN", "fall", "rise")):
+    for out, fn, edge_pc, edge_en in ((q, "IQ", "rise", "fall"), (qn, "IQN", "fall", "rise")):
         t = T[out]
         o += sig_pin_head(out, "output", pg, [f'function : "{fn}";', f"max_capacitance : {f6(l[-1])};"])
-        o += ["      timing () {", '        related_pin : "PC";', "        timing_sense : non_unate;",
+        o += ["      timing () {", f'        related_pin : "{clk}";', "        timing_sense : non_unate;",
               "        timing_type : rising_edge;"]
         o += table(f"cell_{edge_pc}", "delay_6x6", s, l, t["pc_d"], "        ")
         o += table(f"{edge_pc}_transition", "delay_6x6", s, l, t["pc_t"], "        ")
         o += ["      }", "      timing () {", '        related_pin : "EN";']
-        if out == "CO":
+        if out == q:
             o += ["        timing_sense : positive_unate;", "        timing_type : clear;"]
         else:
             o += ["        timing_sense : negative_unate;", "        timing_type : preset;"]
         o += table(f"cell_{edge_en}", "delay_6x6", s, l, t["en_d"], "        ")
         o += table(f"{edge_en}_transition", "delay_6x6", s, l, t["en_t"], "        ")
         o += ["      }"]
-        if out == "CO":          # the whole evaluate / precharge energy is booked on CO only
-            o += ["      internal_power () {", '        related_pin : "PC";']
+        if out == q:             # the whole evaluate / precharge energy is booked on the true output only
+            o += ["      internal_power () {", f'        related_pin : "{clk}";']
             o += table("rise_power", "power_6x6", s, l, t["pc_e"], "        ", f6)
             o += ["      }", "      internal_power () {", '        related_pin : "EN";']
             o += table("fall_power", "power_6x6", s, l, t["en_e"], "        ", f6)
             o += ["      }"]
         o += ["    }"]
     return o
+
+
+CELL_WRITERS = {"comb": comb_cell, "cmmf": cmmf_cell, "pulsegen": pulsegen_cell, "enable": enable_cell}
 
 
 def main():
@@ -184,13 +243,16 @@ def main():
          f"  default_operating_conditions : {name};",
          f"  voltage_map (VPWR, {v:.2f});", "  voltage_map (VGND, 0.00);",
          f"  voltage_map (VPB, {v:.2f});", "  voltage_map (VNB, 0.00);",
-         "  lu_table_template (delay_6x6) {", "    variable_1 : input_net_transition;",
-         "    variable_2 : total_output_net_capacitance;",
-         '    index_1 ("1, 2, 3, 4, 5, 6");', '    index_2 ("1, 2, 3, 4, 5, 6");', "  }",
-         "  power_lut_template (power_6x6) {", "    variable_1 : input_transition_time;",
-         "    variable_2 : total_output_net_capacitance;",
-         '    index_1 ("1, 2, 3, 4, 5, 6");', '    index_2 ("1, 2, 3, 4, 5, 6");', "  }",
-         "  lu_table_template (constraint_3x3) {", "    variable_1 : related_pin_transition;",
+         ]
+    for n in (6, 5):
+        ix = ", ".join(str(k + 1) for k in range(n))
+        o += [f"  lu_table_template (delay_{n}x{n}) {{", "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;",
+              f'    index_1 ("{ix}");', f'    index_2 ("{ix}");', "  }",
+              f"  power_lut_template (power_{n}x{n}) {{", "    variable_1 : input_transition_time;",
+              "    variable_2 : total_output_net_capacitance;",
+              f'    index_1 ("{ix}");', f'    index_2 ("{ix}");', "  }"]
+    o += ["  lu_table_template (constraint_3x3) {", "    variable_1 : related_pin_transition;",
          "    variable_2 : constrained_pin_transition;",
          '    index_1 ("1, 2, 3");', '    index_2 ("1, 2, 3");', "  }",
          "  lu_table_template (mpw_3) {", "    variable_1 : related_pin_transition;",
@@ -210,7 +272,7 @@ def main():
         else:
             j = json.loads(jf.read_text())
             o += pg_block(pg)
-            o += comb_cell(j, pg) if j["kind"] == "comb" else cmmf_cell(j, pg)
+            o += CELL_WRITERS[j["kind"]](j, pg)
         o.append("  }")
     o.append("}")
     Path(a.out).write_text("\n".join(o) + "\n")

@@ -18,6 +18,15 @@ ARCS = {
     "ctrl_drv_1": ("X", "A", "cell_rise", "A->X", 3),     # row: arc slew load dr df tr tf ...
     "ctrl_drv_4": ("X", "A", "cell_fall", "A->X", 4),
     "cmmf_carry": ("CO", "PC", "cell_rise", "PC->CO", 3),  # row: arc slew load d1 d2 t1 t2 ...
+    "cmmf_sum": ("S", "PS", "cell_rise", "PS->S", 3),
+    "ctrl_drv_16": ("X", "A", "cell_rise", "A->X", 3),
+    "maj3i": ("CON", "A", "cell_fall", "A->CON", 4),
+    "mf5_sum": ("S", "CON", "cell_rise", "CON->S", 3),
+    "mirror_co": ("CON", "B", "cell_rise", "B->CON", 3),
+    "mirror_s": ("S", "A", "cell_fall", "A->S", 4),
+    "dly_trim_1_2_4": ("OUT", "IN", "cell_rise", "IN->OUT", 3),
+    "pulsegen": ("PC", "EN", "cell_rise", "EN->PC", 3),       # row: arc slew load d1 d2 ...
+    "enable": ("ENO", "PC", "cell_rise", "PC->ENO", 3),
 }
 
 

@@ -7,7 +7,9 @@
 #     views-diff              fresh views (build/views) against the committed ones: numbers within
 #                             rel 1% + abs 2e-5 (Liberty: ns, pF, pJ, nW), LEF abs 0.0005 um; text identical
 #     views-lef-pins          LEF pin rectangles on drawn geometry of their layer, at their port labels
-#     views-lef-pins-dmg      damaged LEF (ctrl_drv_1 pin A moved 1 um off its shape): PASS when caught
+#     views-lef-pins-dmg      per logic cell, damaged LEF (first signal pin moved 1 um off its shape), and the
+#                             unclipped LEF (li1 within ct.2 of the pin's own mcon): PASS when caught
+#     views-pin-access        every li1-only signal pin has room for the router's mcon pad; damaged copy caught
 #     views-sta               OpenSTA reads each Liberty file with no warning, reports paths through our cells
 #     views-resim             per cell and corner, one arc re-simulated off the grid, within 10% of Liberty
 #     views-resim-dmg         Liberty copy with ctrl_drv_1 A->X cell_rise halved: PASS when resim catches it
@@ -18,8 +20,10 @@
 VW          := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
 VW_BUILD    ?= $(or $(BUILD),build)
 VW_MAG      ?= $(or $(MAG),$(VW_BUILD)/mag)
-VW_CELLS    ?= tap fill_1 fill_2 endcap ctrl_drv_1 ctrl_drv_4 cmmf_carry
-VW_LOGIC    ?= ctrl_drv_1 ctrl_drv_4 cmmf_carry
+# every row cell of the library (cells/leaves.txt); the logic cells get Liberty timing
+VW_CELLS    ?= $(or $(LEAVES),$(shell awk '!/^\#/ && NF {print $$1}' cells/leaves.txt))
+VW_PHYS     := tap endcap fill_%
+VW_LOGIC    ?= $(filter-out $(VW_PHYS),$(VW_CELLS))
 VW_CORNERS  := tt ss
 VW_LIBNAME_tt := ixslice_tt_025C_1v80
 VW_LIBNAME_ss := ixslice_ss_100C_1v60
@@ -45,7 +49,7 @@ VW_ORFS     := $(VB)/orfs
 VW_FINAL    := $(VW_ORFS)/results/sky130hd/$(VW_BLK)/base
 VW_BLKW     := $(VB)/block
 
-.PHONY: views views-check views-times views-diff views-lef-pins views-lef-pins-dmg views-sta \
+.PHONY: views views-check views-times views-diff views-lef-pins views-lef-pins-dmg views-pin-access views-sta \
         views-resim views-resim-dmg views-block views-block-drc-magic views-block-drc-klayout \
         views-block-lvs views-clean
 
@@ -55,7 +59,8 @@ $(VB)/lef/ixslice.lef: $(VW_MAGS) $(VW)/lef.tcl $(VW)/lefmerge.py
 	@WORK=$(abspath $(VB)/lefwork) CELLS="$(VW_CELLS)" OUT=$(abspath $(VB)/lef) \
 	  $(VW_TIME) lef $(VW_MAGIC) $(VW)/lef.tcl > $(VB)/lef/lef.log 2>&1
 	@test $$(grep -c LEF_DONE $(VB)/lef/lef.log) -eq $(words $(VW_CELLS)) || { cat $(VB)/lef/lef.log; exit 1; }
-	@python3 $(VW)/lefmerge.py $@ $(foreach c,$(VW_CELLS),$(VB)/lef/$(c).lef)
+	@python3 $(VW)/lefmerge.py $@ --mag $(VB)/lefwork $(foreach c,$(VW_CELLS),$(VB)/lef/$(c).lef)
+	@python3 $(VW)/lefmerge.py $(VB)/lef/unclipped.lef $(foreach c,$(VW_CELLS),$(VB)/lef/$(c).lef)
 	@echo "views: $@"
 
 # ---- GDS (Magic gds write, one file per cell, for ORFS) ---------------------
@@ -105,18 +110,32 @@ views-diff: $(VB)/lef/ixslice.lef $(VW_FRESH_LIBS)
 	@$(foreach k,$(VW_CORNERS),python3 $(VW)/numcmp.py lib/$(VW_LIBNAME_$(k)).lib $(VB)/lib/$(VW_LIBNAME_$(k)).lib \
 	  --rel $(VW_REL) --abs $(VW_ABS) --check views-diff --subject lib_$(k) --result $(VR)/views-diff__lib_$(k).txt || true;)
 
-views-lef-pins: $(VW_MAGS)
+views-lef-pins: $(VW_MAGS) $(VB)/lef/ixslice.lef
 	@python3 $(VW)/lefcheck.py --lef lef/ixslice.lef --mag $(VW_MAG) --cells "$(VW_CELLS)" \
 	  --subject ixslice --result $(VR)/lef-pins__ixslice.txt || true
 
-views-lef-pins-dmg: $(VW_MAGS)
-	@mkdir -p $(VB)/dmg
-	@python3 $(VW)/damage.py lef-pin-shift lef/ixslice.lef $(VB)/dmg/pin_shift.lef ctrl_drv_1 A 1.0
-	@if python3 $(VW)/lefcheck.py --lef $(VB)/dmg/pin_shift.lef --mag $(VW_MAG) --cells "$(VW_CELLS)" \
-	    --subject dmg --check lef-pins-dmg-raw > $(VB)/dmg/pin_shift.txt; then \
-	  echo "FAIL lef-pins-dmg ctrl_drv_1_A_shift: damage not caught" > $(VR)/lef-pins-dmg__ctrl_drv_1_A_shift.txt; \
-	else echo "PASS lef-pins-dmg ctrl_drv_1_A_shift" > $(VR)/lef-pins-dmg__ctrl_drv_1_A_shift.txt; fi
-	@cat $(VB)/dmg/pin_shift.txt $(VR)/lef-pins-dmg__ctrl_drv_1_A_shift.txt
+# one damaged LEF per logic cell: its first signal pin moved 1 um right (ctrl_drv_1: pin A)
+views-lef-pins-dmg: $(VW_MAGS) $(VB)/lef/ixslice.lef
+	@mkdir -p $(VB)/dmg $(VR)
+	@$(foreach c,$(VW_LOGIC),python3 $(VW)/damage.py lef-pin-shift lef/ixslice.lef $(VB)/dmg/pin_shift_$(c).lef $(c) - 1.0 && \
+	  if python3 $(VW)/lefcheck.py --lef $(VB)/dmg/pin_shift_$(c).lef --mag $(VW_MAG) --cells "$(VW_CELLS)" \
+	    --subject dmg --check lef-pins-dmg-raw > $(VB)/dmg/pin_shift_$(c).txt; then \
+	  echo "FAIL lef-pins-dmg $(c)_pin_shift: damage not caught" > $(VR)/lef-pins-dmg__$(c)_pin_shift.txt; \
+	else echo "PASS lef-pins-dmg $(c)_pin_shift" > $(VR)/lef-pins-dmg__$(c)_pin_shift.txt; fi; \
+	  head -2 $(VB)/dmg/pin_shift_$(c).txt; cat $(VR)/lef-pins-dmg__$(c)_pin_shift.txt;)
+	@if python3 $(VW)/lefcheck.py --lef $(VB)/lef/unclipped.lef --mag $(VW_MAG) --cells "$(VW_CELLS)" \
+	    --subject dmg --check lef-pins-dmg-raw > $(VB)/dmg/unclipped.txt; then \
+	  echo "FAIL lef-pins-dmg unclipped: li1 over own mcons not caught" > $(VR)/lef-pins-dmg__unclipped.txt; \
+	else echo "PASS lef-pins-dmg unclipped" > $(VR)/lef-pins-dmg__unclipped.txt; fi; cat $(VR)/lef-pins-dmg__unclipped.txt
+
+# li1-only signal pins: room for the router's mcon pad (views/pinaccess.py); damaged: met1 over cmmf_carry A
+views-pin-access: $(VB)/lef/ixslice.lef
+	@python3 $(VW)/pinaccess.py lef/ixslice.lef --subject ixslice --result $(VR)/pin-access__ixslice.txt || true
+	@mkdir -p $(VB)/dmg && python3 $(VW)/damage.py lef-obs-over-pin lef/ixslice.lef $(VB)/dmg/obs_over_pin.lef cmmf_carry A
+	@if python3 $(VW)/pinaccess.py $(VB)/dmg/obs_over_pin.lef > $(VB)/dmg/obs_over_pin.txt; then \
+	  echo "FAIL pin-access-dmg cmmf_carry_A_covered: damage not caught" > $(VR)/pin-access-dmg__cmmf_carry_A_covered.txt; \
+	else echo "PASS pin-access-dmg cmmf_carry_A_covered" > $(VR)/pin-access-dmg__cmmf_carry_A_covered.txt; fi
+	@cat $(VR)/pin-access__ixslice.txt $(VR)/pin-access-dmg__cmmf_carry_A_covered.txt
 
 views-sta:
 	@mkdir -p $(VB)/sta $(VR)
@@ -153,7 +172,7 @@ $(VW_FINAL)/6_final.gds: $(VB)/gds/.done lef/ixslice.lef lib/$(VW_LIBNAME_tt).li
 
 views-block: $(VW_FINAL)/6_final.gds
 	@mkdir -p $(VW_BLKW)
-	@$(VW_TIME) block_summary openroad -no_init -no_splash -exit $(VW)/block_summary.tcl \
+	@IX_CELLS="$(VW_CELLS)" $(VW_TIME) block_summary openroad -no_init -no_splash -exit $(VW)/block_summary.tcl \
 	  > $(VW_BLKW)/summary.log 2>&1 </dev/null || { cat $(VW_BLKW)/summary.log; exit 1; }
 	@grep "^BLOCK" $(VW_BLKW)/summary.log | tee $(VW_BLKW)/summary.txt
 
@@ -166,13 +185,13 @@ views-block-drc-klayout: $(VW_FINAL)/6_final.gds
 views-block-lvs: $(VW_FINAL)/6_final.gds
 	@$(VW)/block_check.sh lvs $(VW_FINAL)/6_final.gds $(VW_BLK) $(VB)/block $(VR)
 
-views-check: views-diff views-lef-pins views-lef-pins-dmg views-sta views-resim views-resim-dmg \
+views-check: views-diff views-lef-pins views-lef-pins-dmg views-pin-access views-sta views-resim views-resim-dmg \
              views-block views-block-drc-magic views-block-drc-klayout views-block-lvs
-	@cat $(VR)/views-diff__*.txt $(VR)/lef-pins*__*.txt $(VR)/sta__*.txt $(VR)/resim*__*.txt $(VR)/block-*__*.txt
+	@cat $(VR)/views-diff__*.txt $(VR)/lef-pins*__*.txt $(VR)/pin-access*__*.txt $(VR)/sta__*.txt $(VR)/resim*__*.txt $(VR)/block-*__*.txt
 	@$(MAKE) --no-print-directory -f $(VW)/views.mk views-times
 
 views-times:
 	@cat $(VT)/*.txt 2>/dev/null | sort -k2 -n -r | awk 'BEGIN {print "step wall_s cpu_s"} {w+=$$2; c+=$$3; print} END {printf "sum %.1f %.1f\n", w, c}'
 
 views-clean:
-	rm -rf $(VB) $(VR)/views-diff__* $(VR)/lef-pins* $(VR)/sta__* $(VR)/resim* $(VR)/block-*
+	rm -rf $(VB) $(VR)/views-diff__* $(VR)/lef-pins* $(VR)/pin-access* $(VR)/sta__* $(VR)/resim* $(VR)/block-*

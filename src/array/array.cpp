@@ -12,7 +12,7 @@ using geom::Layer;
 using geom::Rect;
 
 const std::vector<std::string>& slices() {
-    static const std::vector<std::string> all{"enable"};
+    static const std::vector<std::string> all{"enable", "cmmf"};
     return all;
 }
 
@@ -23,6 +23,7 @@ geom::Layout build(const Spec& s, const rules::Frame& f, const rules::Table& t) 
             throw std::invalid_argument("slice enable takes no timing leaf (--timing none)");
         return enable_column(s, f, t);
     }
+    if (s.slice == "cmmf") return adder(s, f, t);
     std::string known;
     for (const std::string& k : slices()) known += " " + k;
     throw std::invalid_argument("unknown slice '" + s.slice + "' (slices:" + known + ")");
@@ -31,18 +32,20 @@ geom::Layout build(const Spec& s, const rules::Frame& f, const rules::Table& t) 
 Block::Block(const std::string& name, const rules::Frame& f, const rules::Table& t)
     : f_(f), t_(t), layout_(name, 0, 0) {}
 
-std::vector<int> Block::row(const std::vector<const LeafView*>& leaves) {
-    std::vector<int> xs;
+std::vector<Slot> Block::row(const std::vector<const LeafView*>& leaves, const std::vector<bool>& flip) {
+    std::vector<Slot> xs;
     const int base = rows_ * f_.height;
     const bool mirrored = rows_ % 2 == 1;
     int x = 0;
     for (const LeafView* v : leaves) {
         if (v->height != f_.height)
             throw std::runtime_error(v->name + " is " + std::to_string(v->height) + " units high, not the row height");
+        const bool fx = xs.size() < flip.size() && flip[xs.size()];
         geom::Use u{v->name, "r" + std::to_string(rows_) + "_" + std::to_string(xs.size()) + "_" + v->name, v->dir,
-                    1, 0, x, 0, mirrored ? -1 : 1, mirrored ? base + f_.height : base, {0, 0, v->width, v->height}};
+                    fx ? -1 : 1, 0, fx ? x + v->width : x, 0, mirrored ? -1 : 1, mirrored ? base + f_.height : base,
+                    {0, 0, v->width, v->height}};
         layout_.use(u);
-        xs.push_back(x);
+        xs.push_back({x, v->width, fx});
         x += v->width;
     }
     width_ = std::max(width_, x);
@@ -51,15 +54,24 @@ std::vector<int> Block::row(const std::vector<const LeafView*>& leaves) {
     return xs;
 }
 
-Rect Block::place(const Rect& r, int row, int dx) const {
+Rect Block::place(const Rect& r, int row, const Slot& s) const {
     const int base = row * f_.height;
-    if (row % 2 == 0) return {r.x0 + dx, r.y0 + base, r.x1 + dx, r.y1 + base};
-    return {r.x0 + dx, base + f_.height - r.y1, r.x1 + dx, base + f_.height - r.y0};
+    const int x0 = s.flip ? s.dx + s.w - r.x1 : s.dx + r.x0, x1 = s.flip ? s.dx + s.w - r.x0 : s.dx + r.x1;
+    if (row % 2 == 0) return {x0, r.y0 + base, x1, r.y1 + base};
+    return {x0, base + f_.height - r.y1, x1, base + f_.height - r.y0};
 }
 
 void Block::met2(const std::string& net, const Rect& r) {
     layout_.add(Layer::metal2, r);
     met2_.push_back({net, r});
+}
+
+void Block::landing(const std::string& net, const Landing& l, int row, const Slot& dx) {
+    paint(Layer::metal1, place(l.m1, row, dx));
+    paint(Layer::via1, place(l.via, row, dx));
+    if (l.has_mcon) paint(Layer::viali, place(l.mcon, row, dx));
+    if (l.has_strip) paint(Layer::metal1, place(l.strip, row, dx));
+    met2(net, place(l.m2, row, dx));
 }
 
 void Block::port(const std::string& net, Layer l, const Rect& r, geom::PortDir d, const std::string& use) {
@@ -82,7 +94,9 @@ void Block::power_straps() {
     }
     if (x < narrowest_) free.push_back({x, narrowest_});
     std::vector<std::pair<const char*, std::pair<int, int>>> straps;
-    for (const auto& [a, b] : free) {
+    const int widest = t_["m2.3b.w"] / 2;  // far from the wide-metal spacing (met2.3b)
+    for (auto [a, b] : free) {
+        if (b - a > 2 * widest + gap) a = (a + b - 2 * widest - gap) / 2, b = a + 2 * widest + gap;
         if (b - a >= 2 * via + gap) {
             const int mid = a + (b - a - gap) / 2;
             straps.push_back({cells::kGnd, {a, mid}});

@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "array/landing.hpp"
 #include "array/leafmag.hpp"
 #include "geom/layout.hpp"
 #include "rules/frame.hpp"
@@ -22,19 +23,33 @@ const std::vector<std::string>& slices();  // the slice kinds `array` builds
 // or a line cannot be routed.
 geom::Layout build(const Spec& s, const rules::Frame& f, const rules::Table& t);
 
+// Where a leaf sits in its row: x offset, width, and whether it is mirrored in x.
+struct Slot {
+    int dx = 0, w = 0;
+    bool flip = false;
+};
+
 // A block under construction: rows of abutted leaves and the top-level routing.
 class Block {
 public:
     Block(const std::string& name, const rules::Frame& f, const rules::Table& t);
-    // Places one row (index = number of rows so far) of leaves left to right; returns
-    // the x offset of each leaf.
-    std::vector<int> row(const std::vector<const LeafView*>& leaves);
+    // Places one row (index = number of rows so far) of leaves left to right, leaf k mirrored
+    // in x if flip[k]; returns where each leaf sits.
+    std::vector<Slot> row(const std::vector<const LeafView*>& leaves, const std::vector<bool>& flip = {});
     int rows() const { return rows_; }
-    // A leaf rectangle of row r, placed at x offset dx, in block coordinates.
-    geom::Rect place(const geom::Rect& r, int row, int dx) const;
+    // A leaf rectangle of row r, placed in slot s (or at x offset dx), in block coordinates.
+    geom::Rect place(const geom::Rect& r, int row, const Slot& s) const;
+    geom::Rect place(const geom::Rect& r, int row, int dx) const { return place(r, row, Slot{dx, 0, false}); }
     // Top-level paint; met2 is tagged with its net for the final spacing check.
     void paint(geom::Layer l, const geom::Rect& r) { layout_.add(l, r); }
+    void property(const std::string& key, const std::string& value) { layout_.property(key, value); }
     void met2(const std::string& net, const geom::Rect& r);
+    // A landing (leaf coordinates) of `net` on the leaf at x offset dx in row `row`.
+    void landing(const std::string& net, const Landing& l, int row, const Slot& s);
+    void landing(const std::string& net, const Landing& l, int row, int dx) { landing(net, l, row, Slot{dx, 0, false}); }
+    const std::vector<std::pair<std::string, geom::Rect>>& met2_shapes() const { return met2_; }
+    int row_height() const { return f_.height; }
+    const std::string& name() const { return layout_.name(); }
     void port(const std::string& net, geom::Layer l, const geom::Rect& r, geom::PortDir d, const std::string& use);
     // Vertical met2 straps tying the rails of every row, as wide as the met2 already
     // drawn leaves room for: each free column is split between VGND (left) and VPWR.
@@ -52,5 +67,7 @@ private:
 
 // The enable column (enable_column.cpp).
 geom::Layout enable_column(const Spec& s, const rules::Frame& f, const rules::Table& t);
+// The self-timed CMMF adder (adder.cpp).
+geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t);
 
 }  // namespace array

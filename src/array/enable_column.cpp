@@ -18,14 +18,6 @@ namespace {
 
 constexpr const char* kDriver = "ctrl_drv_16";
 
-void paint_landing(Block& b, const std::string& net, const Landing& l, int row, int dx) {
-    b.paint(Layer::metal1, b.place(l.m1, row, dx));
-    b.paint(Layer::via1, b.place(l.via, row, dx));
-    if (l.has_mcon) b.paint(Layer::viali, b.place(l.mcon, row, dx));
-    if (l.has_strip) b.paint(Layer::metal1, b.place(l.strip, row, dx));
-    b.met2(net, b.place(l.m2, row, dx));
-}
-
 }  // namespace
 
 geom::Layout enable_column(const Spec& s, const rules::Frame& f, const rules::Table& t) {
@@ -42,9 +34,9 @@ geom::Layout enable_column(const Spec& s, const rules::Frame& f, const rules::Ta
     const Landing l_eno = land(en, "ENO", {en_band, l_pc.m2, tie}, t);
 
     Block b(s.name, f, t);
-    const int dx_drv = b.row({&tap, &drv, &tap})[1];
+    const int dx_drv = b.row({&tap, &drv, &tap})[1].dx;
     int dx_en = 0;
-    for (int i = 0; i < s.bits; ++i) dx_en = b.row({&tap, &en, &tap})[1];
+    for (int i = 0; i < s.bits; ++i) dx_en = b.row({&tap, &en, &tap})[1].dx;
 
     // Driver: X jogs on met2 to the EN line, which rises through every row.
     const int line_x = l_en.x() + dx_en - dx_drv;  // in the driver's coordinates
@@ -53,17 +45,17 @@ geom::Layout enable_column(const Spec& s, const rules::Frame& f, const rules::Ta
                    l_x.y() + line / 2};
     const Rect rise{line_x - line / 2, l_x.y() - line / 2, line_x + line / 2, H};
     const Landing l_a = land(drv, "A", {jog, rise}, t);
-    paint_landing(b, "EN", l_a, 0, dx_drv);
-    paint_landing(b, "ENi", l_x, 0, dx_drv);
+    b.landing("EN", l_a, 0, dx_drv);
+    b.landing("ENi", l_x, 0, dx_drv);
     b.met2("ENi", b.place(jog, 0, dx_drv));
     b.port("EN", Layer::metal2, b.place(l_a.m2, 0, dx_drv), geom::PortDir::input, "signal");
 
     for (int r = 1; r <= s.bits; ++r) {
-        paint_landing(b, "ENi", l_en, r, dx_en);
-        paint_landing(b, "ENi", l_pc, r, dx_en);
+        b.landing("ENi", l_en, r, dx_en);
+        b.landing("ENi", l_pc, r, dx_en);
         b.met2("ENi", b.place(tie, r, dx_en));
         const std::string eno = "ENO" + std::to_string(r - 1);
-        paint_landing(b, eno, l_eno, r, dx_en);
+        b.landing(eno, l_eno, r, dx_en);
         b.port(eno, Layer::metal2, b.place(l_eno.m2, r, dx_en), geom::PortDir::output, "signal");
     }
     const Rect top_via = b.place(l_en.via, s.bits, dx_en), top_tie = b.place(tie, s.bits, dx_en);

@@ -23,16 +23,27 @@ Rect centred(int x, int y, int w, int h) { return {x - w / 2, y - h / 2, x + w -
 
 }  // namespace
 
+constexpr int kJog = rules::um(1.0);  // farthest via1 beside its pin's mcon (1 um)
+
 Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rect>& keep_m2, const rules::Table& t) {
     auto it = leaf.pins.find(pin);
     if (it == leaf.pins.end()) throw std::runtime_error(leaf.name + " has no li1 pin " + pin);
     const Rect li = it->second;
     // met1 of the pin's own net: wires holding an mcon that sits on the pin's li1
+    // (the mcon's pad, and every met1 shape touching those: the thin wire between pads)
     std::vector<Rect> own, other;
     for (const Rect& m : leaf.met1) {
         bool mine = false;
         for (const Rect& c : leaf.mcon) mine |= inside(c, li) && inside(c, m);
         (mine ? own : other).push_back(m);
+    }
+    for (bool grew = true; grew;) {
+        grew = false;
+        for (auto it = other.begin(); it != other.end();) {
+            const bool touch = std::any_of(own.begin(), own.end(), [&](const Rect& o) { return !apart(*it, o, 1); });
+            if (touch) own.push_back(*it), it = other.erase(it), grew = true;
+            else ++it;
+        }
     }
     const int via = t["via.1a"] + 2 * t["via.4a"];           // 0.26: Magic's drawn via1
     const int ext = t["via.5a"] - t["via.4a"];               // met1/met2 extra, one direction
@@ -41,37 +52,50 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
 
     Landing best;
     long best_cost = std::numeric_limits<long>::max();
-    auto consider = [&](int x, int y, bool mcon, const Rect* strip) {
-        for (bool tall : {true, false}) {
-            Landing l;
-            l.via = centred(x, y, via, via);
-            l.m1 = tall ? centred(x, y, via, via + 2 * ext) : centred(x, y, via + 2 * ext, via);
-            l.m2 = l.m1;
-            l.has_mcon = mcon;
-            if (strip) l.has_strip = true, l.strip = *strip;
-            if (l.m1.x0 < t["m1.2"] / 2 || l.m1.x1 > leaf.width - t["m1.2"] / 2) continue;  // room for a neighbour
-            if (mcon) {
-                l.mcon = centred(x, y, ct, ct);
-                if (!inside(l.mcon, li)) continue;
+    const int mcon_ext = t["m1.5"], mcon_in = t["m1.4"];
+    // via at (x, y); with an mcon at (px, ym) on the pin (ym < 0: none) under the same met1 (their bounding box)
+    auto consider = [&](int x, int y, int ym, const Rect* strip) {
+        for (bool tall : {true, false})
+            for (bool mtall : {true, false}) {
+                if (ym < 0 && !mtall) continue;
+                Landing l;
+                l.via = centred(x, y, via, via);
+                l.m2 = tall ? centred(x, y, via, via + 2 * ext) : centred(x, y, via + 2 * ext, via);
+                l.m1 = l.m2;
+                l.has_mcon = ym >= 0;
+                if (strip) l.has_strip = true, l.strip = *strip;
+                if (l.has_mcon) {
+                    l.mcon = centred(px, ym, ct, ct);
+                    const int ex = mtall ? mcon_in : mcon_ext, ey = mtall ? mcon_ext : mcon_in;
+                    const Rect e{l.mcon.x0 - ex, l.mcon.y0 - ey, l.mcon.x1 + ex, l.mcon.y1 + ey};
+                    l.m1 = {std::min(l.m1.x0, e.x0), std::min(l.m1.y0, e.y0), std::max(l.m1.x1, e.x1), std::max(l.m1.y1, e.y1)};
+                }
+                if (l.m1.x0 < t["m1.2"] / 2 || l.m1.x1 > leaf.width - t["m1.2"] / 2) continue;  // room for a neighbour
+                if (l.m1.y0 < 0 || l.m1.y1 > leaf.height) continue;
                 bool ok = true;
-                for (const Rect& c : leaf.mcon) ok &= apart(l.mcon, c, t["ct.2"]);
+                for (const Rect& m : other) ok &= apart(l.m1, m, t["m1.2"]) && (!strip || apart(*strip, m, t["m1.2"]));
+                for (const Rect& m : own) ok &= !apart(l.m1, m, 0) || apart(l.m1, m, t["m1.2"]);  // join it or keep clear
+                for (const Rect& m : keep_m2) ok &= apart(l.m2, m, t["m2.2"]);
                 if (!ok) continue;
+                const long cost = std::labs(x - px) + std::labs(y - py) + (ym >= 0 ? std::labs(ym - py) : 0) +
+                                  (strip ? strip->w() : 0);
+                if (cost < best_cost) best_cost = cost, best = l;
             }
-            bool ok = true;
-            for (const Rect& m : other) ok &= apart(l.m1, m, t["m1.2"]) && (!strip || apart(*strip, m, t["m1.2"]));
-            for (const Rect& m : own) ok &= !apart(l.m1, m, 0) || apart(l.m1, m, t["m1.2"]);  // join it or keep clear
-            for (const Rect& m : keep_m2) ok &= apart(l.m2, m, t["m2.2"]);
-            if (!ok) continue;
-            const long cost = std::labs(x - px) + std::labs(y - py) + (strip ? strip->w() : 0);
-            if (cost < best_cost) best_cost = cost, best = l;
-        }
     };
-    for (int y = li.y0; y <= li.y1; ++y) consider(px, y, true, nullptr);
+    for (int ym = li.y0 + ct / 2; ym + ct - ct / 2 <= li.y1; ym += 2) {  // mcon on the pin, clear of the leaf's
+        const Rect c = centred(px, ym, ct, ct);
+        bool ok = true;
+        for (const Rect& m : leaf.mcon) ok &= apart(c, m, t["ct.2"]);
+        if (!ok) continue;
+        for (int y = 0; y <= leaf.height; y += 2) consider(px, y, ym, nullptr);
+        // or beside the pin, the met1 pad stretched across to the via (a crowded pin column)
+        for (int x = px - kJog; x <= px + kJog; x += 2) consider(x, ym, ym, nullptr);
+    }
     for (const Rect& w : own)  // on the pin's own met1 wire (no mcon needed), or on its lengthening
         for (int x = 0; x <= leaf.width; ++x) {
             const Rect strip{std::min(x, w.x0), w.y0, std::max(x, w.x1), w.y1};
             const bool on = x >= w.x0 && x <= w.x1;
-            for (int y = w.y0; y <= w.y1; ++y) consider(x, y, false, on ? nullptr : &strip);
+            for (int y = w.y0; y <= w.y1; ++y) consider(x, y, -1, on ? nullptr : &strip);
         }
     if (best_cost == std::numeric_limits<long>::max())
         throw std::runtime_error("no room for a via landing on pin " + pin + " of " + leaf.name);

@@ -1,5 +1,6 @@
 // Landing of a vertical met2 line on a leaf's li1 pin: a via1 (met1 -> met2) on a
-// met1 pad, with an mcon (li1 -> met1) under it, or on the pin's own met1 wire
+// met1 pad, with an mcon (li1 -> met1) on the pin under the same met1 (the pad stretched
+// along the pin when the via cannot sit on the mcon), or on the pin's own met1 wire
 // (lengthened along its track when the wire itself has no room between its neighbours).
 // All in the leaf's own coordinates.
 #pragma once

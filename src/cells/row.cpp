@@ -136,17 +136,35 @@ Layout draw_placed(const Circuit& c, const solve::Placement& p, const rules::Fra
         stub(col.slot, gd.gate, f.pc_y - half - li5, f.pc_y + half + li5);
     }
 
+    // pin access: a gate-pad port's li1 ends flush with the cut of a free track (docs/frame.md)
+    for (const auto& [net, k] : p.pin_track)
+        for (auto& [key, s] : li)
+            if (key.second == net) s.add(f.m1_tracks[k] - half, f.m1_tracks[k] + half);
+    std::map<std::string, std::vector<int>> pads;  // net -> x of its mcons
     for (const auto& [key, s] : li) {
         const int x = X(key.first);
         l.add(Layer::locali, {x - half, s.y0, x + half, s.y1});
         if (routed(key.second)) {
             const int ty = track_y(key.second);
             l.add(Layer::viali, {x - half, ty - half, x + half, ty + half});
+            pads[key.second].push_back(x);
+        }
+    }
+    // met1 pads over the mcons (m1.4/m1.5); pads closer than m1.2 merge (no notch in the wire)
+    for (auto& [net, xs] : pads) {
+        std::sort(xs.begin(), xs.end());
+        const int ty = track_y(net);
+        for (size_t i = 0; i < xs.size();) {
+            size_t j = i;
+            while (j + 1 < xs.size() && xs[j + 1] - xs[j] - 2 * wire_end < t["m1.2"]) ++j;
+            l.add(Layer::metal1, {xs[i] - wire_end, ty - f.m1_wire / 2, xs[j] + wire_end, ty + f.m1_wire / 2});
+            i = j + 1;
         }
     }
     for (const auto& [net, r] : reach) {
         const int ty = track_y(net);
-        l.add(Layer::metal1, {X(r.first) - wire_end, ty - f.m1_wire / 2, X(r.second) + wire_end, ty + f.m1_wire / 2});
+        // the wire between pads at met1's minimum width: room for a via1 landing between two tracks
+        l.add(Layer::metal1, {X(r.first), ty - t["m1.1"] / 2, X(r.second), ty + t["m1.1"] / 2});
     }
     for (const PortSpec& ps : c.ports) {
         auto best = std::find_if(li.begin(), li.end(), [&](const auto& kv) { return kv.first.second == ps.net; });

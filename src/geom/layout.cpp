@@ -23,6 +23,8 @@ const char* layer_name(Layer l) {
         case Layer::locali: return "locali";
         case Layer::metal1: return "metal1";
         case Layer::metal2: return "metal2";
+        case Layer::metal3: return "metal3";
+        case Layer::metal4: return "metal4";
         case Layer::polycont: return "polycont";
         case Layer::ndiffc: return "ndiffc";
         case Layer::pdiffc: return "pdiffc";
@@ -30,6 +32,8 @@ const char* layer_name(Layer l) {
         case Layer::nsubdiffcont: return "nsubdiffcont";
         case Layer::viali: return "viali";
         case Layer::via1: return "via1";
+        case Layer::via2: return "via2";
+        case Layer::via3: return "via3";
     }
     return "?";
 }

@@ -17,8 +17,8 @@ struct Rect {
 // wells, diffusion, poly, device types, li1, met1, then contacts on top.
 enum class Layer {
     nwell, pwell, ndiff, pdiff, psubdiff, nsubdiff, poly,
-    nmoslvt, nmos, pmos, pmoshvt, locali, metal1, metal2,
-    polycont, ndiffc, pdiffc, psubdiffcont, nsubdiffcont, viali, via1,
+    nmoslvt, nmos, pmos, pmoshvt, locali, metal1, metal2, metal3, metal4,
+    polycont, ndiffc, pdiffc, psubdiffcont, nsubdiffcont, viali, via1, via2, via3,
 };
 const char* layer_name(Layer l);
 

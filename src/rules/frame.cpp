@@ -49,6 +49,7 @@ Frame make_frame(const Table& t, int tracks) {
     f.col_x0 = (f.col_x0 + 1) / 2 * 2;   // keep half-widths on the 0.005 um grid
     // met1 tracks: wire over an mcon is ct.1 + 2*m1.4 high; keep m1.2 from the rails and each other.
     f.m1_wire = t["ct.1"] + 2 * t["m1.4"];
+    f.grid_y0 = kTrack / 2, f.grid_pitch = kTrack;
     const int pitch = f.m1_wire + t["m1.2"];
     const int first = f.rail_m1_half + t["m1.2"] + f.m1_wire / 2;
     const int last = f.height - f.rail_m1_half - t["m1.2"] - f.m1_wire / 2;

@@ -26,6 +26,7 @@ struct Frame {
     int edge_diff;       // diff keep-out from the cell edge (half of difftap.3)
     std::vector<int> m1_tracks;  // met1 track centres inside the cell
     int m1_wire;         // met1 wire height over an mcon
+    int grid_y0, grid_pitch;     // the router's met1 grid (sky130hd make_tracks: 0.17 + 0.34k)
 
     // Implant and NPC bands (kit layout), as [y0, y1].
     int nsdm_y1, psdm_y0, npc_y0, npc_y1;

@@ -20,6 +20,10 @@
 //   - in each diffusion column the li1 stub of the nfet terminal (from its
 //     contacts to its rail or track) stays li.3 below the pfet terminal's stub;
 //   - a two-terminal internal node shared in diffusion needs no contact;
+//   - a port without met1 keeps a frame track inside its li1 free of other nets'
+//     met1 near its column (pin access for the router's mcon, docs/frame.md;
+//     added only when the solution without it breaks it, see place(); then also in a
+//     stronger form: every port keeps an li1 access, li1-only ports not in neighbouring columns);
 //   - for balanced net pairs a -> b (the two nodes of a delay, --balance rf) the
 //     rise and fall paths should see the same R: one output edge is driven
 //     through a's nfet and b's pfet drains, the other through a's pfet and b's
@@ -85,9 +89,9 @@ struct Pin {
     std::string net;
 };
 
-}  // namespace
-
-Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, const Options& o) {
+// One solve; with pin_access the access rule below is a constraint, else it is only evaluated
+// (Placement::pin_access says whether the result keeps it).
+Placement solve_once(const Circuit& c, const rules::Frame& f, const rules::Table& t, const Options& o, bool pin_access) {
     const auto start = std::chrono::steady_clock::now();
     std::vector<Column> cols = pair_columns(c);
     const int C = static_cast<int>(cols.size());
@@ -247,6 +251,100 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
         }
     }
 
+    // Pin access (docs/frame.md): a port without met1 is reached by the router's own mcon on
+    // its li1 (one column), at a y the router tries: on its met1 grid, the li1's centre, or a
+    // cut flush with the li1's end. The mcon's pad (a wire high, ct.1 + 2*m1.5 wide) keeps m1.2
+    // from the other nets' met1 when no such wire runs on a track closer than a track pitch to
+    // that y over the pin column or m1_gap-1 columns either side. A port of gate pads only may
+    // instead extend its li1 to a free track outside it, ending flush with that track's cut.
+    const int clear = f.m1_wire + t["m1.2"];
+    auto free_at = [&](const std::string& n, int k, const z3::expr& col) {
+        z3::expr ok = z.bool_val(true);
+        for (const std::string& m : nets)
+            if (m != n) ok = ok && !(spread.at(m) && trk.at(m) == k && hi.at(m) + m1_gap > col && col + m1_gap > lo.at(m));
+        return ok;
+    };
+    auto free_track = [&](const std::string& n, int k) { return free_at(n, k, lo.at(n)); };
+    // the heights a router tries for a cut in li1 [y0, y1]
+    auto router_ys = [&](int y0, int y1) {
+        std::vector<int> ys;
+        for (int y : {(y0 + y1) / 2, y0 + half, y1 - half})
+            if (y >= y0 + half && y <= y1 - half) ys.push_back(y);
+        for (int g = f.grid_y0; g <= y1 - half; g += f.grid_pitch)
+            if (g >= y0 + half) ys.push_back(g);
+        return ys;
+    };
+    struct Access {
+        std::string net;
+        z3::expr as_drawn;                            // reachable without an extension
+        std::vector<std::pair<int, z3::expr>> ext;    // (track outside the li1, free)
+    };
+    std::vector<Access> access;
+    struct Span { int y0, y1; bool gates_only; };
+    std::map<std::string, Span> pin_li;  // each port's li1 column
+    for (const std::string& n : nets) {
+        if (!c.is_port(n)) continue;
+        Span sp{f.height, 0, true};
+        for (const Pin& p : pins) {
+            if (p.net != n) continue;
+            ContactSpan s{f.pc_y - half, f.pc_y + half};
+            if (p.dev >= 0) s = diff_contact(f, t, p.n_row, c.devices[p.dev].w), sp.gates_only = false;
+            sp.y0 = std::min(sp.y0, s.y0 - li5), sp.y1 = std::max(sp.y1, s.y1 + li5);
+        }
+        pin_li[n] = sp;
+    }
+    for (const auto& [n, sp] : pin_li) {
+        const int y0 = sp.y0, y1 = sp.y1;
+        z3::expr reachable = spread.at(n);
+        for (int y : router_ys(y0, y1)) {
+            z3::expr ok = z.bool_val(true);
+            for (int k = 0; k < T; ++k)
+                if (std::abs(f.m1_tracks[k] - y) < clear) ok = ok && free_track(n, k);
+            reachable = reachable || ok;
+        }
+        // The stronger form, asked for when a leaf is re-solved for pin access: a port with met1
+        // also keeps a router height on the li1 of one of its pins (congested leaves: its met1
+        // alone gave the router no usable pattern, DRT-0085), a cut pitch from its own mcons.
+        if (pin_access) {
+            z3::expr li = !spread.at(n);
+            for (size_t q = 0; q < pins.size(); ++q) {
+                if (pins[q].net != n) continue;
+                ContactSpan cs{f.pc_y - half, f.pc_y + half};
+                if (pins[q].dev >= 0) cs = diff_contact(f, t, pins[q].n_row, c.devices[pins[q].dev].w);
+                for (int y : router_ys(cs.y0 - li5, cs.y1 + li5)) {
+                    z3::expr ok = z3::abs(track_y(trk.at(n)) - y) >= t["ct.1"] + t["ct.2"];
+                    for (int k = 0; k < T; ++k)
+                        if (std::abs(f.m1_tracks[k] - y) < clear) ok = ok && free_at(n, k, px[q]);
+                    li = li || ok;
+                }
+            }
+            reachable = reachable && li;
+        }
+        Access acc{n, reachable, {}};
+        for (int k = 0; sp.gates_only && k < T; ++k) {
+            const int ty = f.m1_tracks[k];
+            if (ty + half < y1 && ty - half > y0) continue;
+            // the extension's pad is then the only access: no other li1-only port's li1 near
+            // that height in the next columns (its own pad could not keep m1.2 from it)
+            z3::expr ok = free_track(n, k);
+            for (const auto& [m, o] : pin_li)
+                if (m != n && o.y0 < ty + clear && o.y1 > ty - clear)
+                    ok = ok && !(!spread.at(m) && lo.at(m) + m1_gap > lo.at(n) && lo.at(n) + m1_gap > lo.at(m));
+            acc.ext.emplace_back(k, ok);
+        }
+        for (const auto& [k, ok] : acc.ext) reachable = reachable || ok;
+        if (pin_access) opt.add(reachable);
+        access.push_back(acc);
+    }
+    // Stronger form, too: two ports without met1 stay m1_gap columns apart (the router's pads on
+    // neighbouring li1 columns are 0.07 um apart: no access pattern for both, DRT-0085).
+    if (pin_access)
+        for (auto a = pin_li.begin(); a != pin_li.end(); ++a)
+            for (auto b = std::next(a); b != pin_li.end(); ++b) {
+                const std::string &m = a->first, &n = b->first;
+                opt.add(!(!spread.at(m) && !spread.at(n) && lo.at(m) + m1_gap > lo.at(n) && lo.at(n) + m1_gap > lo.at(m)));
+            }
+
     // Wiring per net: met1 span and li1 stub lengths (balance, report).
     auto anchor = [&](const Pin& p) {  // y where the pin's li1 starts
         if (p.dev < 0) return f.pc_y;
@@ -336,7 +434,32 @@ Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, 
         if (m.eval(spread.at(n), true).is_true()) pl.track[n] = val(trk.at(n));
     for (const std::string& n : nets)
         pl.wiring[n] = {val(li_len(n)), val(m1_len(n)) * pitch, val(li_len(n, Pins::pull_down)), val(li_len(n, Pins::pull_up))};
+    // Without the rule: kept if every port is reachable as drawn. With it: a port that is not
+    // gets its li1 extended to the first free track outside it.
+    pl.pin_access = true;
+    for (const Access& a : access) {
+        if (m.eval(a.as_drawn, true).is_true()) continue;
+        pl.pin_access = pin_access;
+        for (const auto& [k, ok] : a.ext)
+            if (pin_access && m.eval(ok, true).is_true()) {
+                pl.pin_track[a.net] = k;
+                break;
+            }
+    }
     pl.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    return pl;
+}
+
+}  // namespace
+
+// The pin access rule is solved for only when the free solution breaks it: a leaf that keeps it
+// anyway keeps the layout it had before the rule existed.
+Placement place(const Circuit& c, const rules::Frame& f, const rules::Table& t, const Options& o) {
+    Placement pl = solve_once(c, f, t, o, false);
+    if (pl.pin_access) return pl;
+    const double first = pl.seconds;
+    pl = solve_once(c, f, t, o, true);
+    pl.seconds += first;
     return pl;
 }
 

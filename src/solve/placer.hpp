@@ -21,6 +21,8 @@ struct Placement {
     int slots = 0;                        // columns used, including the last diffusion column
     double seconds = 0;
     bool width_proven = false;            // the model proved no narrower cell exists
+    bool pin_access = false;              // every port without met1 is reachable (docs/frame.md)
+    std::map<std::string, int> pin_track; // gate-pad ports whose li1 is extended to this track
     // dbu of routing: li1 stubs to the track (all pins; nfet / pfet drain pins), met1 span
     struct Wiring { int li1 = 0, met1 = 0, li1_down = 0, li1_up = 0; };
     std::map<std::string, Wiring> wiring;      // every net that is not a rail

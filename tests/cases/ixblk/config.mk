@@ -11,7 +11,10 @@ export SDC_FILE = $(IX)/tests/cases/ixblk/ixblk.sdc
 export ADDITIONAL_LEFS = $(IX)/lef/ixslice.lef
 export ADDITIONAL_LIBS = $(IX)/lib/ixslice_tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(wildcard $(IX)/build/views/gds/*.gds)
-export DONT_USE_CELLS += ctrl_drv_1 ctrl_drv_4 cmmf_carry tap endcap fill_1 fill_2
+# every ixslice row cell (cells/leaves.txt): only instantiated, never chosen by synthesis
+export DONT_USE_CELLS += $(shell awk '!/^\#/ && NF {print $$1}' $(IX)/cells/leaves.txt)
+# the kit clkdlybuf4s* carry HVTP that the KLayout deck flags (hvtp.1/hvtp.2) where the flow placed one
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*
 export TAPCELL_TCL = $(IX)/tests/cases/ixblk/tapcell.tcl
 export FILL_CELLS = fill_1 fill_2
 export DIE_AREA = 0 0 60 60

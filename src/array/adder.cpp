@@ -1,0 +1,188 @@
+// The self-timed CMMF adder (thesis sec. 4.5, docs/array.md): one bit per row,
+//   tap P tap E tap D tap C tap S tap Q tap
+// P pulsegen (EN_i -> PC_i), E enable (EN_i, PC_i -> ENO_i), D dly_trim_1_2_4 (ENO_i -> EN_i+1,
+// the matched delay, trim bits T0..T2 on vertical met2 lines through every row), C cmmf_carry
+// (A_i, B_i, C_i, EN_i, PC_i -> CO = C_i+1, CON_i), S cmmf_sum (EN_i+1, PS_i -> S_i), Q pulsegen
+// (EN_i+1 -> PS_i): the sum is released and evaluates once its own bit's carry is complete, as the
+// thesis' sum (initialised by the next stage's enable, PS_i from EN_i+1).
+// EN_0 = pin EN, C_0 = CI; EN_N = DONE (completion), C_N = CO. Pins A_i, B_i, S_i and those are
+// labels on the nets' trunks. Every net but T0..T2 is routed by route.cpp.
+#include <algorithm>
+#include <cstdio>
+#include <map>
+#include <stdexcept>
+
+#include "array/array.hpp"
+#include "array/route.hpp"
+
+namespace array {
+
+using geom::Layer;
+using geom::Rect;
+
+namespace {
+
+constexpr const char* kTrim = "dly_trim_1_2_4";
+const std::vector<std::string> kTrimBits{"T0", "T1", "T2"};
+
+// Landings of the listed pins of one leaf, each clear of the vertical bands of the ones before
+// (so every stub, and a line through the leaf, can run up or down). Pins in `twin` get a second
+// landing, for odd rows, clear of every band: a riser from an even row then never meets the same
+// pin's landing in the (mirrored) row above, nor an odd row's riser the even row's landing.
+struct Landings {
+    std::map<std::string, Landing> even, odd;
+    const Landing& at(const std::string& pin, int row) const {
+        auto it = odd.find(pin);
+        return row % 2 && it != odd.end() ? it->second : even.at(pin);
+    }
+};
+
+Landings land_once(const LeafView& v, const std::vector<std::string>& pins, const std::vector<std::string>& twin,
+                   const rules::Table& t, std::string& failed) {
+    Landings out;
+    std::vector<Rect> bands;
+    std::vector<std::pair<std::string, Landing>> done;
+    // the leaf with the landings so far of pins other than `pin` (their met1 and mcon to keep clear of)
+    auto view = [&](const std::string& pin) {
+        LeafView w = v;
+        for (const auto& [p, l] : done)
+            if (p != pin) {
+                w.met1.push_back(l.m1);
+                if (l.has_strip) w.met1.push_back(l.strip);
+                if (l.has_mcon) w.mcon.push_back(l.mcon);
+            }
+        return w;
+    };
+    // a stub is as wide as via2, wider than a via1 landing by `slack` a side: bands carry it
+    const int half = (t["via2.1a"] + 2 * t["via2.4"]) / 2, slack = half - (t["via.1a"] + 2 * t["via.4a"]) / 2;
+    auto place = [&](const std::string& p, Landing& slot) {
+        failed = p;
+        slot = land(view(p), p, bands, t);
+        done.push_back({p, slot});
+        bands.push_back({std::min(slot.m2.x0, slot.x() - half) - slack, 0, std::max(slot.m2.x1, slot.x() + half) + slack,
+                         v.height});
+    };
+    for (const std::string& p : pins) place(p, out.even[p]);
+    for (const std::string& p : twin) place(p, out.odd[p]);
+    failed.clear();
+    return out;
+}
+
+// As land_once, in the given order first; a pin that finds no room moves to the front and all
+// are landed again (a crowded pin column gets the first pick).
+Landings land_all(const LeafView& v, std::vector<std::string> pins, const std::vector<std::string>& twin,
+                  const rules::Table& t) {
+    for (size_t tries = 0;; ++tries) {
+        std::string failed;
+        try {
+            return land_once(v, pins, twin, t, failed);
+        } catch (const std::runtime_error&) {
+            auto it = std::find(pins.begin(), pins.end(), failed);
+            if (it == pins.end() || it == pins.begin() || tries >= pins.size()) throw;
+            std::rotate(pins.begin(), it, it + 1);
+        }
+    }
+}
+
+}  // namespace
+
+geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) {
+    if (s.timing != "dly_trim")
+        throw std::invalid_argument("slice cmmf needs --timing dly_trim (the matched delay between stages)");
+    const LeafView tap = read_leaf("tap", s.leaf_dirs), pg = read_leaf("pulsegen", s.leaf_dirs),
+                   en = read_leaf("enable", s.leaf_dirs), dly = read_leaf(kTrim, s.leaf_dirs),
+                   car = read_leaf("cmmf_carry", s.leaf_dirs), sum = read_leaf("cmmf_sum", s.leaf_dirs);
+    const int H = f.height, line = rules::um(0.2);
+
+    // Landings in leaf coordinates, the same in every row (odd rows mirror them); the carry's CO
+    // starts a riser to the row above, so it has a second landing for odd rows.
+    const Landings l_pg = land_all(pg, {"EN", "PC"}, {}, t), l_en = land_all(en, {"EN", "PC", "ENO"}, {}, t);
+    std::vector<std::string> dly_pins = kTrimBits;
+    dly_pins.insert(dly_pins.end(), {"IN", "OUT"});
+    const Landings l_dly = land_all(dly, dly_pins, {}, t);
+    const Landings l_car = land_all(car, {"A", "B", "C", "EN", "PC", "CO", "CON"}, {"CO"}, t);
+    const Landings l_sum = land_all(sum, {"A", "B", "C", "CON", "EN", "PS", "S"}, {}, t);
+
+    Block b(s.name, f, t);
+    // C, S and Q mirrored in x: the carry's A, B, C face the sum's, the sum's PS faces Q's PC
+    enum { P = 1, E = 3, D = 5, C = 7, S = 9, Q = 11 };  // leaf index in the row
+    std::vector<Slot> at;
+    for (int r = 0; r < s.bits; ++r)
+        at = b.row({&tap, &pg, &tap, &en, &tap, &dly, &tap, &car, &tap, &sum, &tap, &pg, &tap},
+                   {false, false, false, false, false, false, false, true, false, true, false, true, false});
+    const int W = at.back().dx + tap.width;
+
+    // Trim lines: one vertical met2 line per bit through every row's landing, port at the bottom.
+    for (const std::string& bit : kTrimBits) {
+        const Landing& l = l_dly.even.at(bit);
+        for (int r = 0; r < s.bits; ++r) b.landing(bit, l, r, at[D]);
+        const int x = l.x() + at[D].dx;
+        b.met2(bit, {x - line / 2, 0, x + line / 2, s.bits * H});
+        b.port(bit, Layer::metal2, {x - line / 2, 0, x + line / 2, 2 * line}, geom::PortDir::input, "signal");
+    }
+
+    // A net is routed as one part per key. EN<i+1> has two: "EN<i+1>/row" in row i (D's OUT, S's and
+    // Q's EN) and "EN<i+1>" in row i+1 (P's, E's and C's EN); they meet on a riser in a tap column
+    // (between D and C above even rows, between E and D above odd rows, so risers never line up).
+    std::map<std::string, Net> nets;
+    auto add = [&](const std::string& key, const Term& tm) {
+        nets[key].name = key.substr(0, key.find('/'));
+        nets[key].terms.push_back(tm);
+    };
+    auto port = [&](const std::string& key, const std::string& name, geom::PortDir d) {
+        nets[key].port = name, nets[key].dir = d;
+    };
+    auto term = [&](const std::string& key, const Landings& ls, const std::string& pin, int r, int leaf) {
+        const Landing& l = ls.at(pin, r);
+        b.landing(key.substr(0, key.find('/')), l, r, at[leaf]);
+        const Rect v = b.place(l.via, r, at[leaf]);
+        add(key, {r, (v.x0 + v.x1) / 2, (v.y0 + v.y1) / 2, b.place(l.m2, r, at[leaf])});
+    };
+    for (int r = 0; r < s.bits; ++r) {
+        const std::string i = std::to_string(r), next = std::to_string(r + 1);
+        for (auto [ls, leaf] : {std::pair{&l_pg, P}, {&l_en, E}, {&l_car, C}}) {
+            term("EN" + i, *ls, "EN", r, leaf);
+            term("PC" + i, *ls, "PC", r, leaf);
+        }
+        term("ENO" + i, l_en, "ENO", r, E);
+        term("ENO" + i, l_dly, "IN", r, D);
+        term("EN" + next + "/row", l_dly, "OUT", r, D);
+        term("EN" + next + "/row", l_sum, "EN", r, S);
+        term("EN" + next + "/row", l_pg, "EN", r, Q);
+        if (r + 1 < s.bits) {
+            const Slot& col = at[r % 2 ? E + 1 : D + 1];
+            const Term riser{r, col.dx + col.w / 2, (r + 1) * H, {}};
+            add("EN" + next + "/row", riser);
+            add("EN" + next, {r + 1, riser.x, riser.y, {}});
+        }
+        term("PS" + i, l_pg, "PC", r, Q);
+        term("PS" + i, l_sum, "PS", r, S);
+        for (const char* pin : {"A", "B", "C", "CON"}) {
+            term(pin + i, l_car, pin, r, C);
+            term(pin + i, l_sum, pin, r, S);
+        }
+        term("C" + next, l_car, "CO", r, C);
+        {  // where the carry leaves bit r (the damaged copy in checks/array.mk cuts it)
+            const Term& co = nets["C" + next].terms.back();
+            char at_um[64];
+            std::snprintf(at_um, sizeof at_um, "%.3f %.3f", co.x / double(rules::kDbuPerUm), co.y / double(rules::kDbuPerUm));
+            b.property("ixslice_carry_via" + i, at_um);
+        }
+        term("S" + i, l_sum, "S", r, S);
+        port("A" + i, "A" + i, geom::PortDir::input);
+        port("B" + i, "B" + i, geom::PortDir::input);
+        port("S" + i, "S" + i, geom::PortDir::output);
+    }
+    const std::string last = std::to_string(s.bits);
+    port("EN0", "EN", geom::PortDir::input);
+    port("C0", "CI", geom::PortDir::input);
+    port("EN" + last + "/row", "DONE", geom::PortDir::output);
+    port("C" + last, "CO", geom::PortDir::output);
+    std::vector<Net> all;
+    for (auto& [key, n] : nets) all.push_back(n);
+    route(b, all, W, t);
+    b.power_straps();
+    return b.finish();
+}
+
+}  // namespace array

@@ -23,6 +23,8 @@ make corners            # timing leaves at ff/sf/fs/ss@125/ff@-40, supply sweep,
 make datasheets         # adder datasheets beside fa_1 / maj3_1 -> reports/datasheet/
 make timing-datasheets  # timing-leaf datasheets beside dlygate4sd3_1
 make trim               # dly_trim code sweep with the rise/fall bound alone (also in make check)
+make array-add16        # the 16-bit adder array: DRC, LVS, R+C, self-timed bench at tt and ss
+make compare-array      # our column of the compare table (runs array-add16)
 make compare-table      # = ixslice compare add16 (kit side), ~27 CPU-min
 make bench              # solver time per leaf -> reports/bench.md
 ```
@@ -45,16 +47,21 @@ that rule as 0, and the checks must catch the result.
 ixslice array encol16 --bits 16 --slice enable -o build/array/encol16.mag   # leaves from build/mag
 ```
 
+```
+ixslice array add16 --bits 16 --slice cmmf --timing dly_trim -o build/array/add16.mag
+```
+
 `ixslice array` tiles leaves into one-bit-per-row blocks with vertical met2 control lines
-(docs/array.md); so far the `enable` column (issue 4's skew proof).
+(docs/array.md): the `enable` column (issue 4's skew proof) and the self-timed `cmmf` adder.
 
 ```
 ixslice compare add16 --corners tt,ss   # needs PDK_ROOT and FLOW_HOME (ORFS); run from the repo
 ```
 runs `make compare-table` (checks/compare.mk): tests/cases/add16/add16.v through ORFS sky130hd, the final
 GDS extracted R+C with Magic, ngspice per corner (carry-chain delay, energy per add, every output checked
-against A+B+CI), and prints the table; our array column says "n/a (array pending)" until the add16 array exists.
-About 27 CPU-minutes (ngspice on the R+C netlist is most of it), so it is not part of `make check` (reports/compare.md).
+against A+B+CI), and prints the table beside our column (`make compare-array`: build/array/add16 through
+`make array-add16`, the same kind of bench on its R+C netlist, docs/array.md). The kit side takes
+about 27 CPU-minutes (ngspice on the R+C netlist is most of it), so it is not part of `make check` (reports/compare.md).
 
 ## Layout
 

@@ -17,9 +17,40 @@ enforced in code (`src/rules/frame.hpp`); a leaf that breaks one is not written.
 | nfet region | ndiff y 0.235 .. 0.235+W, 0.42 <= W <= 0.65 per finger | polycont stays 0.19 um (licon.14) from ndiff |
 | pfet region | pdiff y 2.465-W .. 2.465, 0.42 <= W <= 0.98 per finger | pdiff 0.18 um inside nwell (difftap.8) |
 | gate contacts | polycont centred at y 1.16 | inside the NPC band |
-| met1 tracks (inside a cell) | y 0.495, 0.865, 1.235, 1.605, 1.975 (pitch 0.37) | met1 0.23 over mcon (m1.4/m1.5) + m1.2 0.14 |
-| pins | signals on li1 in their column; VPWR/VGND on met1+li1 rails; VPB on nwell; VNB on pwell | ORFS reaches li1 pins through mcon |
+| met1 tracks (inside a cell) | y 0.495, 0.865, 1.235, 1.605, 1.975 (pitch 0.37); a wire is 0.23 um pads over its mcons (pads closer than m1.2 merge) joined at m1.1 = 0.14 um | pad (m1.4/m1.5) + m1.2 0.14; the thin wire leaves 0.32 um between two tracks for a via1 pad (0.26 um), where `ixslice array` lands its met2 lines |
+| pins | signals on li1 in their column (with the net's met1 wire, if it has one); VPWR/VGND on met1+li1 rails; VPB on nwell; VNB on pwell | ORFS reaches li1 pins through mcon, met1 pins directly (pin access below) |
 | tap spacing | a `tap` (or `endcap`) leaf at most every 14 um of row, as ORFS's sky130hd tapcell script places kit taps | LU.2 / LU.3: every diffusion < 15 um from a tap of its kind; Magic drc(full) checks it on every wrapper |
+
+## Pin access (router side)
+
+ORFS sky130hd routes on met1 tracks at y = 0.17 + 0.34k (platform make_tracks.tcl); the frame's
+met1 tracks (0.495 + 0.37k, 0.23 um wires at 0.37 pitch) are not on that grid and stay so: the
+wires need 0.23 + m1.2 = 0.37 um, and a 0.34 um pitch would need staggered mcon pads. The router
+reaches a pin of ours by an mcon of its own on the pin's li1 (L1M1 via, met1 pad ct.1 + 2 x 0.06
+by a wire's height) or on the pin's met1. Two rules keep that legal wherever it lands:
+
+* **No router cut near our cuts.** Magic's LEF names a pin's li1 and met1 but no mcon, so a router
+  mcon on the pin's li1 could land 15 nm off our own mcon (seen once: ct.1 and Magic's partial
+  overlap error). `views/lefmerge.py` leaves the li1 within ct.2 (0.19 um) of the pin's own mcons
+  out of the LEF pin; that part of the net is reached through the pin's met1 above it.
+  `views-lef-pins` checks it (the unclipped LEF is its damaged copy).
+* **Every li1-only pin has a free pad where the router looks.** TritonRoute tries an li1 pin's
+  mcon only at a few heights: on its met1 grid (0.17 + 0.34k), at the shape's centre, and flush
+  with either end of the shape. A port without a met1 wire of its own (a single gate or drain
+  column) needs one of those heights where no other net's met1 runs on a frame track closer than
+  one track pitch (0.37 um = pad half + m1.2 + wire half), over its column and the next column
+  each side (the model's m1_gap). A port of gate pads only may instead have its li1 extended to a
+  free frame track outside the pad, ending flush with that track's cut (the router's "flush"
+  height is then the track). The placer enforces it (src/solve/placer.cpp, "Pin access"), only
+  for a leaf whose free solution breaks it, so leaves that already kept it keep their layout.
+  Such a re-solved leaf gets the stronger form: a port with met1 also keeps a router height on
+  the li1 of one of its pins (clear of other nets' met1, a cut pitch from its own mcons), and two
+  ports without met1 stay m1_gap columns apart (their pads on neighbouring columns are 0.07 um
+  apart: maj3i's C and CON gave "no valid access pattern", DRT-0085, until then);
+  `views/pinaccess.py` checks the LEF with the same router heights (`views-pin-access`, with a
+  damaged copy). Before this rule it named exactly the three pins the router refused
+  (DRT-0073: maj3i C, mf5_sum CON, mirror_s CON; a first rule that only kept the frame track
+  free missed them by 2-5 nm: the router never tries the frame track's height).
 
 Pitches above 8 tracks keep the lower half (nfets, gate contacts) fixed and move the
 pfets, nwell and top rail up; more met1 tracks fit in between. Below 8 tracks the tool

@@ -1,9 +1,11 @@
-# `ixslice compare add16`: the kit side
+# `ixslice compare add16`: the kit side and our array
 
 `ixslice compare add16 --corners tt,ss` (= `make compare-table`, checks/compare.mk) puts the same
 16-bit ripple adder (tests/cases/add16/add16.v, an explicit full-adder chain) through the kit flow
-and measures the routed layout. Our side (the bit-sliced array) plugs in as
-build/compare/add16/array_{area.txt,tt.json,ss.json}; until then its column says "n/a (array pending)".
+and measures the routed layout. Our side is the bit-sliced self-timed array
+`ixslice array add16 --bits 16 --slice cmmf --timing dly_trim` (docs/array.md), measured by `make
+compare-array` (= `make array-add16`: DRC, LVS, R+C extraction, checks/sim/array_adder_bench.py) into
+build/compare/add16/array_{area.txt,tt.json,ss.json}.
 
 ## Method
 - **Flow**: ORFS sky130hd (FLOW_HOME=/opt/orfs/flow), no port buffers (`DONT_BUFFER_PORTS=1`),
@@ -25,16 +27,39 @@ build/compare/add16/array_{area.txt,tt.json,ss.json}; until then its column says
 
 | | kit: sky130_fd_sc_hd via ORFS | ixslice array |
 |---|---|---|
-| die area | 1345.06 um^2 | n/a (array pending) |
-| core area (= all cells incl. 13 taps and fill) | 963.42 um^2 | n/a |
-| logic cells (15 fa_2 + 1 fa_1) | 357.84 um^2 (ORFS report: 374 um^2 with taps) | n/a |
-| tt 1.8 V: CI->CO, worst | 5939 ps (CI fall; CI rise 3692-3698 ps) | n/a |
-| tt 1.8 V: CI->S15, worst | 6085 ps (CI rise 3910-3943 ps) | n/a |
-| tt 1.8 V: energy per add | 783 fJ (257-1359 fJ over the 32 vectors) | n/a |
-| ss 1.6 V 100 C: CI->CO, worst | 9193 ps (CI rise 6080-6087 ps) | n/a |
-| ss 1.6 V 100 C: CI->S15, worst | 9441 ps | n/a |
-| ss 1.6 V 100 C: energy per add | 621 fJ (204-1126 fJ) | n/a |
-| all 38 vectors correct | yes (tt and ss) | n/a |
+| die area | 1345.06 um^2 | 3243.11 um^2 (74.52 x 43.52 um, no IO ring) |
+| core area (= all cells incl. 13 taps and fill) | 963.42 um^2 | 3243.11 um^2 (incl. 112 taps and the timing leaves) |
+| logic cells (15 fa_2 + 1 fa_1) | 357.84 um^2 (ORFS report: 374 um^2 with taps) | 1041.00 um^2 (16 cmmf_carry + cmmf_sum) |
+| tt 1.8 V: carry chain (kit CI->CO; array EN->CO, A = ~B, CI = 1) | 5939 ps (CI fall; CI rise 3692-3698 ps) | 14624 ps (14477-14624 over the 9 vectors with CO = 1) |
+| tt 1.8 V: to S15 (kit CI->S15; array EN->S15) | 6085 ps (CI rise 3910-3943 ps) | 15420 ps |
+| tt 1.8 V: completion (array EN->DONE) | - | 15008 ps |
+| tt 1.8 V: energy per add | 783 fJ (257-1359 fJ over the 32 vectors) | 20229 fJ (19882-20580 fJ over 8 random vectors) |
+| ss 1.6 V 100 C: CI->CO, worst | 9193 ps (CI rise 6080-6087 ps) | none: the chain stalls in bit 0 |
+| ss 1.6 V 100 C: CI->S15, worst | 9441 ps | none |
+| ss 1.6 V 100 C: energy per add | 621 fJ (204-1126 fJ) | none |
+| all vectors correct | yes (tt and ss, 38 vectors) | tt yes (14 vectors); ss NO (2 vectors: DONE never rises) |
+
+Our array's bench (checks/sim/array_adder_bench.py): the same vector list (compare/adder_bench.py), of
+which the first 14 at tt (the 6 carry-chain vectors + 8 random; all 38 would take ~3x the 60 CPU-min
+the 14 took on the 31.7 k-line R+C netlist) and 2 at ss; the same ideal 100 ps inputs and 5 fF per
+output. The add is self-timed: A, B, CI switch while EN is low, the add starts on EN rising (so the
+delays are from EN, not CI; they hardly depend on the data: every stage waits for its replica),
+EN stays high 17 ns and low 9 ns (period 26 ns); energy per add = VDD x supply charge over a whole
+period (evaluate + reset). Every output is checked against A+B+CI before EN falls, and low after the
+reset; DONE must rise.
+
+Against the kit, the array is 2.4x the die area, 2.5x the carry-chain delay and 26x the energy per
+add at tt 1.8 V. Where it goes: each stage waits for the enable's replica (0.63 ns at leaf level) plus the
+matched delay (0.13 ns at code 0) before the next starts, about 0.9 ns per bit; the current-mode
+halves draw a ratioed current for the whole evaluate pulse (datasheet cmmf.md: 552 fJ per add for the
+slice alone), and every bit runs two pulse generators, an enable and a delay line on every add,
+whatever the data (19.9-20.6 pJ over the random vectors). At the compare's ss corner (100 C, 1.6 V)
+the enable's replica never flips, so the chain stops in bit 0 (reports/corners/timing.md already shows
+`eno enable ss@125 1.8` failing); at ss 27 C 1.6 V (the leaves' own ss corner) the 4-bit array
+completes (EN->CO 5.4 ns, EN->DONE 6.0 ns) but the sums with only A of {A, B, C} at 1 stay 0; the likely
+cause (not isolated) is the evaluate pulse: pulsegen gives 656 ps at ss 1.8 V (datasheet pulsegen.md),
+cmmf_sum needs at least 0.922 ns at ss 1.6 V (datasheet cmmf.md). Both are limits of the leaves, not
+of the routing.
 
 Damaged input: the extracted netlist with the COUT pin of one full adder (Xsky130_fd_sc_hd__fa_2_2)
 cut off its net fails the tt bench (68 wrong output bits), so `compare-kit-dmg` passes.
@@ -47,6 +72,7 @@ step would be 4x faster but moved the delays by ~140 ps). So `compare-kit` and `
 are separate targets, not part of `make check`.
 
 ## Weak points
+- Our array is measured on 14 (tt) of the 38 vectors (8 random for the energy, against the kit's 32).
 - The kit's carry chain is slow on fall (CI fall 5.9 ns vs rise 3.7 ns at tt); measured, not explained.
 - Energy counts only the VDD supply, not the input drivers; with ideal sources the input gate charge is
   drawn from the sources, the same rule applies to both sides.

@@ -12,10 +12,11 @@ against them. Committed outputs: `lef/ixslice.lef`, `lib/ixslice_tt_025C_1v80.li
 | `views` | regenerate LEF, GDS, R+C netlists, characterisation and both Liberty files into `build/views/`, then copy LEF and Liberty over the committed files |
 | `views-check` | all checks below, then `views-times` |
 | `views-diff` | fresh views against the committed ones (`views/numcmp.py`): every non-numeric token identical, numbers within **rel 1% + abs 2e-5** (Liberty: ns, pF, pJ, nW) and **abs 0.0005 um** (LEF). Re-runs on this machine are bit-identical; the tolerance is for other CPUs/ngspice builds |
-| `views-lef-pins` | `views/lefcheck.py`: every LEF pin RECT lies on drawn geometry of its layer in the .mag, every port label is covered by its pin, DIRECTION/USE match the port, SIZE = FIXED_BBOX |
-| `views-lef-pins-dmg` | damaged LEF (ctrl_drv_1 pin A moved 1 um right, `views/damage.py`): PASS when `lefcheck` fails on it |
-| `views-sta` | OpenSTA reads each Liberty file alone (`views/sta.tcl`, netlist `views/sta_top.v`), PASS when there is no warning/error line and the reports show the paths a->u1->u2->u4/A (setup), pc->u3->u4/PC->CO->u5, PC->CON->u6 and EN->CON (preset) |
-| `views-resim` | per logic cell and corner, one arc re-simulated on the extracted netlist at an off-grid point (slew sqrt(s3*s4), load (l3+l4)/2) and compared with the bilinear Liberty value; limit 10% |
+| `views-lef-pins` | `views/lefcheck.py`: every LEF pin RECT lies on drawn geometry of its layer in the .mag, every port label touches its pin (li1, or the met1 above it), a signal pin's li1 keeps ct.2 from the pin's own mcons, DIRECTION/USE match the port, SIZE = FIXED_BBOX |
+| `views-lef-pins-dmg` | one damaged LEF per logic cell (its first signal pin moved 1 um right, `views/damage.py`), and the unclipped LEF (`build/views/lef/unclipped.lef`): PASS when `lefcheck` fails on each |
+| `views-pin-access` | `views/pinaccess.py`: every li1-only signal pin has an mcon position whose met1 pad keeps m1.2 from all other met1 of the cell; damaged copy (OBS met1 over cmmf_carry A) must fail |
+| `views-sta` | OpenSTA reads each Liberty file alone (`views/sta.tcl`, netlist `views/sta_top.v` with every logic cell), PASS when there is no warning/error line and the reports show the paths a->u1->u2->u4/A (setup), pc->u3->u4/PC->CO->u5, PC->CON->u6, EN->CON (preset), pc->u3->u10 (dly_trim)->u11/PS->S (cmmf_sum), and paths through pulsegen, ctrl_drv_16, enable, maj3i, mf5_sum, mirror_co (CO and CON) and mirror_s |
+| `views-resim` | per logic cell (all 12) and corner, one arc (`ARCS` in `views/resim.py`) re-simulated on the extracted netlist at an off-grid point (slew sqrt(s3*s4), load (l3+l4)/2) and compared with the bilinear Liberty value; limit 10% |
 | `views-resim-dmg` | Liberty copy with ctrl_drv_1 A->X cell_rise halved: PASS when `resim` fails on it |
 | `views-block` | tests/cases/ixblk through ORFS sky130hd; prints instance counts and areas |
 | `views-block-drc-magic`, `views-block-drc-klayout`, `views-block-lvs` | final GDS: Magic drc(full) (sum of `drc listall why`), kit deck sky130A_mr.drc feol+beol+offgrid, netgen LVS of the extracted GDS against `write_verilog -include_pwr_gnd` + kit spice + cells/*.sch.spice |
@@ -23,7 +24,12 @@ against them. Committed outputs: `lef/ixslice.lef`, `lib/ixslice_tt_025C_1v80.li
 
 ## LEF (views/lef.tcl, views/lefmerge.py)
 
-Magic `lef write` without `-hide`, one cell at a time, merged into one file. The generator stores
+Magic `lef write` without `-hide`, one cell at a time, merged into one file. Every cell of
+cells/leaves.txt (`VW_CELLS`; the logic cells `VW_LOGIC` are those that are not tap, endcap or
+fill). Pin access rules (docs/frame.md): `lefmerge.py --mag` leaves the li1 within ct.2 of a
+signal pin's own mcons out of the pin (Magic's LEF has no cut layer, so the router could drop an
+mcon partly over ours); the placer keeps a free track for every li1-only pin
+(`views/pinaccess.py`). The generator stores
 `LEFclass CORE` for every cell; the script sets the class by role: `tap` CORE WELLTAP, `endcap`
 ENDCAP PRE, `fill_*` CORE SPACER, logic CORE. SITE unithd, SYMMETRY X Y come from the .mag.
 In `tap` and `endcap` Magic merges VPB into VPWR and VNB into VGND (one net through the tap
@@ -39,12 +45,55 @@ take the pg_pins from the LEF.
 * Corners: tt 1.80 V 25 C (`tt` models), ss 1.60 V 100 C (`ss` models, `.temp 100`).
 * Conventions as the kit Liberty: delay 50%-50%, transition 20%-80% (slew derate 1), linear input
   ramps whose 20-80% time is the table slew, internal energy = supply energy of the event minus
-  C_load*VDD^2/2. Max time step 2 ps (< 1% against 0.25 ps at the fastest point). Every point
+  C_load*VDD^2/2. Max time step 5 ps (against 2 ps: delays within 0.1%, transitions 0.5%, energies 0.6%; `STEP` in char.py). Every point
   checks that its output settled to within 5% of the rail (else the run fails).
-* Tables 6x6: slews 0.01 0.04 0.1 0.25 0.6 1.5 ns; loads per cell (ctrl_drv_1 0.0005-0.07 pF,
-  ctrl_drv_4 0.001-0.25 pF, cmmf_carry 0.0005-0.06 pF). Pin capacitance from the input charge
-  (rise/fall). Leakage per input state (`when`), cell_leakage_power = their mean.
-* Number formats fixed (ns %.5f, pF %.6f, pJ %.6f, nW %.5f); cells in a fixed order.
+* Tables 5x5 for every cell (the issue's minimum; CI time): slews 0.01 0.05 0.2 0.6 1.5 ns; loads
+  per cell (ctrl_drv_1 0.0005-0.07 pF, ctrl_drv_4 0.001-0.25 pF, ctrl_drv_16 0.004-1.0 pF,
+  cmmf_carry/cmmf_sum 0.0005-0.06 pF, pulsegen 0.0005-0.025 pF: at 60 fF its pulse no longer
+  reaches 80% of VDD, PC is meant to stay local and drive a ctrl_drv_16; the other cells
+  0.0005-0.03 pF, local nets). Pin capacitance from the input
+  charge (rise/fall). Leakage per input state (`when`, every input state by `op` for the
+  combinational cells), cell_leakage_power = their mean.
+* Settling: each point's window is (base + K x load) x corner factor (`SETTLE_K`); a point whose
+  output has not settled within 5% of its rail at the window's end is simulated once more with
+  4x the window (`SETTLE_RETRY`, one extra ngspice run with only those points), so a slower
+  re-sized cell still characterises; a point that fails again stops the run.
+* Combinational cells (`COMB` in views/char.py): one arc per input; the other inputs sit at
+  values that make the output follow (or invert) that input: maj3i / mirror_co A: B=1 C=0,
+  B: A=1 C=0, C: A=1 B=0; mf5_sum / mirror_s A, B, C: CON=1 (others 0), CON: A=1 B=C=0.
+  One transient per (arc, output, slew, load): the input rises, settles, falls. mirror_co has
+  two outputs; the swept load sits on the measured output, 2 fF on the other; the event energy
+  is booked once, on CO. Each input drives the output through one worst case only (e.g. A with
+  B=1 C=0, not B=0 C=1); the other side-input cases are not characterised.
+* dly_trim_1_2_4: IN -> OUT at **trim code T2 T1 T0 = 000 (the fastest delay)**; T0..T2 are
+  static inputs with pin capacitance only and no timing arc. Each trim unit adds about 12 ps
+  (tt 1.8 V, reports/datasheet/dly_trim_1_2_4.md); a design that uses another code must add
+  that delay (or the recipe must be re-run with other side values in `COMB`). The recipe
+  only names the ports, so a new dly_trim circuit only needs `make views` again.
+* pulsegen: EN rising -> PC pulse. One `combinational_rise` arc, `non_unate`: cell_rise =
+  EN rise -> PC rise, cell_fall = EN rise -> PC fall (the self-timed end of the pulse); the pulse
+  energy (minus C*VDD^2) is split over both PC edges; an EN fall (no PC event) is EN pin power.
+* enable: PC -> ENO `combinational_rise` (EN high before, PC held high; the replica evaluation
+  needs only the PC start) and EN -> ENO `combinational_fall` (the reset).
+
+### pulsegen, enable and cmmf_sum in Liberty: what it can and cannot say
+
+* pulsegen's PC width is only the difference of the two arcs; Liberty cannot state that the
+  width must stay above the carry's evaluation time (checked by checks/sim, pulse bench), nor
+  that a second EN edge inside the pulse is forbidden. No arc from EN falling exists (no PC event).
+* enable: ENO rises only if EN is still high after the replica evaluation; Liberty has no
+  "EN before PC" requirement (no setup arc written) and no state: the `when`-less arcs assume
+  the protocol EN high -> PC pulse -> EN low. Leakage is given only for EN low (the EN high
+  states depend on the replica's state).
+* cmmf_sum is characterised with the cmmf_carry recipe (below) with PS as the evaluate pulse:
+  `ff` with `next_state : "IQ | (CON & (A | B | C)) | (A & B & C)"`, S = IQ, SN = IQN. Delay
+  tables with A=1, CON=1, B=C=0 (pull-down 3 I against the 2.5 I keeper: the slowest flip).
+  Setup: full 3x3 table for A (side CON=1), B, C and CON at the centre point and shifted from A
+  (CON's two unit nfets differ from A's one: the shift is measured, the shape is A's). The same
+  limits as cmmf_carry apply; in addition S is valid only with a consistent CON
+  (= !MAJ(A,B,C)): the 2I/3I threshold is a current ratio, Liberty sees a Boolean function.
+* Both CMMF cells: the next_state function is what the latch computes at the characterised
+  corners only; at low VDD the current ratio and thus the function itself can fail (docs/).
 
 ### cmmf_carry in Liberty: what it can and cannot say
 
@@ -82,44 +131,77 @@ Not expressible (the user must keep these by protocol):
 
 ## The block (tests/cases/ixblk)
 
-`ixblk.v` uses ctrl_drv_1 (x2), ctrl_drv_4 (x2) and cmmf_carry with every input driven; ORFS
-places our `tap` and `endcap` (TAPCELL_TCL -> `tapcell -tapcell_master tap -endcap_master endcap`,
-and TAP_CELL_NAME=tap on the command line) and our `fill_1`/`fill_2` (FILL_CELLS). Our cells are
-DONT_USE; `pre_floorplan.tcl` sets dont_touch on our instances (the flow's remove_buffers deleted
-the ctrl_drv buffers otherwise), `pre_pdn.tcl`/`post_pdn.tcl` lift it around the PDN step (odb does
-not global-connect the power pins of dont_touch instances: LVS then failed on unconnected VPWR).
-`io_pre.tcl` sets IO pins to 1.0 um (met3 0.30 um^2 > 0.24 um^2 of m3.6; the default pin is 0.8 um,
-exactly 0.240 um^2). GDS from Magic `gds write` of our cells (ADDITIONAL_GDS).
+`ixblk.v` instantiates every logic row cell (ctrl_drv_1/4/16, cmmf_carry, cmmf_sum, maj3i,
+mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4, pulsegen, enable); ORFS places our `tap` and
+`endcap` (TAPCELL_TCL -> `tapcell -tapcell_master tap -endcap_master endcap`, and
+TAP_CELL_NAME=tap on the command line) and our `fill_1`/`fill_2` (FILL_CELLS). Our cells are
+DONT_USE; `pre_floorplan.tcl` sets dont_touch on our instances (`ix_insts.tcl`; the flow's
+remove_buffers deleted the ctrl_drv buffers otherwise), `pre_pdn.tcl`/`post_pdn.tcl` lift it
+around the PDN step (odb does not global-connect the power pins of dont_touch instances: LVS then
+failed on unconnected VPWR). `io_pre.tcl` sets IO pins to 1.0 um (met3 0.30 um^2 > 0.24 um^2 of
+m3.6; the default pin is 0.8 um, exactly 0.240 um^2). GDS from Magic `gds write` of our cells
+(ADDITIONAL_GDS).
+
+Every input pin is connected. The previous run left five open (DRT-0073, no access point on
+dly_trim IN, maj3i C, mirror_co C, mf5_sum CON, mirror_s CON: a met1 wire of another net over or
+0.10 um beside the gate pad), and one run had a router mcon 15 nm off a cell's own mcon. The pin
+access rules of docs/frame.md fix both (placer + LEF); `views/pinaccess.py` models the heights
+TritonRoute tries and named exactly the pins it refused.
+
+Mixed standard-Vt cells (cmmf_sum, dly_trim: nfet_01v8 without LVTN) abut lvt cells (LVTN band
+over the nfet half, src/cells/row.cpp) in the block: Magic DRC, the KLayout deck on the merged
+GDS (including lvtn.*) and LVS all pass, so no frame change was needed.
 
 ## Status (last run)
 
-All checks PASS except `block-drc-klayout`: **lvtn.2 (6 items)**, a cell problem, not a view
-problem. Our logic cells use nfet_01v8_lvt; Magic grows LVTN from the device, so it stops 0.055 um
-inside the cell's bottom edge. Two such cells in vertically mirrored rows (sharing VGND) leave a
-0.11 um LVTN gap (< 0.38 um). Fix in the generator, like the NSDM/PSDM bands: a mask hint over the
-nfet band, e.g. `string MASKHINTS_LVTN 0 -38 <W> 203` (y -0.19..1.015). Checked: with that hint
-added to copies of ctrl_drv_1/ctrl_drv_4/cmmf_carry, the same block gave KLayout 0, Magic 0, LVS
-match.
+* Block: 662 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
+  each of ctrl_drv_16, cmmf_carry, cmmf_sum, maj3i, mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4,
+  pulsegen, enable), tap 27, endcap 32, fill_1 32, fill_2 553, kit 3. Die 3600 um^2, core
+  1881.8 um^2, cells without tap/endcap/fill 344.1 um^2. ORFS Verilog -> 6_final.gds 150 s wall
+  (558 CPU s). Magic DRC 0, KLayout feol+beol+offgrid 0, netgen LVS match.
+* Re-simulation tt (off-grid point, limit 10%): worst maj3i A->CON cell_fall -5.22%; the others
+  between -3.5% and +0.3%. Damaged Liberty (ctrl_drv_1 cell_rise halved): -50.9%, caught.
+* OpenSTA: tt Liberty no warning, paths through every cell.
+* Re-simulation ss: all 13 within 2.8% (cmmf_sum ss PS->S -0.17% at 6.9 ns).
+* OpenSTA: ss Liberty also no warning, paths through every cell.
+* **cmmf_sum at ss 1.6 V 100 C with the current sizing is very slow**: PS->S 4.3-5.5 ns at 2 fF,
+  min PS pulse 4.3-5.1 ns, every table point needed the 4x settle window (the 3 I / 2.5 I keeper
+  fight, the swing-margin re-sizing in progress). Its characterisation alone costs ~2100 CPU s.
 
-Block (tests/cases/ixblk, last run): 746 instances = cmmf_carry 1, ctrl_drv_1 2, ctrl_drv_4 2,
-tap 27, endcap 32, fill_1 30, fill_2 649, kit 3 (dfxtp_1, xor2_1, one port buffer). Die 60 x 60 um
-(3600 um^2), core 1881.8 um^2, standard-cell area without fill 220 um^2 (12%).
+## Regenerating after a circuit change (e.g. cmmf_sum re-sized, dly_trim re-designed)
 
-Worst re-simulation error: -1.62% (ctrl_drv_1 tt, A->X cell_rise at 0.158 ns / 8.5 fF).
+Everything is derived from `build/mag` (the leaves of cells/leaves.txt):
 
-## Time (views-check from clean, -j2; wall measured on a shared, loaded 8-core machine)
+    make                      # tool + leaves (build/mag)
+    make -j3 views            # LEF, R+C netlists, characterisation, both Liberty files -> lef/, lib/
+    make -j3 views-check      # views-diff, LEF/pin checks, STA, re-simulation, the ORFS block + DRC/LVS
+    git add lef/ixslice.lef lib/ixslice_*.lib && git commit
 
-| step | wall s | CPU s |
-|---|---|---|
-| char cmmf_carry ss / tt | 196 / 154 | 310 / 264 |
-| char ctrl_drv_4 ss / tt | 31 / 24 | 47 / 36 |
-| char ctrl_drv_1 ss / tt | 14 / 13 | 19 / 17 |
-| ORFS flow (Verilog -> 6_final.gds) | 90 | 199 |
-| block extraction / netgen | 6.8 / 0.5 | |
-| block KLayout deck / Magic DRC | 3.7 / 0.8 | |
-| resim, 6 runs | ~4 each | |
-| LEF, GDS, 3 x PEX, STA x 2 | < 0.5 each | |
-| **total** | 4 min 51 s wall (-j2) | **930 CPU s** |
+A cell's characterisation re-runs when its .mag (through its R+C netlist) or views/char.py
+changes; the others are kept. If a cell's ports change, also edit its recipe in views/char.py
+(`COMB` / `COMB_STATIC` / `COMB_FUNC`, or `CMMF`), its arc in views/resim.py (`ARCS`),
+views/sta_top.v and tests/cases/ixblk/ixblk.v. A slower circuit needs no edit: points that do
+not settle are re-run with a longer window, and the CMMF setup/min-pulse searches scale their
+windows and ranges with the measured evaluation delay.
 
-On 2 cores that is about 8 min (CPU-bound ngspice; no step needs more than one core except the
-ORFS flow).
+## Time
+
+`make views-times` lists wall and CPU seconds per step (build/views/times). Measured on this
+shared machine at load average 15-20 on 8 cores (the CPU time is inflated by the load: the same
+mirror_s tt run took 72 CPU s in one run and 30 s in another):
+
+| step (CPU s, loaded machine) | |
+|---|---|
+| characterisation, 12 cells x 2 corners | 6138 (cmmf_sum ss 2130, cmmf_sum tt 1005, cmmf_carry ss/tt 811/775, the other 20 runs 30-190 each) |
+| re-simulation, 24 runs + damaged copy | 152 |
+| ORFS flow (Verilog -> 6_final.gds) | 407 (113 s wall) |
+| block extraction, KLayout, Magic DRC, netgen | 18 |
+| LEF, GDS, 12 R+C extractions, STA | 8 |
+| **total** | **about 6700** |
+
+This is over the CI share (about 80 CPU-min for everything that is not the rest of `make check`,
+on 2 cores in 60 min): the two CMMF latches are 80% of it, mostly their setup/min-pulse
+bisections (25 searches x 7-11 transients) and, for cmmf_sum at ss, the slow evaluation. Cheaper
+options not taken: a 2x2 setup table, B/C/CON setup shifted without their own search, fewer
+bisection steps with a bracket from the neighbouring table point; and cmmf_sum's re-sizing
+should bring its ss run back to the cmmf_carry cost (~800 CPU s).
