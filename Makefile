@@ -45,7 +45,7 @@ CHK_SWAP_maj3i := A CON
 CHK_SWAP_mirror_co := A CO
 # the only contact of an internal node (um; `checks/damage.py nodes build/mag/<leaf>.mag` lists them)
 CHK_NODE_cmmf_carry := 1.200 0.495
-CHK_NODE_cmmf_sum := 1.110 0.465
+CHK_NODE_cmmf_sum := 14.070 0.465
 CHK_NODE_maj3i := 4.690 0.515
 CHK_NODE_mf5_sum := 5.740 1.160
 CHK_NODE_mirror_co := 4.690 0.515

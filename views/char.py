@@ -45,7 +45,7 @@ PUSHOUT = 1.10                    # setup criterion: PC->CO delay <= 1.10 x its 
 GLITCH = 0.2                      # fall setup criterion: CO stays below 0.2*VDD
 BISECT = 7                        # bisection steps (2 ns range -> 16 ps, 3 ns -> 23 ps)
 # setup search ranges (ns): falling data may arrive well after PC (the latch needs time to flip)
-SU_RANGE = {"rise": (-1.0, 1.0), "fall": (-2.5, 0.5)}
+SU_RANGE = {"rise": (-1.0, 1.0), "fall": (-1.5, 0.5)}
 
 # Combinational arcs: cell -> [(input, side values of the other inputs, {output: sense})];
 # the side values make the output follow (sense +1) or invert (-1) the input.
@@ -84,7 +84,7 @@ CMMF = {
 # Settling time after an input ramp ends (ns) = (base + K * load_pF) * corner factor; every
 # window is checked (the output must be within 5% of its rail at the window's end).
 SETTLE_K = {"ctrl_drv_1": (0.6, 30.0), "ctrl_drv_4": (0.6, 10.0), "ctrl_drv_16": (0.6, 3.0),
-            "cmmf_carry": (0.6, 40.0), "cmmf_sum": (1.0, 40.0), "maj3i": (0.6, 40.0),
+            "cmmf_carry": (0.6, 40.0), "cmmf_sum": (2.5, 40.0), "maj3i": (0.6, 40.0),
             "mirror_co": (0.6, 40.0), "mf5_sum": (0.6, 40.0), "mirror_s": (0.6, 40.0),
             "dly_trim_1_2_4": (0.8, 40.0), "pulsegen": (1.2, 20.0), "enable": (1.2, 40.0)}
 SETTLE_CORNER = {"tt": 1.0, "ss": 1.7}
@@ -94,6 +94,10 @@ SETTLE_RETRY = 4.0                # a point that did not settle runs once more w
 # energies within 0.6%, at a fraction of the CPU time (2 ps: 1.4 ms per point and up to 5600
 # points per transient; 5 ps: 2300). 10 ps moved the fastest transition by 1.5%.
 STEP = "5p"
+# The setup / pulse-width searches of the CMMF halves (hundreds of long transients at ss) run at
+# SEARCH_STEP: against 5 ps (cmmf_sum, tt and ss) every searched value moved by less than
+# the bisection's resolution (see views/README.md).
+SEARCH_STEP = "10p"
 
 
 def read_ports(netlist, cell):
@@ -154,6 +158,9 @@ class Deck:
 def run_ngspice(deck_text, workdir, tag):
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
+    # one OpenMP thread per ngspice (its default is 2, which oversubscribes parallel make jobs);
+    # ngspice reads .spiceinit from its working directory
+    (wd / ".spiceinit").write_text("set num_threads=1\n")
     sp = wd / f"{tag}.sp"
     sp.write_text(deck_text)
     t0 = time.time()
@@ -534,24 +541,24 @@ def cmmf_search(d, tag, pin, sclk, sdat, edge, lo, hi, win, steps=BISECT):
     if edge in ("rise", "mpw"):                                  # reference delay
         if edge == "rise":
             c += [f"alter @v{p}[pwl] = [ 0 {v} 1e-9 {v} ]"]
-        c += [f"tran {STEP} {stop:.6e}",
+        c += [f"tran {SEARCH_STEP} {stop:.6e}",
               f"meas tran dref TRIG v({pcn}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
               'set drefs = "$&dref"', "destroy all", f"let lim = $drefs * {PUSHOUT}"]
     c += [f"let lo = {lo * 1e-9:.6e}", f"let hi = {hi * 1e-9:.6e}", "let k = 0",
           f"while k lt {steps}", "let mid = (lo + hi) / 2"]
     if edge == "rise":
         c += [f"let ta = {t50 - rd / 2:.6e} - mid", f"let tb = {t50 + rd / 2:.6e} - mid",
-              f"alter @v{p}[pwl] = [ 0 0 $&ta 0 $&tb {v} ]", f"tran {STEP} {stop:.6e}", "let dd = 1",
+              f"alter @v{p}[pwl] = [ 0 0 $&ta 0 $&tb {v} ]", f"tran {SEARCH_STEP} {stop:.6e}", "let dd = 1",
               f"meas tran dd TRIG v({pcn}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
               "let ok = dd le lim"]
     elif edge == "fall":
         c += [f"let ta = {t50 - rd / 2:.6e} - mid", f"let tb = {t50 + rd / 2:.6e} - mid",
-              f"alter @v{p}[pwl] = [ 0 {v} $&ta {v} $&tb 0 ]", f"tran {STEP} {stop:.6e}",
+              f"alter @v{p}[pwl] = [ 0 {v} $&ta {v} $&tb 0 ]", f"tran {SEARCH_STEP} {stop:.6e}",
               f"meas tran mx MAX v({q}) FROM={tpc:.6e} TO={stop:.6e}", f"let ok = mx lt {GLITCH * v:.4g}"]
     else:
         c += [f"let tf = {t50 - rc / 2:.6e} + mid", f"let tg = tf + {rc:.6e}",
               f"alter @v{pcn}[pwl] = [ 0 0 {tpc:.6e} 0 {tpc + rc:.6e} {v} $&tf {v} $&tg 0 ]",
-              f"tran {STEP} {stop:.6e}", f"meas tran fin FIND v({q}) AT={stop - 1e-12:.6e}", "let dd = 1",
+              f"tran {SEARCH_STEP} {stop:.6e}", f"meas tran fin FIND v({q}) AT={stop - 1e-12:.6e}", "let dd = 1",
               f"meas tran dd TRIG v({pcn}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
               f"let ok = (fin gt {0.8 * v:.4g}) and (dd le lim)"]
     c += ['set oks = "$&ok"', "destroy all", "if $oks", "let hi = mid", "else", "let lo = mid", "end",

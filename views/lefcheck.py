@@ -67,8 +67,8 @@ def mag_rects(path, layer):
 
 
 def own_cuts(cuts, met1):
-    """The cuts that lie inside one of the met1 rectangles (a pin's own mcons)."""
-    return [c for c in cuts if any(m[0] <= c[0] and c[2] <= m[2] and m[1] <= c[1] and c[3] <= m[3] for m in met1)]
+    """The cuts covered by the met1 rectangles (a pin's own mcons; Magic may split a pad over them)."""
+    return [c for c in cuts if covered(c, met1)]
 
 
 def read_lef(path):

@@ -54,7 +54,7 @@ VW_BLKW     := $(VB)/block
         views-block-lvs views-clean
 
 # ---- LEF ------------------------------------------------------------------
-$(VB)/lef/ixslice.lef: $(VW_MAGS) $(VW)/lef.tcl $(VW)/lefmerge.py
+$(VB)/lef/ixslice.lef: $(VW_MAGS) $(VW)/lef.tcl $(VW)/lefmerge.py $(VW)/lefcheck.py
 	@rm -rf $(VB)/lefwork && mkdir -p $(VB)/lefwork $(VB)/lef && cp $(VW_MAGS) $(VB)/lefwork/
 	@WORK=$(abspath $(VB)/lefwork) CELLS="$(VW_CELLS)" OUT=$(abspath $(VB)/lef) \
 	  $(VW_TIME) lef $(VW_MAGIC) $(VW)/lef.tcl > $(VB)/lef/lef.log 2>&1

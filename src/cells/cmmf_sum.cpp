@@ -43,7 +43,9 @@ Recipe cmmf_sum_recipe() {
                 c.devices.push_back({"MI2N", Kind::nfet, "S", kGnd, "SN", n42, l15});
                 for (int i = 0; i < 4; ++i)
                     c.devices.push_back({"MI2P" + std::to_string(i), Kind::pfet, "S", kVdd, "SN", pk, l15});
-                return solve_and_draw(c, a.solver, f, t);
+                solve::Options o = a.solver;
+                o.critical = {"SN", "Y"};  // decision node and evaluate tail: wiring adds R and C there
+                return solve_and_draw(c, o, f, t);
             }};
 }
 

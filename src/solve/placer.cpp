@@ -31,7 +31,8 @@
 //     minimises |li1_dn(a) + li1_up(b) - li1_up(a) - li1_dn(b)|, where li1_dn/up
 //     of a net = sum over its nfet/pfet drain pins of |track - contact|.
 // Objective, lexicographic: fewest columns (cell width), then (if asked)
-// the rise/fall wiring mismatch, then least met1 length; each improved by tightening a bound under a fixed z3 resource limit
+// the rise/fall wiring mismatch, then (if asked) the li1 + met1 wiring of the
+// critical nets (Options::critical), then least met1 length; each improved by tightening a bound under a fixed z3 resource limit
 // (deterministic, unlike a timer, so the same input always gives the same
 // cell). The tool says whether the width was proven minimal.
 #include "solve/placer.hpp"
@@ -417,6 +418,15 @@ Placement solve_once(const Circuit& c, const rules::Frame& f, const rules::Table
     if (!o.balance.empty()) {
         descend(mismatch, o.step_rlimit * kBalanceBudget);
         opt.add(mismatch == m.eval(mismatch, true));
+    }
+    if (!o.critical.empty()) {
+        z3::expr crit = z.int_val(0);
+        for (const std::string& n : o.critical) {
+            if (!nets.count(n)) throw std::invalid_argument("critical: no net " + n);
+            crit = crit + li_len(n) + m1_len(n) * pitch;
+        }
+        descend(crit, o.step_rlimit);
+        opt.add(crit == m.eval(crit, true));
     }
     descend(wire, o.step_rlimit);
     auto val = [&](const z3::expr& e) { return m.eval(e, true).get_numeral_int(); };

@@ -33,6 +33,9 @@ struct Options {
     int max_width = 0;  // dbu; 0 = no limit (the slice may fix the width)
     // Net pairs whose wiring should match (rise and fall paths of a delay).
     std::vector<std::pair<std::string, std::string>> balance;
+    // Nets whose wiring (li1 stubs + met1 span) is minimised right after the width, before the
+    // total: the slow nodes of a current-mode half (its decision node and evaluate tail).
+    std::vector<std::string> critical;
     unsigned step_rlimit = 4000000;  // z3 resource budget per improvement step
 };
 

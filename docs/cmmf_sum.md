@@ -80,7 +80,11 @@ logic at tt 1.8 V but X sinks to 0.59 VDD; 20 % weaker and two units flip the la
 X by up to 0.02 VDD and the ss pulse by 0.2 ns: the same circuit drawn with a 4 x 0.66 keeper placed PS and
 SN on neighbouring met1 (1.5 fF instead of 0.4 fF): X min 0.690 VDD (the PS fall couples X down) and
 min pulse 1.0 ns at ss 1.6 V; 4 x 0.67: 0.689 VDD. The numbers here are for the drawn cell (4 x 0.65).
-A placer objective that keeps PS away from SN would remove this lottery; not done.
+The placer now removes this lottery: cmmf_sum names SN and Y (the evaluate tail) as critical nets
+(`solve::Options::critical`), whose li1 + met1 wiring is minimised right after the width. It mattered
+when the pin-access rule (issue 5) re-solved the cell: without the objective the new placement needed
+a 1.041 ns pulse at ss 1.6 V (PS parasitic 5.1 fF) and failed the 1 ns bench; with it 0.853 ns
+(PS 3.0 fF), same 15.18 um width.
 The drawn placement also runs EN further: the EN pin load is 5.4 fF at tt 1.8 V (was 3.0 fF), which adds
 2.3 fF to every row of the EN line (reports/datasheet/ctrl_drv_16.md, row 22.7 fF instead of 20.4 fF).
 

@@ -45,7 +45,10 @@ take the pg_pins from the LEF.
 * Corners: tt 1.80 V 25 C (`tt` models), ss 1.60 V 100 C (`ss` models, `.temp 100`).
 * Conventions as the kit Liberty: delay 50%-50%, transition 20%-80% (slew derate 1), linear input
   ramps whose 20-80% time is the table slew, internal energy = supply energy of the event minus
-  C_load*VDD^2/2. Max time step 5 ps (against 2 ps: delays within 0.1%, transitions 0.5%, energies 0.6%; `STEP` in char.py). Every point
+  C_load*VDD^2/2. Max time step 5 ps (against 2 ps: delays within 0.1%, transitions 0.5%, energies 0.6%; `STEP` in char.py);
+  the CMMF setup and pulse-width searches 10 ps (`SEARCH_STEP`: against 5 ps every searched value of cmmf_sum
+  at tt and ss was identical, at half the time). Each ngspice runs one OpenMP thread (`.spiceinit` in its
+  work directory; ngspice's default of 2 threads oversubscribes `make -j` and cost ~40% more CPU). Every point
   checks that its output settled to within 5% of the rail (else the run fails).
 * Tables 5x5 for every cell (the issue's minimum; CI time): slews 0.01 0.05 0.2 0.6 1.5 ns; loads
   per cell (ctrl_drv_1 0.0005-0.07 pF, ctrl_drv_4 0.001-0.25 pF, ctrl_drv_16 0.004-1.0 pF,
