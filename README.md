@@ -27,6 +27,7 @@ make array-add16        # the 16-bit adder array: DRC, LVS, R+C, self-timed benc
 make compare-array      # our column of the compare table (runs array-add16)
 make compare-table      # = ixslice compare add16 (kit side), ~27 CPU-min
 make bench              # solver time per leaf -> reports/bench.md
+make views              # regenerate lef/ixslice.lef and lib/*.lib (make check compares fresh ones with them)
 ```
 
 ## Use
@@ -76,6 +77,9 @@ about 27 CPU-minutes (ngspice on the R+C netlist is most of it), so it is not pa
 | checks/ | Magic/KLayout/netgen/ngspice scripts and the check Makefile |
 | docs/ | frame.md (pitch, rails, wells, taps), per-leaf rationale |
 | compare/ | kit side of `ixslice compare`: extraction, adder bench, table |
+| views/ | LEF, Liberty (ngspice characterisation of the R+C netlists), the ORFS block and its checks (views/README.md) |
+| lef/, lib/ | committed LEF and Liberty (tt_025C_1v80, ss_100C_1v60); `make views` regenerates them |
+| tests/cases/ | test inputs we wrote (ixblk: the routed block with every row cell; add16: the compare Verilog) |
 | reports/ | benchmark and short reports |
 
 Generated layouts, GDS, extraction output and waveforms live under build/ (git-ignored).

@@ -155,21 +155,19 @@ Mixed standard-Vt cells (cmmf_sum, dly_trim: nfet_01v8 without LVTN) abut lvt ce
 over the nfet half, src/cells/row.cpp) in the block: Magic DRC, the KLayout deck on the merged
 GDS (including lvtn.*) and LVS all pass, so no frame change was needed.
 
-## Status (last run)
+## Status (last run, 2026-12-16, 8-core machine)
 
-* Block: 662 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
+* Block: 654 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
   each of ctrl_drv_16, cmmf_carry, cmmf_sum, maj3i, mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4,
-  pulsegen, enable), tap 27, endcap 32, fill_1 32, fill_2 553, kit 3. Die 3600 um^2, core
-  1881.8 um^2, cells without tap/endcap/fill 344.1 um^2. ORFS Verilog -> 6_final.gds 150 s wall
-  (558 CPU s). Magic DRC 0, KLayout feol+beol+offgrid 0, netgen LVS match.
-* Re-simulation tt (off-grid point, limit 10%): worst maj3i A->CON cell_fall -5.22%; the others
-  between -3.5% and +0.3%. Damaged Liberty (ctrl_drv_1 cell_rise halved): -50.9%, caught.
-* OpenSTA: tt Liberty no warning, paths through every cell.
-* Re-simulation ss: all 13 within 2.8% (cmmf_sum ss PS->S -0.17% at 6.9 ns).
-* OpenSTA: ss Liberty also no warning, paths through every cell.
-* **cmmf_sum at ss 1.6 V 100 C with the current sizing is very slow**: PS->S 4.3-5.5 ns at 2 fF,
-  min PS pulse 4.3-5.1 ns, every table point needed the 4x settle window (the 3 I / 2.5 I keeper
-  fight, the swing-margin re-sizing in progress). Its characterisation alone costs ~2100 CPU s.
+  pulsegen, enable), tap 27, endcap 32, fill_1 32, fill_2 545, kit 3. Die 3600 um^2, core
+  1881.8 um^2, our logic cells 364.1 um^2. ORFS Verilog -> 6_final.gds 71 s wall (91 CPU s).
+  Magic DRC 0, KLayout feol+beol+offgrid 0, netgen LVS match.
+* Re-simulation (off-grid point, limit 10%), 26 arcs (13 cells x tt/ss): worst maj3i A->CON
+  cell_fall tt -5.25%; all others within -3.4%..+0.5%. Damaged Liberty (ctrl_drv_1 cell_rise
+  halved): -50.9%, caught.
+* OpenSTA: tt and ss Liberty, no warning, paths through every cell.
+* All views steps (build/views/times): 30 CPU-min, most of it characterisation (one ngspice thread per job); cmmf_sum ss 440 s is
+  the longest job (its PS->S is 2.3-3.4 ns at ss 100 C 1.6 V, so its setup searches run long windows).
 
 ## Regenerating after a circuit change (e.g. cmmf_sum re-sized, dly_trim re-designed)
 
