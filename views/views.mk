@@ -122,7 +122,7 @@ views-lef-pins-dmg: $(VW_MAGS) $(VB)/lef/ixslice.lef
 	    --subject dmg --check lef-pins-dmg-raw > $(VB)/dmg/pin_shift_$(c).txt; then \
 	  echo "FAIL lef-pins-dmg $(c)_pin_shift: damage not caught" > $(VR)/lef-pins-dmg__$(c)_pin_shift.txt; \
 	else echo "PASS lef-pins-dmg $(c)_pin_shift" > $(VR)/lef-pins-dmg__$(c)_pin_shift.txt; fi; \
-	  head -2 $(VB)/dmg/pin_shift_$(c).txt; cat $(VR)/lef-pins-dmg__$(c)_pin_shift.txt;)
+	  sed -n "s/^FAIL [^:]*: /  lefcheck on the damaged copy: /p" $(VB)/dmg/pin_shift_$(c).txt | cut -c1-160; cat $(VR)/lef-pins-dmg__$(c)_pin_shift.txt;)
 	@if python3 $(VW)/lefcheck.py --lef $(VB)/lef/unclipped.lef --mag $(VW_MAG) --cells "$(VW_CELLS)" \
 	    --subject dmg --check lef-pins-dmg-raw > $(VB)/dmg/unclipped.txt; then \
 	  echo "FAIL lef-pins-dmg unclipped: li1 over own mcons not caught" > $(VR)/lef-pins-dmg__unclipped.txt; \
