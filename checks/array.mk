@@ -4,7 +4,8 @@
 #   build/array/<a>.sch.spice    hand-made top netlist (checks/array_netlist.py)
 # Enable columns (ARRAYS) and cmmf adders (ADD_ARRAYS) share drc-magic, drc-klayout, lvs, pex and
 # the damaged via; the columns add the skew bench, the adders the self-timed adder bench
-# (checks/sim/array_adder_bench.py: adder-tt, tt 1.8 V, ADD_VECTORS_<a>_<corner> vectors). `make array-add16`:
+# (checks/sim/array_adder_bench.py: adder-tt, tt 1.8 V 25 C, and adder-ss27, ss 1.6 V 27 C - the leaves'
+# own ss corner; ADD_VECTORS_<a>_<corner> vectors). `make array-add16`:
 # the 16-bit adder with the bench at tt and ss, results in build/corners/results.
 #   drc-magic, drc-klayout  Magic drc(full); kit deck on the GDS written without Magic's
 #                                hierarchical fix-ups (GDS_NOHIER: each cell as a GDS merge sees it)
@@ -30,6 +31,7 @@ ARR_ARGS_add16 := --bits 16 --slice cmmf --timing dly_trim
 # adder-bench vectors per corner: the 6 carry-chain vectors + random ones (energy). add16 at ss
 # (100 C) only 2: the timing leaves stall there (the chain never completes, docs/array.md)
 ADD_VECTORS_add4_tt := 8
+ADD_VECTORS_add4_ss27 := 8
 ADD_VECTORS_add16_tt := 14
 ADD_VECTORS_add16_ss := 2
 # damaged copy: the via1 where the carry leaves bit 1 (property ixslice_carry_via1 of the .mag)
@@ -37,7 +39,7 @@ ADD_CUT_add4 := 1
 arr_bits = $(word 2,$(ARR_ARGS_$(1)))
 arr_slice = $(word 4,$(ARR_ARGS_$(1)))
 ARR_CELLS_enable := tap enable ctrl_drv_16
-ARR_CELLS_cmmf := tap pulsegen enable dly_trim_1_2_4 cmmf_carry cmmf_sum
+ARR_CELLS_cmmf := tap pulsegen pulsegen_sum enable dly_trim_1_2_4 cmmf_carry cmmf_sum
 arr_leaves = $(patsubst %,$(MAG)/%.mag,$(ARR_CELLS_$(call arr_slice,$(1))))
 arr_sch = $(patsubst %,cells/%.sch.spice,$(filter-out tap,$(ARR_CELLS_$(call arr_slice,$(1)))))
 
@@ -95,9 +97,10 @@ $(2)/results/adder-$(c)__$(1).txt: $(2)/results/pex__$(1).txt checks/sim/array_a
 )
 endef
 add_checks = $(foreach c,drc-magic drc-klayout lvs pex $(foreach k,$(3),adder-$(k)),$(2)/results/$(c)__$(1).txt)
-$(foreach a,$(ADD_ARRAYS),$(eval $(call ADD_T,$(a),$(CHK_BUILD),tt)))
+ADD_CHECK_CORNERS := tt ss27
+$(foreach a,$(ADD_ARRAYS),$(eval $(call ADD_T,$(a),$(CHK_BUILD),$(ADD_CHECK_CORNERS))))
 $(eval $(call ADD_T,add16,$(ARR_CORNERS),tt ss))
-CHK_RESULTS += $(foreach a,$(ADD_ARRAYS),$(call add_checks,$(a),$(CHK_BUILD),tt))
+CHK_RESULTS += $(foreach a,$(ADD_ARRAYS),$(call add_checks,$(a),$(CHK_BUILD),$(ADD_CHECK_CORNERS)))
 
 # damaged copies of the arrays in `make check`
 define ARR_DMG_T

@@ -9,7 +9,7 @@ enable: ctrl_drv_16 A=EN X=ENi; per bit i an enable with EN=PC=ENi, ENO=ENO<i>.
 cmmf (self-timed adder, docs/array.md), per bit i with E0 = EN, E<N> = DONE, C0 = CI, C<N> = CO:
   pulsegen P EN=E<i> PC=PC<i>;  enable EN=E<i> PC=PC<i> ENO=ENO<i>;
   dly_trim_1_2_4 IN=ENO<i> OUT=E<i+1> T0..T2;  cmmf_carry A<i> B<i> C=C<i> EN=E<i> PC=PC<i> CO=C<i+1> CON=CON<i>;
-  cmmf_sum A<i> B<i> C=C<i> CON=CON<i> EN=E<i+1> PS=PS<i> S=S<i> SN=SN<i>;  pulsegen Q EN=E<i+1> PC=PS<i>.
+  cmmf_sum A<i> B<i> C=C<i> CON=CON<i> EN=E<i+1> PS=PS<i> S=S<i> SN=SN<i>;  pulsegen_sum Q EN=E<i+1> PC=PS<i>.
 Taps hold no devices; Magic's extraction leaves them out, so the netlist does too.
 VPB/VNB are the rails (the taps tie them)."""
 import argparse, sys
@@ -51,11 +51,11 @@ def cmmf(bits):
                                          "CO": c(i + 1), "CON": f"CON{i}", **power}),
             inst(f"s{i}", "cmmf_sum", {"A": f"A{i}", "B": f"B{i}", "C": c(i), "CON": f"CON{i}", "EN": e(i + 1),
                                        "PS": f"PS{i}", "S": f"S{i}", "SN": f"SN{i}", **power}),
-            inst(f"q{i}", "pulsegen", {"EN": e(i + 1), "PC": f"PS{i}", **power}),
+            inst(f"q{i}", "pulsegen_sum", {"EN": e(i + 1), "PC": f"PS{i}", **power}),
         ]
     pins = ["EN", "CI"] + [f"{x}{i}" for x in "AB" for i in range(bits)] + ["T0", "T1", "T2", "DONE", "CO"]
     pins += [f"S{i}" for i in range(bits)] + ["VPWR", "VGND"]
-    return pins, ["pulsegen", "enable", "dly_trim_1_2_4", "cmmf_carry", "cmmf_sum"], lines
+    return pins, ["pulsegen", "pulsegen_sum", "enable", "dly_trim_1_2_4", "cmmf_carry", "cmmf_sum"], lines
 
 
 def main():

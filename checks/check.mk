@@ -45,6 +45,8 @@ CHK_ROWS_w_kit    ?= tap ctrl_drv_1 sky130_fd_sc_hd__inv_1 cmmf_carry sky130_fd_
 
 export CHK_BUILD
 CHK_R := $(CHK_BUILD)/results
+# every rule may write its result and log at once, in any -j order
+$(shell mkdir -p $(CHK_R) $(CHK_BUILD)/logs)
 CHK_W := $(CHK_BUILD)/wrap
 CHK_G := $(CHK_BUILD)/gds
 CHK_D := $(CHK_BUILD)/dmg

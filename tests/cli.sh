@@ -27,6 +27,7 @@ expect_error small_pitch "below the 8-track" "$tool" leaf cmmf_carry --pitch 6 -
 expect_error wrong_name "must be named" "$tool" leaf tap -o "$tmp/out/other.mag"
 expect_error bad_option "takes no option" "$tool" leaf tap --drive 4 -o "$tmp/out/tap.mag"
 expect_error bad_drive "--drive must be" "$tool" leaf ctrl_drv --drive 3 -o "$tmp/out/ctrl_drv_3.mag"
+expect_error bad_pulse_use "--for must be carry or sum" "$tool" leaf pulsegen --for data -o "$tmp/out/pulsegen.mag"
 expect_error unsat "cmmf_carry at pitch 8: unsatisfiable" "$tool" leaf cmmf_carry --max-sites 6 -o "$tmp/out/cmmf_carry.mag"
 expect_error timeout "no solution within" "$tool" leaf cmmf_carry --timeout 1 -o "$tmp/out/cmmf_carry.mag"
 expect_error unknown_rule "no rule named" "$tool" leaf tap --drop-rule nosuch.1 -o "$tmp/out/tap.mag"

@@ -35,6 +35,7 @@ LOADS = {
     "cmmf_carry": [0.0005, 0.002, 0.006, 0.02, 0.06],
     "pulsegen": [0.0005, 0.002, 0.005, 0.012, 0.025],   # PC stays local (a few CMMF + enable)
 }
+LOADS["pulsegen_sum"] = LOADS["pulsegen"]                # PS: one cmmf_sum
 LOADS["cmmf_sum"] = LOADS["cmmf_carry"]
 for _c in ("maj3i", "mirror_co", "mf5_sum", "mirror_s", "dly_trim_1_2_4", "enable"):
     LOADS[_c] = LOCAL
@@ -69,7 +70,8 @@ COMB_FUNC = {"ctrl_drv_1": {"X": "A"}, "ctrl_drv_4": {"X": "A"}, "ctrl_drv_16": 
              "maj3i": {"CON": f"!({MAJ3})"}, "mirror_co": {"CO": MAJ3, "CON": f"!({MAJ3})"},
              "mf5_sum": {"S": MF5}, "mirror_s": {"S": MF5}, "dly_trim_1_2_4": {"OUT": "IN"}}
 COMB_OTHER_LOAD = 0.002           # pF on the outputs that are not swept (mirror_co)
-SEQ = ("pulsegen", "enable")
+SEQ = ("pulsegen", "pulsegen_sum", "enable")
+PULSE = ("pulsegen", "pulsegen_sum")   # same recipe; pulsegen_sum's pulse is ~4.5x longer
 # Self-timed latches: data inputs, evaluate pulse, outputs, the evaluate input values used for
 # the delay tables (the slowest flip: just enough pull-down current), and per data pin the
 # side values that make the latch function equal that pin (setup searches).
@@ -86,7 +88,8 @@ CMMF = {
 SETTLE_K = {"ctrl_drv_1": (0.6, 30.0), "ctrl_drv_4": (0.6, 10.0), "ctrl_drv_16": (0.6, 3.0),
             "cmmf_carry": (0.6, 40.0), "cmmf_sum": (2.5, 40.0), "maj3i": (0.6, 40.0),
             "mirror_co": (0.6, 40.0), "mf5_sum": (0.6, 40.0), "mirror_s": (0.6, 40.0),
-            "dly_trim_1_2_4": (0.8, 40.0), "pulsegen": (1.2, 20.0), "enable": (1.2, 40.0)}
+            "dly_trim_1_2_4": (0.8, 40.0), "pulsegen": (1.2, 20.0), "pulsegen_sum": (4.5, 20.0),
+            "enable": (1.2, 40.0)}
 SETTLE_CORNER = {"tt": 1.0, "ss": 1.7}
 SETTLE_RETRY = 4.0                # a point that did not settle runs once more with 4x the window
 # Max time step 5 ps for every run. Against 2 ps (mf5_sum ss, R+C netlist, points slew/load
@@ -362,7 +365,7 @@ def seq_deck(d, points):
     for tag, s, c in points:
         r = s * 1e-9 / 0.6
         st = settle(d, c)
-        if d.cell == "pulsegen":
+        if d.cell in PULSE:
             t1 = 0.1e-9
             t2 = t1 + r + st
             t3 = t2 + r + st
@@ -409,7 +412,7 @@ def seq_run(d, workdir, tag):
     seq_body(d)
     pts = [(f"g_{i}_{j}", s, c) for i, s in enumerate(SLEWS) for j, c in enumerate(LOADS[d.cell])]
     seq_deck(d, pts)
-    states = [("!EN", 0, 0), ("EN", v, 0)] if d.cell == "pulsegen" else [("!EN&!PC", 0, 0), ("!EN&PC", 0, v)]
+    states = [("!EN", 0, 0), ("EN", v, 0)] if d.cell in PULSE else [("!EN&!PC", 0, 0), ("!EN&PC", 0, v)]
     for n, (_, en, pc) in enumerate(states):
         d.ctrl += [f"alter @ven[pwl] = [ 0 {en} 1e-9 {en} ]"]
         if d.cell == "enable":
@@ -430,18 +433,18 @@ def seq_run(d, workdir, tag):
             row["d1"].append(d1 * 1e9); row["d2"].append(d2 * 1e9)
             row["t1"].append(t1 * 1e9); row["t2"].append(t2 * 1e9)
             cv2 = c * v * v
-            if d.cell == "pulsegen":      # the pulse window holds both PC edges: split its energy
+            if d.cell in PULSE:      # the pulse window holds both PC edges: split its energy
                 row["p1"].append((-e1 * v * 1e12 - cv2) / 2); row["p2"].append((-e1 * v * 1e12 - cv2) / 2)
             else:
                 row["p1"].append(-e1 * v * 1e12 - cv2 / 2); row["p2"].append(-e2 * v * 1e12 - cv2 / 2)
             caps.append(m[6:-1])
-            if d.cell == "pulsegen":
+            if d.cell in PULSE:
                 caps[-1] = caps[-1] + [-e2 * v * 1e12]
         for k in tabs:
             tabs[k].append(row[k])
     mean = [sum(x[k] for x in caps) / len(caps) for k in range(len(caps[0]))]
-    out = {"kind": d.cell, "slews": SLEWS, "loads": LOADS[d.cell], "tables": tabs}
-    if d.cell == "pulsegen":
+    out = {"kind": "pulsegen" if d.cell in PULSE else d.cell, "slews": SLEWS, "loads": LOADS[d.cell], "tables": tabs}
+    if d.cell in PULSE:
         out["pin_cap"] = {"EN": {"rise": -mean[0] / v * 1e12, "fall": mean[1] / v * 1e12}}
         out["en_fall_energy"] = mean[2]              # EN falls, PC stays low
     else:

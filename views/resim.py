@@ -26,6 +26,7 @@ ARCS = {
     "mirror_s": ("S", "A", "cell_fall", "A->S", 4),
     "dly_trim_1_2_4": ("OUT", "IN", "cell_rise", "IN->OUT", 3),
     "pulsegen": ("PC", "EN", "cell_rise", "EN->PC", 3),       # row: arc slew load d1 d2 ...
+    "pulsegen_sum": ("PC", "EN", "cell_fall", "EN->PC", 4),   # the end of its long pulse
     "enable": ("ENO", "PC", "cell_rise", "PC->ENO", 3),
 }
 

@@ -2,8 +2,8 @@
 //   tap P tap E tap D tap C tap S tap Q tap
 // P pulsegen (EN_i -> PC_i), E enable (EN_i, PC_i -> ENO_i), D dly_trim_1_2_4 (ENO_i -> EN_i+1,
 // the matched delay, trim bits T0..T2 on vertical met2 lines through every row), C cmmf_carry
-// (A_i, B_i, C_i, EN_i, PC_i -> CO = C_i+1, CON_i), S cmmf_sum (EN_i+1, PS_i -> S_i), Q pulsegen
-// (EN_i+1 -> PS_i): the sum is released and evaluates once its own bit's carry is complete, as the
+// (A_i, B_i, C_i, EN_i, PC_i -> CO = C_i+1, CON_i), S cmmf_sum (EN_i+1, PS_i -> S_i), Q pulsegen_sum
+// (EN_i+1 -> PS_i, a pulse ~4.5x the carry's: the sum's 3I/2.5I decision is slow at ss): the sum is released and evaluates once its own bit's carry is complete, as the
 // thesis' sum (initialised by the next stage's enable, PS_i from EN_i+1).
 // EN_0 = pin EN, C_0 = CI; EN_N = DONE (completion), C_N = CO. Pins A_i, B_i, S_i and those are
 // labels on the nets' trunks. Every net but T0..T2 is routed by route.cpp.
@@ -91,12 +91,13 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
         throw std::invalid_argument("slice cmmf needs --timing dly_trim (the matched delay between stages)");
     const LeafView tap = read_leaf("tap", s.leaf_dirs), pg = read_leaf("pulsegen", s.leaf_dirs),
                    en = read_leaf("enable", s.leaf_dirs), dly = read_leaf(kTrim, s.leaf_dirs),
-                   car = read_leaf("cmmf_carry", s.leaf_dirs), sum = read_leaf("cmmf_sum", s.leaf_dirs);
+                   car = read_leaf("cmmf_carry", s.leaf_dirs), sum = read_leaf("cmmf_sum", s.leaf_dirs),
+                   pgs = read_leaf("pulsegen_sum", s.leaf_dirs);
     const int H = f.height, line = rules::um(0.2);
 
     // Landings in leaf coordinates, the same in every row (odd rows mirror them); the carry's CO
     // starts a riser to the row above, so it has a second landing for odd rows.
-    const Landings l_pg = land_all(pg, {"EN", "PC"}, {}, t), l_en = land_all(en, {"EN", "PC", "ENO"}, {}, t);
+    const Landings l_pg = land_all(pg, {"EN", "PC"}, {}, t), l_pgs = land_all(pgs, {"EN", "PC"}, {}, t), l_en = land_all(en, {"EN", "PC", "ENO"}, {}, t);
     std::vector<std::string> dly_pins = kTrimBits;
     dly_pins.insert(dly_pins.end(), {"IN", "OUT"});
     const Landings l_dly = land_all(dly, dly_pins, {}, t);
@@ -108,7 +109,7 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
     enum { P = 1, E = 3, D = 5, C = 7, S = 9, Q = 11 };  // leaf index in the row
     std::vector<Slot> at;
     for (int r = 0; r < s.bits; ++r)
-        at = b.row({&tap, &pg, &tap, &en, &tap, &dly, &tap, &car, &tap, &sum, &tap, &pg, &tap},
+        at = b.row({&tap, &pg, &tap, &en, &tap, &dly, &tap, &car, &tap, &sum, &tap, &pgs, &tap},
                    {false, false, false, false, false, false, false, true, false, true, false, true, false});
     const int W = at.back().dx + tap.width;
 
@@ -148,14 +149,14 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
         term("ENO" + i, l_dly, "IN", r, D);
         term("EN" + next + "/row", l_dly, "OUT", r, D);
         term("EN" + next + "/row", l_sum, "EN", r, S);
-        term("EN" + next + "/row", l_pg, "EN", r, Q);
+        term("EN" + next + "/row", l_pgs, "EN", r, Q);
         if (r + 1 < s.bits) {
             const Slot& col = at[r % 2 ? E + 1 : D + 1];
             const Term riser{r, col.dx + col.w / 2, (r + 1) * H, {}};
             add("EN" + next + "/row", riser);
             add("EN" + next, {r + 1, riser.x, riser.y, {}});
         }
-        term("PS" + i, l_pg, "PC", r, Q);
+        term("PS" + i, l_pgs, "PC", r, Q);
         term("PS" + i, l_sum, "PS", r, S);
         for (const char* pin : {"A", "B", "C", "CON"}) {
             term(pin + i, l_car, pin, r, C);

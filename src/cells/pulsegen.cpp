@@ -5,6 +5,10 @@
 // when D7 does, so the pulse width is the delay of the chain D1..D7. EN falling
 // takes the NAND high at once: no pulse on the falling edge.
 // Width against the carry's evaluation time: checks/sim/pulse_bench.py.
+// --for sum (cell pulsegen_sum): the same chain at L 0.8 um, a pulse about 3x wider for the sum
+// half, whose 3I/2.5I decision is slow at ss (docs/array.md); EN falling still ends it at once.
+#include <stdexcept>
+
 #include "cells/circuit.hpp"
 #include "cells/leaf.hpp"
 
@@ -12,24 +16,41 @@ namespace cells {
 
 using rules::um;
 
-constexpr int kStages = 7;  // odd: D7 = !EN, delayed
+constexpr int kStages = 7;     // odd: D7 = !EN, delayed
+constexpr int kSumStages = 5;  // --for sum, each a 3-stack
 
 Recipe pulsegen_recipe() {
-    return {"pulsegen", "evaluate pulse PC from EN (width = 7 inverter delays)", {},
+    return {"pulsegen", "evaluate pulse PC from EN (width = 7 inverter delays)", {"--for carry|sum"},
             [](const LeafArgs& a, const rules::Frame& f, const rules::Table& t) {
-                Circuit c{"pulsegen", {}, {{"EN", geom::PortDir::input}, {"PC", geom::PortDir::output}}};
+                const auto it = a.opts.find("for");
+                const std::string use = it == a.opts.end() ? "carry" : it->second;
+                if (use != "carry" && use != "sum") throw std::invalid_argument("pulsegen: --for must be carry or sum");
+                const std::string name = use == "sum" ? "pulsegen_sum" : "pulsegen";
+                Circuit c{name, {}, {{"EN", geom::PortDir::input}, {"PC", geom::PortDir::output}}};
                 const int l15 = um(0.15), l28 = um(0.28);
+                // carry: seven inverters; sum: five inverters of three series devices each (the
+                // frame holds no gate longer than ~0.3 um; a 3-stack has ~9x the stage delay)
+                const int stages = use == "sum" ? kSumStages : kStages, stack = use == "sum" ? 3 : 1;
                 std::string in = "EN";
-                for (int i = 1; i <= kStages; ++i) {  // delay chain
+                for (int i = 1; i <= stages; ++i) {  // delay chain
                     const std::string k = std::to_string(i), out = "D" + k;
-                    c.devices.push_back({"MN" + k, Kind::nfet_lvt, in, kGnd, out, um(0.42), l28});
-                    c.devices.push_back({"MP" + k, Kind::pfet, in, kVdd, out, um(0.98), l28});
+                    std::string n = out, p = out;
+                    for (int j = 0; j < stack; ++j) {
+                        const std::string s = stack == 1 ? "" : "_" + std::to_string(j);
+                        const bool last = j + 1 == stack;
+                        const std::string n2 = last ? kGnd : "N" + k + "_" + std::to_string(j + 1);
+                        const std::string p2 = last ? kVdd : "P" + k + "_" + std::to_string(j + 1);
+                        c.devices.push_back({"MN" + k + s, Kind::nfet_lvt, in, n2, n, um(0.42), l28});
+                        c.devices.push_back({"MP" + k + s, Kind::pfet, in, p2, p, um(0.98), l28});
+                        n = n2, p = p2;
+                    }
                     in = out;
                 }
+                const std::string last = "D" + std::to_string(stages);
                 c.devices.push_back({"MNA1", Kind::nfet_lvt, "EN", "PCB", "M", um(0.65), l15});  // NAND(EN, D7)
-                c.devices.push_back({"MNA2", Kind::nfet_lvt, "D" + std::to_string(kStages), "M", kGnd, um(0.65), l15});
+                c.devices.push_back({"MNA2", Kind::nfet_lvt, last, "M", kGnd, um(0.65), l15});
                 c.devices.push_back({"MPA1", Kind::pfet, "EN", kVdd, "PCB", um(0.98), l15});
-                c.devices.push_back({"MPA2", Kind::pfet, "D" + std::to_string(kStages), kVdd, "PCB", um(0.98), l15});
+                c.devices.push_back({"MPA2", Kind::pfet, last, kVdd, "PCB", um(0.98), l15});
                 c.devices.push_back({"MNO", Kind::nfet_lvt, "PCB", kGnd, "PC", um(0.65), l15});  // output inverter
                 c.devices.push_back({"MPO", Kind::pfet, "PCB", kVdd, "PC", um(0.98), l15});
                 return solve_and_draw(c, a.solver, f, t);

@@ -35,8 +35,8 @@ its PC pin, so each enable passes EN on to its own ENO<i>. Bound and measurement
 reports/datasheet/encol.md.
 
 ### `cmmf`: the self-timed adder
-One bit per row, bit 0 at the bottom; 16 bits are 74.52 x 43.52 um (3243 um^2), a row is 74.52 um
-(162 sites) at the 2.72 um pitch. Leaves of row i, left to right (C, S and Q mirrored in x, so that
+One bit per row, bit 0 at the bottom; 16 bits are 94.76 x 43.52 um (4124 um^2), a row is 94.76 um
+(206 sites) at the 2.72 um pitch. Leaves of row i, left to right (C, S and Q mirrored in x, so that
 the carry's A/B/C pins face the sum's and the sum's PS faces Q's PC):
 
 | leaf | pins (nets) |
@@ -46,7 +46,7 @@ the carry's A/B/C pins face the sum's and the sum's PS faces Q's PC):
 | D `dly_trim_1_2_4` | IN = ENO_i, OUT = EN_i+1, T0..T2 (vertical met2 lines through all rows, pins at the bottom) |
 | C `cmmf_carry` | A_i, B_i, C = C_i, EN = EN_i, PC = PC_i, CO = C_i+1, CON = CON_i |
 | S `cmmf_sum` | A_i, B_i, C = C_i, CON = CON_i, EN = EN_i+1, PS = PS_i, S = S_i |
-| Q `pulsegen` | EN = EN_i+1, PC = PS_i |
+| Q `pulsegen_sum` | EN = EN_i+1, PC = PS_i |
 
 EN_0 = pin EN, C_0 = CI, EN_N = DONE, C_N = CO. The scheme is the thesis' asynchronous pipeline
 (sec. 4.5, fig. 4.5.1), kept simple:
@@ -57,8 +57,13 @@ EN_0 = pin EN, C_0 = CI, EN_N = DONE, C_N = CO. The scheme is the thesis' asynch
   margin to the replica's (14-23 % of the carry's EN -> CO at leaf level with 5 fF on CO; in the
   array CO also drives the next bit's carry and sum), trimmable after fabrication.
 * The sum of bit i is held in precharge by EN_i+1 and evaluated by a pulse PS_i from EN_i+1 (its own
-  pulsegen Q): by then its inputs A_i, B_i, C_i and CON_i are all valid (the thesis'
-  PS_i from EN_i+1). The carry chain completes when DONE
+  pulsegen_sum Q): by then its inputs A_i, B_i, C_i and CON_i are all valid (the thesis'
+  PS_i from EN_i+1). Q is `pulsegen --for sum`: five 3-stack inverters instead of seven single
+  ones, a pulse of 2.46 ns at tt 1.8 V and 3.75 ns at ss 1.6 V (27 and 100 C; extracted, 8 fF),
+  against the 0.54 / 0.81 ns of the carry's pulsegen: the sum's 3I/2.5I decision needs 0.85 ns at
+  ss 27 C and 2.3-3.0 ns at ss 100 C (its Liberty min_pulse_width), the carry's far less. The long
+  pulse costs no time on the carry chain (Q is off it) and ends at once when EN_i+1 falls; it
+  costs static current in the sums that do not flip (energy per add below). The carry chain completes when DONE
   (= EN_N) rises; S_N-1 follows one pulse later.
 * EN falling resets every stage in turn (each enable's ENO falls with its EN). The inputs must be
   stable from before EN rises until after S_N-1 is read.
@@ -79,12 +84,13 @@ from the leaves' .mag (pins, met1, mcon), tracks from the rule table. A re-solve
 (2026-12-16) does not: its PS pin column is crossed by met1 on every track and no via1 pad fits
 (the placer's pin access has to leave room there).
 
-Measured (extracted R+C, tt 25 C 1.8 V, 5 fF per output, trim code 0): add4 EN->CO 3.27 ns, EN->DONE
-3.66 ns, 4.94 pJ per add; add16 EN->CO 14.6 ns, EN->DONE 15.0 ns, 20.2 pJ per add (reports/compare.md,
-beside the kit's adder). Not working: at ss 100 C 1.6 V the chain stalls in bit 0 (the enable's
-replica never flips, as in reports/corners/timing.md at ss@125), and at ss 27 C 1.6 V (add4) the sums
-with only A at 1 stay 0 (likely the evaluate pulse, shorter than cmmf_sum needs at ss 1.6 V). Both
-are leaf limits; the bench shows them, `make check` runs tt only.
+Measured (extracted R+C, 5 fF per output, trim code 0), add4: tt 25 C 1.8 V EN->CO 3.61 ns, EN->DONE
+4.11 ns, EN->S3 4.67 ns, 7.09 pJ per add; ss 27 C 1.6 V EN->CO 6.00 ns, EN->DONE 6.79 ns, EN->S3
+7.82 ns, 5.86 pJ per add (both in `make check`). With the carry's pulsegen as Q (before
+pulsegen_sum) add4 failed at ss 27 C (sums with only A and CON at 1 stayed 0) and the tt bench
+had no margin. add16 (tt, with the old Q): EN->CO 14.6 ns, 20.2 pJ per add (reports/compare.md).
+Not working: at ss 100 C 1.6 V the carry chain stalls in bit 0 (the enable's replica never flips,
+as in reports/corners/timing.md at ss@125): a leaf limit of `enable`, shown by `make array-add16`.
 
 ## Checks (checks/array.mk)
 Magic drc(full); the kit KLayout deck on a GDS written with Magic's hierarchical fix-ups off
@@ -96,7 +102,7 @@ resistors x100 (skew bound fails). `make corners-skew` runs the same checks on 6
 For the adders (add4 in `make check`, add16 by `make array-add16`): the same DRC, LVS, flat R+C
 extraction, the self-timed bench (checks/sim/array_adder_bench.py: EN pulses over compare/adder_bench.py's
 vectors, every output checked against A+B+CI after evaluate and for reset; EN -> CO on the full-ripple
-vectors, EN -> DONE, energy per add) at tt 1.8 V (add16 also at the compare's ss, 100 C 1.6 V), and
+vectors, EN -> DONE, energy per add) at tt 1.8 V and ss 27 C 1.6 V (add16: tt and the compare's ss, 100 C 1.6 V), and
 one damaged copy: the via1 where the carry leaves bit 1 removed (the tool records it as the
 property ixslice_carry_via1), which LVS must fail, and whose extracted netlist must fail the adder
 bench (`dmg-adder-tt`, first two vectors: the carry ripples through bit 1 in the second).

@@ -15,8 +15,8 @@ against them. Committed outputs: `lef/ixslice.lef`, `lib/ixslice_tt_025C_1v80.li
 | `views-lef-pins` | `views/lefcheck.py`: every LEF pin RECT lies on drawn geometry of its layer in the .mag, every port label touches its pin (li1, or the met1 above it), a signal pin's li1 keeps ct.2 from the pin's own mcons, DIRECTION/USE match the port, SIZE = FIXED_BBOX |
 | `views-lef-pins-dmg` | one damaged LEF per logic cell (its first signal pin moved 1 um right, `views/damage.py`), and the unclipped LEF (`build/views/lef/unclipped.lef`): PASS when `lefcheck` fails on each |
 | `views-pin-access` | `views/pinaccess.py`: every li1-only signal pin has an mcon position whose met1 pad keeps m1.2 from all other met1 of the cell; damaged copy (OBS met1 over cmmf_carry A) must fail |
-| `views-sta` | OpenSTA reads each Liberty file alone (`views/sta.tcl`, netlist `views/sta_top.v` with every logic cell), PASS when there is no warning/error line and the reports show the paths a->u1->u2->u4/A (setup), pc->u3->u4/PC->CO->u5, PC->CON->u6, EN->CON (preset), pc->u3->u10 (dly_trim)->u11/PS->S (cmmf_sum), and paths through pulsegen, ctrl_drv_16, enable, maj3i, mf5_sum, mirror_co (CO and CON) and mirror_s |
-| `views-resim` | per logic cell (all 12) and corner, one arc (`ARCS` in `views/resim.py`) re-simulated on the extracted netlist at an off-grid point (slew sqrt(s3*s4), load (l3+l4)/2) and compared with the bilinear Liberty value; limit 10% |
+| `views-sta` | OpenSTA reads each Liberty file alone (`views/sta.tcl`, netlist `views/sta_top.v` with every logic cell), PASS when there is no warning/error line and the reports show the paths a->u1->u2->u4/A (setup), pc->u3->u4/PC->CO->u5, PC->CON->u6, EN->CON (preset), pc->u3->u10 (dly_trim)->u11/PS->S (cmmf_sum), and paths through pulsegen, pulsegen_sum, ctrl_drv_16, enable, maj3i, mf5_sum, mirror_co (CO and CON) and mirror_s |
+| `views-resim` | per logic cell (all 13) and corner, one arc (`ARCS` in `views/resim.py`) re-simulated on the extracted netlist at an off-grid point (slew sqrt(s3*s4), load (l3+l4)/2) and compared with the bilinear Liberty value; limit 10% |
 | `views-resim-dmg` | Liberty copy with ctrl_drv_1 A->X cell_rise halved: PASS when `resim` fails on it |
 | `views-block` | tests/cases/ixblk through ORFS sky130hd; prints instance counts and areas |
 | `views-block-drc-magic`, `views-block-drc-klayout`, `views-block-lvs` | final GDS: Magic drc(full) (sum of `drc listall why`), kit deck sky130A_mr.drc feol+beol+offgrid, netgen LVS of the extracted GDS against `write_verilog -include_pwr_gnd` + kit spice + cells/*.sch.spice |
@@ -73,7 +73,8 @@ take the pg_pins from the LEF.
   (tt 1.8 V, reports/datasheet/dly_trim_1_2_4.md); a design that uses another code must add
   that delay (or the recipe must be re-run with other side values in `COMB`). The recipe
   only names the ports, so a new dly_trim circuit only needs `make views` again.
-* pulsegen: EN rising -> PC pulse. One `combinational_rise` arc, `non_unate`: cell_rise =
+* pulsegen and pulsegen_sum (the same recipe; pulsegen_sum's pulse is ~4.5x longer, loads as pulsegen's,
+  settle window 4.5 ns x corner): EN rising -> PC pulse. One `combinational_rise` arc, `non_unate`: cell_rise =
   EN rise -> PC rise, cell_fall = EN rise -> PC fall (the self-timed end of the pulse); the pulse
   energy (minus C*VDD^2) is split over both PC edges; an EN fall (no PC event) is EN pin power.
 * enable: PC -> ENO `combinational_rise` (EN high before, PC held high; the replica evaluation
@@ -135,7 +136,7 @@ Not expressible (the user must keep these by protocol):
 ## The block (tests/cases/ixblk)
 
 `ixblk.v` instantiates every logic row cell (ctrl_drv_1/4/16, cmmf_carry, cmmf_sum, maj3i,
-mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4, pulsegen, enable); ORFS places our `tap` and
+mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4, pulsegen, pulsegen_sum, enable); ORFS places our `tap` and
 `endcap` (TAPCELL_TCL -> `tapcell -tapcell_master tap -endcap_master endcap`, and
 TAP_CELL_NAME=tap on the command line) and our `fill_1`/`fill_2` (FILL_CELLS). Our cells are
 DONT_USE; `pre_floorplan.tcl` sets dont_touch on our instances (`ix_insts.tcl`; the flow's
@@ -157,17 +158,18 @@ GDS (including lvtn.*) and LVS all pass, so no frame change was needed.
 
 ## Status (last run, 2026-12-16, 8-core machine)
 
-* Block: 654 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
+* Block: 626 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
   each of ctrl_drv_16, cmmf_carry, cmmf_sum, maj3i, mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4,
-  pulsegen, enable), tap 27, endcap 32, fill_1 32, fill_2 545, kit 3. Die 3600 um^2, core
-  1881.8 um^2, our logic cells 364.1 um^2. ORFS Verilog -> 6_final.gds 71 s wall (91 CPU s).
+  pulsegen, pulsegen_sum, enable), tap 27, endcap 32, fill_1 26, fill_2 522, kit 3. Die 3600 um^2,
+  core 1881.8 um^2, our logic cells 429.2 um^2. ORFS Verilog -> 6_final.gds 118 s wall (122 CPU s).
   Magic DRC 0, KLayout feol+beol+offgrid 0, netgen LVS match.
-* Re-simulation (off-grid point, limit 10%), 26 arcs (13 cells x tt/ss): worst maj3i A->CON
+* Re-simulation (off-grid point, limit 10%), 26 arcs (13 logic cells x tt/ss): worst maj3i A->CON
   cell_fall tt -5.25%; all others within -3.4%..+0.5%. Damaged Liberty (ctrl_drv_1 cell_rise
   halved): -50.9%, caught.
 * OpenSTA: tt and ss Liberty, no warning, paths through every cell.
-* All views steps (build/views/times): 30 CPU-min, most of it characterisation (one ngspice thread per job); cmmf_sum ss 440 s is
-  the longest job (its PS->S is 2.3-3.4 ns at ss 100 C 1.6 V, so its setup searches run long windows).
+* All views steps (build/views/times): 36 CPU-min, most of it characterisation (one ngspice thread
+  per job); cmmf_sum ss 445 s is the longest job (its PS->S is 2.3-3.4 ns at ss 100 C 1.6 V, so its
+  setup searches run long windows).
 
 ## Regenerating after a circuit change (e.g. cmmf_sum re-sized, dly_trim re-designed)
 
