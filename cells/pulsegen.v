@@ -3,7 +3,7 @@
 // checked by checks/sim/pulse_bench.py). EN falling gives no pulse. Power ports are inout.
 `timescale 1ps/1ps
 module pulsegen (input EN, output reg PC, inout VPWR, inout VGND, inout VPB, inout VNB);
-  localparam PW = 500;
+  localparam PW = 800;
   initial PC = 1'b0;
   always @(posedge EN) begin
     PC = 1'b1;

@@ -11,7 +11,8 @@ from random.Random(2026)), the first K of them (default all 38). Each vector is 
   0.2 ns  A, B, CI switch (ideal sources, 100 ps edges), EN low (every stage precharged);
   0.6 ns  EN rises (100 ps): stage 0 evaluates, each stage enables the next (docs/array.md);
   T_eval  EN falls: the stages reset one after the other; the period ends T_reset later.
-T_eval = 1 ns + n x 1.25 ns (tt) / 2 ns (ss, ss27), T_reset = 1 ns + n x 0.5 ns (tt) / 1 ns (ss, ss27).
+T_eval = 1 ns + n x 1.25 ns (tt) / 2 ns (ss27) / 2.5 ns + 3 ns (ss, 100 C: the chain takes ~1.95 ns per bit
+and the last sum ~2.5 ns after DONE), T_reset = 1 ns + n x 0.5 ns (tt) / 1 ns (ss, ss27).
 At tt the chain takes about 1.0 ns per bit (add4: DONE 4.0 ns after EN; add16: CO 14.6 ns) and S<n-1>
 follows DONE by about 0.45 ns: 1.25 ns per bit keeps ~20 % margin (1 ns per bit had none for add4).
 T0..T2 = the trim code (default 0). 5 fF on every output (S<i>, CO, DONE).
@@ -36,7 +37,9 @@ CORNERS = {**KIT_CORNERS, "ss27": {"lib": "ss", "vdd": 1.6, "temp": 27.0, "name"
 from adder_bench import vectors, input_sources, energies, finish, SEED
 
 EDGE_PS, T_IN_PS, T_EN_PS, CLOAD = 100, 200, 600, 5e-15
-PER_BIT_PS = {"tt": (1250, 500), "ss": (2000, 1000), "ss27": (2000, 1000)}  # evaluate, reset per bit
+PER_BIT_PS = {"tt": (1250, 500), "ss": (2500, 1000), "ss27": (2000, 1000)}  # evaluate, reset per bit
+# before EN falls: 1 ns + the chain + the last sum after DONE (ss 100 C: cmmf_sum PS->S up to 3.4 ns)
+TAIL_PS = {"tt": 0, "ss": 3000, "ss27": 0}
 
 
 def main():
@@ -55,7 +58,7 @@ def main():
     vdd = c["vdd"]
     vecs = vectors(n)[: a.vectors or None]
     ev, rs = PER_BIT_PS[a.corner]
-    t_eval, t_reset = 1000 + n * ev, 1000 + n * rs
+    t_eval, t_reset = 1000 + n * ev + TAIL_PS[a.corner], 1000 + n * rs
     T = t_eval + t_reset
     sub, subs, _ = tb.read_spice(a.netlist)
     name, plist = next(v for v in subs.values() if "DONE" in v[1])

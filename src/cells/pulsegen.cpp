@@ -1,8 +1,10 @@
 // pulsegen: the evaluate pulse PC of a current-mode carry half, derived from the
-// stage enable EN. PC = EN AND NOT(EN delayed): EN -> seven inverters (D1..D7,
-// long-L, so D7 = !EN about seven slow inverter delays later) -> NAND(EN, D7) = PCB
+// stage enable EN. PC = EN AND NOT(EN delayed): EN -> eleven inverters (D1..D11,
+// long-L, so D11 = !EN about eleven slow inverter delays later) -> NAND(EN, D11) = PCB
 // -> inverter -> PC. PC rises one NAND + inverter delay after EN rises and falls
-// when D7 does, so the pulse width is the delay of the chain D1..D7. EN falling
+// when D11 does, so the pulse width is the delay of the chain D1..D11. Eleven, not
+// seven: at ss 100 C 1.6 V the enable's replica (slower than the carry on purpose)
+// did not flip within a seven-stage pulse (docs/array.md). EN falling
 // takes the NAND high at once: no pulse on the falling edge.
 // Width against the carry's evaluation time: checks/sim/pulse_bench.py.
 // --for sum (cell pulsegen_sum): the same chain at L 0.8 um, a pulse about 3x wider for the sum
@@ -16,11 +18,11 @@ namespace cells {
 
 using rules::um;
 
-constexpr int kStages = 7;     // odd: D7 = !EN, delayed
+constexpr int kStages = 11;    // odd: D11 = !EN, delayed
 constexpr int kSumStages = 5;  // --for sum, each a 3-stack
 
 Recipe pulsegen_recipe() {
-    return {"pulsegen", "evaluate pulse PC from EN (width = 7 inverter delays)", {"--for carry|sum"},
+    return {"pulsegen", "evaluate pulse PC from EN (width = 11 inverter delays)", {"--for carry|sum"},
             [](const LeafArgs& a, const rules::Frame& f, const rules::Table& t) {
                 const auto it = a.opts.find("for");
                 const std::string use = it == a.opts.end() ? "carry" : it->second;
@@ -28,7 +30,7 @@ Recipe pulsegen_recipe() {
                 const std::string name = use == "sum" ? "pulsegen_sum" : "pulsegen";
                 Circuit c{name, {}, {{"EN", geom::PortDir::input}, {"PC", geom::PortDir::output}}};
                 const int l15 = um(0.15), l28 = um(0.28);
-                // carry: seven inverters; sum: five inverters of three series devices each (the
+                // carry: eleven inverters; sum: five inverters of three series devices each (the
                 // frame holds no gate longer than ~0.3 um; a 3-stack has ~9x the stage delay)
                 const int stages = use == "sum" ? kSumStages : kStages, stack = use == "sum" ? 3 : 1;
                 std::string in = "EN";
@@ -40,14 +42,17 @@ Recipe pulsegen_recipe() {
                         const bool last = j + 1 == stack;
                         const std::string n2 = last ? kGnd : "N" + k + "_" + std::to_string(j + 1);
                         const std::string p2 = last ? kVdd : "P" + k + "_" + std::to_string(j + 1);
-                        c.devices.push_back({"MN" + k + s, Kind::nfet_lvt, in, n2, n, um(0.42), l28});
-                        c.devices.push_back({"MP" + k + s, Kind::pfet, in, p2, p, um(0.98), l28});
+                        // the carry's first stage at L 0.15: a lighter EN pin, and a pulse that stays
+                        // under 4x the carry's evaluation at tt 1.2 V (pulse_bench)
+                        const int l = use == "carry" && i == 1 ? l15 : l28;
+                        c.devices.push_back({"MN" + k + s, Kind::nfet_lvt, in, n2, n, um(0.42), l});
+                        c.devices.push_back({"MP" + k + s, Kind::pfet, in, p2, p, um(0.98), l});
                         n = n2, p = p2;
                     }
                     in = out;
                 }
                 const std::string last = "D" + std::to_string(stages);
-                c.devices.push_back({"MNA1", Kind::nfet_lvt, "EN", "PCB", "M", um(0.65), l15});  // NAND(EN, D7)
+                c.devices.push_back({"MNA1", Kind::nfet_lvt, "EN", "PCB", "M", um(0.65), l15});  // NAND(EN, last)
                 c.devices.push_back({"MNA2", Kind::nfet_lvt, last, "M", kGnd, um(0.65), l15});
                 c.devices.push_back({"MPA1", Kind::pfet, "EN", kVdd, "PCB", um(0.98), l15});
                 c.devices.push_back({"MPA2", Kind::pfet, last, kVdd, "PCB", um(0.98), l15});

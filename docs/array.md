@@ -58,9 +58,9 @@ EN_0 = pin EN, C_0 = CI, EN_N = DONE, C_N = CO. The scheme is the thesis' asynch
   array CO also drives the next bit's carry and sum), trimmable after fabrication.
 * The sum of bit i is held in precharge by EN_i+1 and evaluated by a pulse PS_i from EN_i+1 (its own
   pulsegen_sum Q): by then its inputs A_i, B_i, C_i and CON_i are all valid (the thesis'
-  PS_i from EN_i+1). Q is `pulsegen --for sum`: five 3-stack inverters instead of seven single
+  PS_i from EN_i+1). Q is `pulsegen --for sum`: five 3-stack inverters instead of eleven single
   ones, a pulse of 2.46 ns at tt 1.8 V and 3.75 ns at ss 1.6 V (27 and 100 C; extracted, 8 fF),
-  against the 0.54 / 0.81 ns of the carry's pulsegen: the sum's 3I/2.5I decision needs 0.85 ns at
+  against the carry's pulsegen (0.88 / 1.06 / 1.34 ns at tt 1.8, ss 1.8, ss 100 C 1.6 V): the sum's 3I/2.5I decision needs 0.85 ns at
   ss 27 C and 2.3-3.0 ns at ss 100 C (its Liberty min_pulse_width), the carry's far less. The long
   pulse costs no time on the carry chain (Q is off it) and ends at once when EN_i+1 falls; it
   costs static current in the sums that do not flip (energy per add below). The carry chain completes when DONE
@@ -84,13 +84,21 @@ from the leaves' .mag (pins, met1, mcon), tracks from the rule table. A re-solve
 (2026-12-16) does not: its PS pin column is crossed by met1 on every track and no via1 pad fits
 (the placer's pin access has to leave room there).
 
-Measured (extracted R+C, 5 fF per output, trim code 0), add4: tt 25 C 1.8 V EN->CO 3.61 ns, EN->DONE
-4.11 ns, EN->S3 4.67 ns, 7.09 pJ per add; ss 27 C 1.6 V EN->CO 6.00 ns, EN->DONE 6.79 ns, EN->S3
-7.82 ns, 5.86 pJ per add (both in `make check`). With the carry's pulsegen as Q (before
-pulsegen_sum) add4 failed at ss 27 C (sums with only A and CON at 1 stayed 0) and the tt bench
-had no margin. add16 (tt, with the old Q): EN->CO 14.6 ns, 20.2 pJ per add (reports/compare.md).
-Not working: at ss 100 C 1.6 V the carry chain stalls in bit 0 (the enable's replica never flips,
-as in reports/corners/timing.md at ss@125): a leaf limit of `enable`, shown by `make array-add16`.
+Measured (extracted R+C, 5 fF per output, trim code 0), add4:
+
+| corner | EN->CO | EN->DONE | EN->S3 | energy per add | in `make check` |
+|---|---|---|---|---|---|
+| tt 25 C 1.8 V | 3.64 ns | 4.14 ns | 4.71 ns | 7.48 pJ | yes |
+| ss 27 C 1.6 V | 6.07 ns | 6.86 ns | 7.90 ns | 6.17 pJ | yes |
+| ss 100 C 1.6 V | 7.00 ns | 7.90 ns | 10.33 ns | 7.27 pJ | `make array-add16` (add16) |
+
+Two leaf changes made the ss corners work: Q became pulsegen_sum (with the carry's pulse the sums
+with only A and CON at 1 stayed 0 at ss 27 C), and the carry's pulsegen went from seven to eleven
+stages (at ss 100 C the enable's replica, slower than the carry on purpose, did not flip within
+the seven-stage pulse and the chain stalled in bit 0; checks/sim/pulse_bench.py at ss@100 1.6 V now
+passes: PC 1.34 ns, ENO 1.31 ns after EN). The tt bench had no margin at 1 ns per bit; it now
+allows 1.25 ns per bit (the chain takes ~1.0). add16 tt before these changes: EN->CO 14.6 ns,
+20.2 pJ per add (reports/compare.md, not re-run).
 
 ## Checks (checks/array.mk)
 Magic drc(full); the kit KLayout deck on a GDS written with Magic's hierarchical fix-ups off

@@ -158,16 +158,17 @@ GDS (including lvtn.*) and LVS all pass, so no frame change was needed.
 
 ## Status (last run, 2026-12-16, 8-core machine)
 
-* Block: 626 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
+* Block: 619 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
   each of ctrl_drv_16, cmmf_carry, cmmf_sum, maj3i, mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4,
-  pulsegen, pulsegen_sum, enable), tap 27, endcap 32, fill_1 26, fill_2 522, kit 3. Die 3600 um^2,
-  core 1881.8 um^2, our logic cells 429.2 um^2. ORFS Verilog -> 6_final.gds 118 s wall (122 CPU s).
+  pulsegen, pulsegen_sum, enable), tap 27, endcap 32, fill_1 26, fill_2 515, kit 3. Die 3600 um^2,
+  core 1881.8 um^2, our logic cells 446.7 um^2. ORFS Verilog -> 6_final.gds 118 s wall (122 CPU s) on
+  an idle machine, 183 s when it shared the cores with another `make check`.
   Magic DRC 0, KLayout feol+beol+offgrid 0, netgen LVS match.
 * Re-simulation (off-grid point, limit 10%), 26 arcs (13 logic cells x tt/ss): worst maj3i A->CON
   cell_fall tt -5.25%; all others within -3.4%..+0.5%. Damaged Liberty (ctrl_drv_1 cell_rise
   halved): -50.9%, caught.
 * OpenSTA: tt and ss Liberty, no warning, paths through every cell.
-* All views steps (build/views/times): 36 CPU-min, most of it characterisation (one ngspice thread
+* All views steps (build/views/times): 36 CPU-min on an idle machine (55 when sharing the cores), most of it characterisation (one ngspice thread
   per job); cmmf_sum ss 445 s is the longest job (its PS->S is 2.3-3.4 ns at ss 100 C 1.6 V, so its
   setup searches run long windows).
 
