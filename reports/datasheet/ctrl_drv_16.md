@@ -15,57 +15,57 @@ Bench (checks/sim/drive_bench.py): a column of R rows, each row 2.72 um of met2 
 effective capacitance). Bound: far-end 10-90 % transition <= 250 ps x ts (ts 1 at 1.8 V,
 3 at 1.2 V), half the evaluate pulse.
 
-* tt 1.8 V: EN pin C cmmf_carry 4.89 fF, cmmf_sum 5.37 fF, pulsegen 5.12 fF, enable 6.81 fF; row 22.7 fF with wire
-* tt 1.2 V: EN pin C cmmf_carry 4.52 fF, cmmf_sum 5.13 fF, pulsegen 4.63 fF, enable 6.36 fF; row 21.2 fF with wire
-* tt 1.8 V ctrl_drv_4 x 8 rows: far end rise 746 ps, fall 347 ps (10-90 %), delay 387 ps
-* tt 1.8 V ctrl_drv_4 x 16 rows: far end rise 1471 ps, fall 666 ps (10-90 %), delay 697 ps
-* tt 1.8 V ctrl_drv_4 x 64 rows: far end rise 5901 ps, fall 2679 ps (10-90 %), delay 2591 ps
-* tt 1.8 V ctrl_drv_16 x 8 rows: far end rise 240 ps, fall 143 ps (10-90 %), delay 170 ps
-* tt 1.8 V ctrl_drv_16 x 16 rows: far end rise 452 ps, fall 249 ps (10-90 %), delay 257 ps
-* tt 1.8 V ctrl_drv_16 x 64 rows: far end rise 1828 ps, fall 1001 ps (10-90 %), delay 816 ps
-* tt 1.2 V ctrl_drv_4 x 8 rows: far end rise 1457 ps, fall 520 ps (10-90 %), delay 837 ps
-* tt 1.2 V ctrl_drv_4 x 16 rows: far end rise 2865 ps, fall 975 ps (10-90 %), delay 1498 ps
-* tt 1.2 V ctrl_drv_4 x 64 rows: far end rise 11369 ps, fall 3820 ps (10-90 %), delay 5502 ps
-* tt 1.2 V ctrl_drv_16 x 8 rows: far end rise 438 ps, fall 218 ps (10-90 %), delay 358 ps
-* tt 1.2 V ctrl_drv_16 x 16 rows: far end rise 817 ps, fall 354 ps (10-90 %), delay 534 ps
-* tt 1.2 V ctrl_drv_16 x 64 rows: far end rise 3165 ps, fall 1257 ps (10-90 %), delay 1619 ps
-* ss 1.8 V: EN pin C cmmf_carry 4.79 fF, cmmf_sum 5.31 fF, pulsegen 5.05 fF, enable 6.67 fF; row 22.4 fF with wire
-* ss 1.2 V: EN pin C cmmf_carry 4.39 fF, cmmf_sum 5.04 fF, pulsegen 4.54 fF, enable 6.18 fF; row 20.7 fF with wire
-* ss 1.8 V ctrl_drv_4 x 8 rows: far end rise 820 ps, fall 391 ps (10-90 %), delay 439 ps
-* ss 1.8 V ctrl_drv_4 x 16 rows: far end rise 1615 ps, fall 750 ps (10-90 %), delay 786 ps
-* ss 1.8 V ctrl_drv_4 x 64 rows: far end rise 6458 ps, fall 3002 ps (10-90 %), delay 2901 ps
-* ss 1.8 V ctrl_drv_16 x 8 rows: far end rise 261 ps, fall 156 ps (10-90 %), delay 193 ps
-* ss 1.8 V ctrl_drv_16 x 16 rows: far end rise 490 ps, fall 271 ps (10-90 %), delay 289 ps
-* ss 1.8 V ctrl_drv_16 x 64 rows: far end rise 1958 ps, fall 1066 ps (10-90 %), delay 899 ps
-* ss 1.2 V ctrl_drv_4 x 8 rows: far end rise 1796 ps, fall 636 ps (10-90 %), delay 1064 ps
-* ss 1.2 V ctrl_drv_4 x 16 rows: far end rise 3526 ps, fall 1191 ps (10-90 %), delay 1909 ps
-* ss 1.2 V ctrl_drv_4 x 64 rows: far end rise 13957 ps, fall 4643 ps (10-90 %), delay 7006 ps
-* ss 1.2 V ctrl_drv_16 x 8 rows: far end rise 537 ps, fall 263 ps (10-90 %), delay 451 ps
-* ss 1.2 V ctrl_drv_16 x 16 rows: far end rise 995 ps, fall 421 ps (10-90 %), delay 673 ps
-* ss 1.2 V ctrl_drv_16 x 64 rows: far end rise 3808 ps, fall 1454 ps (10-90 %), delay 2030 ps
+* tt 1.8 V: EN pin C cmmf_carry 4.87 fF, cmmf_sum 3.94 fF, pulsegen 4.81 fF, enable 6.70 fF; row 20.9 fF with wire
+* tt 1.2 V: EN pin C cmmf_carry 4.50 fF, cmmf_sum 3.69 fF, pulsegen 4.57 fF, enable 6.26 fF; row 19.6 fF with wire
+* tt 1.8 V ctrl_drv_4 x 8 rows: far end rise 687 ps, fall 322 ps (10-90 %), delay 362 ps
+* tt 1.8 V ctrl_drv_4 x 16 rows: far end rise 1352 ps, fall 613 ps (10-90 %), delay 646 ps
+* tt 1.8 V ctrl_drv_4 x 64 rows: far end rise 5418 ps, fall 2460 ps (10-90 %), delay 2384 ps
+* tt 1.8 V ctrl_drv_16 x 8 rows: far end rise 222 ps, fall 137 ps (10-90 %), delay 157 ps
+* tt 1.8 V ctrl_drv_16 x 16 rows: far end rise 415 ps, fall 236 ps (10-90 %), delay 235 ps
+* tt 1.8 V ctrl_drv_16 x 64 rows: far end rise 1671 ps, fall 943 ps (10-90 %), delay 745 ps
+* tt 1.2 V ctrl_drv_4 x 8 rows: far end rise 1349 ps, fall 486 ps (10-90 %), delay 786 ps
+* tt 1.2 V ctrl_drv_4 x 16 rows: far end rise 2648 ps, fall 904 ps (10-90 %), delay 1396 ps
+* tt 1.2 V ctrl_drv_4 x 64 rows: far end rise 10498 ps, fall 3528 ps (10-90 %), delay 5092 ps
+* tt 1.2 V ctrl_drv_16 x 8 rows: far end rise 410 ps, fall 207 ps (10-90 %), delay 335 ps
+* tt 1.2 V ctrl_drv_16 x 16 rows: far end rise 759 ps, fall 334 ps (10-90 %), delay 496 ps
+* tt 1.2 V ctrl_drv_16 x 64 rows: far end rise 2916 ps, fall 1180 ps (10-90 %), delay 1491 ps
+* ss 1.8 V: EN pin C cmmf_carry 4.77 fF, cmmf_sum 3.87 fF, pulsegen 4.72 fF, enable 6.56 fF; row 20.5 fF with wire
+* ss 1.2 V: EN pin C cmmf_carry 4.37 fF, cmmf_sum 3.60 fF, pulsegen 4.46 fF, enable 6.07 fF; row 19.0 fF with wire
+* ss 1.8 V ctrl_drv_4 x 8 rows: far end rise 753 ps, fall 362 ps (10-90 %), delay 409 ps
+* ss 1.8 V ctrl_drv_4 x 16 rows: far end rise 1481 ps, fall 689 ps (10-90 %), delay 727 ps
+* ss 1.8 V ctrl_drv_4 x 64 rows: far end rise 5915 ps, fall 2750 ps (10-90 %), delay 2664 ps
+* ss 1.8 V ctrl_drv_16 x 8 rows: far end rise 240 ps, fall 148 ps (10-90 %), delay 178 ps
+* ss 1.8 V ctrl_drv_16 x 16 rows: far end rise 449 ps, fall 255 ps (10-90 %), delay 265 ps
+* ss 1.8 V ctrl_drv_16 x 64 rows: far end rise 1786 ps, fall 999 ps (10-90 %), delay 819 ps
+* ss 1.2 V ctrl_drv_4 x 8 rows: far end rise 1658 ps, fall 592 ps (10-90 %), delay 997 ps
+* ss 1.2 V ctrl_drv_4 x 16 rows: far end rise 3250 ps, fall 1102 ps (10-90 %), delay 1774 ps
+* ss 1.2 V ctrl_drv_4 x 64 rows: far end rise 12848 ps, fall 4276 ps (10-90 %), delay 6464 ps
+* ss 1.2 V ctrl_drv_16 x 8 rows: far end rise 503 ps, fall 249 ps (10-90 %), delay 421 ps
+* ss 1.2 V ctrl_drv_16 x 16 rows: far end rise 923 ps, fall 396 ps (10-90 %), delay 623 ps
+* ss 1.2 V ctrl_drv_16 x 64 rows: far end rise 3501 ps, fall 1356 ps (10-90 %), delay 1865 ps
 
 Checks:
-    FAIL drive ctrl_drv_4 8 tt 1.8: far-end transition rise 746 fall 347 ps > 250 ps
-    FAIL drive ctrl_drv_4 16 tt 1.8: far-end transition rise 1471 fall 666 ps > 250 ps
-    FAIL drive ctrl_drv_4 64 tt 1.8: far-end transition rise 5901 fall 2679 ps > 250 ps
+    FAIL drive ctrl_drv_4 8 tt 1.8: far-end transition rise 687 fall 322 ps > 250 ps
+    FAIL drive ctrl_drv_4 16 tt 1.8: far-end transition rise 1352 fall 613 ps > 250 ps
+    FAIL drive ctrl_drv_4 64 tt 1.8: far-end transition rise 5418 fall 2460 ps > 250 ps
     PASS drive ctrl_drv_16 8 tt 1.8
-    FAIL drive ctrl_drv_16 16 tt 1.8: far-end transition rise 452 fall 249 ps > 250 ps
-    FAIL drive ctrl_drv_16 64 tt 1.8: far-end transition rise 1828 fall 1001 ps > 250 ps
-    FAIL drive ctrl_drv_4 8 tt 1.2: far-end transition rise 1457 fall 520 ps > 750 ps
-    FAIL drive ctrl_drv_4 16 tt 1.2: far-end transition rise 2865 fall 975 ps > 750 ps
-    FAIL drive ctrl_drv_4 64 tt 1.2: far-end transition rise 11369 fall 3820 ps > 750 ps
+    FAIL drive ctrl_drv_16 16 tt 1.8: far-end transition rise 415 fall 236 ps > 250 ps
+    FAIL drive ctrl_drv_16 64 tt 1.8: far-end transition rise 1671 fall 943 ps > 250 ps
+    FAIL drive ctrl_drv_4 8 tt 1.2: far-end transition rise 1349 fall 486 ps > 750 ps
+    FAIL drive ctrl_drv_4 16 tt 1.2: far-end transition rise 2648 fall 904 ps > 750 ps
+    FAIL drive ctrl_drv_4 64 tt 1.2: far-end transition rise 10498 fall 3528 ps > 750 ps
     PASS drive ctrl_drv_16 8 tt 1.2
-    FAIL drive ctrl_drv_16 16 tt 1.2: far-end transition rise 817 fall 354 ps > 750 ps
-    FAIL drive ctrl_drv_16 64 tt 1.2: far-end transition rise 3165 fall 1257 ps > 750 ps
-    FAIL drive ctrl_drv_4 8 ss 1.8: far-end transition rise 820 fall 391 ps > 250 ps
-    FAIL drive ctrl_drv_4 16 ss 1.8: far-end transition rise 1615 fall 750 ps > 250 ps
-    FAIL drive ctrl_drv_4 64 ss 1.8: far-end transition rise 6458 fall 3002 ps > 250 ps
-    FAIL drive ctrl_drv_16 8 ss 1.8: far-end transition rise 261 fall 156 ps > 250 ps
-    FAIL drive ctrl_drv_16 16 ss 1.8: far-end transition rise 490 fall 271 ps > 250 ps
-    FAIL drive ctrl_drv_16 64 ss 1.8: far-end transition rise 1958 fall 1066 ps > 250 ps
-    FAIL drive ctrl_drv_4 8 ss 1.2: far-end transition rise 1796 fall 636 ps > 750 ps
-    FAIL drive ctrl_drv_4 16 ss 1.2: far-end transition rise 3526 fall 1191 ps > 750 ps
-    FAIL drive ctrl_drv_4 64 ss 1.2: far-end transition rise 13957 fall 4643 ps > 750 ps
+    FAIL drive ctrl_drv_16 16 tt 1.2: far-end transition rise 759 fall 334 ps > 750 ps
+    FAIL drive ctrl_drv_16 64 tt 1.2: far-end transition rise 2916 fall 1180 ps > 750 ps
+    FAIL drive ctrl_drv_4 8 ss 1.8: far-end transition rise 753 fall 362 ps > 250 ps
+    FAIL drive ctrl_drv_4 16 ss 1.8: far-end transition rise 1481 fall 689 ps > 250 ps
+    FAIL drive ctrl_drv_4 64 ss 1.8: far-end transition rise 5915 fall 2750 ps > 250 ps
+    PASS drive ctrl_drv_16 8 ss 1.8
+    FAIL drive ctrl_drv_16 16 ss 1.8: far-end transition rise 449 fall 255 ps > 250 ps
+    FAIL drive ctrl_drv_16 64 ss 1.8: far-end transition rise 1786 fall 999 ps > 250 ps
+    FAIL drive ctrl_drv_4 8 ss 1.2: far-end transition rise 1658 fall 592 ps > 750 ps
+    FAIL drive ctrl_drv_4 16 ss 1.2: far-end transition rise 3250 fall 1102 ps > 750 ps
+    FAIL drive ctrl_drv_4 64 ss 1.2: far-end transition rise 12848 fall 4276 ps > 750 ps
     PASS drive ctrl_drv_16 8 ss 1.2
-    FAIL drive ctrl_drv_16 16 ss 1.2: far-end transition rise 995 fall 421 ps > 750 ps
-    FAIL drive ctrl_drv_16 64 ss 1.2: far-end transition rise 3808 fall 1454 ps > 750 ps
+    FAIL drive ctrl_drv_16 16 ss 1.2: far-end transition rise 923 fall 396 ps > 750 ps
+    FAIL drive ctrl_drv_16 64 ss 1.2: far-end transition rise 3501 fall 1356 ps > 750 ps

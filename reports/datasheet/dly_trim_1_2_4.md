@@ -14,7 +14,7 @@ ratio tracks across corners; INV2's nfet sets the remaining rise/fall offset
 
 | cell | size |
 |---|---|
-| dly_trim_1_2_4 | 16.10 x 2.72 um (35 sites, 43.8 um^2) |
+| dly_trim_1_2_4 | 16.56 x 2.72 um (36 sites, 45.0 um^2) |
 | sky130_fd_sc_hd__dlygate4sd3_1 | 3.68 x 2.72 um (8 sites, 10.0 um^2) |
 
 Bench (checks/sim/trim_bench.py): IN ideal ramp 100 ps (1.8 V) / 200 ps (1.2 V), OUT load 5 fF,
@@ -22,51 +22,51 @@ delays at VDD/2. Bound on |rise - fall| fixed before measuring: 3 % of the mean 
 
 | corner | VDD | code | t_rise ps | t_fall ps | mean ps | step ps | rise-fall ps |
 |---|---|---|---|---|---|---|---|
-| tt | 1.8 | 0 | 111.8 | 110.8 | 111.3 |  | +1.0 |
-| tt | 1.8 | 1 | 116.2 | 115.5 | 115.9 | 4.6 | +0.7 |
-| tt | 1.8 | 2 | 119.5 | 119.1 | 119.3 | 3.4 | +0.4 |
-| tt | 1.8 | 3 | 123.7 | 123.7 | 123.7 | 4.4 | -0.0 |
-| tt | 1.8 | 4 | 127.7 | 127.9 | 127.8 | 4.1 | -0.2 |
-| tt | 1.8 | 5 | 131.6 | 132.4 | 132.0 | 4.2 | -0.8 |
-| tt | 1.8 | 6 | 134.8 | 136.1 | 135.4 | 3.5 | -1.4 |
-| tt | 1.8 | 7 | 138.4 | 140.5 | 139.5 | 4.1 | -2.1 |
+| tt | 1.8 | 0 | 112.8 | 110.8 | 111.8 |  | +2.0 |
+| tt | 1.8 | 1 | 117.2 | 115.6 | 116.4 | 4.6 | +1.7 |
+| tt | 1.8 | 2 | 121.0 | 120.0 | 120.5 | 4.1 | +1.0 |
+| tt | 1.8 | 3 | 125.2 | 124.7 | 124.9 | 4.4 | +0.5 |
+| tt | 1.8 | 4 | 128.2 | 127.2 | 127.7 | 2.8 | +1.0 |
+| tt | 1.8 | 5 | 132.2 | 131.9 | 132.0 | 4.3 | +0.3 |
+| tt | 1.8 | 6 | 135.6 | 136.3 | 136.0 | 3.9 | -0.7 |
+| tt | 1.8 | 7 | 139.4 | 140.9 | 140.1 | 4.2 | -1.4 |
 | tt | 1.8 | dlygate4sd3_1 | 419.5 | 426.1 | 422.8 | | -6.6 |
 |  |  |  |  |  |  |  |  |
-| tt | 1.2 | 0 | 280.4 | 280.7 | 280.5 |  | -0.3 |
-| tt | 1.2 | 1 | 287.6 | 288.6 | 288.1 | 7.6 | -1.1 |
-| tt | 1.2 | 2 | 294.1 | 295.1 | 294.6 | 6.5 | -1.0 |
-| tt | 1.2 | 3 | 301.0 | 302.9 | 302.0 | 7.3 | -1.9 |
-| tt | 1.2 | 4 | 309.0 | 310.2 | 309.6 | 7.6 | -1.1 |
-| tt | 1.2 | 5 | 315.5 | 317.7 | 316.6 | 7.0 | -2.2 |
-| tt | 1.2 | 6 | 321.6 | 324.3 | 323.0 | 6.4 | -2.6 |
-| tt | 1.2 | 7 | 327.9 | 331.7 | 329.8 | 6.9 | -3.8 |
+| tt | 1.2 | 0 | 281.3 | 279.0 | 280.1 |  | +2.3 |
+| tt | 1.2 | 1 | 288.5 | 286.8 | 287.7 | 7.5 | +1.7 |
+| tt | 1.2 | 2 | 294.5 | 294.9 | 294.7 | 7.1 | -0.4 |
+| tt | 1.2 | 3 | 301.4 | 302.6 | 302.0 | 7.3 | -1.2 |
+| tt | 1.2 | 4 | 309.6 | 307.4 | 308.5 | 6.5 | +2.1 |
+| tt | 1.2 | 5 | 316.2 | 315.1 | 315.7 | 7.1 | +1.1 |
+| tt | 1.2 | 6 | 321.6 | 323.0 | 322.3 | 6.6 | -1.5 |
+| tt | 1.2 | 7 | 328.0 | 330.5 | 329.3 | 7.0 | -2.6 |
 | tt | 1.2 | dlygate4sd3_1 | 1986.7 | 1921.6 | 1954.2 | | +65.1 |
 |  |  |  |  |  |  |  |  |
-| ss | 1.8 | 0 | 130.3 | 127.8 | 129.1 |  | +2.5 |
-| ss | 1.8 | 1 | 135.7 | 133.1 | 134.4 | 5.3 | +2.6 |
-| ss | 1.8 | 2 | 139.6 | 137.1 | 138.4 | 4.0 | +2.5 |
-| ss | 1.8 | 3 | 144.7 | 142.3 | 143.5 | 5.1 | +2.4 |
-| ss | 1.8 | 4 | 149.8 | 146.9 | 148.4 | 4.9 | +2.9 |
-| ss | 1.8 | 5 | 154.5 | 152.0 | 153.2 | 4.8 | +2.5 |
-| ss | 1.8 | 6 | 158.4 | 156.2 | 157.3 | 4.0 | +2.2 |
-| ss | 1.8 | 7 | 162.8 | 161.1 | 162.0 | 4.7 | +1.7 |
+| ss | 1.8 | 0 | 131.4 | 127.7 | 129.6 |  | +3.6 |
+| ss | 1.8 | 1 | 136.6 | 133.1 | 134.9 | 5.3 | +3.5 |
+| ss | 1.8 | 2 | 141.2 | 138.1 | 139.7 | 4.8 | +3.2 |
+| ss | 1.8 | 3 | 146.2 | 143.3 | 144.7 | 5.1 | +2.9 |
+| ss | 1.8 | 4 | 150.0 | 146.1 | 148.1 | 3.3 | +3.9 |
+| ss | 1.8 | 5 | 154.8 | 151.3 | 153.1 | 5.0 | +3.5 |
+| ss | 1.8 | 6 | 159.0 | 156.3 | 157.6 | 4.6 | +2.7 |
+| ss | 1.8 | 7 | 163.5 | 161.4 | 162.5 | 4.8 | +2.2 |
 | ss | 1.8 | dlygate4sd3_1 (binned ngspice lib) | 533.2 | 561.6 | 547.4 | | -28.3 |
 |  |  |  |  |  |  |  |  |
-| ss | 1.2 | 0 | 354.2 | 353.7 | 354.0 |  | +0.6 |
-| ss | 1.2 | 1 | 363.0 | 363.2 | 363.1 | 9.1 | -0.3 |
-| ss | 1.2 | 2 | 371.5 | 371.3 | 371.4 | 8.3 | +0.1 |
-| ss | 1.2 | 3 | 379.9 | 380.7 | 380.3 | 8.9 | -0.8 |
-| ss | 1.2 | 4 | 389.7 | 389.2 | 389.5 | 9.1 | +0.5 |
-| ss | 1.2 | 5 | 397.7 | 398.4 | 398.1 | 8.6 | -0.7 |
-| ss | 1.2 | 6 | 405.7 | 406.6 | 406.1 | 8.1 | -0.9 |
-| ss | 1.2 | 7 | 413.5 | 415.6 | 414.6 | 8.4 | -2.1 |
+| ss | 1.2 | 0 | 356.2 | 351.9 | 354.1 |  | +4.3 |
+| ss | 1.2 | 1 | 365.1 | 361.4 | 363.2 | 9.2 | +3.7 |
+| ss | 1.2 | 2 | 372.6 | 371.1 | 371.9 | 8.6 | +1.5 |
+| ss | 1.2 | 3 | 381.2 | 380.4 | 380.8 | 8.9 | +0.8 |
+| ss | 1.2 | 4 | 392.0 | 386.6 | 389.3 | 8.5 | +5.4 |
+| ss | 1.2 | 5 | 400.2 | 395.8 | 398.0 | 8.8 | +4.4 |
+| ss | 1.2 | 6 | 406.9 | 405.4 | 406.1 | 8.1 | +1.5 |
+| ss | 1.2 | 7 | 414.9 | 414.5 | 414.7 | 8.6 | +0.4 |
 | ss | 1.2 | dlygate4sd3_1 (binned ngspice lib) | 2943.2 | 3155.2 | 3049.2 | | -212.0 |
 
 Summary:
-* dly_trim_1_2_4 tt 1.8: delay 111.3 .. 139.5 ps, avg step 4.0 ps, min step 3.4 ps, worst |rise-fall| 2.1 ps (1.5 %, code 7); dlygate4sd3_1: rise 419.5 fall 426.1 ps, gap 6.6 ps (1.6 %)
-* dly_trim_1_2_4 tt 1.2: delay 280.5 .. 329.8 ps, avg step 7.0 ps, min step 6.4 ps, worst |rise-fall| 3.8 ps (1.1 %, code 7); dlygate4sd3_1: rise 1986.7 fall 1921.6 ps, gap 65.1 ps (3.3 %)
-* dly_trim_1_2_4 ss 1.8: delay 129.1 .. 162.0 ps, avg step 4.7 ps, min step 4.0 ps, worst |rise-fall| 2.5 ps (2.0 %, code 0); dlygate4sd3_1 (binned ngspice lib): rise 533.2 fall 561.6 ps, gap 28.3 ps (5.2 %)
-* dly_trim_1_2_4 ss 1.2: delay 354.0 .. 414.6 ps, avg step 8.7 ps, min step 8.1 ps, worst |rise-fall| 2.1 ps (0.5 %, code 7); dlygate4sd3_1 (binned ngspice lib): rise 2943.2 fall 3155.2 ps, gap 212.0 ps (7.0 %)
+* dly_trim_1_2_4 tt 1.8: delay 111.8 .. 140.1 ps, avg step 4.0 ps, min step 2.8 ps, worst |rise-fall| 2.0 ps (1.8 %, code 0); dlygate4sd3_1: rise 419.5 fall 426.1 ps, gap 6.6 ps (1.6 %)
+* dly_trim_1_2_4 tt 1.2: delay 280.1 .. 329.3 ps, avg step 7.0 ps, min step 6.5 ps, worst |rise-fall| 2.3 ps (0.8 %, code 0); dlygate4sd3_1: rise 1986.7 fall 1921.6 ps, gap 65.1 ps (3.3 %)
+* dly_trim_1_2_4 ss 1.8: delay 129.6 .. 162.5 ps, avg step 4.7 ps, min step 3.3 ps, worst |rise-fall| 3.6 ps (2.8 %, code 0); dlygate4sd3_1 (binned ngspice lib): rise 533.2 fall 561.6 ps, gap 28.3 ps (5.2 %)
+* dly_trim_1_2_4 ss 1.2: delay 354.1 .. 414.7 ps, avg step 8.7 ps, min step 8.1 ps, worst |rise-fall| 5.4 ps (1.4 %, code 4); dlygate4sd3_1 (binned ngspice lib): rise 2943.2 fall 3155.2 ps, gap 212.0 ps (7.0 %)
 
 Checks:
     PASS trim_monotonic dly_trim_1_2_4 tt 1.8
@@ -92,11 +92,11 @@ Bound (chosen with the check, after one balanced and one unbalanced solve; asser
 |li1(D1 pull-down) + li1(OUT pull-up) - li1(D1 pull-up) - li1(OUT pull-down)| <= 0.5 um for the
 balanced leaf; the leaf solved without `--balance` must exceed it (planted fault, PASS when caught).
 
-    dly_trim_1_2_4: 16.10 x 2.72 um (35 sites), 16 gate columns, 9 met1 nets, solved in 39.300 s (best width within the step budget) -> /tmp/ixtds_m4ho4vw6/plain/dly_trim_1_2_4.mag
-    wiring D1   li1 7.54 um (pull-down 2.10, pull-up 1.44), met1 12.24 um
-    wiring OUT  li1 3.02 um (pull-down 0.09, pull-up 2.94), met1 2.16 um
-    dly_trim_1_2_4: 16.10 x 2.72 um (35 sites), 16 gate columns, 9 met1 nets, solved in 52.280 s (best width within the step budget) -> /tmp/ixtds_m4ho4vw6/balance/dly_trim_1_2_4.mag
-    wiring D1   li1 4.96 um (pull-down 1.36, pull-up 2.92), met1 14.40 um
-    wiring OUT  li1 2.48 um (pull-down 0.28, pull-up 2.20), met1 0.72 um
+    dly_trim_1_2_4: 16.56 x 2.72 um (36 sites), 16 gate columns, 8 met1 nets, solved in 124.602 s (best width within the step budget) -> /tmp/ixtds_vqbaduf3/plain/dly_trim_1_2_4.mag
+    wiring D1   li1 7.54 um (pull-down 2.10, pull-up 1.44), met1 15.48 um
+    wiring OUT  li1 0.00 um (pull-down 0.00, pull-up 0.00), met1 0.00 um
+    dly_trim_1_2_4: 16.56 x 2.72 um (36 sites), 16 gate columns, 9 met1 nets, solved in 147.134 s (best width within the step budget) -> /tmp/ixtds_vqbaduf3/balance/dly_trim_1_2_4.mag
+    wiring D1   li1 4.96 um (pull-down 1.36, pull-up 2.92), met1 12.60 um
+    wiring OUT  li1 2.48 um (pull-down 0.28, pull-up 2.20), met1 2.16 um
 
 The wiring differs between the two solutions (above).

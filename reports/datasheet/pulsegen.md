@@ -7,16 +7,16 @@ one pulse per EN rising edge, none on the falling edge (src/cells/pulsegen.cpp).
 
 | cell | size |
 |---|---|
-| pulsegen | 11.04 x 2.72 um (24 sites, 30.0 um^2) |
+| pulsegen | 17.48 x 2.72 um (38 sites, 47.5 um^2) |
 
 Bench (checks/sim/pulse_bench.py): EN ideal ramp 50 ps x ts, PC drives two cmmf_carry
 copies (A=B=1 and A=1) and the enable cell. t_eval = the carry's EN -> CO time with an
 ideal, long PC; bound 1.25 t_eval <= width <= 4 t_eval. Times from EN 50 %.
 
-* tt 1.8 V: t_eval 262 ps, PC delay 124 ps, PC width 549/549 ps, C2 CO 90 % 513/513 ps, ENO 632/632 ps (times from EN 50 %, per cycle)
-* tt 1.2 V: t_eval 652 ps, PC delay 302 ps, PC width 1531/1532 ps, C2 CO 90 % 1241/1240 ps, ENO 1497/1497 ps (times from EN 50 %, per cycle)
-* ss 1.8 V: t_eval 410 ps, PC delay 146 ps, PC width 656/656 ps, C2 CO 90 % 704/704 ps, ENO 858/857 ps (times from EN 50 %, per cycle)
-* ss 1.2 V: t_eval 1267 ps, PC delay 392 ps, PC width 1960/1960 ps, C2 CO 90 % 1997/1996 ps, ENO 2269/2269 ps (times from EN 50 %, per cycle)
+* tt 1.8 V: t_eval 258 ps, PC delay 125 ps, PC width 884/884 ps, C2 CO 90 % 509/509 ps, ENO 624/624 ps (times from EN 50 %, per cycle)
+* tt 1.2 V: t_eval 642 ps, PC delay 302 ps, PC width 2538/2538 ps, C2 CO 90 % 1228/1228 ps, ENO 1478/1478 ps (times from EN 50 %, per cycle)
+* ss 1.8 V: t_eval 404 ps, PC delay 146 ps, PC width 1055/1055 ps, C2 CO 90 % 697/697 ps, ENO 852/852 ps (times from EN 50 %, per cycle)
+* ss 1.2 V: t_eval 1240 ps, PC delay 392 ps, PC width 3255/3255 ps, C2 CO 90 % 1968/1968 ps, ENO 2240/2240 ps (times from EN 50 %, per cycle)
 
 Checks:
     PASS pc_pulse pulsegen tt 1.8
