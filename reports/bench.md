@@ -40,3 +40,12 @@ Machine: 8 cores, x86_64; 2026-12-16. Wall time of each `ixslice leaf` run (solv
 | ctrl_drv_16 | 10 | 15.18 | 33 | 20 | 13.763 | best in budget |
 
 No `make check` time recorded yet (build/log/check_time.txt).
+
+Whole library, clean clone + `CI=true .ci/run` (2026-12-16, this machine has 8 cores):
+* 02c2777 (first 7 row cells' views): 8 cores idle, 10 min 41 s wall, 78.6 CPU-min, 251 passed, 0 failed.
+* cc03871 (all row cells' views, cmmf adder array): 8 cores idle, 12 min 33 s wall, 81.4 CPU-min, 296 passed, 0 failed.
+* 1c3502c (+ pulsegen_sum, add4 at ss 27 C): 6 cores shared with other jobs, 33 min 45 s wall;
+  pinned to 2 cores (taskset -c 0,1), 82 min 45 s wall, 155 CPU-min, 308 passed, 0 failed.
+  Over the 60 min the brief wants on 2 cores. Longest single jobs there: Liberty characterisation of
+  cmmf_sum ss 639 s and tt 375 s, pulsegen_sum ss 218 s, ORFS block 154 s.
+
