@@ -35,8 +35,8 @@ its PC pin, so each enable passes EN on to its own ENO<i>. Bound and measurement
 reports/datasheet/encol.md.
 
 ### `cmmf`: the self-timed adder
-One bit per row, bit 0 at the bottom; 16 bits are 94.76 x 43.52 um (4124 um^2), a row is 94.76 um
-(206 sites) at the 2.72 um pitch. Leaves of row i, left to right (C, S and Q mirrored in x, so that
+One bit per row, bit 0 at the bottom; 16 bits are 101.20 x 43.52 um (4404 um^2), a row is 101.20 um
+(220 sites) at the 2.72 um pitch. Leaves of row i, left to right (C, S and Q mirrored in x, so that
 the carry's A/B/C pins face the sum's and the sum's PS faces Q's PC):
 
 | leaf | pins (nets) |
