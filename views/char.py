@@ -71,7 +71,7 @@ COMB_FUNC = {"ctrl_drv_1": {"X": "A"}, "ctrl_drv_4": {"X": "A"}, "ctrl_drv_16": 
              "mf5_sum": {"S": MF5}, "mirror_s": {"S": MF5}, "dly_trim_1_2_4": {"OUT": "IN"}}
 COMB_OTHER_LOAD = 0.002           # pF on the outputs that are not swept (mirror_co)
 SEQ = ("pulsegen", "pulsegen_sum", "enable")
-PULSE = ("pulsegen", "pulsegen_sum")   # same recipe; pulsegen_sum's pulse is ~4.5x longer
+PULSE = ("pulsegen", "pulsegen_sum")   # same recipe; pulsegen_sum's pulse is ~2.8x longer
 # Self-timed latches: data inputs, evaluate pulse, outputs, the evaluate input values used for
 # the delay tables (the slowest flip: just enough pull-down current), and per data pin the
 # side values that make the latch function equal that pin (setup searches).

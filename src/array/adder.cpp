@@ -3,8 +3,9 @@
 // P pulsegen (EN_i -> PC_i), E enable (EN_i, PC_i -> ENO_i), D dly_trim_1_2_4 (ENO_i -> EN_i+1,
 // the matched delay, trim bits T0..T2 on vertical met2 lines through every row), C cmmf_carry
 // (A_i, B_i, C_i, EN_i, PC_i -> CO = C_i+1, CON_i), S cmmf_sum (EN_i+1, PS_i -> S_i), Q pulsegen_sum
-// (EN_i+1 -> PS_i, a pulse ~4.5x the carry's: the sum's 3I/2.5I decision is slow at ss): the sum is released and evaluates once its own bit's carry is complete, as the
-// thesis' sum (initialised by the next stage's enable, PS_i from EN_i+1).
+// (EN_i+1 -> PS_i, a pulse ~2.8x the carry's: the sum's 3I/2.5I decision is slow at ss): the sum
+// is released and evaluates once its own bit's carry is complete, as the thesis' sum (initialised
+// by the next stage's enable, PS_i from EN_i+1).
 // EN_0 = pin EN, C_0 = CI; EN_N = DONE (completion), C_N = CO. Pins A_i, B_i, S_i and those are
 // labels on the nets' trunks. Every net but T0..T2 is routed by route.cpp.
 #include <algorithm>
@@ -97,7 +98,8 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
 
     // Landings in leaf coordinates, the same in every row (odd rows mirror them); the carry's CO
     // starts a riser to the row above, so it has a second landing for odd rows.
-    const Landings l_pg = land_all(pg, {"EN", "PC"}, {}, t), l_pgs = land_all(pgs, {"EN", "PC"}, {}, t), l_en = land_all(en, {"EN", "PC", "ENO"}, {}, t);
+    const Landings l_pg = land_all(pg, {"EN", "PC"}, {}, t), l_pgs = land_all(pgs, {"EN", "PC"}, {}, t),
+                   l_en = land_all(en, {"EN", "PC", "ENO"}, {}, t);
     std::vector<std::string> dly_pins = kTrimBits;
     dly_pins.insert(dly_pins.end(), {"IN", "OUT"});
     const Landings l_dly = land_all(dly, dly_pins, {}, t);

@@ -7,8 +7,9 @@
 // did not flip within a seven-stage pulse (docs/array.md). EN falling
 // takes the NAND high at once: no pulse on the falling edge.
 // Width against the carry's evaluation time: checks/sim/pulse_bench.py.
-// --for sum (cell pulsegen_sum): the same chain at L 0.8 um, a pulse about 3x wider for the sum
-// half, whose 3I/2.5I decision is slow at ss (docs/array.md); EN falling still ends it at once.
+// --for sum (cell pulsegen_sum): five inverters of three series devices each, a pulse about 2.8x
+// the carry's for the sum half, whose 3I/2.5I decision is slow at ss (docs/array.md); EN falling
+// still ends it at once.
 #include <stdexcept>
 
 #include "cells/circuit.hpp"
@@ -27,12 +28,12 @@ Recipe pulsegen_recipe() {
                 const auto it = a.opts.find("for");
                 const std::string use = it == a.opts.end() ? "carry" : it->second;
                 if (use != "carry" && use != "sum") throw std::invalid_argument("pulsegen: --for must be carry or sum");
-                const std::string name = use == "sum" ? "pulsegen_sum" : "pulsegen";
-                Circuit c{name, {}, {{"EN", geom::PortDir::input}, {"PC", geom::PortDir::output}}};
+                const bool sum = use == "sum";
+                Circuit c{sum ? "pulsegen_sum" : "pulsegen", {}, {{"EN", geom::PortDir::input}, {"PC", geom::PortDir::output}}};
                 const int l15 = um(0.15), l28 = um(0.28);
                 // carry: eleven inverters; sum: five inverters of three series devices each (the
                 // frame holds no gate longer than ~0.3 um; a 3-stack has ~9x the stage delay)
-                const int stages = use == "sum" ? kSumStages : kStages, stack = use == "sum" ? 3 : 1;
+                const int stages = sum ? kSumStages : kStages, stack = sum ? 3 : 1;
                 std::string in = "EN";
                 for (int i = 1; i <= stages; ++i) {  // delay chain
                     const std::string k = std::to_string(i), out = "D" + k;
@@ -44,7 +45,7 @@ Recipe pulsegen_recipe() {
                         const std::string p2 = last ? kVdd : "P" + k + "_" + std::to_string(j + 1);
                         // the carry's first stage at L 0.15: a lighter EN pin, and a pulse that stays
                         // under 4x the carry's evaluation at tt 1.2 V (pulse_bench)
-                        const int l = use == "carry" && i == 1 ? l15 : l28;
+                        const int l = !sum && i == 1 ? l15 : l28;
                         c.devices.push_back({"MN" + k + s, Kind::nfet_lvt, in, n2, n, um(0.42), l});
                         c.devices.push_back({"MP" + k + s, Kind::pfet, in, p2, p, um(0.98), l});
                         n = n2, p = p2;

@@ -73,7 +73,7 @@ take the pg_pins from the LEF.
   (tt 1.8 V, reports/datasheet/dly_trim_1_2_4.md); a design that uses another code must add
   that delay (or the recipe must be re-run with other side values in `COMB`). The recipe
   only names the ports, so a new dly_trim circuit only needs `make views` again.
-* pulsegen and pulsegen_sum (the same recipe; pulsegen_sum's pulse is ~4.5x longer, loads as pulsegen's,
+* pulsegen and pulsegen_sum (the same recipe; pulsegen_sum's pulse is ~2.8x longer, loads as pulsegen's,
   settle window 4.5 ns x corner): EN rising -> PC pulse. One `combinational_rise` arc, `non_unate`: cell_rise =
   EN rise -> PC rise, cell_fall = EN rise -> PC fall (the self-timed end of the pulse); the pulse
   energy (minus C*VDD^2) is split over both PC edges; an EN fall (no PC event) is EN pin power.
