@@ -171,7 +171,7 @@ def pwl(evs, vdd, tr_ps, tstop_ps):
 def run_ngspice(deck, wd):
     f = Path(wd) / "bench.sp"
     f.write_text(deck)
-    r = subprocess.run(["ngspice", "-b", str(f)], capture_output=True, text=True, cwd=wd)
+    r = spice.ngspice(f, wd)
     (Path(wd) / "ngspice.log").write_text(r.stdout + r.stderr)
     return r
 

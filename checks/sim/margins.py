@@ -224,7 +224,7 @@ def simulate(cell, netlist, corner, copies, cload, wd, swing=False):
     deck += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=6",
              f"tran {step}p {tstop}p 0 {step * 2}p", f"wrdata wave.txt {' '.join(vecs)}", ".endc", ".end"]
     (wd / "bench.sp").write_text("\n".join(deck) + "\n")
-    r = subprocess.run(["ngspice", "-b", "bench.sp"], capture_output=True, text=True, cwd=wd)
+    r = spice.ngspice("bench.sp", wd)
     (wd / "ngspice.log").write_text(r.stdout + r.stderr)
     wf = wd / "wave.txt"
     if not wf.exists():

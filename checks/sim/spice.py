@@ -8,10 +8,18 @@
 Net names of extracted netlists may carry suffixes (EN.n1, X#3): a net matches by its part
 before the first '.' or '#'.
 """
-import re
+import re, subprocess
 from pathlib import Path
 
 SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
+
+
+def ngspice(deck_file, cwd):
+    """`ngspice -b deck_file` in cwd with one OpenMP thread. ngspice starts 2 threads unless told
+    otherwise (OMP_NUM_THREADS is not read); with `make -j` on every core that oversubscribes the
+    machine. ngspice reads the .spiceinit of its working directory."""
+    Path(cwd, ".spiceinit").write_text("set num_threads=1\n")
+    return subprocess.run(["ngspice", "-b", str(deck_file)], capture_output=True, text=True, cwd=cwd)
 
 
 def joined_lines(text):

@@ -9,10 +9,10 @@ Every deck sets `.option rshunt=1e12` (a 1 Tohm shunt on every node) so that a c
 node is simulated as a defined (leaking) node instead of stopping ngspice; its effect on a
 driven node is nil (1.8 V / 1e12 = 1.8 pA).
 """
-import os, subprocess
+import os
 from pathlib import Path
 
-from spice import read_spice, connect, SUBSTRATE  # noqa: F401  (read_spice, SUBSTRATE: used by the benches)
+from spice import read_spice, connect, ngspice, SUBSTRATE  # noqa: F401  (read_spice, SUBSTRATE: used by the benches)
 
 ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -50,7 +50,7 @@ def run(deck, wd, tag, vecs, tstop_ps, step_ps, maxstep_ps):
            f"wrdata {wave.name} {' '.join(vecs)}\n.endc\n.end\n")
     f = wd / f"{tag}.sp"
     f.write_text(deck + ctl)
-    r = subprocess.run(["ngspice", "-b", f.name], capture_output=True, text=True, cwd=wd)
+    r = ngspice(f.name, wd)
     (wd / f"{tag}.log").write_text(r.stdout + r.stderr)
     if not wave.exists():
         why = [l.strip() for l in (r.stdout + r.stderr).splitlines()
