@@ -40,8 +40,9 @@ arr_bits = $(word 2,$(ARR_ARGS_$(1)))
 arr_slice = $(word 4,$(ARR_ARGS_$(1)))
 ARR_CELLS_enable := tap enable ctrl_drv_16
 ARR_CELLS_cmmf := tap pulsegen pulsegen_sum enable dly_trim_1_2_4 cmmf_carry cmmf_sum
+ARR_CELLS_tdc := tap fill_1 fill_2 ctrl_drv_4 dly_trim_1_2_4 tdc_latch
 arr_leaves = $(patsubst %,$(MAG)/%.mag,$(ARR_CELLS_$(call arr_slice,$(1))))
-arr_sch = $(patsubst %,cells/%.sch.spice,$(filter-out tap,$(ARR_CELLS_$(call arr_slice,$(1)))))
+arr_sch = $(patsubst %,cells/%.sch.spice,$(filter-out tap fill_%,$(ARR_CELLS_$(call arr_slice,$(1)))))
 
 # $(1) array name, $(2) build root of its results, logs and work files ($(CHK_BUILD), or
 # $(ARR_CORNERS) for the arrays outside `make check`)
@@ -161,4 +162,42 @@ corners-skew: $(call arr_checks,encol64,$(ARR_CORNERS))
 array-add16: $(call add_checks,add16,$(ARR_CORNERS),tt ss)
 	@cat $^
 
+check-results: $(CHK_RESULTS)
+
+# ---- the delay-line TDC (phase 2, docs/tdc.md) -------------------------------------------
+# tdc48: 48 rows `tap dly_trim_1_2_4 tap tdc_latch tap` and a ctrl_drv_4 row for STOP. Besides the
+# checks of every array (drc-magic, drc-klayout, lvs, pex): tdc-tt, the transfer curve of the extracted
+# TDC and the TDC reading add4's completion (EN -> DONE, both extracted; checks/sim/tdc_bench.py, bounds
+# there); dmg-tdc, Q5 and Q9 swapped on the netlist: one sample at 7.3 steps must show the bubble.
+# `make tdc`: the same bench at ss27 too (results in build/corners/results).
+TDC_ARRAYS := tdc48
+ARR_ARGS_tdc48 := --bits 48 --slice tdc --timing dly_trim
+TDC_ADDER := add4
+TDC_DMG_SWAP := 5,9
+TDC_DMG_TAU := 7.3
+tdc_pex = $(CHK_BUILD)/work/$(1)/pex/$(1).rc.spice
+$(foreach a,$(TDC_ARRAYS),$(eval $(call ARR_BASE_T,$(a),$(CHK_BUILD))))
+# $(1) array, $(2) corner, $(3) results root
+define TDC_T
+$(3)/results/tdc-$(2)__$(1).txt: $(CHK_R)/pex__$(1).txt $(CHK_R)/pex__$(TDC_ADDER).txt checks/sim/tdc_bench.py checks/sim/tbench.py
+	@mkdir -p $(3)/results $(3)/logs $(3)/work/$(1)
+	@python3 checks/sim/tdc_bench.py --netlist $(call tdc_pex,$(1)) --bits $(call arr_bits,$(1)) --corner $(2) \
+	  --adder $(call tdc_pex,$(TDC_ADDER)) --adder-bits $(call arr_bits,$(TDC_ADDER)) --name $(1) \
+	  --work $(3)/work/$(1)/tdc-$(2) --out $(3)/work/$(1)/tdc-$(2).json --result $$@ > $(3)/logs/tdc-$(2)__$(1).log 2>&1; \
+	 test -s $$@ || echo "FAIL tdc-$(2) $(1): bench broke: $$$$(tail -1 $(3)/logs/tdc-$(2)__$(1).log)" > $$@; cat $$@
+endef
+define TDC_DMG_T
+$(CHK_R)/dmg-tdc__$(1).txt: $(CHK_R)/pex__$(1).txt checks/sim/tdc_bench.py checks/sim/tbench.py
+	@mkdir -p $(CHK_BUILD)/logs
+	@python3 checks/sim/tdc_bench.py --netlist $(call tdc_pex,$(1)) --bits $(call arr_bits,$(1)) --corner tt \
+	  --swap-q $(TDC_DMG_SWAP) --taus $(TDC_DMG_TAU) --work $(CHK_BUILD)/work/$(1)/dmg-tdc > $(CHK_BUILD)/logs/dmg-tdc__$(1).log 2>&1; \
+	 if grep -q '^FAIL tdc-tt.*no thermometer code' $(CHK_BUILD)/logs/dmg-tdc__$(1).log; \
+	 then echo "PASS dmg-tdc $(1) (Q$(subst $(comma), and Q,$(TDC_DMG_SWAP)) swapped: caught)"; \
+	 else echo "FAIL dmg-tdc $(1): not caught: $$$$(tail -1 $(CHK_BUILD)/logs/dmg-tdc__$(1).log)"; fi | tee $$@
+endef
+$(foreach a,$(TDC_ARRAYS),$(eval $(call TDC_T,$(a),tt,$(CHK_BUILD)))$(eval $(call TDC_T,$(a),ss27,$(ARR_CORNERS)))$(eval $(call TDC_DMG_T,$(a))))
+CHK_RESULTS += $(foreach a,$(TDC_ARRAYS),$(foreach c,drc-magic drc-klayout lvs pex tdc-tt dmg-tdc,$(CHK_R)/$(c)__$(a).txt))
+.PHONY: tdc
+tdc: $(foreach a,$(TDC_ARRAYS),$(foreach c,tdc-tt,$(CHK_R)/$(c)__$(a).txt) $(ARR_CORNERS)/results/tdc-ss27__$(a).txt)
+	@cat $^
 check-results: $(CHK_RESULTS)

@@ -3,14 +3,16 @@
 (cells/<leaf>.sch.spice) and one .subckt of their instances, written from the slice's
 description below, not from the layout.
 
-  array_netlist.py NAME --bits N --slice enable|cmmf [-o OUT.spice]
+  array_netlist.py NAME --bits N --slice enable|cmmf|tdc [-o OUT.spice]
 
 enable: ctrl_drv_16 A=EN X=ENi; per bit i an enable with EN=PC=ENi, ENO=ENO<i>.
 cmmf (self-timed adder, docs/array.md), per bit i with E0 = EN, E<N> = DONE, C0 = CI, C<N> = CO:
   pulsegen P EN=E<i> PC=PC<i>;  enable EN=E<i> PC=PC<i> ENO=ENO<i>;
   dly_trim_1_2_4 IN=ENO<i> OUT=E<i+1> T0..T2;  cmmf_carry A<i> B<i> C=C<i> EN=E<i> PC=PC<i> CO=C<i+1> CON=CON<i>;
   cmmf_sum A<i> B<i> C=C<i> CON=CON<i> EN=E<i+1> PS=PS<i> S=S<i> SN=SN<i>;  pulsegen_sum Q EN=E<i+1> PC=PS<i>.
-Taps hold no devices; Magic's extraction leaves them out, so the netlist does too.
+tdc (delay-line TDC, docs/tdc.md): ctrl_drv_4 A=STOP X=STOPi; per tap i
+  dly_trim_1_2_4 IN=TAP<i-1> (TAP<-1> = START) OUT=TAP<i> T0..T2;  tdc_latch D=TAP<i> STOP=STOPi Q=Q<i>.
+Taps and fill hold no devices; Magic's extraction leaves them out, so the netlist does too.
 VPB/VNB are the rails (the taps tie them)."""
 import argparse, sys
 from pathlib import Path
@@ -58,15 +60,28 @@ def cmmf(bits):
     return pins, ["pulsegen", "pulsegen_sum", "enable", "dly_trim_1_2_4", "cmmf_carry", "cmmf_sum"], lines
 
 
+def tdc(bits):
+    power = dict(zip(["VPWR", "VGND", "VPB", "VNB"], SUPPLY.split()))
+    tap = lambda i: "START" if i < 0 else f"TAP{i}"
+    lines = [inst("drv", "ctrl_drv_4", {"A": "STOP", "X": "STOPi", **power})]
+    for i in range(bits):
+        lines += [
+            inst(f"d{i}", "dly_trim_1_2_4", {"IN": tap(i - 1), "OUT": tap(i), "T0": "T0", "T1": "T1", "T2": "T2", **power}),
+            inst(f"l{i}", "tdc_latch", {"D": tap(i), "STOP": "STOPi", "Q": f"Q{i}", **power}),
+        ]
+    pins = ["START", "STOP", "T0", "T1", "T2"] + [f"Q{i}" for i in range(bits)] + ["VPWR", "VGND"]
+    return pins, ["ctrl_drv_4", "dly_trim_1_2_4", "tdc_latch"], lines
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("name")
     ap.add_argument("--bits", type=int, required=True)
-    ap.add_argument("--slice", required=True, choices=["enable", "cmmf"])
+    ap.add_argument("--slice", required=True, choices=["enable", "cmmf", "tdc"])
     ap.add_argument("--timing", default="none")
     ap.add_argument("-o", "--out")
     a = ap.parse_args()
-    pins, leaves, body = {"enable": enable, "cmmf": cmmf}[a.slice](a.bits)
+    pins, leaves, body = {"enable": enable, "cmmf": cmmf, "tdc": tdc}[a.slice](a.bits)
     text = "".join((CELLS / f"{l}.sch.spice").read_text() + "\n" for l in leaves)
     text += f".subckt {a.name} {' '.join(pins)}\n" + "\n".join(body) + f"\n.ends {a.name}\n"
     if a.out:

@@ -84,7 +84,7 @@ endef
 $(foreach c,$(DROP_LEAVES),$(eval $(call DROP_T,$(c))))
 
 $(CHK_R)/cli__unknown_leaf.txt: $(TOOL) tests/cli.sh $(MAG)/tap.mag $(MAG)/enable.mag $(MAG)/ctrl_drv_16.mag \
-  $(MAG)/dly_trim_1_2_4.mag $(MAG)/cmmf_carry.mag $(MAG)/cmmf_sum.mag
+  $(MAG)/dly_trim_1_2_4.mag $(MAG)/cmmf_carry.mag $(MAG)/cmmf_sum.mag $(MAG)/fill_1.mag $(MAG)/fill_2.mag $(MAG)/ctrl_drv_4.mag
 	@tests/cli.sh $(TOOL) $(CHK_R)
 CHK_RESULTS += $(CHK_R)/cli__unknown_leaf.txt
 

@@ -139,7 +139,9 @@ void array_help() {
                  "  --slice S     enable: a ctrl_drv_16 in row 0 drives one met2 EN line through N rows of\n"
                  "                `tap enable tap`; each enable's PC is tied to EN and its ENO is pin ENO<i>\n"
                  "                cmmf: the self-timed CMMF adder, one bit per row (docs/array.md)\n"
-                 "  --timing T    timing leaf of the slice (none for enable, dly_trim for cmmf)\n"
+                 "                tdc: delay-line time-to-digital converter, one dly_trim tap and one tdc_latch\n"
+                 "                per row, STOP on a vertical line from a ctrl_drv_4 in the top row (docs/tdc.md)\n"
+                 "  --timing T    timing leaf of the slice (none for enable, dly_trim for cmmf and tdc)\n"
                  "  --leaves DIR  where the leaf .mag files are (default: the output directory, then build/mag)\n"
                  "  -o PATH.mag   output; the file name must be NAME.mag (default ./NAME.mag)\n";
 }

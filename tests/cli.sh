@@ -51,6 +51,9 @@ expect_error array_cmmf_zero_bits "--bits takes a whole number" "$tool" array ad
 expect_error array_cmmf_no_timing "needs --timing dly_trim" "$tool" array add --bits 4 --slice cmmf --leaves "$leaves" -o "$tmp/out/add.mag"
 mkdir -p "$tmp/part"; cp "$leaves"/{tap,enable,dly_trim_1_2_4,cmmf_carry,cmmf_sum}.mag "$tmp/part/"  # no pulsegen
 expect_error array_cmmf_missing_leaf "leaf pulsegen.mag not found" env -C "$tmp" "$tool" array add --bits 4 --slice cmmf --timing dly_trim --leaves "$tmp/part" -o "$tmp/out/add.mag"
+expect_error array_tdc_no_timing "needs --timing dly_trim" "$tool" array tdc --bits 8 --slice tdc --leaves "$leaves" -o "$tmp/out/tdc.mag"
+mkdir -p "$tmp/part_tdc"; cp "$leaves"/{tap,fill_1,fill_2,ctrl_drv_4,dly_trim_1_2_4}.mag "$tmp/part_tdc/"  # no tdc_latch
+expect_error array_tdc_missing_leaf "leaf tdc_latch.mag not found" env -C "$tmp" "$tool" array tdc --bits 8 --slice tdc --timing dly_trim --leaves "$tmp/part_tdc" -o "$tmp/out/tdc.mag"
 if [ "$(id -u)" -eq 0 ]; then
     expect_error array_unwritable "cannot write" "$tool" array col --bits 4 --slice enable --leaves "$leaves" -o "$tmp/file/col.mag"
 else

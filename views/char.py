@@ -37,7 +37,7 @@ LOADS = {
 }
 LOADS["pulsegen_sum"] = LOADS["pulsegen"]                # PS: one cmmf_sum
 LOADS["cmmf_sum"] = LOADS["cmmf_carry"]
-for _c in ("maj3i", "mirror_co", "mf5_sum", "mirror_s", "dly_trim_1_2_4", "enable"):
+for _c in ("maj3i", "mirror_co", "mf5_sum", "mirror_s", "dly_trim_1_2_4", "enable", "tdc_latch"):
     LOADS[_c] = LOCAL
 CSLEWS = [0.02, 0.15, 0.6]        # constraint axes (related PC slew x data slew)
 CMMF_OTHER_LOAD = 0.002           # pF on the output that is not being characterised
@@ -62,8 +62,10 @@ COMB = {
     "mirror_s": [(p, MF5_SIDE[p], {"S": 1}) for p in ("A", "B", "C", "CON")],
     # trim code T2 T1 T0 = 000 (fastest); the trim bits are static inputs (pin cap only)
     "dly_trim_1_2_4": [("IN", {}, {"OUT": 1})],
+    # the latch's transparent D -> Q (STOP low); its other arcs: latch_run
+    "tdc_latch": [("D", {"STOP": 0}, {"Q": 1})],
 }
-COMB_STATIC = {"dly_trim_1_2_4": ["T0", "T1", "T2"]}
+COMB_STATIC = {"dly_trim_1_2_4": ["T0", "T1", "T2"], "tdc_latch": ["STOP"]}
 MAJ3 = "(A&B)|(C&(A|B))"
 MF5 = "(CON&(A|B|C))|(A&B&C)"
 COMB_FUNC = {"ctrl_drv_1": {"X": "A"}, "ctrl_drv_4": {"X": "A"}, "ctrl_drv_16": {"X": "A"},
@@ -71,6 +73,9 @@ COMB_FUNC = {"ctrl_drv_1": {"X": "A"}, "ctrl_drv_4": {"X": "A"}, "ctrl_drv_16": 
              "mf5_sum": {"S": MF5}, "mirror_s": {"S": MF5}, "dly_trim_1_2_4": {"OUT": "IN"}}
 COMB_OTHER_LOAD = 0.002           # pF on the outputs that are not swept (mirror_co)
 SEQ = ("pulsegen", "pulsegen_sum", "enable")
+# Latches: data, enable (transparent while low), output; setup/hold search ranges (ns)
+LATCH = {"tdc_latch": {"d": "D", "en": "STOP", "q": "Q"}}
+LATCH_RANGE = (-1.0, 1.0)
 PULSE = ("pulsegen", "pulsegen_sum")   # same recipe; pulsegen_sum's pulse is ~2.8x longer
 # Self-timed latches: data inputs, evaluate pulse, outputs, the evaluate input values used for
 # the delay tables (the slowest flip: just enough pull-down current), and per data pin the
@@ -89,7 +94,7 @@ SETTLE_K = {"ctrl_drv_1": (0.6, 30.0), "ctrl_drv_4": (0.6, 10.0), "ctrl_drv_16":
             "cmmf_carry": (0.6, 40.0), "cmmf_sum": (2.5, 40.0), "maj3i": (0.6, 40.0),
             "mirror_co": (0.6, 40.0), "mf5_sum": (0.6, 40.0), "mirror_s": (0.6, 40.0),
             "dly_trim_1_2_4": (0.8, 40.0), "pulsegen": (1.2, 20.0), "pulsegen_sum": (4.5, 20.0),
-            "enable": (1.2, 40.0)}
+            "enable": (1.2, 40.0), "tdc_latch": (0.6, 40.0)}
 SETTLE_CORNER = {"tt": 1.0, "ss": 1.7}
 SETTLE_RETRY = 4.0                # a point that did not settle runs once more with 4x the window
 # Max time step 5 ps for every run. Against 2 ps (mf5_sum ss, R+C netlist, points slew/load
@@ -717,6 +722,176 @@ def cmmf_run(d, workdir, tag):
     out["leak"] = {"!EN": lk["pre"], f"{cq}&!{k['q']}": lk["hold0"], f"{cq}&{k['q']}": lk["hold1"]}
     return out, dt
 
+# ------------------------------------------------------------------ latches (tdc_latch)
+def latch_nodes(cell):
+    k = LATCH[cell]
+    return f"i_{k['d'].lower()}", f"i_{k['en'].lower()}", f"o_{k['q'].lower()}"
+
+
+def latch_open_deck(d, points):
+    """The opening edge (the enable falls while D differs from the held Q), in comb_body's deck.
+    Per point (tag, slew, load): D 0, enable low (Q 0); the enable rises, D rises (20 ps edges);
+    the enable falls (slew) -> Q rises; the enable rises, D falls; the enable falls (slew) -> Q
+    falls. Row: enable->Q rise delay, fall delay, rise tr, fall tr, supply charge of the two
+    opening windows, settled (Q held 0 while D rose behind the closed latch, and both flips done)."""
+    v = d.v
+    h, l8, l2 = v / 2, 0.8 * v, 0.2 * v
+    dn, en, q = latch_nodes(d.cell)
+    f = 0.02e-9 / 0.6
+    for tag, s, c in points:
+        r = s * 1e-9 / 0.6
+        st = settle(d, c)
+        t1 = 0.7e-9
+        t2 = t1 + r + st
+        t3 = t2 + 0.6e-9
+        t4 = t3 + r + st
+        stop = [(0, 0), (0.1e-9, 0), (0.1e-9 + f, v), (t1, v), (t1 + r, 0), (t2, 0), (t2 + f, v), (t3, v), (t3 + r, 0)]
+        data = [(0, 0), (0.4e-9, 0), (0.4e-9 + f, v), (t2 + 0.3e-9, v), (t2 + 0.3e-9 + f, 0)]
+        d.ctrl += [f"alter @v_{en[2:]}[pwl] = {pwl([f'{t:.6e} {x}' for t, x in stop])}",
+                   f"alter @v_{dn[2:]}[pwl] = {pwl([f'{t:.6e} {x}' for t, x in data])}",
+                   f"alter cl_{q[2:]} = {c * 1e-12:.6e}", f"tran {STEP} {t4:.6e}",
+                   f"meas tran d1 TRIG v({en}) VAL={h} FALL=1 TARG v({q}) VAL={h} RISE=1",
+                   f"meas tran d2 TRIG v({en}) VAL={h} FALL=2 TARG v({q}) VAL={h} FALL=1",
+                   f"meas tran t1 TRIG v({q}) VAL={l2} RISE=1 TARG v({q}) VAL={l8} RISE=1",
+                   f"meas tran t2 TRIG v({q}) VAL={l8} FALL=1 TARG v({q}) VAL={l2} FALL=1",
+                   f"meas tran e1 INTEG i(vp) FROM={t1 - 0.05e-9:.6e} TO={t2:.6e}",
+                   f"meas tran e2 INTEG i(vp) FROM={t3 - 0.05e-9:.6e} TO={t4:.6e}",
+                   f"meas tran mx MAX v({q}) FROM=0 TO={t1:.6e}",
+                   f"meas tran vr FIND v({q}) AT={t2 - 1e-12:.6e}", f"meas tran vf FIND v({q}) AT={t4 - 1e-12:.6e}",
+                   f"let ok = (mx lt {l2:.4g}) and (vr gt {0.95 * v:.4g}) and (vf lt {0.05 * v:.4g})",
+                   f'echo "RES {tag} $&d1 $&d2 $&t1 $&t2 $&e1 $&e2 $&ok"', "destroy all"]
+
+
+def latch_search(d, tag, kind, edge, sclk, sdat, lo, hi, steps=BISECT):
+    """Bisection inside ngspice: the setup or hold time of D to the enable's rising (closing) edge.
+    delta (ns) is the distance of D's 50 % point BEFORE (setup) or AFTER (hold) the enable's 50 % point.
+    setup rise / fall: D switches to 1 / 0 delta before the edge; pass = Q ends above 0.8 / below 0.2 VDD
+      (the new value is held).
+    hold rise / fall: Q holds 0 / 1 and D switches delta after the edge; pass = Q stays below 0.2 /
+      above 0.8 VDD from the edge on (the held value is not disturbed).
+    Both pass for large delta; the result is the smallest passing delta."""
+    v = d.v
+    dn, en, q = latch_nodes(d.cell)
+    rc, rd = sclk * 1e-9 / 0.6, sdat * 1e-9 / 0.6
+    tpc = 0.3e-9 + max(abs(lo), abs(hi)) * 1e-9 + rd
+    t50 = tpc + rc / 2
+    stop = tpc + rc + max(abs(lo), abs(hi)) * 1e-9 + rd + 0.8e-9 * SETTLE_CORNER[d.corner]
+    a, b = (0, v) if edge == "rise" else (v, 0)
+    sgn = "-" if kind == "setup" else "+"
+    c = d.ctrl
+    c += [f"alter @v_{en[2:]}[pwl] = [ 0 0 {tpc:.6e} 0 {tpc + rc:.6e} {v} ]", f"alter cl_{q[2:]} = {CMMF_CON_LOAD * 1e-12:.6e}",
+          f"let lo = {lo * 1e-9:.6e}", f"let hi = {hi * 1e-9:.6e}", "let k = 0", f"while k lt {steps}",
+          "let mid = (lo + hi) / 2", f"let ta = {t50 - rd / 2:.6e} {sgn} mid", f"let tb = {t50 + rd / 2:.6e} {sgn} mid",
+          f"alter @v_{dn[2:]}[pwl] = [ 0 {a} $&ta {a} $&tb {b} ]", f"tran {SEARCH_STEP} {stop:.6e}"]
+    if kind == "setup":
+        c += [f"meas tran fin FIND v({q}) AT={stop - 1e-12:.6e}",
+              f"let ok = fin {'gt' if edge == 'rise' else 'lt'} {(0.8 if edge == 'rise' else 0.2) * v:.4g}"]
+    else:
+        c += [f"meas tran ex {'MAX' if edge == 'rise' else 'MIN'} v({q}) FROM={t50:.6e} TO={stop:.6e}",
+              f"let ok = ex {'lt' if edge == 'rise' else 'gt'} {(0.2 if edge == 'rise' else 0.8) * v:.4g}"]
+    c += ['set oks = "$&ok"', "destroy all", "if $oks", "let hi = mid", "else", "let lo = mid", "end",
+          "let k = k + 1", "end", f'echo "RES {tag} $&hi $&lo"']
+
+
+def latch_misc(d):
+    """The enable's pin charge (a 1 ns high pulse, D low) and leakage: the transparent states by
+    `op`, the four hold states (Q latched x, then D set to y) averaged from 0.8 to 1 us: the stacks'
+    inner nodes settle by leakage, and 5 ns after the edge the current was still 50x the final one."""
+    v = d.v
+    dn, en, q = latch_nodes(d.cell)
+    r = 0.1e-9 / 0.6
+    d.ctrl += [f"alter @v_{dn[2:]}[pwl] = [ 0 0 1e-9 0 ]",
+               f"alter @v_{en[2:]}[pwl] = [ 0 0 1e-9 0 {1e-9 + r:.6e} {v} 2e-9 {v} {2e-9 + r:.6e} 0 ]",
+               f"alter cl_{q[2:]} = {CMMF_CON_LOAD * 1e-12:.6e}", f"tran {STEP} 3.5e-9",
+               f"meas tran qr INTEG i(v_{en[2:]}) FROM=0.5e-9 TO=1.9e-9", f"meas tran qf INTEG i(v_{en[2:]}) FROM=1.9e-9 TO=3.4e-9",
+               'echo "RES cap $&qr $&qf"', "destroy all"]
+    for x in (0, 1):
+        d.ctrl += [f"alter @v_{en[2:]}[pwl] = [ 0 0 1e-9 0 ]", f"alter @v_{dn[2:]}[pwl] = [ 0 {v * x} 1e-9 {v * x} ]",
+                   "op", "let lk = -i(vp)", f"let qv = v({q})", f'echo "RES leak_t{x} $&lk $&qv"', "destroy all"]
+    for x in (0, 1):
+        for y in (0, 1):
+            d.ctrl += [f"alter @v_{en[2:]}[pwl] = [ 0 0 0.5e-9 0 {0.5e-9 + r:.6e} {v} ]",
+                       f"alter @v_{dn[2:]}[pwl] = [ 0 {v * x} 1e-9 {v * x} {1e-9 + r:.6e} {v * y} ]",
+                       "tran 0.1n 1e-6", "meas tran il AVG i(vp) FROM=0.8e-6 TO=1e-6", f"meas tran qv FIND v({q}) AT=0.999e-6",
+                       f'echo "RES leak_h{x}{y} $&il $&qv"', "destroy all"]
+
+
+def latch_run(d, workdir, tag):
+    k = LATCH[d.cell]
+    comb_body(d)
+    gpts = comb_points(d.cell)
+    comb_deck(d, gpts)
+    opts = [(f"o_{i}_{j}", s, c) for i, s in enumerate(SLEWS) for j, c in enumerate(LOADS[d.cell])]
+    latch_open_deck(d, opts)
+    latch_misc(d)
+    for kind in ("setup", "hold"):
+        for e in ("rise", "fall"):
+            for i, sc in enumerate(CSLEWS):
+                for j, sd in enumerate(CSLEWS):
+                    latch_search(d, f"{kind}_{e}_{i}_{j}", kind, e, sc, sd, *LATCH_RANGE)
+    res, dt = run_ngspice(d.text(), workdir, tag)
+    rows = {r[0]: [num(x) for x in r[1:]] for r in res}
+    dt += retry(d, rows, gpts, comb_body, comb_deck, workdir, tag + "_d")
+    dt += retry(d, rows, opts, comb_body, latch_open_deck, workdir, tag + "_en")
+    v = d.v
+    out = {"kind": "latch", "slews": SLEWS, "loads": LOADS[d.cell], "cslews": CSLEWS, "d": k["d"], "en": k["en"], "q": k["q"]}
+    # D -> Q (transparent): the combinational tables
+    names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"]
+    dq = {x: [] for x in names}
+    oq = {x: [] for x in names}
+    qr, qf = [], []
+    for i in range(len(SLEWS)):
+        rd_, ro_ = {x: [] for x in names}, {x: [] for x in names}
+        for jx, c in enumerate(LOADS[d.cell]):
+            half = 0.5 * c * v * v
+            m = rows.get(f"g_{k['d']}_{k['q']}_{i}_{jx}")
+            if not m or None in m or m[-1] != 1:
+                raise SystemExit(f"char: {d.cell} {k['d']}->{k['q']} point {i},{jx} failed or did not settle: {m}")
+            dr, df, tr, tf, e1, e2, q1, q2, _ = m
+            for x, val in zip(names, (dr * 1e9, df * 1e9, tr * 1e9, tf * 1e9, -e1 * v * 1e12 - half, -e2 * v * 1e12 - half)):
+                rd_[x].append(val)
+            qr.append(-q1 / v * 1e12); qf.append(q2 / v * 1e12)
+            m = rows.get(f"o_{i}_{jx}")
+            if not m or None in m or m[-1] != 1:
+                raise SystemExit(f"char: {d.cell} {k['en']}->{k['q']} point {i},{jx} failed or did not settle: {m}")
+            d1, d2, t1, t2, e1, e2, _ = m
+            for x, val in zip(names, (d1 * 1e9, d2 * 1e9, t1 * 1e9, t2 * 1e9, -e1 * v * 1e12 - half, -e2 * v * 1e12 - half)):
+                ro_[x].append(val)
+        for x in names:
+            dq[x].append(rd_[x]); oq[x].append(ro_[x])
+    out["d_q"], out["en_q"] = dq, oq
+    cap = rows["cap"]
+    out["pin_cap"] = {k["d"]: {"rise": sum(qr) / len(qr), "fall": sum(qf) / len(qf)},
+                      k["en"]: {"rise": -cap[0] / v * 1e12, "fall": cap[1] / v * 1e12}}
+
+    def search(tag):
+        m = rows.get(tag)
+        if not m or None in m:
+            raise SystemExit(f"char: search {tag} failed: {m}")
+        h, l = m
+        lo, hi = LATCH_RANGE
+        if h >= hi * 1e-9 - 1e-13 or l <= lo * 1e-9 + 1e-13:
+            raise SystemExit(f"char: search {tag} hit its range ({l}, {h})")
+        return h * 1e9
+    for kind in ("setup", "hold"):
+        out[kind] = {e: [[search(f"{kind}_{e}_{i}_{jx}") for jx in range(len(CSLEWS))] for i in range(len(CSLEWS))]
+                     for e in ("rise", "fall")}
+    dn, en, q = k["d"], k["en"], k["q"]
+    lk = {}
+    for x in (0, 1):
+        il, qv = rows[f"leak_t{x}"]
+        if (qv > 0.8 * v) != bool(x):
+            raise SystemExit(f"char: {d.cell} transparent leakage state D={x} not reached (Q {qv:.3f} V)")
+        lk[f"{'' if x else '!'}{dn}&!{en}&{'' if x else '!'}{q}"] = il * v * 1e9
+    for x in (0, 1):
+        for y in (0, 1):
+            il, qv = rows[f"leak_h{x}{y}"]
+            if (qv > 0.8 * v) != bool(x):
+                raise SystemExit(f"char: {d.cell} hold leakage state Q={x} D={y} not reached (Q {qv:.3f} V)")
+            lk[f"{'' if y else '!'}{dn}&{en}&{'' if x else '!'}{q}"] = -il * v * 1e9
+    out["leak"] = lk
+    return out, dt
+
 
 def main():
     ap = argparse.ArgumentParser()
@@ -749,6 +924,8 @@ def main():
         rows = {r[0]: [num(x) for x in r[1:]] for r in res}
         dt += retry(d, rows, pp, body, deck, work, "points")
         out = {"points": [[p[0], float(p[1]), float(p[2])] + rows.get(q[0], []) for p, q in zip(pts, pp)]}
+    elif a.cell in LATCH:
+        out, dt = latch_run(d, work, "char")
     elif a.cell in COMB:
         comb_body(d)
         comb_deck(d, comb_points(a.cell))

@@ -213,7 +213,35 @@ def cmmf_cell(j, pg):
     return o
 
 
-CELL_WRITERS = {"comb": comb_cell, "cmmf": cmmf_cell, "pulsegen": pulsegen_cell, "enable": enable_cell}
+def latch_cell(j, pg):
+    """Transparent while the enable is low (as the kit's dlxtn): D -> Q combinational, enable -> Q
+    on its falling (opening) edge, setup and hold of D to its rising (closing) edge."""
+    s, l, cs = j["slews"], j["loads"], j["cslews"]
+    dn, en, q = j["d"], j["en"], j["q"]
+    o = leak_lines(j["leak"])
+    o += ["    latch (IQ, IQN) {", f'      enable : "!{en}";', f'      data_in : "{dn}";', "    }"]
+    o += sig_pin_head(dn, "input", pg, cap_lines(j["pin_cap"][dn]))
+    for kind in ("setup", "hold"):
+        o += ["      timing () {", f'        related_pin : "{en}";', f"        timing_type : {kind}_rising;"]
+        o += table("rise_constraint", "constraint_3x3", cs, cs, j[kind]["rise"], "        ", f5, f5)
+        o += table("fall_constraint", "constraint_3x3", cs, cs, j[kind]["fall"], "        ", f5, f5)
+        o += ["      }"]
+    o += ["    }"]
+    o += sig_pin_head(en, "input", pg, ["clock : true;"] + cap_lines(j["pin_cap"][en])) + ["    }"]
+    o += sig_pin_head(q, "output", pg, ['function : "IQ";', f"max_capacitance : {f6(l[-1])};"])
+    for rel, t, sense, ttype in ((dn, j["d_q"], "positive_unate", "combinational"),
+                                 (en, j["en_q"], "non_unate", "falling_edge")):
+        o += ["      timing () {", f'        related_pin : "{rel}";', f"        timing_sense : {sense};",
+              f"        timing_type : {ttype};"]
+        o += arc_tables(j, t, [(k, k) for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")])
+        o += ["      }"]
+    for rel, t in ((dn, j["d_q"]), (en, j["en_q"])):
+        o += power_group(j, rel, [(k, t[k]) for k in ("rise_power", "fall_power")])
+    return o + ["    }"]
+
+
+CELL_WRITERS = {"comb": comb_cell, "cmmf": cmmf_cell, "pulsegen": pulsegen_cell, "enable": enable_cell,
+                "latch": latch_cell}
 
 
 def main():

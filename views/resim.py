@@ -28,6 +28,7 @@ ARCS = {
     "pulsegen": ("PC", "EN", "cell_rise", "EN->PC", 3),       # row: arc slew load d1 d2 ...
     "pulsegen_sum": ("PC", "EN", "cell_fall", "EN->PC", 4),   # the end of its long pulse
     "enable": ("ENO", "PC", "cell_rise", "PC->ENO", 3),
+    "tdc_latch": ("Q", "D", "cell_fall", "D->Q", 4),        # transparent (STOP low)
 }
 
 

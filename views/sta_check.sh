@@ -11,7 +11,7 @@ why=""
 w=$(grep -ciE "warning|error" "$log")
 [ "$w" -ne 0 ] && why="${why:+$why; }$w warning/error lines: $(grep -iE -m1 'warning|error' "$log")"
 grep -q STA_DONE "$log" || why="${why:+$why; }no STA_DONE"
-for p in u4/CO u4/A u2/X u3/X u6/X u4/CON u7/PC u8/X u9/ENO u10/OUT u11/S u11/CON u12/CON u13/S u14/CO u14/CON u15/S u16/PC; do
+for p in u4/CO u4/A u2/X u3/X u6/X u4/CON u7/PC u8/X u9/ENO u10/OUT u11/S u11/CON u12/CON u13/S u14/CO u14/CON u15/S u16/PC u17/D u17/Q; do
   grep -q " $p " "$log" || grep -q " $p (" "$log" || why="${why:+$why; }no $p in the paths"
 done
 grep -q "setup time" "$log" || why="${why:+$why; }no setup check of u4/A"

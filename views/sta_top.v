@@ -1,7 +1,7 @@
 // Gate-level netlist of ixslice cells only, for the OpenSTA read check (views/sta.tcl).
 module ixsta (input a, input b, input c, input en, input pc, input t0, input t1, input t2,
               output co, output con, output s, output sn, output eno, output pcol,
-              output s_mf5, output s_mir, output co_mir, output pss);
+              output s_mf5, output s_mir, output co_mir, output pss, output q_tdc);
   wire a1, a2, pcb, co_i, con_i, ps, pc_p, con_st, con_m;
   ctrl_drv_1     u1  (.A(a),     .X(a1));
   ctrl_drv_4     u2  (.A(a1),    .X(a2));
@@ -19,4 +19,5 @@ module ixsta (input a, input b, input c, input en, input pc, input t0, input t1,
   mirror_co      u14 (.A(a), .B(b), .C(c), .CO(co_mir), .CON(con_m));
   mirror_s       u15 (.A(a), .B(b), .C(c), .CON(con_m), .S(s_mir));
   pulsegen_sum   u16 (.EN(en),   .PC(pss));
+  tdc_latch      u17 (.D(ps),    .STOP(pcb), .Q(q_tdc));
 endmodule

@@ -13,6 +13,8 @@
 * Logic levels at a sample time: >= 0.75*VDD is 1, <= 0.25*VDD is 0, else X (fails).
 * Cells without logic (no input/output in the Verilog model): DC test, VPWR=VPB=VDD,
   VGND=VNB=0, every supply source must carry |I| < 10 nA (no short, no device on).
+* tdc_latch: D and STOP one at a time through transparency and a hold of each value against
+  a D change while STOP is high (a binary count would never change D during a hold).
 * cmmf_carry, per vector: EN low (precharge, sample CO=0 CON=1) -> EN high ->
   PC pulse -> inputs set to their complement (hold test) -> sample CO/CON.
   --check-swing: min/max of node X (= CON) from EN rise to the eval sample in the
@@ -101,6 +103,14 @@ def build_stim(cell, ins, outs, tscale, pw_ns):
             if a + b + c == 1:
                 st.windows.append((t0 + tpre, t0 + T - 100 * tscale, f"v{a}{b}{c}"))
         return st, 8 * T
+    if cell == "tdc_latch":
+        # transparent both ways, then a hold of each value against a D change while STOP is high
+        T = 2000 * tscale
+        seq = [(0, 0), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (1, 1), (1, 0), (0, 0)]
+        for k, (d, stop) in enumerate(seq):
+            st.set(k * T, D=d, STOP=stop)
+            st.sample(k * T + T - 100 * tscale, f"D{d}STOP{stop}#{k}")
+        return st, len(seq) * T
     T = 2000 * tscale
     vecs = list(range(2 ** n)) + [0]            # back to the first: both edges seen
     for k, v in enumerate(vecs):

@@ -26,65 +26,6 @@ namespace {
 constexpr const char* kTrim = "dly_trim_1_2_4";
 const std::vector<std::string> kTrimBits{"T0", "T1", "T2"};
 
-// Landings of the listed pins of one leaf, each clear of the vertical bands of the ones before
-// (so every stub, and a line through the leaf, can run up or down). Pins in `twin` get a second
-// landing, for odd rows, clear of every band: a riser from an even row then never meets the same
-// pin's landing in the (mirrored) row above, nor an odd row's riser the even row's landing.
-struct Landings {
-    std::map<std::string, Landing> even, odd;
-    const Landing& at(const std::string& pin, int row) const {
-        auto it = odd.find(pin);
-        return row % 2 && it != odd.end() ? it->second : even.at(pin);
-    }
-};
-
-Landings land_once(const LeafView& v, const std::vector<std::string>& pins, const std::vector<std::string>& twin,
-                   const rules::Table& t, std::string& failed) {
-    Landings out;
-    std::vector<Rect> bands;
-    std::vector<std::pair<std::string, Landing>> done;
-    // the leaf with the landings so far of pins other than `pin` (their met1 and mcon to keep clear of)
-    auto view = [&](const std::string& pin) {
-        LeafView w = v;
-        for (const auto& [p, l] : done)
-            if (p != pin) {
-                w.met1.push_back(l.m1);
-                if (l.has_strip) w.met1.push_back(l.strip);
-                if (l.has_mcon) w.mcon.push_back(l.mcon);
-            }
-        return w;
-    };
-    // a stub is as wide as via2, wider than a via1 landing by `slack` a side: bands carry it
-    const int half = (t["via2.1a"] + 2 * t["via2.4"]) / 2, slack = half - (t["via.1a"] + 2 * t["via.4a"]) / 2;
-    auto place = [&](const std::string& p, Landing& slot) {
-        failed = p;
-        slot = land(view(p), p, bands, t);
-        done.push_back({p, slot});
-        bands.push_back({std::min(slot.m2.x0, slot.x() - half) - slack, 0, std::max(slot.m2.x1, slot.x() + half) + slack,
-                         v.height});
-    };
-    for (const std::string& p : pins) place(p, out.even[p]);
-    for (const std::string& p : twin) place(p, out.odd[p]);
-    failed.clear();
-    return out;
-}
-
-// As land_once, in the given order first; a pin that finds no room moves to the front and all
-// are landed again (a crowded pin column gets the first pick).
-Landings land_all(const LeafView& v, std::vector<std::string> pins, const std::vector<std::string>& twin,
-                  const rules::Table& t) {
-    for (size_t tries = 0;; ++tries) {
-        std::string failed;
-        try {
-            return land_once(v, pins, twin, t, failed);
-        } catch (const std::runtime_error&) {
-            auto it = std::find(pins.begin(), pins.end(), failed);
-            if (it == pins.end() || it == pins.begin() || tries >= pins.size()) throw;
-            std::rotate(pins.begin(), it, it + 1);
-        }
-    }
-}
-
 }  // namespace
 
 geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) {
@@ -94,7 +35,7 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
                    en = read_leaf("enable", s.leaf_dirs), dly = read_leaf(kTrim, s.leaf_dirs),
                    car = read_leaf("cmmf_carry", s.leaf_dirs), sum = read_leaf("cmmf_sum", s.leaf_dirs),
                    pgs = read_leaf("pulsegen_sum", s.leaf_dirs);
-    const int H = f.height, line = rules::um(0.2);
+    const int H = f.height;
 
     // Landings in leaf coordinates, the same in every row (odd rows mirror them); the carry's CO
     // starts a riser to the row above, so it has a second landing for odd rows.
@@ -116,13 +57,7 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
     const int W = at.back().dx + tap.width;
 
     // Trim lines: one vertical met2 line per bit through every row's landing, port at the bottom.
-    for (const std::string& bit : kTrimBits) {
-        const Landing& l = l_dly.even.at(bit);
-        for (int r = 0; r < s.bits; ++r) b.landing(bit, l, r, at[D]);
-        const int x = l.x() + at[D].dx;
-        b.met2(bit, {x - line / 2, 0, x + line / 2, s.bits * H});
-        b.port(bit, Layer::metal2, {x - line / 2, 0, x + line / 2, 2 * line}, geom::PortDir::input, "signal");
-    }
+    b.column_lines(kTrimBits, l_dly, s.bits, at[D]);
 
     // A net is routed as one part per key. EN<i+1> has two: "EN<i+1>/row" in row i (D's OUT, S's and
     // Q's EN) and "EN<i+1>" in row i+1 (P's, E's and C's EN); they meet on a riser in a tap column
@@ -181,11 +116,7 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
     port("C0", "CI", geom::PortDir::input);
     port("EN" + last + "/row", "DONE", geom::PortDir::output);
     port("C" + last, "CO", geom::PortDir::output);
-    std::vector<Net> all;
-    for (auto& [key, n] : nets) all.push_back(n);
-    route(b, all, W, t);
-    b.power_straps();
-    return b.finish();
+    return route_and_finish(b, nets, W, t);
 }
 
 }  // namespace array

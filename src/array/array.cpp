@@ -12,7 +12,7 @@ using geom::Layer;
 using geom::Rect;
 
 const std::vector<std::string>& slices() {
-    static const std::vector<std::string> all{"enable", "cmmf"};
+    static const std::vector<std::string> all{"enable", "cmmf", "tdc"};
     return all;
 }
 
@@ -24,6 +24,7 @@ geom::Layout build(const Spec& s, const rules::Frame& f, const rules::Table& t) 
         return enable_column(s, f, t);
     }
     if (s.slice == "cmmf") return adder(s, f, t);
+    if (s.slice == "tdc") return tdc(s, f, t);
     std::string known;
     for (const std::string& k : slices()) known += " " + k;
     throw std::invalid_argument("unknown slice '" + s.slice + "' (slices:" + known + ")");
@@ -72,6 +73,17 @@ void Block::landing(const std::string& net, const Landing& l, int row, const Slo
     if (l.has_mcon) paint(Layer::viali, place(l.mcon, row, dx));
     if (l.has_strip) paint(Layer::metal1, place(l.strip, row, dx));
     met2(net, place(l.m2, row, dx));
+}
+
+void Block::column_lines(const std::vector<std::string>& pins, const Landings& l, int rows, const Slot& s) {
+    const int line = rules::um(0.2);
+    for (const std::string& pin : pins) {
+        const Landing& p = l.even.at(pin);
+        for (int r = 0; r < rows; ++r) landing(pin, p, r, s);
+        const int x = p.x() + s.dx;
+        met2(pin, {x - line / 2, 0, x + line / 2, rows * f_.height});
+        port(pin, Layer::metal2, {x - line / 2, 0, x + line / 2, 2 * line}, geom::PortDir::input, "signal");
+    }
 }
 
 void Block::port(const std::string& net, Layer l, const Rect& r, geom::PortDir d, const std::string& use) {

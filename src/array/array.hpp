@@ -51,6 +51,9 @@ public:
     int row_height() const { return f_.height; }
     const std::string& name() const { return layout_.name(); }
     void port(const std::string& net, geom::Layer l, const geom::Rect& r, geom::PortDir d, const std::string& use);
+    // One vertical met2 line per pin, through the pin's landing in the leaf at slot s of rows
+    // 0..rows-1, an input port at the bottom (the trim bits of the dly_trim column).
+    void column_lines(const std::vector<std::string>& pins, const Landings& l, int rows, const Slot& s);
     // Vertical met2 straps tying the rails of every row, as wide as the met2 already
     // drawn leaves room for: each free column is split between VGND (left) and VPWR.
     void power_straps();
@@ -69,5 +72,7 @@ private:
 geom::Layout enable_column(const Spec& s, const rules::Frame& f, const rules::Table& t);
 // The self-timed CMMF adder (adder.cpp).
 geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t);
+// The delay-line time-to-digital converter (tdc.cpp).
+geom::Layout tdc(const Spec& s, const rules::Frame& f, const rules::Table& t);
 
 }  // namespace array

@@ -82,7 +82,11 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
                 if (cost < best_cost) best_cost = cost, best = l;
             }
     };
-    for (int ym = li.y0 + ct / 2; ym + ct - ct / 2 <= li.y1; ym += 2) {  // mcon on the pin, clear of the leaf's
+    // mcon on the pin, clear of the leaf's: every other dbu, and the pin's top end (odd or even)
+    std::vector<int> yms;
+    for (int ym = li.y0 + ct / 2; ym + ct - ct / 2 <= li.y1; ym += 2) yms.push_back(ym);
+    if (!yms.empty() && yms.back() != li.y1 - (ct - ct / 2)) yms.push_back(li.y1 - (ct - ct / 2));
+    for (int ym : yms) {
         const Rect c = centred(px, ym, ct, ct);
         bool ok = true;
         for (const Rect& m : leaf.mcon) ok &= apart(c, m, t["ct.2"]);
@@ -100,6 +104,55 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
     if (best_cost == std::numeric_limits<long>::max())
         throw std::runtime_error("no room for a via landing on pin " + pin + " of " + leaf.name);
     return best;
+}
+
+namespace {
+
+Landings land_once(const LeafView& v, const std::vector<std::string>& pins, const std::vector<std::string>& twin,
+                   const rules::Table& t, const std::vector<Rect>& keep_m2, std::string& failed) {
+    Landings out;
+    std::vector<Rect> bands = keep_m2;
+    std::vector<std::pair<std::string, Landing>> done;
+    // the leaf with the landings so far of pins other than `pin` (their met1 and mcon to keep clear of)
+    auto view = [&](const std::string& pin) {
+        LeafView w = v;
+        for (const auto& [p, l] : done)
+            if (p != pin) {
+                w.met1.push_back(l.m1);
+                if (l.has_strip) w.met1.push_back(l.strip);
+                if (l.has_mcon) w.mcon.push_back(l.mcon);
+            }
+        return w;
+    };
+    // a stub is as wide as via2, wider than a via1 landing by `slack` a side: bands carry it
+    const int half = (t["via2.1a"] + 2 * t["via2.4"]) / 2, slack = half - (t["via.1a"] + 2 * t["via.4a"]) / 2;
+    auto place = [&](const std::string& p, Landing& slot) {
+        failed = p;
+        slot = land(view(p), p, bands, t);
+        done.push_back({p, slot});
+        bands.push_back({std::min(slot.m2.x0, slot.x() - half) - slack, 0, std::max(slot.m2.x1, slot.x() + half) + slack,
+                         v.height});
+    };
+    for (const std::string& p : pins) place(p, out.even[p]);
+    for (const std::string& p : twin) place(p, out.odd[p]);
+    failed.clear();
+    return out;
+}
+
+}  // namespace
+
+Landings land_all(const LeafView& v, std::vector<std::string> pins, const std::vector<std::string>& twin,
+                  const rules::Table& t, const std::vector<Rect>& keep_m2) {
+    for (size_t tries = 0;; ++tries) {
+        std::string failed;
+        try {
+            return land_once(v, pins, twin, t, keep_m2, failed);
+        } catch (const std::runtime_error&) {
+            auto it = std::find(pins.begin(), pins.end(), failed);
+            if (it == pins.end() || it == pins.begin() || tries >= pins.size()) throw;
+            std::rotate(pins.begin(), it, it + 1);
+        }
+    }
 }
 
 }  // namespace array

@@ -4,6 +4,7 @@
 // (lengthened along its track when the wire itself has no room between its neighbours).
 // All in the leaf's own coordinates.
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -27,6 +28,21 @@ struct Landing {
 // met2 keeps m2.2 from keep_m2 (met2 of other nets). Throws if there is none.
 Landing land(const LeafView& leaf, const std::string& pin, const std::vector<geom::Rect>& keep_m2,
              const rules::Table& t);
+
+// Landings of the listed pins of one leaf, each clear of the vertical bands of the ones before
+// (so every stub, and a line through the leaf, can run up or down). Pins in `twin` get a second
+// landing, for odd rows, clear of every band. A pin that finds no room moves to the front and
+// all are landed again (a crowded pin column gets the first pick). `keep_m2`: met2 every
+// landing keeps m2.2 from (a fixed line through the leaf). Throws if no order works.
+struct Landings {
+    std::map<std::string, Landing> even, odd;
+    const Landing& at(const std::string& pin, int row) const {
+        auto it = odd.find(pin);
+        return row % 2 && it != odd.end() ? it->second : even.at(pin);
+    }
+};
+Landings land_all(const LeafView& v, std::vector<std::string> pins, const std::vector<std::string>& twin,
+                  const rules::Table& t, const std::vector<geom::Rect>& keep_m2 = {});
 
 // true if a and b, each grown by `space`/2, do not overlap (edge distance >= space in x or in y)
 bool apart(const geom::Rect& a, const geom::Rect& b, int space);

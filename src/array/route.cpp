@@ -221,4 +221,12 @@ void route(Block& b, const std::vector<Net>& all, int w, const rules::Table& t) 
     }
 }
 
+geom::Layout route_and_finish(Block& b, const std::map<std::string, Net>& nets, int w, const rules::Table& t) {
+    std::vector<Net> all;
+    for (const auto& [key, n] : nets) all.push_back(n);
+    route(b, all, w, t);
+    b.power_straps();
+    return b.finish();
+}
+
 }  // namespace array

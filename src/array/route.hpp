@@ -3,6 +3,7 @@
 // reached from both terminals by vertical met2 stubs; a stub from the neighbouring row is a riser.
 // z3 picks one option per pair so that no metal breaks a spacing rule (docs/array.md).
 #pragma once
+#include <map>
 #include <string>
 #include <vector>
 
@@ -25,5 +26,9 @@ struct Net {
 // Routes nets in b (whose met2 so far, landings and fixed lines, are obstacles); block width w.
 // Throws std::runtime_error when no assignment of tracks exists.
 void route(Block& b, const std::vector<Net>& nets, int w, const rules::Table& t);
+
+// Routes the nets of b (keyed parts, as the slices collect them), draws the power straps and
+// returns the finished block.
+geom::Layout route_and_finish(Block& b, const std::map<std::string, Net>& nets, int w, const rules::Table& t);
 
 }  // namespace array

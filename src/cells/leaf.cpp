@@ -25,7 +25,7 @@ const std::vector<Recipe>& recipes() {
     static const std::vector<Recipe> all{tap_recipe(), fill_recipe(), endcap_recipe(), ctrl_drv_recipe(),
                                          cmmf_carry_recipe(), dly_trim_recipe(),
                                          cmmf_sum_recipe(), maj3i_recipe(), mf5_sum_recipe(), mirror_co_recipe(), mirror_s_recipe(),
-                                         pulsegen_recipe(), enable_recipe()};
+                                         pulsegen_recipe(), enable_recipe(), tdc_latch_recipe()};
     return all;
 }
 

@@ -57,5 +57,6 @@ Recipe maj3i_recipe();
 Recipe mf5_sum_recipe();
 Recipe mirror_co_recipe();
 Recipe mirror_s_recipe();
+Recipe tdc_latch_recipe();
 
 }  // namespace cells

@@ -4,13 +4,15 @@
 // (trim code from pins) delays it to the next enable, from which pulsegen_sum makes the sum pulse
 // PS of cmmf_sum (as in the adder array); enable (PC from the external pc
 // through a ctrl_drv_4) gives the next stage's ENO. The static adders (maj3i + mf5_sum,
-// mirror_co + mirror_s) sit beside it. A kit flip-flop on clk captures a result (kit cells in
+// mirror_co + mirror_s) sit beside it; tdc_latch samples the delayed enable when the carry
+// completes (one TDC tap). A kit flip-flop on clk captures a result (kit cells in
 // the same rows).
 // Every input is driven; mf5_sum and mirror_s take their CON from maj3i and mirror_co.
 module ixblk (input clk, input a, input b, input c, input en, input pc,
               input t0, input t1, input t2,
               output co, output con, output s, output sn, output eno,
-              output s_mf5, output s_mir, output co_mir, output con_st, output con_mir, output q);
+              output s_mf5, output s_mir, output co_mir, output con_st, output con_mir, output q,
+              output q_tdc);
   wire a_b, pc_p, pc_col, pc_b, co_i, con_i, en_n, ps, co_mir_i;
   reg  q_r;
   ctrl_drv_1     u_ina  (.A(a),      .X(a_b));
@@ -29,6 +31,7 @@ module ixblk (input clk, input a, input b, input c, input en, input pc,
   ctrl_drv_1     u_co   (.A(co_i),   .X(co));
   ctrl_drv_4     u_con  (.A(con_i),  .X(con));
   ctrl_drv_1     u_comr (.A(co_mir_i), .X(co_mir));
+  tdc_latch      u_tdc  (.D(en_n),   .STOP(co_i), .Q(q_tdc));
   always @(posedge clk) q_r <= co_i ^ b;
   assign q = q_r;
 endmodule

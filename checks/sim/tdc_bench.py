@@ -1,0 +1,255 @@
+#!/usr/bin/env python3
+"""Delay-line TDC on its extracted netlist (`ixslice array NAME --slice tdc`), and the TDC
+measuring the completion time of the extracted cmmf adder (docs/tdc.md).
+
+  tdc_bench.py --netlist TDC.rc.spice --bits N --corner tt|ss27 [--trim CODE]
+        [--adder ADD.rc.spice --adder-bits M] [--swap-q I,J] [--work DIR] [--out F.json] [--result F.txt]
+
+Transfer curve (one transient): START rises once (50 % at 0.3 ns, 100 ps edge as the adder's EN);
+STOP samples the running line again and again, from TAU = 0.3 nominal steps on (250 ps edges, about
+the 20-80 % time of the adder's DONE; STOP high 900 ps, the word read 850 ps after its 50 % point,
+then low 600 ps, in which the latches open and follow their taps again: one START edge gives the
+whole curve; times x1.4 at ss27, x1.7 at ss). At each TAU every Q<i> is read
+(> 0.8 VDD is 1, < 0.2 VDD is 0, else the point fails). Checks, bounds stated here before measuring:
+  * every word is a thermometer code (ones, then zeros: no bubble);
+  * the code never falls as TAU grows, and the sweep reaches at least N - 2 (the range is used);
+  * linear fit code = (TAU - offset) / LSB over the points inside the range (0 < code < N): every
+    point within INL_BOUND = 1.0 LSB of the fit.
+Completion (--adder): the adder's EN drives START, its DONE drives STOP (the TDC's own ctrl_drv_4
+buffers it onto the STOP line), one full-ripple vector (A = 0101.., B = ~A, CI = 1). The TDC reads
+TAU_meas = offset + (code + 0.5) x LSB (the fit above); the EN -> DONE time measured on the
+waveform must lie within COMPLETION_BOUND = 1.0 LSB of it (the half step of the reading plus the
+fit's error). The reading is also checked against the adder's outputs (the sum must be right).
+--swap-q I,J: the damaged copy (Q<I> and Q<J> swapped on the netlist's port line): must fail
+(with --taus K, the points at K nominal steps only: a code between I and J shows the bubble).
+5 fF on every Q and on the adder's outputs. T0..T2 = --trim (default 0).
+stdout and --result: one PASS/FAIL line; --out: JSON of the curve and the reading; exit 0/1.
+"""
+import argparse, bisect, json, sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "checks" / "sim"))
+sys.path.insert(0, str(ROOT / "views"))
+import spice
+import tbench as tb
+from array_adder_bench import CORNERS
+
+INL_BOUND = 1.0          # LSB, transfer curve against its linear fit
+COMPLETION_BOUND = 1.0   # LSB, TDC reading against the EN -> DONE time on the waveform
+# STOP high / low per sample, the word read READ_PS after STOP's 50 % (x SCALE): the sampling edge reaches
+# the latches through the ctrl_drv_4 and the line (~0.2 ns), and a tap caught just before it needs its
+# D -> Q time (~0.2 ns) more; read at 450 ps, such bits were still on their way (between 0.2 and 0.8 VDD).
+# Low 600 ps (50 %-50 %): with 300 ps (50 ps flat between the 250 ps edges) the latches never reopened.
+HIGH_PS, LOW_PS, READ_PS = 900, 600, 850
+NOMINAL_PS = {"tt": 165, "ss": 270, "ss27": 225}  # a tap's delay in the array, for the sweep and windows only
+SCALE = {"tt": 1.0, "ss": 1.7, "ss27": 1.4}
+# START and STOP edges (0-100 %) as the adder's EN (100 ps) and DONE (about 150 ps 20-80 % at tt)
+T_START_PS, START_EDGE_PS, EDGE_PS, CLOAD = 300, 100, 250, 5e-15
+
+
+def subckt(path, marker):
+    text, subs, _ = tb.read_spice(path)
+    name, ports = next(v for v in subs.values() if marker in v[1])
+    return text, name, ports
+
+
+def swap_ports(text, name, ports, i, j):
+    """The damaged copy: ports Q<i> and Q<j> exchanged on the .subckt line (two outputs crossed)."""
+    a, b = ports.index(f"Q{i}"), ports.index(f"Q{j}")
+    swapped = list(ports)
+    swapped[a], swapped[b] = swapped[b], swapped[a]
+    old, new = f".subckt {name} " + " ".join(ports), f".subckt {name} " + " ".join(swapped)
+    lines = spice.joined_lines(text)
+    for k, ln in enumerate(lines):
+        if ln.split()[:2] == [".subckt", name]:
+            if " ".join(ln.split()) != old:
+                raise SystemExit("tdc_bench: cannot swap on a port line that spans options")
+            lines[k] = new
+    return "\n".join(lines)
+
+
+def word(vals, vdd):
+    """Logic word from Q voltages (None for a level between 0.2 and 0.8 VDD)."""
+    bits = [1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None for v in vals]
+    return bits
+
+
+def thermometer(bits):
+    """The code of a clean thermometer word (ones then zeros), else None."""
+    if None in bits:
+        return None
+    k = sum(bits)
+    return k if bits == [1] * k + [0] * (len(bits) - k) else None
+
+
+def fit(points):
+    """Least-squares code = (tau - off) / lsb over (tau_ps, code); returns lsb, off, worst residual (LSB)."""
+    n = len(points)
+    sx = sum(t for t, _ in points); sy = sum(c for _, c in points)
+    sxx = sum(t * t for t, _ in points); sxy = sum(t * c for t, c in points)
+    slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
+    if slope <= 0:
+        return None, None, float("inf")
+    icpt = (sy - slope * sx) / n
+    lsb, off = 1 / slope, -icpt / slope
+    worst = max(abs(c - (t - off) / lsb) for t, c in points)
+    return lsb, off, worst
+
+
+def curve(a, c, text, name, ports, wd):
+    """The transfer curve from one transient: START rises once; STOP samples the line again and again
+    (high for HIGH_PS, the latched word read READ_PS after it rose, then low for LOW_PS so that the
+    latches follow their taps again; times x SCALE of the corner). Returns [(tau_ps, bits)]."""
+    vdd, n = c["vdd"], a.bits
+    nom, sc = NOMINAL_PS[a.corner], SCALE[a.corner]
+    per = (HIGH_PS + LOW_PS) * sc
+    steps = a.taus or [0.3 + per / nom * k for k in range(int((n - 0.6) * nom / per) + 1)]
+    taus = [round(nom * x, 1) for x in steps]
+    stop, reads = [(0, 0)], []
+    for tau in taus:                                   # STOP 50 % = START 50 % + tau
+        t0 = T_START_PS + tau
+        stop += [(t0 - EDGE_PS / 2, 0), (t0 + EDGE_PS / 2, vdd), (t0 + HIGH_PS * sc - EDGE_PS / 2, vdd),
+                 (t0 + HIGH_PS * sc + EDGE_PS / 2, 0)]
+        reads.append(t0 + READ_PS * sc)
+    if any(b[0] <= a_[0] for a_, b in zip(stop, stop[1:])):
+        raise SystemExit("tdc_bench: --taus closer than a STOP pulse")
+    tend = stop[-1][0] + 100
+    nets = {"START": "start", "STOP": "stop", "VPWR": "vdd", "VGND": "0"}
+    nets.update({f"T{j}": f"t{j}" for j in range(3)})
+    nets.update({f"Q{i}": f"q{i}" for i in range(n)})
+    deck = [f"* ixslice tdc bench {a.corner}", f".lib {tb.LIB} {c['lib']}", ".option rshunt=1e12 klu",
+            f".temp {c['temp']}", text, f"Vdd vdd 0 {vdd}",
+            f"Vstart start 0 {tb.pwl([(0, 0), (T_START_PS - START_EDGE_PS / 2, 0), (T_START_PS + START_EDGE_PS / 2, vdd)])}",
+            f"Vstop stop 0 {tb.pwl(stop)}"]
+    deck += [f"Vt{j} t{j} 0 {vdd if a.trim >> j & 1 else 0}" for j in range(3)]
+    deck += [f"Cq{i} q{i} 0 {CLOAD}" for i in range(n)]
+    deck.append(tb.inst("tdc", name, ports, nets))
+    w = tb.run("\n".join(deck) + "\n", wd, f"curve_{a.corner}", ["v(stop)"] + [f"v(q{i})" for i in range(n)], tend, 5, 20)
+    ts = w["time"]
+    out = []
+    for tau, tr in zip(taus, reads):
+        k = min(bisect.bisect_left(ts, tr * 1e-12), len(ts) - 1)
+        out.append((tau, word([w[f"v(q{i})"][k] for i in range(n)], vdd)))
+    return out
+
+
+def completion(a, c, text, name, ports, wd):
+    """Adder EN -> START, DONE -> STOP; returns (bits, EN->DONE ps, adder outputs right)."""
+    vdd, n, m = c["vdd"], a.bits, a.adder_bits
+    atext, aname, aports = subckt(a.adder, "DONE")
+    A = int("01" * m, 2) & ((1 << m) - 1)
+    B, ci = ~A & ((1 << m) - 1), 1
+    t_en = 600
+    tend = t_en + NOMINAL_PS[a.corner] * (n + 4)
+    nets = {"START": "en", "STOP": "done", "VPWR": "vdd", "VGND": "0"}
+    nets.update({f"T{j}": f"t{j}" for j in range(3)})
+    nets.update({f"Q{i}": f"q{i}" for i in range(n)})
+    anets = {"EN": "en", "CI": "ci", "DONE": "done", "CO": "co", "VPWR": "vdd", "VGND": "0"}
+    anets.update({f"T{j}": "0" for j in range(3)})                 # the adder's own trim: code 0
+    anets.update({f"A{i}": f"a{i}" for i in range(m)})
+    anets.update({f"B{i}": f"b{i}" for i in range(m)})
+    anets.update({f"S{i}": f"s{i}" for i in range(m)})
+    deck = [f"* ixslice tdc + adder bench {a.corner}", f".lib {tb.LIB} {c['lib']}", ".option rshunt=1e12 klu",
+            f".temp {c['temp']}", text, atext, f"Vdd vdd 0 {vdd}",
+            f"Ven en 0 {tb.pwl([(0, 0), (t_en, 0), (t_en + 100, vdd)])}", f"Vci ci 0 {vdd * ci}"]
+    deck += [f"V{p}{i} {p}{i} 0 {vdd * (x >> i & 1)}" for p, x in (("a", A), ("b", B)) for i in range(m)]
+    deck += [f"Vt{j} t{j} 0 {vdd if a.trim >> j & 1 else 0}" for j in range(3)]
+    deck += [f"Cq{i} q{i} 0 {CLOAD}" for i in range(n)] + [f"Cs{i} s{i} 0 {CLOAD}" for i in range(m)]
+    deck += [f"Cco co 0 {CLOAD}", tb.inst("tdc", name, ports, nets), tb.inst("add", aname, aports, anets)]
+    vecs = ["v(en)", "v(done)", "v(co)"] + [f"v(s{i})" for i in range(m)] + [f"v(q{i})" for i in range(n)]
+    w = tb.run("\n".join(deck) + "\n", wd, f"completion_{a.corner}", vecs, tend, 5, 20)
+    ts = w["time"]
+    t0 = tb.cross(ts, w["v(en)"], vdd / 2, True)
+    td = tb.cross(ts, w["v(done)"], vdd / 2, True, t0)
+    bits = word([w[f"v(q{i})"][-1] for i in range(n)], vdd)
+    want = A + B + ci
+    right = all((w[f"v(s{i})"][-1] > 0.8 * vdd) == bool(want >> i & 1) for i in range(m)) and \
+        (w["v(co)"][-1] > 0.8 * vdd) == bool(want >> m & 1)
+    return bits, None if td is None else (td - t0) * 1e12, right
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--netlist", required=True)
+    ap.add_argument("--bits", type=int, required=True)
+    ap.add_argument("--corner", choices=sorted(NOMINAL_PS), default="tt")
+    ap.add_argument("--trim", type=int, default=0)
+    ap.add_argument("--adder")
+    ap.add_argument("--adder-bits", type=int, default=4)
+    ap.add_argument("--swap-q")
+    ap.add_argument("--taus", type=lambda x: [float(v) for v in x.split(",")],
+                    help="transfer-curve points in nominal steps (default: POINTS over the range)")
+    ap.add_argument("--name")
+    ap.add_argument("--work", default=".")
+    ap.add_argument("--out")
+    ap.add_argument("--result")
+    a = ap.parse_args()
+    c = CORNERS[a.corner]
+    wd = Path(a.work).resolve()
+    wd.mkdir(parents=True, exist_ok=True)
+    text, name, ports = subckt(a.netlist, "STOP")
+    if a.swap_q:
+        i, j = (int(x) for x in a.swap_q.split(","))
+        text = swap_ports(text, name, ports, i, j)
+    label = f"tdc-{a.corner} {a.name or name}"
+    problems, res = [], {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "bits": a.bits, "trim": a.trim,
+                         "inl_bound_lsb": INL_BOUND, "completion_bound_lsb": COMPLETION_BOUND}
+    pts = curve(a, c, text, name, ports, wd)
+    codes = []
+    for tau, bits in pts:
+        k = thermometer(bits)
+        if k is None:
+            problems.append(f"TAU {tau:g} ps: word {''.join('x' if b is None else str(b) for b in bits)} is no thermometer code")
+        codes.append(k)
+    res["curve"] = [[tau, k] for (tau, _), k in zip(pts, codes)]
+    good = [(tau, k) for tau, k in zip((t for t, _ in pts), codes) if k is not None]
+    if any(k2 < k1 for (_, k1), (_, k2) in zip(good, good[1:])):
+        problems.append("the code falls as TAU grows")
+    if not a.taus and (not good or max(k for _, k in good) < a.bits - 2):
+        problems.append(f"the sweep reaches code {max((k for _, k in good), default=0)} only (range unused)")
+    inner = [(t, k) for t, k in good if 0 < k < a.bits]
+    lsb = off = None
+    if len(inner) >= 3:
+        lsb, off, worst = fit(inner)
+        if lsb is None:
+            problems.append("the code does not grow with TAU")
+        else:
+            res.update({"lsb_ps": round(lsb, 2), "offset_ps": round(off, 1), "inl_lsb": round(worst, 3),
+                        "range_ps": round(a.bits * lsb, 1)})
+        if worst > INL_BOUND:
+            problems.append(f"INL {worst:.2f} LSB > {INL_BOUND}")
+    else:
+        problems.append("fewer than 3 points inside the range")
+    msg = f"LSB {res.get('lsb_ps')} ps, offset {res.get('offset_ps')} ps, INL {res.get('inl_lsb')} LSB, range {res.get('range_ps')} ps"
+    if a.adder and lsb:
+        bits, t_done, right = completion(a, c, text, name, ports, wd)
+        k = thermometer(bits)
+        if not right:
+            problems.append("the adder's sum is wrong")
+        if t_done is None:
+            problems.append("DONE never rose")
+        if k is None:
+            problems.append(f"completion word {''.join('x' if b is None else str(b) for b in bits)} is no thermometer code")
+        elif k >= a.bits:
+            problems.append("completion beyond the TDC's range")
+        elif t_done is not None:
+            t_meas = off + (k + 0.5) * lsb
+            err = (t_meas - t_done) / lsb
+            res.update({"completion_code": k, "completion_tdc_ps": round(t_meas, 1), "completion_wave_ps": round(t_done, 1),
+                        "completion_error_lsb": round(err, 3)})
+            msg += f"; add{a.adder_bits} EN->DONE: TDC code {k} = {t_meas:.0f} ps, waveform {t_done:.0f} ps ({err:+.2f} LSB)"
+            if abs(err) > COMPLETION_BOUND:
+                problems.append(f"TDC reading {t_meas:.0f} ps vs EN->DONE {t_done:.0f} ps: {err:+.2f} LSB")
+    res["errors"] = problems
+    line = f"{'PASS' if not problems else 'FAIL'} {label}: " + (msg if not problems else "; ".join(problems[:3]) + f" ({msg})")
+    if a.out:
+        Path(a.out).write_text(json.dumps(res, indent=1) + "\n")
+    if a.result:
+        Path(a.result).write_text(line + "\n")
+    print(line)
+    return 0 if not problems else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

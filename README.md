@@ -24,6 +24,7 @@ make datasheets         # adder datasheets beside fa_1 / maj3_1 -> reports/datas
 make timing-datasheets  # timing-leaf datasheets beside dlygate4sd3_1
 make trim               # dly_trim code sweep with the rise/fall bound alone (also in make check)
 make array-add16        # the 16-bit adder array: DRC, LVS, R+C, self-timed bench at tt and ss
+make tdc                # the TDC bench at tt (also in make check) and ss 27 C (docs/tdc.md)
 make compare-array      # our column of the compare table (runs array-add16)
 make compare-table      # = ixslice compare add16 (kit side), ~27 CPU-min
 make bench              # solver time per leaf -> reports/bench.md
@@ -52,8 +53,14 @@ ixslice array encol16 --bits 16 --slice enable -o build/array/encol16.mag   # le
 ixslice array add16 --bits 16 --slice cmmf --timing dly_trim -o build/array/add16.mag
 ```
 
+```
+ixslice array tdc48 --bits 48 --slice tdc --timing dly_trim -o build/array/tdc48.mag
+```
+
 `ixslice array` tiles leaves into one-bit-per-row blocks with vertical met2 control lines
-(docs/array.md): the `enable` column (issue 4's skew proof) and the self-timed `cmmf` adder.
+(docs/array.md): the `enable` column (issue 4's skew proof), the self-timed `cmmf` adder, and the
+delay-line `tdc` (phase 2, docs/tdc.md: dly_trim_1_2_4 taps sampled by tdc_latch leaves, measuring
+add4's completion time after extraction).
 
 ```
 ixslice compare add16 --corners tt,ss   # needs PDK_ROOT and FLOW_HOME (ORFS); run from the repo

@@ -28,6 +28,7 @@ neighbouring rows share a rail (as checks/mkwrap.py's wrappers). The top .mag pl
 |---|---|---|
 | `enable` | row 0 `tap ctrl_drv_16 tap`; rows 1..N `tap enable tap` | EN (driver A), ENO0..ENO<N-1>, VPWR, VGND |
 | `cmmf` (`--timing dly_trim`) | rows 0..N-1 `tap P tap E tap D tap C tap S tap Q tap` | EN, CI, A<i>, B<i>, T0..T2 in; S<i>, CO, DONE out; VPWR, VGND |
+| `tdc` (`--timing dly_trim`) | rows 0..N-1 `tap dly_trim_1_2_4 tap tdc_latch tap`; row N `tap fill.. ctrl_drv_4 fill.. tap` | START, STOP, T0..T2 in; Q<i> out; VPWR, VGND (docs/tdc.md) |
 
 `enable` is the column of issue 4's skew proof: the driver's X jogs on met2 to one EN line that
 rises through every row; in each row the line lands on the enable's EN pin and, by a met2 tie, on

@@ -80,6 +80,17 @@ take the pg_pins from the LEF.
 * enable: PC -> ENO `combinational_rise` (EN high before, PC held high; the replica evaluation
   needs only the PC start) and EN -> ENO `combinational_fall` (the reset).
 
+* tdc_latch (`LATCH` in views/char.py): a `latch (IQ, IQN) { enable : "!STOP"; data_in : "D"; }` as
+  the kit's dlxtn. D -> Q `combinational` (positive_unate, STOP held low: the COMB recipe), STOP -> Q
+  `falling_edge` (the opening edge: D differs from the held Q; 5x5 tables), `setup_rising` and
+  `hold_rising` of D to STOP, 3x3 (STOP slew x D slew), found by bisection (7 steps, 16 ps):
+  setup = the latest D change whose new value is held (Q ends beyond 0.8 / 0.2 VDD); hold = the
+  earliest D change after the edge that leaves the held value undisturbed (Q stays below 0.2 /
+  above 0.8 VDD). Leakage in the kit's six states (transparent: `op`; hold: a 1 us transient,
+  averaged over its last 0.2 us: the stacks' inner nodes settle by leakage, and 5 ns after the
+  edge the current was still 60x the final one). No min_pulse_width is written; the TDC bench
+  (docs/tdc.md) holds STOP high 900 ps and low 600 ps.
+
 ### pulsegen, enable and cmmf_sum in Liberty: what it can and cannot say
 
 * pulsegen's PC width is only the difference of the two arcs; Liberty cannot state that the
@@ -136,7 +147,7 @@ Not expressible (the user must keep these by protocol):
 ## The block (tests/cases/ixblk)
 
 `ixblk.v` instantiates every logic row cell (ctrl_drv_1/4/16, cmmf_carry, cmmf_sum, maj3i,
-mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4, pulsegen, pulsegen_sum, enable); ORFS places our `tap` and
+mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4, pulsegen, pulsegen_sum, enable, tdc_latch); ORFS places our `tap` and
 `endcap` (TAPCELL_TCL -> `tapcell -tapcell_master tap -endcap_master endcap`, and
 TAP_CELL_NAME=tap on the command line) and our `fill_1`/`fill_2` (FILL_CELLS). Our cells are
 DONT_USE; `pre_floorplan.tcl` sets dont_touch on our instances (`ix_insts.tcl`; the flow's
@@ -158,11 +169,12 @@ GDS (including lvtn.*) and LVS all pass, so no frame change was needed.
 
 ## Status (last run, 2026-12-16, 8-core machine)
 
-* Block: 619 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
+* Block: 613 instances, every logic row cell at least once (ctrl_drv_1 x3, ctrl_drv_4 x2, and one
   each of ctrl_drv_16, cmmf_carry, cmmf_sum, maj3i, mf5_sum, mirror_co, mirror_s, dly_trim_1_2_4,
-  pulsegen, pulsegen_sum, enable), tap 27, endcap 32, fill_1 26, fill_2 515, kit 3. Die 3600 um^2,
-  core 1881.8 um^2, our logic cells 446.7 um^2. ORFS Verilog -> 6_final.gds 118 s wall (122 CPU s) on
-  an idle machine, 183 s when it shared the cores with another `make check`.
+  pulsegen, pulsegen_sum, enable, tdc_latch), tap 27, endcap 32, fill_1 29, fill_2 505, kit 3. Die 3600 um^2,
+  core 1881.8 um^2, our logic cells 467.9 um^2. ORFS Verilog -> 6_final.gds 78 s wall (212 CPU s)
+  with tdc_latch (2026-12-16); 118 s wall before on an idle machine, 183 s when it shared the cores
+  with another `make check`.
   Magic DRC 0, KLayout feol+beol+offgrid 0, netgen LVS match.
 * Re-simulation (off-grid point, limit 10%), 26 arcs (13 logic cells x tt/ss): worst maj3i A->CON
   cell_fall tt -5.25%; all others within -3.4%..+0.5%. Damaged Liberty (ctrl_drv_1 cell_rise

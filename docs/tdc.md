@@ -1,0 +1,86 @@
+# The delay-line TDC (phase 2)
+
+A time-to-digital converter built from the adder's own matched-delay leaf, measuring the
+self-timed adder's completion time (EN -> DONE) after extraction.
+
+```
+ixslice leaf tdc_latch -o build/mag/tdc_latch.mag
+ixslice array tdc48 --bits 48 --slice tdc --timing dly_trim -o build/array/tdc48.mag
+make tdc            # the bench at tt (also in make check) and at ss27 (ss 27 C 1.6 V)
+```
+
+## Structure (src/array/tdc.cpp)
+
+One tap per row, 2.72 um rows as every array (docs/array.md), 48 rows + one driver row:
+
+| row | leaves | nets |
+|---|---|---|
+| 0 .. N-1 | `tap dly_trim_1_2_4 tap tdc_latch tap` | D: IN = TAP<i-1> (TAP<-1> = pin START), OUT = TAP<i>, T0..T2; L: D = TAP<i>, STOP = STOPi, Q = pin Q<i> |
+| N | `tap fill.. ctrl_drv_4 fill.. tap` (the driver mirrored in x) | A = pin STOP, X = STOPi |
+
+* **Data runs up the column**: TAP<i> leaves row i by a riser in a tap column (the tap left of the
+  latch above even rows, the leftmost tap above odd rows) to the next row's IN, routed by the
+  array's track router like the adder's EN chain.
+* **Control at right angles**: STOPi is one vertical met2 line from the driver's X down through
+  every row, landing on each latch's STOP pin; T0..T2 are vertical lines through every delay leaf
+  (pins at the bottom), as in the adder. START, STOP, T0..T2 and Q0..Q47 are met2 pins.
+* tdc48 is 25.76 x 133.28 um (3433 um^2). The latch is landed after the STOP line: its D and Q landings keep
+  m2.2 from the line itself (0.2 um), not from a stub's band.
+
+The delay leaf is dly_trim_1_2_4 unchanged (trim code 0 in the benches): the TDC's step is the
+adder's matched delay plus the latch's D load and the array wiring, and the same trim bits move it.
+
+## tdc_latch (src/cells/tdc_latch.cpp, cells/tdc_latch.sch.spice)
+
+Transparent while STOP is low, holds from STOP rising. 14 transistors (nfet_01v8_lvt, pfet_01v8,
+L 0.15): INVS STOP -> SB; clocked inverter D -> XB (pfet stack D/STOP, nfet stack SB/D); INVF
+XB -> QF; clocked feedback QF -> XB; INVO XB -> Q. 7.82 x 2.72 um (17 sites), width proven minimal.
+
+The first version (12T) fed back from Q itself: with Q's 5 fF in the regenerative loop, a tap that
+switched as STOP rose took ~450 ps to resolve in the array and the bench read such bits between
+0.2 and 0.8 VDD. INVO takes the output out of the loop.
+
+Leaf checks as every leaf (Magic and KLayout DRC between taps, LVS, R+C, XOR against the kit:
+nearest dlrbn_1), logic bench at tt 1.8 V and ss 1.6 V (checks/sim/logic_bench.py: transparent both
+ways, and a hold of each value against a D change while STOP is high), damaged copies (spacing,
+D's contact, D and STOP swapped, the SB node cut). Views: LEF, and Liberty with a `latch` group
+(as the kit's dlxtn: D -> Q combinational, STOP -> Q falling_edge, setup/hold of D to STOP rising,
+3x3; views/README.md); in the ixblk block it samples the delayed enable on the carry's CO.
+
+## Bench (checks/sim/tdc_bench.py, bounds stated there before measuring)
+
+Extracted R+C netlist of tdc48 (flat: 2074 devices, 20586 resistors), 5 fF on every Q.
+
+* **Transfer curve**, one transient: START rises once (100 ps edge, as the adder's EN); STOP samples
+  the running line every 1.5 ns (x1.4 at ss27; 250 ps edges, about the 20-80 % time of the adder's
+  DONE), the word read 850 ps after STOP's 50 % point, before it falls and the latches follow their
+  taps again. Every word must be a thermometer code, the code must not fall, the sweep must reach
+  N - 2, and the codes inside the range must lie within 1.0 LSB of their linear fit.
+* **Completion**: the extracted add4 and tdc48 in one deck; EN drives START, DONE drives STOP
+  (through the TDC's ctrl_drv_4), one full-ripple vector (A = 0101, B = ~A, CI = 1). The TDC's
+  reading offset + (code + 0.5) LSB must lie within 1.0 LSB of the EN -> DONE time on the waveform,
+  and the adder's sum must be right.
+* **Damaged copy** (`dmg-tdc`, in make check): Q5 and Q9 swapped on the netlist; one sample at
+  7.3 steps must show the bubble (it reads 1111101111000..).
+
+Measured (2026-12-16, make tdc):
+
+| corner | LSB | offset | INL (6 samples) | range | add4 EN -> DONE: TDC | waveform | error |
+|---|---|---|---|---|---|---|---|
+| tt 25 C 1.8 V | 157.9 ps | -234.7 ps | 0.30 LSB | 7.58 ns | code 28 = 4265 ps | 4125 ps | +0.89 LSB |
+| ss 27 C 1.6 V | 233.3 ps | -399.2 ps | 0.00 LSB | 11.20 ns | code 31 = 6951 ps | 6824 ps | +0.54 LSB |
+
+The offset is negative: the latches close about 0.25-0.4 ns after STOP's 50 % point (the driver
+and the line). The step at code 0 is 158 ps against the bare leaf's 111 ps (datasheet): the latch's
+D and the array wiring load every tap.
+
+## What is weak
+
+* The curve has 6 samples (every ~9 codes): it proves monotonic thermometer codes and the linear
+  fit there, not the DNL of every step. A second transient with the samples shifted by half a
+  period would double the points at the same cost again.
+* The completion error at tt (+0.89 LSB) is close to its 1 LSB bound: the calibration uses a
+  linear STOP edge, DONE's edge is not linear; the reading is biased by about +0.4 LSB.
+* No ss 100 C or low-supply run of the TDC, no trim-code sweep of the TDC step (the leaf's trim is
+  characterised alone, reports/datasheet/dly_trim_1_2_4.md).
+* The latch has no datasheet beside the kit's dlxtn_1 yet; its Liberty is the only table.
