@@ -19,3 +19,10 @@ TDS_LEAVES ?= dly_trim_1_2_4 pulsegen enable cmmf_carry cmmf_sum ctrl_drv_4 ctrl
 timing-datasheets: $(foreach c,$(TDS_LEAVES),$(DS_R)/pex__$(c).txt)
 	@for c in $(TDS_LEAVES); do grep -q '^PASS' $(DS_R)/pex__$$c.txt || { echo "timing-datasheets: pex of $$c failed" >&2; exit 1; }; done
 	@python3 checks/sim/timing_datasheet.py --out $(DS_OUT)
+
+# The TDC's latch beside sky130_fd_sc_hd__dlxtn_1, from the committed Liberty files and the kit's
+# (views/libsheet.py): reports/datasheet/tdc_latch.md.
+.PHONY: latch-datasheet
+latch-datasheet: lib/ixslice_tt_025C_1v80.lib lib/ixslice_ss_100C_1v60.lib views/libsheet.py
+	@python3 views/libsheet.py --cell tdc_latch --en STOP --kit sky130_fd_sc_hd__dlxtn_1 --kit-en GATE_N \
+	  --out $(DS_OUT)/tdc_latch.md

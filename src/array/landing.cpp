@@ -55,6 +55,10 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
     const int mcon_ext = t["m1.5"], mcon_in = t["m1.4"];
     // via at (x, y); with an mcon at (px, ym) on the pin (ym < 0: none) under the same met1 (their bounding box)
     auto consider = [&](int x, int y, int ym, const Rect* strip) {
+        // the cost does not depend on the shapes: a candidate that cannot beat the best is not drawn
+        const long cost = std::labs(x - px) + std::labs(y - py) + (ym >= 0 ? std::labs(ym - py) : 0) +
+                          (strip ? strip->w() : 0);
+        if (cost >= best_cost) return;
         for (bool tall : {true, false})
             for (bool mtall : {true, false}) {
                 if (ym < 0 && !mtall) continue;
@@ -77,8 +81,6 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
                 for (const Rect& m : own) ok &= !apart(l.m1, m, 0) || apart(l.m1, m, t["m1.2"]);  // join it or keep clear
                 for (const Rect& m : keep_m2) ok &= apart(l.m2, m, t["m2.2"]);
                 if (!ok) continue;
-                const long cost = std::labs(x - px) + std::labs(y - py) + (ym >= 0 ? std::labs(ym - py) : 0) +
-                                  (strip ? strip->w() : 0);
                 if (cost < best_cost) best_cost = cost, best = l;
             }
     };

@@ -22,6 +22,7 @@ Outside `make check` (longer, or not yet passing - see the session note):
 make corners            # timing leaves at ff/sf/fs/ss@125/ff@-40, supply sweep, 64-bit enable column -> reports/corners/
 make datasheets         # adder datasheets beside fa_1 / maj3_1 -> reports/datasheet/
 make timing-datasheets  # timing-leaf datasheets beside dlygate4sd3_1
+make latch-datasheet    # tdc_latch beside dlxtn_1, from the Liberty files
 make trim               # dly_trim code sweep with the rise/fall bound alone (also in make check)
 make array-add16        # the 16-bit adder array: DRC, LVS, R+C, self-timed bench at tt and ss
 make tdc                # the TDC bench at tt (also in make check) and ss 27 C (docs/tdc.md)

@@ -83,4 +83,7 @@ D and the array wiring load every tap.
   linear STOP edge, DONE's edge is not linear; the reading is biased by about +0.4 LSB.
 * No ss 100 C or low-supply run of the TDC, no trim-code sweep of the TDC step (the leaf's trim is
   characterised alone, reports/datasheet/dly_trim_1_2_4.md).
-* The latch has no datasheet beside the kit's dlxtn_1 yet; its Liberty is the only table.
+* The latch's datasheet (reports/datasheet/tdc_latch.md, `make latch-datasheet`) compares Liberty
+  tables, ours against the kit's dlxtn_1, not one bench: it is 42 % larger, its D -> Q rise is
+  faster (190 against 354 ps at tt) and it leaks 0.34 nW against 0.008 nW at tt (lvt nfets); at
+  ss 100 C the kit's leaks more (12.8 against 2.4 nW).
