@@ -169,7 +169,7 @@ check-results: $(CHK_RESULTS)
 # checks of every array (drc-magic, drc-klayout, lvs, pex): tdc-tt, the transfer curve of the extracted
 # TDC and the TDC reading add4's completion (EN -> DONE, both extracted; checks/sim/tdc_bench.py, bounds
 # there); dmg-tdc, Q5 and Q9 swapped on the netlist: one sample at 7.3 steps must show the bubble.
-# `make tdc`: the same bench at ss27 too (results in build/corners/results).
+# `make tdc`: the same bench at ss27 too (results in build/corners/results), plot reports/tdc_curve.png.
 TDC_ARRAYS := tdc48
 ARR_ARGS_tdc48 := --bits 48 --slice tdc --timing dly_trim
 TDC_ADDER := add4
@@ -200,4 +200,6 @@ CHK_RESULTS += $(foreach a,$(TDC_ARRAYS),$(foreach c,drc-magic drc-klayout lvs p
 .PHONY: tdc
 tdc: $(foreach a,$(TDC_ARRAYS),$(foreach c,tdc-tt,$(CHK_R)/$(c)__$(a).txt) $(ARR_CORNERS)/results/tdc-ss27__$(a).txt)
 	@cat $^
+	@python3 checks/sim/tdc_plot.py $(foreach a,$(TDC_ARRAYS),$(CHK_BUILD)/work/$(a)/tdc-tt.json \
+	  $(ARR_CORNERS)/work/$(a)/tdc-ss27.json) -o reports/tdc_curve.png
 check-results: $(CHK_RESULTS)

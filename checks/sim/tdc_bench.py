@@ -17,9 +17,10 @@ whole curve; times x1.4 at ss27, x1.7 at ss). At each TAU every Q<i> is read
     point within INL_BOUND = 1.0 LSB of the fit.
 Completion (--adder): the adder's EN drives START, its DONE drives STOP (the TDC's own ctrl_drv_4
 buffers it onto the STOP line), one full-ripple vector (A = 0101.., B = ~A, CI = 1). The TDC reads
-TAU_meas = offset + (code + 0.5) x LSB (the fit above); the EN -> DONE time measured on the
-waveform must lie within COMPLETION_BOUND = 1.0 LSB of it (the half step of the reading plus the
-fit's error). The reading is also checked against the adder's outputs (the sum must be right).
+TAU_meas = offset + code x LSB (the fit above: it runs through the sampled codes, which are the
+floor of the time in steps, so its offset already lies half a step after the first threshold and
+this is the middle of the code's interval); the EN -> DONE time measured on the waveform must lie
+within COMPLETION_BOUND = 1.0 LSB of it (the half step of the reading plus the fit's error). The reading is also checked against the adder's outputs (the sum must be right).
 --swap-q I,J: the damaged copy (Q<I> and Q<J> swapped on the netlist's port line): must fail
 (with --taus K, the points at K nominal steps only: a code between I and J shows the bubble).
 5 fF on every Q and on the adder's outputs. T0..T2 = --trim (default 0).
@@ -234,7 +235,7 @@ def main():
         elif k >= a.bits:
             problems.append("completion beyond the TDC's range")
         elif t_done is not None:
-            t_meas = off + (k + 0.5) * lsb
+            t_meas = off + k * lsb      # the fit runs through floor codes: off is half a step late already
             err = (t_meas - t_done) / lsb
             res.update({"completion_code": k, "completion_tdc_ps": round(t_meas, 1), "completion_wave_ps": round(t_done, 1),
                         "completion_error_lsb": round(err, 3)})

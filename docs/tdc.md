@@ -6,7 +6,7 @@ self-timed adder's completion time (EN -> DONE) after extraction.
 ```
 ixslice leaf tdc_latch -o build/mag/tdc_latch.mag
 ixslice array tdc48 --bits 48 --slice tdc --timing dly_trim -o build/array/tdc48.mag
-make tdc            # the bench at tt (also in make check) and at ss27 (ss 27 C 1.6 V)
+make tdc            # the bench at tt (also in make check) and at ss27 (ss 27 C 1.6 V), reports/tdc_curve.png
 ```
 
 ## Structure (src/array/tdc.cpp)
@@ -69,6 +69,8 @@ Measured (2026-12-16, make tdc):
 |---|---|---|---|---|---|---|---|
 | tt 25 C 1.8 V | 157.9 ps | -234.7 ps | 0.30 LSB | 7.58 ns | code 28 = 4265 ps | 4125 ps | +0.89 LSB |
 | ss 27 C 1.6 V | 233.3 ps | -399.2 ps | 0.00 LSB | 11.20 ns | code 31 = 6951 ps | 6824 ps | +0.54 LSB |
+
+![transfer curves and the completion readings](../reports/tdc_curve.png)
 
 The offset is negative: the latches close about 0.25-0.4 ns after STOP's 50 % point (the driver
 and the line). The step at code 0 is 158 ps against the bare leaf's 111 ps (datasheet): the latch's

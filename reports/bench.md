@@ -1,6 +1,6 @@
 # Benchmark
 
-Machine: 8 cores, x86_64; 2026-12-16. Wall time of each `ixslice leaf` run (solve + write).
+Machine: 1 cores, x86_64; 2026-12-16. Wall time of each `ixslice leaf` run (solve + write).
 
 | leaf | pitch (tracks) | width (um) | sites | gate columns | solve (s) | width minimal |
 |---|---|---|---|---|---|---|
@@ -12,34 +12,34 @@ Machine: 8 cores, x86_64; 2026-12-16. Wall time of each `ixslice leaf` run (solv
 | fill_2 | 10 | 0.92 | 2 | - | - | - |
 | endcap | 8 | 0.92 | 2 | - | - | - |
 | endcap | 10 | 0.92 | 2 | - | - | - |
-| ctrl_drv_1 | 8 | 2.30 | 5 | 2 | 0.023 | yes |
-| ctrl_drv_1 | 10 | 2.30 | 5 | 2 | 0.022 | yes |
-| ctrl_drv_4 | 8 | 4.60 | 10 | 5 | 0.090 | yes |
-| ctrl_drv_4 | 10 | 4.60 | 10 | 5 | 0.070 | yes |
-| cmmf_carry | 8 | 11.04 | 24 | 14 | 22.146 | best in budget |
-| cmmf_carry | 10 | 11.04 | 24 | 14 | 10.616 | best in budget |
-| cmmf_sum | 8 | 15.18 | 33 | 20 | 28.376 | best in budget |
-| cmmf_sum | 10 | 15.18 | 33 | 20 | 34.538 | best in budget |
-| maj3i | 8 | 5.06 | 11 | 5 | 0.872 | yes |
-| maj3i | 10 | 4.60 | 10 | 5 | 0.341 | yes |
-| mf5_sum | 8 | 6.44 | 14 | 8 | 11.944 | yes |
-| mf5_sum | 10 | 6.44 | 14 | 8 | 13.681 | yes |
-| mirror_co | 8 | 5.06 | 11 | 6 | 1.251 | yes |
-| mirror_co | 10 | 5.06 | 11 | 6 | 1.396 | yes |
-| mirror_s | 8 | 6.44 | 14 | 8 | 11.926 | yes |
-| mirror_s | 10 | 6.44 | 14 | 8 | 10.045 | yes |
-| dly_trim_1_2_4 | 8 | 16.56 | 36 | 16 | 11.861 | best in budget |
-| dly_trim_1_2_4 | 10 | 16.10 | 35 | 16 | 32.851 | best in budget |
-| pulsegen | 8 | 11.04 | 24 | 10 | 13.527 | best in budget |
-| pulsegen | 10 | 11.04 | 24 | 10 | 11.090 | best in budget |
-| pulsegen_sum | 8 | 23.92 | 52 | 18 | 9.962 | best in budget |
-| pulsegen_sum | 10 | 23.00 | 50 | 18 | 26.218 | best in budget |
-| enable | 8 | 13.80 | 30 | 17 | 7.219 | best in budget |
-| enable | 10 | 13.80 | 30 | 17 | 10.013 | best in budget |
-| ctrl_drv_16 | 8 | 15.18 | 33 | 20 | 15.041 | best in budget |
-| ctrl_drv_16 | 10 | 15.18 | 33 | 20 | 13.763 | best in budget |
-
-No `make check` time recorded yet (build/log/check_time.txt).
+| ctrl_drv_1 | 8 | 2.30 | 5 | 2 | 0.020 | yes |
+| ctrl_drv_1 | 10 | 2.30 | 5 | 2 | 0.019 | yes |
+| ctrl_drv_4 | 8 | 4.60 | 10 | 5 | 0.069 | yes |
+| ctrl_drv_4 | 10 | 4.60 | 10 | 5 | 0.059 | yes |
+| cmmf_carry | 8 | 11.04 | 24 | 14 | 16.357 | best in budget |
+| cmmf_carry | 10 | 11.04 | 24 | 14 | 8.087 | best in budget |
+| cmmf_sum | 8 | 15.18 | 33 | 20 | 20.984 | best in budget |
+| cmmf_sum | 10 | 15.18 | 33 | 20 | 26.620 | best in budget |
+| maj3i | 8 | 5.06 | 11 | 5 | 0.788 | yes |
+| maj3i | 10 | 4.60 | 10 | 5 | 0.201 | yes |
+| mf5_sum | 8 | 6.44 | 14 | 8 | 10.629 | yes |
+| mf5_sum | 10 | 6.44 | 14 | 8 | 9.868 | yes |
+| mirror_co | 8 | 5.06 | 11 | 6 | 1.233 | yes |
+| mirror_co | 10 | 5.06 | 11 | 6 | 1.157 | yes |
+| mirror_s | 8 | 6.44 | 14 | 8 | 9.887 | yes |
+| mirror_s | 10 | 6.44 | 14 | 8 | 7.689 | yes |
+| dly_trim_1_2_4 | 8 | 16.56 | 36 | 16 | 8.514 | best in budget |
+| dly_trim_1_2_4 | 10 | 16.10 | 35 | 16 | 24.779 | best in budget |
+| pulsegen | 8 | 17.48 | 38 | 14 | 6.771 | best in budget |
+| pulsegen | 10 | 17.94 | 39 | 14 | 4.789 | best in budget |
+| pulsegen_sum | 8 | 23.92 | 52 | 18 | 6.868 | best in budget |
+| pulsegen_sum | 10 | 23.00 | 50 | 18 | 18.097 | best in budget |
+| enable | 8 | 13.80 | 30 | 17 | 5.345 | best in budget |
+| enable | 10 | 13.80 | 30 | 17 | 7.331 | best in budget |
+| ctrl_drv_16 | 8 | 15.18 | 33 | 20 | 10.037 | best in budget |
+| ctrl_drv_16 | 10 | 15.18 | 33 | 20 | 7.790 | best in budget |
+| tdc_latch | 8 | 7.82 | 17 | 7 | 6.179 | yes |
+| tdc_latch | 10 | 7.82 | 17 | 7 | 5.279 | best in budget |
 
 Whole library, clean clone + `CI=true .ci/run` (2026-12-16, this machine has 8 cores):
 * 02c2777 (first 7 row cells' views): 8 cores idle, 10 min 41 s wall, 78.6 CPU-min, 251 passed, 0 failed.
@@ -48,4 +48,13 @@ Whole library, clean clone + `CI=true .ci/run` (2026-12-16, this machine has 8 c
   pinned to 2 cores (taskset -c 0,1), 82 min 45 s wall, 155 CPU-min, 308 passed, 0 failed.
   Over the 60 min the brief wants on 2 cores. Longest single jobs there: Liberty characterisation of
   cmmf_sum ss 639 s and tt 375 s, pulsegen_sum ss 218 s, ORFS block 154 s.
-
+* f49e20a (every ngspice of the check benches on one OpenMP thread; it started 2 by default and two
+  parallel jobs on 2 cores spun against each other): pinned to 2 cores, 31 min 38 s wall, 62.5 CPU-min,
+  308 passed, 0 failed (the 155 CPU-min above was mostly that spinning).
+* 13e854b (+ tdc_latch and its views, tdc48 with its bench and damaged copy): 6 cores (taskset -c 2-7),
+  14 min 26 s wall, 68 CPU-min, 333 passed, 0 failed; pinned to 2 cores (taskset -c 0,1, while other
+  jobs ran on the other six), 37 min 38 s wall, 71 CPU-min, 333 passed, 0 failed. Longest jobs there:
+  trim_bench 389 s wall (563 CPU s, its own parallel ngspice), timing_faults 369 s, cmmf_sum ss
+  characterisation 287 s, ixslice array add4 112 s and its re-solved copy 102 s, tdc-tt ~6 min.
+  The next commit's landing search (a candidate that cannot beat the best is not drawn) makes
+  `ixslice array add4` 85 -> 9 s and tdc48 43 -> 6 s with the same layouts (compared file by file).
