@@ -58,8 +58,11 @@ Extracted R+C netlist of tdc48 (flat: 2074 devices, 20586 resistors), 5 fF on ev
   N - 2, and the codes inside the range must lie within 1.0 LSB of their linear fit.
 * **Completion**: the extracted add4 and tdc48 in one deck; EN drives START, DONE drives STOP
   (through the TDC's ctrl_drv_4), one full-ripple vector (A = 0101, B = ~A, CI = 1). The TDC's
-  reading offset + (code + 0.5) LSB must lie within 1.0 LSB of the EN -> DONE time on the waveform,
-  and the adder's sum must be right.
+  reading offset + code x LSB must lie within 1.0 LSB of the EN -> DONE time on the waveform, and
+  the adder's sum must be right. (The fit runs through the sampled codes, which are the floor of
+  the time in steps, so its offset lies half a step after the first threshold already: offset +
+  code x LSB is the middle of the code's interval. A first version added another half step and
+  read +0.89 / +0.54 LSB high.)
 * **Damaged copy** (`dmg-tdc`, in make check): Q5 and Q9 swapped on the netlist; one sample at
   7.3 steps must show the bubble (it reads 1111101111000..).
 
@@ -67,8 +70,8 @@ Measured (2026-12-16, make tdc):
 
 | corner | LSB | offset | INL (6 samples) | range | add4 EN -> DONE: TDC | waveform | error |
 |---|---|---|---|---|---|---|---|
-| tt 25 C 1.8 V | 157.9 ps | -234.7 ps | 0.30 LSB | 7.58 ns | code 28 = 4265 ps | 4125 ps | +0.89 LSB |
-| ss 27 C 1.6 V | 233.3 ps | -399.2 ps | 0.00 LSB | 11.20 ns | code 31 = 6951 ps | 6824 ps | +0.54 LSB |
+| tt 25 C 1.8 V | 157.9 ps | -234.7 ps | 0.30 LSB | 7.58 ns | code 28 = 4186 ps | 4125 ps | +0.39 LSB |
+| ss 27 C 1.6 V | 233.3 ps | -399.2 ps | 0.00 LSB | 11.20 ns | code 31 = 6834 ps | 6824 ps | +0.04 LSB |
 
 ![transfer curves and the completion readings](../reports/tdc_curve.png)
 
@@ -81,8 +84,10 @@ D and the array wiring load every tap.
 * The curve has 6 samples (every ~9 codes): it proves monotonic thermometer codes and the linear
   fit there, not the DNL of every step. A second transient with the samples shifted by half a
   period would double the points at the same cost again.
-* The completion error at tt (+0.89 LSB) is close to its 1 LSB bound: the calibration uses a
-  linear STOP edge, DONE's edge is not linear; the reading is biased by about +0.4 LSB.
+* The calibration uses a linear STOP edge with DONE's 20-80 % time; DONE's edge is not linear, and
+  the tt reading is +0.39 LSB high (ss27 +0.04). One vector only: EN -> DONE hardly depends on the
+  data in this self-timed adder (every stage waits for its replica), so more vectors would show
+  the same time.
 * No ss 100 C or low-supply run of the TDC, no trim-code sweep of the TDC step (the leaf's trim is
   characterised alone, reports/datasheet/dly_trim_1_2_4.md).
 * The latch's datasheet (reports/datasheet/tdc_latch.md, `make latch-datasheet`) compares Liberty
