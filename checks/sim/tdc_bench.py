@@ -98,6 +98,21 @@ def fit(points):
     return lsb, off, worst
 
 
+def head(a, c, title, *texts):
+    """Deck header: models of the corner, the netlists, the supply."""
+    return [f"* ixslice {title} {a.corner}", f".lib {tb.LIB} {c['lib']}", ".option rshunt=1e12 klu",
+            f".temp {c['temp']}", *texts, f"Vdd vdd 0 {c['vdd']}"]
+
+
+def tdc_lines(a, c, name, ports, start, stop):
+    """The TDC instance with START and STOP on the given nodes, its trim code, 5 fF on every Q."""
+    nets = {"START": start, "STOP": stop, "VPWR": "vdd", "VGND": "0"}
+    nets.update({f"T{j}": f"t{j}" for j in range(3)})
+    nets.update({f"Q{i}": f"q{i}" for i in range(a.bits)})
+    return ([f"Vt{j} t{j} 0 {c['vdd'] if a.trim >> j & 1 else 0}" for j in range(3)]
+            + [f"Cq{i} q{i} 0 {CLOAD}" for i in range(a.bits)] + [tb.inst("tdc", name, ports, nets)])
+
+
 def curve(a, c, text, name, ports, wd):
     """The transfer curve from one transient: START rises once; STOP samples the line again and again
     (high for HIGH_PS, the latched word read READ_PS after it rose, then low for LOW_PS so that the
@@ -116,16 +131,9 @@ def curve(a, c, text, name, ports, wd):
     if any(b[0] <= a_[0] for a_, b in zip(stop, stop[1:])):
         raise SystemExit("tdc_bench: --taus closer than a STOP pulse")
     tend = stop[-1][0] + 100
-    nets = {"START": "start", "STOP": "stop", "VPWR": "vdd", "VGND": "0"}
-    nets.update({f"T{j}": f"t{j}" for j in range(3)})
-    nets.update({f"Q{i}": f"q{i}" for i in range(n)})
-    deck = [f"* ixslice tdc bench {a.corner}", f".lib {tb.LIB} {c['lib']}", ".option rshunt=1e12 klu",
-            f".temp {c['temp']}", text, f"Vdd vdd 0 {vdd}",
-            f"Vstart start 0 {tb.pwl([(0, 0), (T_START_PS - START_EDGE_PS / 2, 0), (T_START_PS + START_EDGE_PS / 2, vdd)])}",
-            f"Vstop stop 0 {tb.pwl(stop)}"]
-    deck += [f"Vt{j} t{j} 0 {vdd if a.trim >> j & 1 else 0}" for j in range(3)]
-    deck += [f"Cq{i} q{i} 0 {CLOAD}" for i in range(n)]
-    deck.append(tb.inst("tdc", name, ports, nets))
+    deck = head(a, c, "tdc bench", text) + [
+        f"Vstart start 0 {tb.pwl([(0, 0), (T_START_PS - START_EDGE_PS / 2, 0), (T_START_PS + START_EDGE_PS / 2, vdd)])}",
+        f"Vstop stop 0 {tb.pwl(stop)}"] + tdc_lines(a, c, name, ports, "start", "stop")
     w = tb.run("\n".join(deck) + "\n", wd, f"curve_{a.corner}", ["v(stop)"] + [f"v(q{i})" for i in range(n)], tend, 5, 20)
     ts = w["time"]
     out = []
@@ -143,21 +151,16 @@ def completion(a, c, text, name, ports, wd):
     B, ci = ~A & ((1 << m) - 1), 1
     t_en = 600
     tend = t_en + NOMINAL_PS[a.corner] * (n + 4)
-    nets = {"START": "en", "STOP": "done", "VPWR": "vdd", "VGND": "0"}
-    nets.update({f"T{j}": f"t{j}" for j in range(3)})
-    nets.update({f"Q{i}": f"q{i}" for i in range(n)})
     anets = {"EN": "en", "CI": "ci", "DONE": "done", "CO": "co", "VPWR": "vdd", "VGND": "0"}
     anets.update({f"T{j}": "0" for j in range(3)})                 # the adder's own trim: code 0
     anets.update({f"A{i}": f"a{i}" for i in range(m)})
     anets.update({f"B{i}": f"b{i}" for i in range(m)})
     anets.update({f"S{i}": f"s{i}" for i in range(m)})
-    deck = [f"* ixslice tdc + adder bench {a.corner}", f".lib {tb.LIB} {c['lib']}", ".option rshunt=1e12 klu",
-            f".temp {c['temp']}", text, atext, f"Vdd vdd 0 {vdd}",
-            f"Ven en 0 {tb.pwl([(0, 0), (t_en, 0), (t_en + 100, vdd)])}", f"Vci ci 0 {vdd * ci}"]
+    deck = head(a, c, "tdc + adder bench", text, atext) + [
+        f"Ven en 0 {tb.pwl([(0, 0), (t_en, 0), (t_en + START_EDGE_PS, vdd)])}", f"Vci ci 0 {vdd * ci}"]
     deck += [f"V{p}{i} {p}{i} 0 {vdd * (x >> i & 1)}" for p, x in (("a", A), ("b", B)) for i in range(m)]
-    deck += [f"Vt{j} t{j} 0 {vdd if a.trim >> j & 1 else 0}" for j in range(3)]
-    deck += [f"Cq{i} q{i} 0 {CLOAD}" for i in range(n)] + [f"Cs{i} s{i} 0 {CLOAD}" for i in range(m)]
-    deck += [f"Cco co 0 {CLOAD}", tb.inst("tdc", name, ports, nets), tb.inst("add", aname, aports, anets)]
+    deck += [f"Cs{i} s{i} 0 {CLOAD}" for i in range(m)] + [f"Cco co 0 {CLOAD}"]
+    deck += tdc_lines(a, c, name, ports, "en", "done") + [tb.inst("add", aname, aports, anets)]
     vecs = ["v(en)", "v(done)", "v(co)"] + [f"v(s{i})" for i in range(m)] + [f"v(q{i})" for i in range(n)]
     w = tb.run("\n".join(deck) + "\n", wd, f"completion_{a.corner}", vecs, tend, 5, 20)
     ts = w["time"]
