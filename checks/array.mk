@@ -169,7 +169,8 @@ check-results: $(CHK_RESULTS)
 # checks of every array (drc-magic, drc-klayout, lvs, pex): tdc-tt, the transfer curve of the extracted
 # TDC and the TDC reading add4's completion (EN -> DONE, both extracted; checks/sim/tdc_bench.py, bounds
 # there); dmg-tdc, Q5 and Q9 swapped on the netlist: one sample at 7.3 steps must show the bubble.
-# `make tdc`: the same bench at ss27 too (results in build/corners/results), plot reports/tdc_curve.png.
+# `make tdc`: the same bench at ss27 and ss (100 C) too (results in build/corners/results), plot
+# reports/tdc_curve.png.
 TDC_ARRAYS := tdc48
 ARR_ARGS_tdc48 := --bits 48 --slice tdc --timing dly_trim
 TDC_ADDER := add4
@@ -195,11 +196,12 @@ $(CHK_R)/dmg-tdc__$(1).txt: $(CHK_R)/pex__$(1).txt checks/sim/tdc_bench.py check
 	 then echo "PASS dmg-tdc $(1) (Q$(subst $(comma), and Q,$(TDC_DMG_SWAP)) swapped: caught)"; \
 	 else echo "FAIL dmg-tdc $(1): not caught: $$$$(tail -1 $(CHK_BUILD)/logs/dmg-tdc__$(1).log)"; fi | tee $$@
 endef
-$(foreach a,$(TDC_ARRAYS),$(eval $(call TDC_T,$(a),tt,$(CHK_BUILD)))$(eval $(call TDC_T,$(a),ss27,$(ARR_CORNERS)))$(eval $(call TDC_DMG_T,$(a))))
+$(foreach a,$(TDC_ARRAYS),$(eval $(call TDC_T,$(a),tt,$(CHK_BUILD)))$(eval $(call TDC_T,$(a),ss27,$(ARR_CORNERS)))\
+  $(eval $(call TDC_T,$(a),ss,$(ARR_CORNERS)))$(eval $(call TDC_DMG_T,$(a))))
 CHK_RESULTS += $(foreach a,$(TDC_ARRAYS),$(foreach c,drc-magic drc-klayout lvs pex tdc-tt dmg-tdc,$(CHK_R)/$(c)__$(a).txt))
 .PHONY: tdc
-tdc: $(foreach a,$(TDC_ARRAYS),$(foreach c,tdc-tt,$(CHK_R)/$(c)__$(a).txt) $(ARR_CORNERS)/results/tdc-ss27__$(a).txt)
+tdc: $(foreach a,$(TDC_ARRAYS),$(CHK_R)/tdc-tt__$(a).txt $(foreach c,ss27 ss,$(ARR_CORNERS)/results/tdc-$(c)__$(a).txt))
 	@cat $^
 	@python3 checks/sim/tdc_plot.py $(foreach a,$(TDC_ARRAYS),$(CHK_BUILD)/work/$(a)/tdc-tt.json \
-	  $(ARR_CORNERS)/work/$(a)/tdc-ss27.json) -o reports/tdc_curve.png
+	  $(foreach c,ss27 ss,$(ARR_CORNERS)/work/$(a)/tdc-$(c).json)) -o reports/tdc_curve.png
 check-results: $(CHK_RESULTS)

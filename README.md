@@ -25,7 +25,7 @@ make timing-datasheets  # timing-leaf datasheets beside dlygate4sd3_1
 make latch-datasheet    # tdc_latch beside dlxtn_1, from the Liberty files
 make trim               # dly_trim code sweep with the rise/fall bound alone (also in make check)
 make array-add16        # the 16-bit adder array: DRC, LVS, R+C, self-timed bench at tt and ss
-make tdc                # the TDC bench at tt (also in make check) and ss 27 C (docs/tdc.md)
+make tdc                # the TDC bench at tt (also in make check), ss 27 C and ss 100 C (docs/tdc.md)
 make compare-array      # our column of the compare table (runs array-add16)
 make compare-table      # = ixslice compare add16 (kit side), ~27 CPU-min
 make bench              # solver time per leaf -> reports/bench.md

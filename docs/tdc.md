@@ -6,7 +6,7 @@ self-timed adder's completion time (EN -> DONE) after extraction.
 ```
 ixslice leaf tdc_latch -o build/mag/tdc_latch.mag
 ixslice array tdc48 --bits 48 --slice tdc --timing dly_trim -o build/array/tdc48.mag
-make tdc            # the bench at tt (also in make check) and at ss27 (ss 27 C 1.6 V), reports/tdc_curve.png
+make tdc            # the bench at tt (also in make check), ss27 (ss 27 C 1.6 V) and ss (100 C 1.6 V), reports/tdc_curve.png
 ```
 
 ## Structure (src/array/tdc.cpp)
@@ -72,6 +72,7 @@ Measured (2026-12-16, make tdc):
 |---|---|---|---|---|---|---|---|
 | tt 25 C 1.8 V | 157.9 ps | -234.7 ps | 0.30 LSB | 7.58 ns | code 28 = 4186 ps | 4125 ps | +0.39 LSB |
 | ss 27 C 1.6 V | 233.3 ps | -399.2 ps | 0.00 LSB | 11.20 ns | code 31 = 6834 ps | 6824 ps | +0.04 LSB |
+| ss 100 C 1.6 V | 225.7 ps | -325.2 ps | 0.40 LSB | 10.83 ns | code 36 = 7799 ps | 7839 ps | -0.18 LSB |
 
 ![transfer curves and the completion readings](../reports/tdc_curve.png)
 
@@ -88,8 +89,9 @@ D and the array wiring load every tap.
   the tt reading is +0.39 LSB high (ss27 +0.04). One vector only: EN -> DONE hardly depends on the
   data in this self-timed adder (every stage waits for its replica), so more vectors would show
   the same time.
-* No ss 100 C or low-supply run of the TDC, no trim-code sweep of the TDC step (the leaf's trim is
-  characterised alone, reports/datasheet/dly_trim_1_2_4.md).
+* No low-supply (1.2 V) or ff run of the TDC, no trim-code sweep of the TDC step (the leaf's trim is
+  characterised alone, reports/datasheet/dly_trim_1_2_4.md). At ss the step is smaller at 100 C
+  (225.7 ps) than at 27 C (233.3 ps): measured, not explained.
 * The latch's datasheet (reports/datasheet/tdc_latch.md, `make latch-datasheet`) compares Liberty
   tables, ours against the kit's dlxtn_1, not one bench: it is 42 % larger, its D -> Q rise is
   faster (190 against 354 ps at tt) and it leaks 0.34 nW against 0.008 nW at tt (lvt nfets); at
