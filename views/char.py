@@ -76,6 +76,7 @@ SEQ = ("pulsegen", "pulsegen_sum", "enable")
 # Latches: data, enable (transparent while low), output; setup/hold search ranges (ns)
 LATCH = {"tdc_latch": {"d": "D", "en": "STOP", "q": "Q"}}
 LATCH_RANGE = (-1.0, 1.0)
+LATCH_MPW_HI = 3.0                # longest enable-low pulse tried (ns; the slowest ramp alone is 1 ns)
 PULSE = ("pulsegen", "pulsegen_sum")   # same recipe; pulsegen_sum's pulse is ~2.8x longer
 # Self-timed latches: data inputs, evaluate pulse, outputs, the evaluate input values used for
 # the delay tables (the slowest flip: just enough pull-down current), and per data pin the
@@ -793,6 +794,28 @@ def latch_search(d, tag, kind, edge, sclk, sdat, lo, hi, steps=BISECT):
           "let k = k + 1", "end", f'echo "RES {tag} $&hi $&lo"']
 
 
+def latch_open_search(d, tag, x, sclk, lo, hi, steps=BISECT):
+    """Bisection inside ngspice: the narrowest low pulse (50 %-50 %) of the enable that passes a new D.
+    Q holds !x, D = x; the enable falls (slew sclk) and rises again after the width; pass = Q ends
+    beyond 0.8 / 0.2 VDD at x (the new value went through and is held)."""
+    v = d.v
+    dn, en, q = latch_nodes(d.cell)
+    rc, f = sclk * 1e-9 / 0.6, 0.02e-9 / 0.6
+    tpc = 1.0e-9
+    stop = tpc + rc + hi * 1e-9 + rc + 0.8e-9 * SETTLE_CORNER[d.corner]
+    c = d.ctrl
+    # D = !x until 0.5 ns with the enable low (Q = !x), the enable high from 0.2 ns, D = x from 0.6 ns
+    c += [f"alter @v_{dn[2:]}[pwl] = [ 0 {v * (1 - x)} 0.6e-9 {v * (1 - x)} {0.6e-9 + f:.6e} {v * x} ]",
+          f"alter cl_{q[2:]} = {CMMF_CON_LOAD * 1e-12:.6e}",
+          f"let lo = {lo * 1e-9:.6e}", f"let hi = {hi * 1e-9:.6e}", "let k = 0", f"while k lt {steps}",
+          "let mid = (lo + hi) / 2", f"let tr = {tpc + rc / 2:.6e} + mid - {rc / 2:.6e}", f"let tr2 = tr + {rc:.6e}",
+          f"alter @v_{en[2:]}[pwl] = [ 0 0 0.2e-9 0 {0.2e-9 + f:.6e} {v} {tpc:.6e} {v} {tpc + rc:.6e} 0 $&tr 0 $&tr2 {v} ]",
+          f"tran {SEARCH_STEP} {stop:.6e}", f"meas tran fin FIND v({q}) AT={stop - 1e-12:.6e}",
+          f"let ok = fin {'gt' if x else 'lt'} {(0.8 if x else 0.2) * v:.4g}",
+          'set oks = "$&ok"', "destroy all", "if $oks", "let hi = mid", "else", "let lo = mid", "end",
+          "let k = k + 1", "end", f'echo "RES {tag} $&hi $&lo"']
+
+
 def latch_misc(d):
     """The enable's pin charge (a 1 ns high pulse, D low) and leakage: the transparent states by
     `op`, the four hold states (Q latched x, then D set to y) averaged from 0.8 to 1 us: the stacks'
@@ -829,6 +852,9 @@ def latch_run(d, workdir, tag):
             for i, sc in enumerate(CSLEWS):
                 for j, sd in enumerate(CSLEWS):
                     latch_search(d, f"{kind}_{e}_{i}_{j}", kind, e, sc, sd, *LATCH_RANGE)
+    for i, sc in enumerate(CSLEWS):                       # a 50-50 width below the ramp time is no pulse
+        for x in (0, 1):
+            latch_open_search(d, f"mpw_{x}_{i}", x, sc, sc / 0.6 + 0.001, LATCH_MPW_HI)
     res, dt = run_ngspice(d.text(), workdir, tag)
     rows = {r[0]: [num(x) for x in r[1:]] for r in res}
     dt += retry(d, rows, gpts, comb_body, comb_deck, workdir, tag + "_d")
@@ -876,6 +902,17 @@ def latch_run(d, workdir, tag):
     for kind in ("setup", "hold"):
         out[kind] = {e: [[search(f"{kind}_{e}_{i}_{jx}") for jx in range(len(CSLEWS))] for i in range(len(CSLEWS))]
                      for e in ("rise", "fall")}
+
+    def width(tag, lo):
+        m = rows.get(tag)
+        if not m or None in m:
+            raise SystemExit(f"char: search {tag} failed: {m}")
+        h, l = m
+        if h >= LATCH_MPW_HI * 1e-9 - 1e-13:
+            raise SystemExit(f"char: search {tag} hit its range ({l}, {h})")
+        return lo if l <= lo * 1e-9 + 1e-13 else h * 1e9   # at the slowest slew the ramp time itself passes
+    # the enable's low pulse: the wider of the two data values
+    out["mpw_en_low"] = [max(width(f"mpw_{x}_{i}", CSLEWS[i] / 0.6 + 0.001) for x in (0, 1)) for i in range(len(CSLEWS))]
     dn, en, q = k["d"], k["en"], k["q"]
     lk = {}
     for x in (0, 1):

@@ -227,7 +227,9 @@ def latch_cell(j, pg):
         o += table("fall_constraint", "constraint_3x3", cs, cs, j[kind]["fall"], "        ", f5, f5)
         o += ["      }"]
     o += ["    }"]
-    o += sig_pin_head(en, "input", pg, ["clock : true;"] + cap_lines(j["pin_cap"][en])) + ["    }"]
+    o += sig_pin_head(en, "input", pg, ["clock : true;"] + cap_lines(j["pin_cap"][en]))
+    o += ["      timing () {", f'        related_pin : "{en}";', "        timing_type : min_pulse_width;"]
+    o += table("fall_constraint", "mpw_3", cs, None, j["mpw_en_low"], "        ") + ["      }", "    }"]
     o += sig_pin_head(q, "output", pg, ['function : "IQ";', f"max_capacitance : {f6(l[-1])};"])
     for rel, t, sense, ttype in ((dn, j["d_q"], "positive_unate", "combinational"),
                                  (en, j["en_q"], "non_unate", "falling_edge")):

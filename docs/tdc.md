@@ -45,7 +45,7 @@ nearest dlrbn_1), logic bench at tt 1.8 V and ss 1.6 V (checks/sim/logic_bench.p
 ways, and a hold of each value against a D change while STOP is high), damaged copies (spacing,
 D's contact, D and STOP swapped, the SB node cut). Views: LEF, and Liberty with a `latch` group
 (as the kit's dlxtn: D -> Q combinational, STOP -> Q falling_edge, setup/hold of D to STOP rising,
-3x3; views/README.md); in the ixblk block it samples the delayed enable on the carry's CO.
+3x3, min_pulse_width of STOP low; views/README.md); in the ixblk block it samples the delayed enable on the carry's CO.
 
 ## Bench (checks/sim/tdc_bench.py, bounds stated there before measuring)
 

@@ -88,8 +88,11 @@ take the pg_pins from the LEF.
   earliest D change after the edge that leaves the held value undisturbed (Q stays below 0.2 /
   above 0.8 VDD). Leakage in the kit's six states (transparent: `op`; hold: a 1 us transient,
   averaged over its last 0.2 us: the stacks' inner nodes settle by leakage, and 5 ns after the
-  edge the current was still 60x the final one). No min_pulse_width is written; the TDC bench
-  (docs/tdc.md) holds STOP high 900 ps and low 600 ps.
+  edge the current was still 60x the final one). `min_pulse_width` of STOP low (fall_constraint,
+  per STOP slew): the narrowest low pulse that passes a new D through to a held Q, the wider of D = 0
+  and D = 1 (bisection to 3 ns, 23 ps; at the slowest slew the ramp time itself passes and is written).
+  No high-pulse limit: a short high pulse only holds the latch shorter. The TDC bench (docs/tdc.md)
+  holds STOP high 900 ps and low 600 ps.
 
 ### pulsegen, enable and cmmf_sum in Liberty: what it can and cannot say
 
