@@ -46,7 +46,10 @@ def main():
                            ("completion_ps", "completion ps (array EN->DONE)"),
                            ("energy_per_add_fJ", "energy/add fJ")):
             kit = ks.get(key, "n/a (no such signal)") if ks else None  # the kit adder has no completion output
-            ours = (os_.get(key) if os_.get(key) is not None else "none (failed)") if os_ else None
+            ours = os_.get(key) if os_ else None
+            if os_ and ours is None:   # never measured: the chain stalled, or no random vector was run (energy)
+                ours = "n/a (0 random vectors)" if key == "energy_per_add_fJ" and not os_.get("random_vectors") \
+                    else "none (failed)"
             rows.append((f"{tag} {label}", kit, ours))
         rows.append((f"{tag} all vectors correct",
                      (not ks["errors"]) if ks else None, (not os_["errors"]) if os_ else None))

@@ -98,8 +98,9 @@ with only A and CON at 1 stayed 0 at ss 27 C), and the carry's pulsegen went fro
 stages (at ss 100 C the enable's replica, slower than the carry on purpose, did not flip within
 the seven-stage pulse and the chain stalled in bit 0; checks/sim/pulse_bench.py at ss@100 1.6 V now
 passes: PC 1.34 ns, ENO 1.31 ns after EN). The tt bench had no margin at 1 ns per bit; it now
-allows 1.25 ns per bit (the chain takes ~1.0). add16 tt before these changes: EN->CO 14.6 ns,
-20.2 pJ per add (reports/compare.md, not re-run).
+allows 1.25 ns per bit (the chain takes ~1.0). add16 (`make compare-array`, 2026-12-16): tt EN->CO 16.6 ns,
+EN->DONE 17.1 ns, 30.7 pJ per add; ss 100 C 1.6 V EN->CO 31.5 ns, EN->DONE 32.4 ns, every vector
+correct (reports/compare.md; before these changes tt was 14.6 ns and 20.2 pJ, and ss stalled).
 
 ## Checks (checks/array.mk)
 Magic drc(full); the kit KLayout deck on a GDS written with Magic's hierarchical fix-ups off

@@ -23,43 +23,42 @@ build/compare/add16/array_{area.txt,tt.json,ss.json}.
   - correctness: at the end of every period each output is < 0.2 or > 0.8 VDD and {CO,S} = A+B+CI.
 - **Area**: OpenROAD on 6_final.odb (compare/kit_area.tcl); ORFS's own report line for reference.
 
-## Measured (this machine, run 2026-12-16)
+## Measured (this machine, run 2026-12-16; our column re-run on the current leaves, 04fee64)
 
 | | kit: sky130_fd_sc_hd via ORFS | ixslice array |
 |---|---|---|
-| die area | 1345.06 um^2 | 3243.11 um^2 (74.52 x 43.52 um, no IO ring) |
-| core area (= all cells incl. 13 taps and fill) | 963.42 um^2 | 3243.11 um^2 (incl. 112 taps and the timing leaves) |
-| logic cells (15 fa_2 + 1 fa_1) | 357.84 um^2 (ORFS report: 374 um^2 with taps) | 1041.00 um^2 (16 cmmf_carry + cmmf_sum) |
-| tt 1.8 V: carry chain (kit CI->CO; array EN->CO, A = ~B, CI = 1) | 5939 ps (CI fall; CI rise 3692-3698 ps) | 14624 ps (14477-14624 over the 9 vectors with CO = 1) |
-| tt 1.8 V: to S15 (kit CI->S15; array EN->S15) | 6085 ps (CI rise 3910-3943 ps) | 15420 ps |
-| tt 1.8 V: completion (array EN->DONE) | - | 15008 ps |
-| tt 1.8 V: energy per add | 783 fJ (257-1359 fJ over the 32 vectors) | 20229 fJ (19882-20580 fJ over 8 random vectors) |
-| ss 1.6 V 100 C: CI->CO, worst | 9193 ps (CI rise 6080-6087 ps) | none: the chain stalls in bit 0 |
-| ss 1.6 V 100 C: CI->S15, worst | 9441 ps | none |
-| ss 1.6 V 100 C: energy per add | 621 fJ (204-1126 fJ) | none |
-| all vectors correct | yes (tt and ss, 38 vectors) | tt yes (14 vectors); ss NO (2 vectors: DONE never rises) |
+| die area | 1345.06 um^2 | 4404.22 um^2 (101.20 x 43.52 um, no IO ring) |
+| core area (= all cells incl. 13 taps and fill) | 963.42 um^2 | 4404.22 um^2 (incl. 112 taps and the timing leaves) |
+| logic cells (15 fa_2 + 1 fa_1) | 357.84 um^2 (ORFS report: 374 um^2 with taps) | 1141.09 um^2 (16 cmmf_carry + cmmf_sum) |
+| tt 1.8 V: carry chain (kit CI->CO; array EN->CO, A = ~B, CI = 1) | 5939 ps (CI fall; CI rise 3692-3698 ps) | 16614 ps |
+| tt 1.8 V: to S15 (kit CI->S15; array EN->S15) | 6085 ps (CI rise 3910-3943 ps) | 17643 ps |
+| tt 1.8 V: completion (array EN->DONE) | - | 17108 ps |
+| tt 1.8 V: energy per add | 783 fJ (257-1359 fJ over the 32 vectors) | 30704 fJ (8 random vectors) |
+| ss 1.6 V 100 C: CI->CO / EN->CO, worst | 9193 ps (CI rise 6080-6087 ps) | 31512 ps |
+| ss 1.6 V 100 C: CI->S15 / EN->S15, worst | 9441 ps | 34238 ps |
+| ss 1.6 V 100 C: completion (array EN->DONE) | - | 32361 ps |
+| ss 1.6 V 100 C: energy per add | 621 fJ (204-1126 fJ) | not measured (2 carry-chain vectors, no random ones) |
+| all vectors correct | yes (tt and ss, 38 vectors) | yes (tt 14 vectors, ss 2) |
 
 Our array's bench (checks/sim/array_adder_bench.py): the same vector list (compare/adder_bench.py), of
-which the first 14 at tt (the 6 carry-chain vectors + 8 random; all 38 would take ~3x the 60 CPU-min
-the 14 took on the 31.7 k-line R+C netlist) and 2 at ss; the same ideal 100 ps inputs and 5 fF per
-output. The add is self-timed: A, B, CI switch while EN is low, the add starts on EN rising (so the
-delays are from EN, not CI; they hardly depend on the data: every stage waits for its replica),
-EN stays high 17 ns and low 9 ns (period 26 ns); energy per add = VDD x supply charge over a whole
-period (evaluate + reset). Every output is checked against A+B+CI before EN falls, and low after the
-reset; DONE must rise.
+which the first 14 at tt (the 6 carry-chain vectors + 8 random) and 2 at ss; the same ideal 100 ps
+inputs and 5 fF per output. The add is self-timed: A, B, CI switch while EN is low, the add starts on
+EN rising (so the delays are from EN, not CI; they hardly depend on the data: every stage waits for its
+replica), EN stays high 21 ns and low 9 ns at tt (period 30 ns); energy per add = VDD x supply charge
+over a whole period (evaluate + reset). Every output is checked against A+B+CI before EN falls, and low
+after the reset; DONE must rise. The tt bench took about 115 min of one core (ngspice, one thread), the
+ss bench with 2 vectors about 30 min.
 
-Against the kit, the array is 2.4x the die area, 2.5x the carry-chain delay and 26x the energy per
-add at tt 1.8 V. Where it goes: each stage waits for the enable's replica (0.63 ns at leaf level) plus the
-matched delay (0.13 ns at code 0) before the next starts, about 0.9 ns per bit; the current-mode
-halves draw a ratioed current for the whole evaluate pulse (datasheet cmmf.md: 552 fJ per add for the
-slice alone), and every bit runs two pulse generators, an enable and a delay line on every add,
-whatever the data (19.9-20.6 pJ over the random vectors). At the compare's ss corner (100 C, 1.6 V)
-the enable's replica never flips, so the chain stops in bit 0 (reports/corners/timing.md already shows
-`eno enable ss@125 1.8` failing); at ss 27 C 1.6 V (the leaves' own ss corner) the 4-bit array
-completes (EN->CO 5.4 ns, EN->DONE 6.0 ns) but the sums with only A of {A, B, C} at 1 stay 0; the likely
-cause (not isolated) is the evaluate pulse: pulsegen gives 656 ps at ss 1.8 V (datasheet pulsegen.md),
-cmmf_sum needs at least 0.922 ns at ss 1.6 V (datasheet cmmf.md). Both are limits of the leaves, not
-of the routing.
+Against the kit, the array is 3.3x the die area, 2.8x the carry-chain delay and 39x the energy per add
+at tt 1.8 V; at ss 100 C 1.6 V it now completes (3.4x the kit's CI->CO). Since the first run (3243
+um^2, 14.6 ns, 20.2 pJ, stalled at ss) the leaves grew so that the self-timed chain works at ss:
+cmmf_sum for its swing (15.18 um), the carry's pulsegen to eleven stages, and every sum got its own
+pulsegen_sum (a pulse ~2.8x longer, docs/array.md). That bought the ss corner with area (+36 %), time
+(+14 %) and energy (+52 %, the long sum pulse costs static current in the sums that do not flip). Where
+the time goes: each stage waits for the enable's replica plus the matched delay before the next starts,
+about 1.0 ns per bit at tt; the current-mode halves draw a ratioed current for the whole evaluate pulse,
+and every bit runs two pulse generators, an enable and a delay line on every add, whatever the data.
+The TDC of phase 2 reads add4's completion from the same leaves (docs/tdc.md).
 
 Damaged input: the extracted netlist with the COUT pin of one full adder (Xsky130_fd_sc_hd__fa_2_2)
 cut off its net fails the tt bench (68 wrong output bits), so `compare-kit-dmg` passes.

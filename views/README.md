@@ -198,7 +198,7 @@ Everything is derived from `build/mag` (the leaves of cells/leaves.txt):
 
 A cell's characterisation re-runs when its .mag (through its R+C netlist) or views/char.py
 changes; the others are kept. If a cell's ports change, also edit its recipe in views/char.py
-(`COMB` / `COMB_STATIC` / `COMB_FUNC`, or `CMMF`), its arc in views/resim.py (`ARCS`),
+(`COMB` / `COMB_STATIC` / `COMB_FUNC`, `CMMF`, or `LATCH`), its arc in views/resim.py (`ARCS`),
 views/sta_top.v and tests/cases/ixblk/ixblk.v. A slower circuit needs no edit: points that do
 not settle are re-run with a longer window, and the CMMF setup/min-pulse searches scale their
 windows and ranges with the measured evaluation delay.
