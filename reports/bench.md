@@ -58,3 +58,6 @@ Whole library, clean clone + `CI=true .ci/run` (2026-12-16, this machine has 8 c
   characterisation 287 s, ixslice array add4 112 s and its re-solved copy 102 s, tdc-tt ~6 min.
   The next commit's landing search (a candidate that cannot beat the best is not drawn) makes
   `ixslice array add4` 85 -> 9 s and tdc48 43 -> 6 s with the same layouts (compared file by file).
+* 04fee64 (final of the session: + min_pulse_width of tdc_latch, the faster landing search): pinned to
+  2 cores (taskset -c 0,1; one ngspice of `make compare-table` ran on another core), 41 min 39 s wall,
+  77 CPU-min, 333 passed, 0 failed. The TDC bench (tdc-tt, ~6-9 min) is the last job to finish.
