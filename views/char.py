@@ -521,6 +521,19 @@ def cmmf_timing(d, points):
                    f'echo "RES {tag} $&d1 $&d2 $&t1 $&t2 $&e1 $&e2 $&ok"', "destroy all"]
 
 
+def bisect_open(lo, hi, steps):
+    """Control lines that open an ngspice bisection loop over `mid` in (lo, hi) ns; the body between
+    this and bisect_close sets `ok` (true: the passing side, where hi moves)."""
+    return [f"let lo = {lo * 1e-9:.6e}", f"let hi = {hi * 1e-9:.6e}", "let k = 0",
+            f"while k lt {steps}", "let mid = (lo + hi) / 2"]
+
+
+def bisect_close(tag):
+    """Control lines that close the loop of bisect_open and print "RES tag hi lo"."""
+    return ['set oks = "$&ok"', "destroy all", "if $oks", "let hi = mid", "else", "let lo = mid", "end",
+            "let k = k + 1", "end", f'echo "RES {tag} $&hi $&lo"']
+
+
 def cmmf_search(d, tag, pin, sclk, sdat, edge, lo, hi, win, steps=BISECT):
     """Bisection (`steps` steps) inside ngspice. Returns the smallest passing value. win (s): time
     after the PC ramp for the latch to flip.
@@ -553,8 +566,7 @@ def cmmf_search(d, tag, pin, sclk, sdat, edge, lo, hi, win, steps=BISECT):
         c += [f"tran {SEARCH_STEP} {stop:.6e}",
               f"meas tran dref TRIG v({pcn}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
               'set drefs = "$&dref"', "destroy all", f"let lim = $drefs * {PUSHOUT}"]
-    c += [f"let lo = {lo * 1e-9:.6e}", f"let hi = {hi * 1e-9:.6e}", "let k = 0",
-          f"while k lt {steps}", "let mid = (lo + hi) / 2"]
+    c += bisect_open(lo, hi, steps)
     if edge == "rise":
         c += [f"let ta = {t50 - rd / 2:.6e} - mid", f"let tb = {t50 + rd / 2:.6e} - mid",
               f"alter @v{p}[pwl] = [ 0 0 $&ta 0 $&tb {v} ]", f"tran {SEARCH_STEP} {stop:.6e}", "let dd = 1",
@@ -570,8 +582,7 @@ def cmmf_search(d, tag, pin, sclk, sdat, edge, lo, hi, win, steps=BISECT):
               f"tran {SEARCH_STEP} {stop:.6e}", f"meas tran fin FIND v({q}) AT={stop - 1e-12:.6e}", "let dd = 1",
               f"meas tran dd TRIG v({pcn}) VAL={h} RISE=1 TARG v({q}) VAL={h} RISE=1",
               f"let ok = (fin gt {0.8 * v:.4g}) and (dd le lim)"]
-    c += ['set oks = "$&ok"', "destroy all", "if $oks", "let hi = mid", "else", "let lo = mid", "end",
-          "let k = k + 1", "end", f'echo "RES {tag} $&hi $&lo"']
+    c += bisect_close(tag)
 
 
 def cmmf_misc(d):
@@ -780,9 +791,9 @@ def latch_search(d, tag, kind, edge, sclk, sdat, lo, hi, steps=BISECT):
     a, b = (0, v) if edge == "rise" else (v, 0)
     sgn = "-" if kind == "setup" else "+"
     c = d.ctrl
-    c += [f"alter @v_{en[2:]}[pwl] = [ 0 0 {tpc:.6e} 0 {tpc + rc:.6e} {v} ]", f"alter cl_{q[2:]} = {CMMF_CON_LOAD * 1e-12:.6e}",
-          f"let lo = {lo * 1e-9:.6e}", f"let hi = {hi * 1e-9:.6e}", "let k = 0", f"while k lt {steps}",
-          "let mid = (lo + hi) / 2", f"let ta = {t50 - rd / 2:.6e} {sgn} mid", f"let tb = {t50 + rd / 2:.6e} {sgn} mid",
+    c += [f"alter @v_{en[2:]}[pwl] = [ 0 0 {tpc:.6e} 0 {tpc + rc:.6e} {v} ]", f"alter cl_{q[2:]} = {CMMF_CON_LOAD * 1e-12:.6e}"]
+    c += bisect_open(lo, hi, steps)
+    c += [f"let ta = {t50 - rd / 2:.6e} {sgn} mid", f"let tb = {t50 + rd / 2:.6e} {sgn} mid",
           f"alter @v_{dn[2:]}[pwl] = [ 0 {a} $&ta {a} $&tb {b} ]", f"tran {SEARCH_STEP} {stop:.6e}"]
     if kind == "setup":
         c += [f"meas tran fin FIND v({q}) AT={stop - 1e-12:.6e}",
@@ -790,8 +801,7 @@ def latch_search(d, tag, kind, edge, sclk, sdat, lo, hi, steps=BISECT):
     else:
         c += [f"meas tran ex {'MAX' if edge == 'rise' else 'MIN'} v({q}) FROM={t50:.6e} TO={stop:.6e}",
               f"let ok = ex {'lt' if edge == 'rise' else 'gt'} {(0.2 if edge == 'rise' else 0.8) * v:.4g}"]
-    c += ['set oks = "$&ok"', "destroy all", "if $oks", "let hi = mid", "else", "let lo = mid", "end",
-          "let k = k + 1", "end", f'echo "RES {tag} $&hi $&lo"']
+    c += bisect_close(tag)
 
 
 def latch_open_search(d, tag, x, sclk, lo, hi, steps=BISECT):
@@ -806,14 +816,13 @@ def latch_open_search(d, tag, x, sclk, lo, hi, steps=BISECT):
     c = d.ctrl
     # D = !x until 0.5 ns with the enable low (Q = !x), the enable high from 0.2 ns, D = x from 0.6 ns
     c += [f"alter @v_{dn[2:]}[pwl] = [ 0 {v * (1 - x)} 0.6e-9 {v * (1 - x)} {0.6e-9 + f:.6e} {v * x} ]",
-          f"alter cl_{q[2:]} = {CMMF_CON_LOAD * 1e-12:.6e}",
-          f"let lo = {lo * 1e-9:.6e}", f"let hi = {hi * 1e-9:.6e}", "let k = 0", f"while k lt {steps}",
-          "let mid = (lo + hi) / 2", f"let tr = {tpc + rc / 2:.6e} + mid - {rc / 2:.6e}", f"let tr2 = tr + {rc:.6e}",
+          f"alter cl_{q[2:]} = {CMMF_CON_LOAD * 1e-12:.6e}"]
+    c += bisect_open(lo, hi, steps)
+    c += [f"let tr = {tpc + rc / 2:.6e} + mid - {rc / 2:.6e}", f"let tr2 = tr + {rc:.6e}",
           f"alter @v_{en[2:]}[pwl] = [ 0 0 0.2e-9 0 {0.2e-9 + f:.6e} {v} {tpc:.6e} {v} {tpc + rc:.6e} 0 $&tr 0 $&tr2 {v} ]",
           f"tran {SEARCH_STEP} {stop:.6e}", f"meas tran fin FIND v({q}) AT={stop - 1e-12:.6e}",
-          f"let ok = fin {'gt' if x else 'lt'} {(0.8 if x else 0.2) * v:.4g}",
-          'set oks = "$&ok"', "destroy all", "if $oks", "let hi = mid", "else", "let lo = mid", "end",
-          "let k = k + 1", "end", f'echo "RES {tag} $&hi $&lo"']
+          f"let ok = fin {'gt' if x else 'lt'} {(0.8 if x else 0.2) * v:.4g}"]
+    c += bisect_close(tag)
 
 
 def latch_misc(d):

@@ -21,7 +21,7 @@ TAU_meas = offset + code x LSB (the fit above: it runs through the sampled codes
 floor of the time in steps, so its offset already lies half a step after the first threshold and
 this is the middle of the code's interval); the EN -> DONE time measured on the waveform must lie
 within COMPLETION_BOUND = 1.0 LSB of it (the half step of the reading plus the fit's error). The reading is also checked against the adder's outputs (the sum must be right).
---swap-q I,J: the damaged copy (Q<I> and Q<J> swapped on the netlist's port line): must fail
+--swap-q I,J: the damaged copy (Q<I> and Q<J> swapped inside the netlist, spice.swap_nets): must fail
 (with --taus K, the points at K nominal steps only: a code between I and J shows the bubble).
 5 fF on every Q and on the adder's outputs. T0..T2 = --trim (default 0).
 stdout and --result: one PASS/FAIL line; --out: JSON of the curve and the reading; exit 0/1.
@@ -55,25 +55,13 @@ def subckt(path, marker):
     return text, name, ports
 
 
-def swap_ports(text, name, ports, i, j):
-    """The damaged copy: ports Q<i> and Q<j> exchanged on the .subckt line (two outputs crossed)."""
-    a, b = ports.index(f"Q{i}"), ports.index(f"Q{j}")
-    swapped = list(ports)
-    swapped[a], swapped[b] = swapped[b], swapped[a]
-    old, new = f".subckt {name} " + " ".join(ports), f".subckt {name} " + " ".join(swapped)
-    lines = spice.joined_lines(text)
-    for k, ln in enumerate(lines):
-        if ln.split()[:2] == [".subckt", name]:
-            if " ".join(ln.split()) != old:
-                raise SystemExit("tdc_bench: cannot swap on a port line that spans options")
-            lines[k] = new
-    return "\n".join(lines)
-
-
 def word(vals, vdd):
     """Logic word from Q voltages (None for a level between 0.2 and 0.8 VDD)."""
-    bits = [1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None for v in vals]
-    return bits
+    return [1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None for v in vals]
+
+
+def show(bits):
+    return "".join("x" if b is None else str(b) for b in bits)
 
 
 def thermometer(bits):
@@ -183,7 +171,7 @@ def main():
     ap.add_argument("--adder-bits", type=int, default=4)
     ap.add_argument("--swap-q")
     ap.add_argument("--taus", type=lambda x: [float(v) for v in x.split(",")],
-                    help="transfer-curve points in nominal steps (default: POINTS over the range)")
+                    help="STOP samples at these nominal steps (default: one every HIGH_PS + LOW_PS over the range)")
     ap.add_argument("--name")
     ap.add_argument("--work", default=".")
     ap.add_argument("--out")
@@ -193,9 +181,11 @@ def main():
     wd = Path(a.work).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     text, name, ports = subckt(a.netlist, "STOP")
-    if a.swap_q:
+    if a.swap_q:   # pin Q<i> now reaches net Q<j> and the other way round
         i, j = (int(x) for x in a.swap_q.split(","))
-        text = swap_ports(text, name, ports, i, j)
+        text, hits = spice.swap_nets(text, name, f"Q{i}", f"Q{j}")
+        if not hits:
+            raise SystemExit(f"tdc_bench: no Q{i} or Q{j} inside {name} to swap")
     label = f"tdc-{a.corner} {a.name or name}"
     problems, res = [], {"corner": c["name"], "vdd": c["vdd"], "temp": c["temp"], "bits": a.bits, "trim": a.trim,
                          "inl_bound_lsb": INL_BOUND, "completion_bound_lsb": COMPLETION_BOUND}
@@ -204,7 +194,7 @@ def main():
     for tau, bits in pts:
         k = thermometer(bits)
         if k is None:
-            problems.append(f"TAU {tau:g} ps: word {''.join('x' if b is None else str(b) for b in bits)} is no thermometer code")
+            problems.append(f"TAU {tau:g} ps: word {show(bits)} is no thermometer code")
         codes.append(k)
     res["curve"] = [[tau, k] for (tau, _), k in zip(pts, codes)]
     good = [(tau, k) for tau, k in zip((t for t, _ in pts), codes) if k is not None]
@@ -234,7 +224,7 @@ def main():
         if t_done is None:
             problems.append("DONE never rose")
         if k is None:
-            problems.append(f"completion word {''.join('x' if b is None else str(b) for b in bits)} is no thermometer code")
+            problems.append(f"completion word {show(bits)} is no thermometer code")
         elif k >= a.bits:
             problems.append("completion beyond the TDC's range")
         elif t_done is not None:

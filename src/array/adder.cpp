@@ -8,9 +8,7 @@
 // by the next stage's enable, PS_i from EN_i+1).
 // EN_0 = pin EN, C_0 = CI; EN_N = DONE (completion), C_N = CO. Pins A_i, B_i, S_i and those are
 // labels on the nets' trunks. Every net but T0..T2 is routed by route.cpp.
-#include <algorithm>
 #include <cstdio>
-#include <map>
 #include <stdexcept>
 
 #include "array/array.hpp"
@@ -35,7 +33,6 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
                    en = read_leaf("enable", s.leaf_dirs), dly = read_leaf(kTrim, s.leaf_dirs),
                    car = read_leaf("cmmf_carry", s.leaf_dirs), sum = read_leaf("cmmf_sum", s.leaf_dirs),
                    pgs = read_leaf("pulsegen_sum", s.leaf_dirs);
-    const int H = f.height;
 
     // Landings in leaf coordinates, the same in every row (odd rows mirror them); the carry's CO
     // starts a riser to the row above, so it has a second landing for odd rows.
@@ -62,19 +59,12 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
     // A net is routed as one part per key. EN<i+1> has two: "EN<i+1>/row" in row i (D's OUT, S's and
     // Q's EN) and "EN<i+1>" in row i+1 (P's, E's and C's EN); they meet on a riser in a tap column
     // (between D and C above even rows, between E and D above odd rows, so risers never line up).
-    std::map<std::string, Net> nets;
-    auto add = [&](const std::string& key, const Term& tm) {
-        nets[key].name = key.substr(0, key.find('/'));
-        nets[key].terms.push_back(tm);
-    };
+    Parts nets;
     auto port = [&](const std::string& key, const std::string& name, geom::PortDir d) {
         nets[key].port = name, nets[key].dir = d;
     };
     auto term = [&](const std::string& key, const Landings& ls, const std::string& pin, int r, int leaf) {
-        const Landing& l = ls.at(pin, r);
-        b.landing(key.substr(0, key.find('/')), l, r, at[leaf]);
-        const Rect v = b.place(l.via, r, at[leaf]);
-        add(key, {r, (v.x0 + v.x1) / 2, (v.y0 + v.y1) / 2, b.place(l.m2, r, at[leaf])});
+        land_term(b, nets, key, ls.at(pin, r), r, at[leaf]);
     };
     for (int r = 0; r < s.bits; ++r) {
         const std::string i = std::to_string(r), next = std::to_string(r + 1);
@@ -89,9 +79,7 @@ geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) 
         term("EN" + next + "/row", l_pgs, "EN", r, Q);
         if (r + 1 < s.bits) {
             const Slot& col = at[r % 2 ? E + 1 : D + 1];
-            const Term riser{r, col.dx + col.w / 2, (r + 1) * H, {}};
-            add("EN" + next + "/row", riser);
-            add("EN" + next, {r + 1, riser.x, riser.y, {}});
+            add_riser(b, nets, "EN" + next + "/row", "EN" + next, r, col.dx + col.w / 2);
         }
         term("PS" + i, l_pgs, "PC", r, Q);
         term("PS" + i, l_sum, "PS", r, S);

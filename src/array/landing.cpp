@@ -108,6 +108,12 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
     return best;
 }
 
+void keep_clear_of(LeafView& leaf, const Landing& l) {
+    leaf.met1.push_back(l.m1);
+    if (l.has_strip) leaf.met1.push_back(l.strip);
+    if (l.has_mcon) leaf.mcon.push_back(l.mcon);
+}
+
 namespace {
 
 Landings land_once(const LeafView& v, const std::vector<std::string>& pins, const std::vector<std::string>& twin,
@@ -119,11 +125,7 @@ Landings land_once(const LeafView& v, const std::vector<std::string>& pins, cons
     auto view = [&](const std::string& pin) {
         LeafView w = v;
         for (const auto& [p, l] : done)
-            if (p != pin) {
-                w.met1.push_back(l.m1);
-                if (l.has_strip) w.met1.push_back(l.strip);
-                if (l.has_mcon) w.mcon.push_back(l.mcon);
-            }
+            if (p != pin) keep_clear_of(w, l);
         return w;
     };
     // a stub is as wide as via2, wider than a via1 landing by `slack` a side: bands carry it

@@ -29,6 +29,10 @@ struct Landing {
 Landing land(const LeafView& leaf, const std::string& pin, const std::vector<geom::Rect>& keep_m2,
              const rules::Table& t);
 
+// Adds a landing's met1 (pad and lengthened wire) and mcon to the leaf's shapes, so that landings
+// placed after it keep clear of it.
+void keep_clear_of(LeafView& leaf, const Landing& l);
+
 // Landings of the listed pins of one leaf, each clear of the vertical bands of the ones before
 // (so every stub, and a line through the leaf, can run up or down). Pins in `twin` get a second
 // landing, for odd rows, clear of every band. A pin that finds no room moves to the front and

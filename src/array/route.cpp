@@ -221,7 +221,25 @@ void route(Block& b, const std::vector<Net>& all, int w, const rules::Table& t) 
     }
 }
 
-geom::Layout route_and_finish(Block& b, const std::map<std::string, Net>& nets, int w, const rules::Table& t) {
+void add_term(Parts& nets, const std::string& key, const Term& tm) {
+    Net& n = nets[key];
+    n.name = key.substr(0, key.find('/'));
+    n.terms.push_back(tm);
+}
+
+void land_term(Block& b, Parts& nets, const std::string& key, const Landing& l, int row, const Slot& s) {
+    b.landing(key.substr(0, key.find('/')), l, row, s);
+    const Rect v = b.place(l.via, row, s);
+    add_term(nets, key, {row, (v.x0 + v.x1) / 2, (v.y0 + v.y1) / 2, b.place(l.m2, row, s)});
+}
+
+void add_riser(const Block& b, Parts& nets, const std::string& below, const std::string& above, int row, int x) {
+    const int y = (row + 1) * b.row_height();
+    add_term(nets, below, {row, x, y, {}});
+    add_term(nets, above, {row + 1, x, y, {}});
+}
+
+geom::Layout route_and_finish(Block& b, const Parts& nets, int w, const rules::Table& t) {
     std::vector<Net> all;
     for (const auto& [key, n] : nets) all.push_back(n);
     route(b, all, w, t);

@@ -27,8 +27,17 @@ struct Net {
 // Throws std::runtime_error when no assignment of tracks exists.
 void route(Block& b, const std::vector<Net>& nets, int w, const rules::Table& t);
 
-// Routes the nets of b (keyed parts, as the slices collect them), draws the power straps and
-// returns the finished block.
-geom::Layout route_and_finish(Block& b, const std::map<std::string, Net>& nets, int w, const rules::Table& t);
+// The nets of a block as the slices collect them: one part per key, "NET" or "NET/part" (a net whose
+// parts in two rows meet on a riser); each part is routed on its own.
+using Parts = std::map<std::string, Net>;
+// Adds a terminal to part `key` (the net is the key up to '/').
+void add_term(Parts& nets, const std::string& key, const Term& tm);
+// Draws the landing l of part `key` on the leaf at slot s of row `row` and adds its via as a terminal.
+void land_term(Block& b, Parts& nets, const std::string& key, const Landing& l, int row, const Slot& s);
+// A riser at block x from part `below` in row `row` to part `above` in the row over it.
+void add_riser(const Block& b, Parts& nets, const std::string& below, const std::string& above, int row, int x);
+
+// Routes the parts, draws the power straps and returns the finished block.
+geom::Layout route_and_finish(Block& b, const Parts& nets, int w, const rules::Table& t);
 
 }  // namespace array

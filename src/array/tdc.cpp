@@ -7,7 +7,6 @@
 // runs up the line; STOP rising freezes the thermometer code Q0..Q<N-1> of the taps it has reached.
 // Every TAP net is routed by route.cpp (D's OUT, L's D, and a riser in a tap column to the next
 // row's IN).
-#include <map>
 #include <stdexcept>
 
 #include "array/array.hpp"
@@ -42,9 +41,7 @@ geom::Layout tdc(const Spec& s, const rules::Frame& f, const rules::Table& t) {
     // stub's band: the line carries no via2)
     const Landing l_stop = land(lat, "STOP", {}, t);
     LeafView lat_rest = lat;
-    lat_rest.met1.push_back(l_stop.m1);
-    if (l_stop.has_strip) lat_rest.met1.push_back(l_stop.strip);
-    if (l_stop.has_mcon) lat_rest.mcon.push_back(l_stop.mcon);
+    keep_clear_of(lat_rest, l_stop);
     const Landings l_lat = land_all(lat_rest, {"D", "Q"}, {}, t,
                                     {l_stop.m2, {l_stop.x() - line / 2, 0, l_stop.x() + line / 2, H}});
 
@@ -95,26 +92,17 @@ geom::Layout tdc(const Spec& s, const rules::Frame& f, const rules::Table& t) {
     // (in the tap left of L above even rows, the leftmost tap above odd rows) to D's IN in row i+1.
     b.landing("START", l_dly.even.at("IN"), 0, at[D]);
     b.port("START", Layer::metal2, b.place(l_dly.even.at("IN").m2, 0, at[D]), geom::PortDir::input, "signal");
-    std::map<std::string, Net> nets;
-    auto term = [&](const std::string& key, const Landing& l, int r, int leaf) {
-        b.landing(key.substr(0, key.find('/')), l, r, at[leaf]);
-        const Rect v = b.place(l.via, r, at[leaf]);
-        Net& n = nets[key];
-        n.name = key.substr(0, key.find('/'));
-        n.terms.push_back({r, (v.x0 + v.x1) / 2, (v.y0 + v.y1) / 2, b.place(l.m2, r, at[leaf])});
-    };
+    Parts nets;
     for (int r = 0; r < N; ++r) {
         const std::string i = std::to_string(r), q = "Q" + i;
         b.landing(q, l_lat.at("Q", r), r, at[L]);
         b.port(q, Layer::metal2, b.place(l_lat.at("Q", r).m2, r, at[L]), geom::PortDir::output, "signal");
-        term("TAP" + i + "/row", l_dly.at("OUT", r), r, D);
-        term("TAP" + i + "/row", l_lat.at("D", r), r, L);
+        land_term(b, nets, "TAP" + i + "/row", l_dly.at("OUT", r), r, at[D]);
+        land_term(b, nets, "TAP" + i + "/row", l_lat.at("D", r), r, at[L]);
         if (r + 1 < N) {
             const Slot& col = at[r % 2 ? 0 : L - 1];
-            const Term riser{r, col.dx + col.w / 2, (r + 1) * H, {}};
-            nets["TAP" + i + "/row"].terms.push_back(riser);
-            term("TAP" + i, l_dly.at("IN", r + 1), r + 1, D);
-            nets["TAP" + i].terms.push_back({r + 1, riser.x, riser.y, {}});
+            add_riser(b, nets, "TAP" + i + "/row", "TAP" + i, r, col.dx + col.w / 2);
+            land_term(b, nets, "TAP" + i, l_dly.at("IN", r + 1), r + 1, at[D]);
         }
     }
     return route_and_finish(b, nets, W, t);
