@@ -29,7 +29,7 @@ $(MAG)/%.mag: $(TOOL) cells/leaves.txt
 	@mkdir -p $(MAG) $(BUILD)/log
 	@args=$$(awk '$$1 == "$*" {$$1 = ""; print}' cells/leaves.txt); \
 	 [ -n "$$args" ] || { echo "no leaf $* in cells/leaves.txt" >&2; exit 1; }; \
-	 $(TOOL) leaf $$args --timeout 600 -o $@ | tee $(BUILD)/log/leaf_$*.txt
+	 $(TOOL) leaf $$args -o $@ | tee $(BUILD)/log/leaf_$*.txt
 
 bench: library
 	@scripts/bench.sh $(TOOL) reports/bench.md
@@ -70,6 +70,8 @@ include checks/corners.mk
 include views/views.mk
 include checks/array.mk
 include checks/compare.mk
+include tests/tests.mk
+include tests/spec/spec.mk
 
 # Row-cell views (LEF, Liberty, STA, the routed block) are checked with the rest.
 check-results: views-check

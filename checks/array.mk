@@ -146,7 +146,7 @@ $(foreach a,$(ADD_ARRAYS),$(eval $(call ADD_DMG_T,$(a))))
 # solved without --balance (other pin columns: T0 moves from 4.6 to 0.35 um), Magic DRC and LVS.
 RESOLVE := $(CHK_BUILD)/resolve
 $(RESOLVE)/mag/dly_trim_1_2_4.mag: $(TOOL)
-	@mkdir -p $(@D) && $(TOOL) leaf dly_trim --weights 1,2,4 --timeout 600 -o $@ > $@.log
+	@mkdir -p $(@D) && $(TOOL) leaf dly_trim --weights 1,2,4 -o $@ > $@.log
 $(foreach c,$(filter-out dly_trim_1_2_4,$(ARR_CELLS_cmmf)),$(eval $(RESOLVE)/mag/$(c).mag: $(MAG)/$(c).mag ; @mkdir -p $$(@D) && cp $$< $$@))
 $(RESOLVE)/array/add4.mag: $(TOOL) $(patsubst %,$(RESOLVE)/mag/%.mag,$(ARR_CELLS_cmmf))
 	@mkdir -p $(@D) && $(TOOL) array add4 $(ARR_ARGS_add4) --leaves $(RESOLVE)/mag -o $@ > $@.log
@@ -159,8 +159,10 @@ CHK_RESULTS += $(CHK_R)/resolve-drc-magic__add4.txt $(CHK_R)/resolve-lvs__add4.t
 .PHONY: corners-skew array-add16
 corners-skew: $(call arr_checks,encol64,$(ARR_CORNERS))
 	@cat $^
+	@python3 checks/unmet.py record $(UNMET_RECORDS)/corners-skew.tsv --source corners-skew $^
 array-add16: $(call add_checks,add16,$(ARR_CORNERS),tt ss)
 	@cat $^
+	@python3 checks/unmet.py record $(UNMET_RECORDS)/array-add16.tsv --source array-add16 $^
 
 check-results: $(CHK_RESULTS)
 
@@ -181,10 +183,11 @@ $(foreach a,$(TDC_ARRAYS),$(eval $(call ARR_BASE_T,$(a),$(CHK_BUILD))))
 # $(1) array, $(2) corner, $(3) results root
 define TDC_T
 $(3)/results/tdc-$(2)__$(1).txt: $(CHK_R)/pex__$(1).txt $(CHK_R)/pex__$(TDC_ADDER).txt checks/sim/tdc_bench.py checks/sim/tbench.py
-	@mkdir -p $(3)/results $(3)/logs $(3)/work/$(1)
+	@mkdir -p $(3)/results $(3)/logs $(3)/work/$(1) $(UNMET_RECORDS)
+	@rm -f $(UNMET_RECORDS)/tdc-dnl-$(2)__$(1).tsv
 	@python3 checks/sim/tdc_bench.py --netlist $(call tdc_pex,$(1)) --bits $(call arr_bits,$(1)) --corner $(2) \
 	  --adder $(call tdc_pex,$(TDC_ADDER)) --adder-bits $(call arr_bits,$(TDC_ADDER)) --name $(1) \
-	  --work $(3)/work/$(1)/tdc-$(2) --out $(3)/work/$(1)/tdc-$(2).json --result $$@ > $(3)/logs/tdc-$(2)__$(1).log 2>&1; \
+	  --unmet $(UNMET_RECORDS)/tdc-dnl-$(2)__$(1).tsv --work $(3)/work/$(1)/tdc-$(2) --out $(3)/work/$(1)/tdc-$(2).json --result $$@ > $(3)/logs/tdc-$(2)__$(1).log 2>&1; \
 	 test -s $$@ || echo "FAIL tdc-$(2) $(1): bench broke: $$$$(tail -1 $(3)/logs/tdc-$(2)__$(1).log)" > $$@; cat $$@
 endef
 define TDC_DMG_T
@@ -202,6 +205,7 @@ CHK_RESULTS += $(foreach a,$(TDC_ARRAYS),$(foreach c,drc-magic drc-klayout lvs p
 .PHONY: tdc
 tdc: $(foreach a,$(TDC_ARRAYS),$(CHK_R)/tdc-tt__$(a).txt $(foreach c,ss27 ss,$(ARR_CORNERS)/results/tdc-$(c)__$(a).txt))
 	@cat $^
+	@python3 checks/unmet.py record $(UNMET_RECORDS)/tdc.tsv --source tdc $^
 	@python3 checks/sim/tdc_plot.py $(foreach a,$(TDC_ARRAYS),$(CHK_BUILD)/work/$(a)/tdc-tt.json \
 	  $(foreach c,ss27 ss,$(ARR_CORNERS)/work/$(a)/tdc-$(c).json)) -o reports/tdc_curve.png
 check-results: $(CHK_RESULTS)

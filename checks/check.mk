@@ -55,7 +55,7 @@ CHK_RUN = $(CHK)/run.sh
 CHK_OK = $(if $(filter $(CHK_R)/%,$@),|| true)
 CHK_SRC_DRC := $(CHK)/run.sh $(CHK)/magic_drc.tcl
 CHK_SRC_KL  := $(CHK)/run.sh $(CHK)/klayout_drc.sh $(CHK)/lyrdb_count.py
-CHK_SRC_LVS := $(CHK)/run.sh $(CHK)/lvs.sh $(CHK)/ext_lvs.tcl $(CHK)/lvs_nodev.py
+CHK_SRC_LVS := $(CHK)/run.sh $(CHK)/lvs.sh $(CHK)/ext_lvs.tcl $(CHK)/lvs_nodev.py $(CHK)/netgen_setup.tcl
 chk_swap = $(or $(CHK_SWAP_$(1)),$(CHK_SWAP))
 chk_label = $(or $(CHK_CONTACT_LABEL_$(1)),$(CHK_CONTACT_LABEL))
 chk_ours = $(filter-out sky130_%,$(subst |, ,$(1)))
@@ -146,10 +146,15 @@ $(foreach c,$(CHK_DMG),$(eval $(call CHK_DMG_T,$(c))))
 # ---- aggregate -----------------------------------------------------------------
 .PHONY: check check-results check-summary check-clean xor-all $(CHK_PHONY)
 check-results: $(CHK_RESULTS)
+# after the results: the unmet list checked against the records of the measuring targets, then
+# printed, then "N passed, N failed" last
+UNMET_LIST    ?= reports/unmet.md
+UNMET_RECORDS ?= $(CHK_BUILD)/unmet
 check: check-results
-	@$(CHK)/summary.sh $(CHK_R)
+	@python3 $(CHK)/unmet.py check $(UNMET_LIST) --records $(UNMET_RECORDS) --result $(CHK_R)/unmet-check__list.txt > /dev/null || true
+	@$(CHK)/summary.sh $(CHK_R) $(UNMET_LIST)
 check-summary:
-	@$(CHK)/summary.sh $(CHK_R)
+	@$(CHK)/summary.sh $(CHK_R) $(UNMET_LIST)
 xor-all: $(patsubst %,$(CHK_G)/%.gds,$(CHK_LEAVES))
 	@$(CHK_PYTHON) $(CHK)/xor_kit.py --results $(CHK_R) $^
 check-clean:

@@ -72,7 +72,8 @@ compare-array: $(CMP)/array_area.txt $(foreach k,$(CMP_CORNERS),$(CMP)/array_$(k
 	@cat $(foreach k,$(CMP_CORNERS),$(ARR_CORNERS)/results/adder-$(k)__$(CMP_DESIGN).txt)
 
 compare-table: compare-kit compare-array
-	@python3 compare/table.py --design $(CMP_DESIGN) --dir $(CMP) --corners "$(CMP_CORNERS)"
+	@python3 compare/table.py --design $(CMP_DESIGN) --dir $(CMP) --corners "$(CMP_CORNERS)" \
+	  --records $(UNMET_RECORDS)/compare-$(CMP_DESIGN).tsv
 
 compare-times:
 	@cat $(CMP)/times/*.txt 2>/dev/null | awk 'BEGIN {print "step wall_s cpu_s"} {w+=$$2; c+=$$3; print} END {printf "sum %.1f %.1f\n", w, c}'

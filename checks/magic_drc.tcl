@@ -1,7 +1,7 @@
 # Batch Magic DRC of one cell (full rule set).
 #   CELL=<name> MAGDIR=<dir with CELL.mag> magic -dnull -noconsole -rcfile $RC magic_drc.tcl
-# Prints "DRC <count> <why>" per rule and "DRC_TOTAL <n>" (the sum of boxes from
-# `drc listall why`; `drc list count total` is unreliable in 8.3.629).
+# Prints "DRC_RULE <count> <why>" per rule and "DRC_TOTAL <n>" (the sum of boxes from
+# `drc listall why` over the cell and a 10 um margin; `drc list count total` is unreliable in 8.3.629).
 set cell $::env(CELL)
 set magdir $::env(MAGDIR)
 drc off
@@ -13,6 +13,10 @@ if {![file exists $magdir/$cell.mag] || [catch {load $magdir/$cell} err]} {
 select top cell
 expand
 puts "DRC_BBOX [box values] children=[llength [cellname list children]]"
+# `drc check` rechecks, and `drc listall why` lists, only what lies under the box. A width error's
+# box can lie outside the shape (0.05 um met1 at the cell edge: met1.1 marked beside it, outside the
+# cell's bounding box), so check and list a margin of 10 um around the cell (more than any rule distance).
+box grow c 10um
 drc style drc(full)
 drc on
 drc check

@@ -69,7 +69,7 @@ define DROP_T
 $(CHK_D)/droprule/$(1)/$(1).mag: $(TOOL) cells/leaves.txt
 	@mkdir -p $$(@D)
 	@args=$$$$(awk '$$$$1 == "$(1)" {$$$$1 = ""; print}' cells/leaves.txt); \
-	 $(TOOL) leaf $$$$args --timeout 600 --drop-rule $(DROP_RULE) -o $$@ > $$@.log 2>&1 || echo DAMAGE_FAILED > $$@
+	 $(TOOL) leaf $$$$args --drop-rule $(DROP_RULE) -o $$@ > $$@.log 2>&1 || echo DAMAGE_FAILED > $$@
 	@printf 'magic \\(diff/tap\\.3\\)\nklayout ^difftap\\.3$$$$\n' > $$@.expect
 # the kit deck sees the dropped spacing in abutment, between two taps
 $(CHK_D)/droprule/$(1)/w_tap_$(1).mag: $(CHK_D)/droprule/$(1)/$(1).mag
@@ -120,7 +120,7 @@ $(CHK_R)/wiring__$(TRIM_LEAF).txt: $(MAG)/$(TRIM_LEAF).mag checks/sim/wiring_bal
 $(CHK_D)/nobalance/$(TRIM_LEAF).log: $(TOOL) cells/leaves.txt
 	@mkdir -p $(@D)
 	@args=$$(awk '$$1 == "$(TRIM_LEAF)" {$$1 = ""; print}' cells/leaves.txt | sed 's/--balance *[a-z]*//'); \
-	 $(TOOL) leaf $$args --timeout 600 -o $(@D)/$(TRIM_LEAF).mag > $@ 2>&1 || echo "DAMAGE_FAILED" >> $@
+	 $(TOOL) leaf $$args -o $(@D)/$(TRIM_LEAF).mag > $@ 2>&1 || echo "DAMAGE_FAILED" >> $@
 $(CHK_R)/dmg-wiring__$(TRIM_LEAF).txt: $(CHK_D)/nobalance/$(TRIM_LEAF).log checks/sim/wiring_balance.py
 	@$(TRIM_WIRE_CHECK) --expect-fail --log $< | sed 's/^\(PASS\|FAIL\) wiring_balance/\1 dmg-wiring/' | tee $@
 

@@ -81,6 +81,29 @@ def finish(res, tag, summary, out, result):
     return 0 if not bad else 1
 
 
+# ---------------------------------------------------------------- decisions (pure; tests/gates/sim_gates.py)
+def level(frac):
+    """Logic level of a voltage / VDD: 1 above 0.8, 0 below 0.2, else None (not solid: a fail)."""
+    return 1 if frac > 0.8 else 0 if frac < 0.2 else None
+
+
+def sum_errors(k, A, B, ci, n, fracs):
+    """One vector at the end of its period: fracs = [voltage / VDD of S[0] .. S[n-1], CO]; every
+    output solid and {CO, S} == A + B + CI. Returns the error lines."""
+    want = A + B + ci
+    bad = []
+    for i in range(n + 1):
+        node = "co" if i == n else f"s{i}"
+        if level(fracs[i]) != (want >> i & 1):
+            bad.append(f"v{k} {A:x}+{B:x}+{ci} bit {node}={fracs[i]:.2f}VDD")
+    return bad
+
+
+def crossing_ok(tc, t_end):
+    """A carry-chain delay counts when its output crossed 50 % (tc, s) within the vector's period."""
+    return tc is not None and not tc > t_end
+
+
 def ports(subs, top):
     name, plist = subs[top.lower()]
     n = 1 + max(int(m.group(1)) for p in plist for m in [re.fullmatch(r"A\[(\d+)\]", p)] if m)
@@ -165,14 +188,8 @@ def main():
     # correctness at the end of every period
     bad = []
     for k, (A, B, ci) in enumerate(vecs):
-        want = A + B + ci
         t = (k + 1) * T * 1e-12 - 20e-12
-        for i in range(n + 1):
-            node = "co" if i == n else f"s{i}"
-            v = at(f"v({node})", t) / vdd
-            got = 1 if v > 0.8 else 0 if v < 0.2 else None
-            if got != (want >> i & 1):
-                bad.append(f"v{k} {A:x}+{B:x}+{ci} bit {node}={v:.2f}VDD")
+        bad += sum_errors(k, A, B, ci, n, [at(f"v({'co' if i == n else f's{i}'})", t) / vdd for i in range(n + 1)])
     # carry chain: vectors 1, 2, 4, 5 toggle CI
     delays = {"co": [], f"s{n - 1}": []}
     for k in (1, 2, 4, 5):
@@ -181,7 +198,7 @@ def main():
         tci = tb.cross(ts, w["v(ci)"], vdd / 2, rise, t0)
         for node, same in (("co", True), (f"s{n - 1}", False)):
             tc = tb.cross(ts, w[f"v({node})"], vdd / 2, rise == same, tci)
-            if tc is None or tc > (k + 1) * T * 1e-12:
+            if not crossing_ok(tc, (k + 1) * T * 1e-12):
                 bad.append(f"v{k} {node} no 50% crossing")
             else:
                 delays[node].append(tc - tci)

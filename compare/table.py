@@ -3,7 +3,9 @@
 kit side  area.txt (kit_area.tcl) and kit_<corner>.json (adder_bench.py);
 our side  array_area.txt and array_<corner>.json in the same formats (`make compare-array`), "n/a (array pending)"
           until they exist. The array's delays are from EN rising (the self-timed add's start), not from CI.
-  table.py --design add16 --dir build/compare/add16 --corners "tt ss"
+  table.py --design add16 --dir build/compare/add16 --corners "tt ss" [--records FILE]
+--records: unmet-list records (checks/unmet.py), our figure against the kit's: ids "compare <design>
+area", "compare <design> <corner> delay|energy"; a miss where ours is worse or not measured.
 """
 import argparse, json
 from pathlib import Path
@@ -26,11 +28,31 @@ def sim(path):
     return json.loads(path.read_text()) if path.exists() else {}
 
 
+def goal(ours, kit):
+    """Our figure meets the goal when it is measured and not worse (larger) than the kit's."""
+    return isinstance(ours, (int, float)) and isinstance(kit, (int, float)) and ours <= kit
+
+
+def write_records(path, design, ka, oa, sims):
+    recs = [(f"compare {design} area", oa.get("cells_all_um2"), ka.get("cells_all_um2"), "um^2")]
+    for k, (ks, os_) in sims.items():
+        recs.append((f"compare {design} {k} delay", os_.get("worst_ci_co_ps"), ks.get("worst_ci_co_ps"), "ps"))
+        recs.append((f"compare {design} {k} energy", os_.get("energy_per_add_fJ"), ks.get("energy_per_add_fJ"), "fJ"))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w") as f:
+        for rid, ours, kit, unit in recs:
+            if kit is None:   # the kit side did not run: nothing to judge
+                continue
+            val = f"{ours:g} {unit} vs kit {kit:g}" if ours is not None else f"not measured (kit {kit:g} {unit})"
+            f.write(f"{'MET' if goal(ours, kit) else 'MISS'}\t{rid}\t{val}\n")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--design", default="add16")
     ap.add_argument("--dir", required=True)
     ap.add_argument("--corners", default="tt ss")
+    ap.add_argument("--records")
     a = ap.parse_args()
     d = Path(a.dir)
     rows = []
@@ -59,6 +81,9 @@ def main():
     print(f"{'':{w}}  {'kit (sky130_fd_sc_hd, ORFS)':>28}  {'ixslice array':>20}")
     for label, kv, ov in rows:
         print(f"{label:{w}}  {fmt(kv, 'missing'):>28}  {fmt(ov, PENDING):>20}")
+    if a.records:
+        write_records(Path(a.records), a.design, ka, oa, {k: (sim(d / f"kit_{k}.json"), sim(d / f"array_{k}.json"))
+                                                           for k in a.corners.split()})
     os_ = sim(d / f"array_{a.corners.split()[0]}.json")
     if os_:
         print(f"array: {os_['bits']}-bit self-timed (docs/array.md): A, B, CI switch while EN is low, the add starts on "

@@ -28,7 +28,9 @@ void leaf_help() {
     std::cout << "usage: ixslice leaf NAME [--pitch N] [-o PATH.mag] [leaf options]\n"
                  "  --pitch N          bit pitch in 0.34 um tracks (default 8 = the 2.72 um unithd row)\n"
                  "  -o PATH.mag        output; the file name must be the cell name (default ./CELL.mag)\n"
-                 "  --timeout S        solver time limit in seconds (default 60)\n"
+                 "  --rlimit N         z3 resource count per solver step, in thousands (default 4000; the\n"
+                 "                     first placement gets 25 steps). A count, not a time: every machine\n"
+                 "                     writes the same cell. Raise it when the tool says the budget was spent\n"
                  "  --max-sites N      widest cell allowed, in 0.46 um sites (unsatisfiable if too narrow)\n"
                  "  --drop-rule NAME   fault injection: the solver reads rule NAME as 0 (DRC must catch it)\n"
                  "leaves:\n";
@@ -42,6 +44,19 @@ void leaf_help() {
 int fail(const std::string& msg) {
     std::cerr << "ixslice: " << msg << '\n';
     return 1;
+}
+
+// The kit: PDK_ROOT must hold sky130A, and PDK (as ORFS and volare name it), when set, must say
+// sky130A. Returns an error message, or "" when the kit is there. `what` is a path in sky130A.
+std::string kit_error(const std::string& what) {
+    const char* kit = std::getenv("PDK");
+    if (kit && *kit && std::string(kit) != "sky130A")
+        return std::string("unknown kit PDK=") + kit + ": ixslice draws for sky130A only";
+    const char* pdk = std::getenv("PDK_ROOT");
+    if (!pdk || !*pdk) return "PDK_ROOT is not set (it must hold sky130A)";
+    if (!std::filesystem::exists(std::filesystem::path(pdk) / "sky130A" / what))
+        return std::string("no sky130A under PDK_ROOT=") + pdk + " (looked for sky130A/" + what + ")";
+    return "";
 }
 
 bool whole_number(const std::string& s) {
@@ -82,9 +97,12 @@ int leaf(const std::vector<std::string>& args) {
         else if (a == "--max-sites") {
             if (!whole_number(v) || v == "0") return fail("--max-sites takes a whole number of sites");
             max_sites = std::stoi(v);
+        } else if (a == "--rlimit") {
+            if (v.empty() || v.size() > 6 || v.find_first_not_of("0123456789") != std::string::npos || std::stoi(v) == 0)
+                return fail("--rlimit takes a whole number of thousands of z3 steps (1..999999)");
+            la.solver.step_rlimit = static_cast<unsigned>(std::stoi(v)) * 1000u;
         } else if (a == "--timeout") {
-            if (!whole_number(v) || v == "0") return fail("--timeout takes whole seconds");
-            la.solver.timeout_ms = static_cast<unsigned>(std::stoi(v)) * 1000u;
+            return fail("--timeout is gone: solver limits are counts (--rlimit N, thousands of z3 steps)");
         } else if (a.rfind("--", 0) == 0) {
             const std::string key = a.substr(2);
             bool known = false;
@@ -96,10 +114,7 @@ int leaf(const std::vector<std::string>& args) {
     }
     if (!whole_number(pitch)) return fail("pitch '" + pitch + "' is not a whole number of 0.34 um tracks");
 
-    const char* pdk = std::getenv("PDK_ROOT");
-    if (!pdk || !*pdk) return fail("PDK_ROOT is not set (it must hold sky130A)");
-    if (!std::filesystem::exists(std::filesystem::path(pdk) / "sky130A/libs.tech/magic/sky130A.tech"))
-        return fail(std::string("no sky130A under PDK_ROOT=") + pdk);
+    if (const std::string e = kit_error("libs.tech/magic/sky130A.tech"); !e.empty()) return fail(e);
 
     try {
         rules::Table table;
@@ -231,10 +246,7 @@ int compare(const std::vector<std::string>& args) {
     if (root.empty()) return fail("cannot find the ixslice repository (checks/compare.mk) from here or from the tool");
     if (!fs::exists(root / "tests/cases" / name / "config.mk"))
         return fail("no design " + name + " (tests/cases/" + name + "/config.mk)");
-    const char* pdk = std::getenv("PDK_ROOT");
-    if (!pdk || !*pdk) return fail("PDK_ROOT is not set (it must hold sky130A)");
-    if (!fs::exists(fs::path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd"))
-        return fail(std::string("no sky130A/sky130_fd_sc_hd under PDK_ROOT=") + pdk);
+    if (const std::string e = kit_error("libs.ref/sky130_fd_sc_hd"); !e.empty()) return fail(e);
     const char* flow = std::getenv("FLOW_HOME");
     if (!flow || !*flow) return fail("FLOW_HOME is not set (the ORFS flow directory, e.g. /opt/orfs/flow)");
     if (!fs::exists(fs::path(flow) / "Makefile") || !fs::exists(fs::path(flow) / "platforms/sky130hd"))

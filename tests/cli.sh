@@ -29,9 +29,16 @@ expect_error bad_option "takes no option" "$tool" leaf tap --drive 4 -o "$tmp/ou
 expect_error bad_drive "--drive must be" "$tool" leaf ctrl_drv --drive 3 -o "$tmp/out/ctrl_drv_3.mag"
 expect_error bad_pulse_use "--for must be carry or sum" "$tool" leaf pulsegen --for data -o "$tmp/out/pulsegen.mag"
 expect_error unsat "cmmf_carry at pitch 8: unsatisfiable" "$tool" leaf cmmf_carry --max-sites 6 -o "$tmp/out/cmmf_carry.mag"
-expect_error timeout "no solution within" "$tool" leaf cmmf_carry --timeout 1 -o "$tmp/out/cmmf_carry.mag"
+expect_error budget "no placement within the solver budget (raise --rlimit)" "$tool" leaf cmmf_carry --rlimit 1 -o "$tmp/out/cmmf_carry.mag"
+expect_error timeout_gone "solver limits are counts" "$tool" leaf cmmf_carry --timeout 600 -o "$tmp/out/cmmf_carry.mag"
+expect_error bad_rlimit "--rlimit takes a whole number" "$tool" leaf cmmf_carry --rlimit 0 -o "$tmp/out/cmmf_carry.mag"
 expect_error unknown_rule "no rule named" "$tool" leaf tap --drop-rule nosuch.1 -o "$tmp/out/tap.mag"
 expect_error no_pdk "PDK_ROOT" env -u PDK_ROOT "$tool" leaf tap -o "$tmp/out/tap.mag"
+# a wrong kit: the made-up name nokit, as the kit variable and as a PDK_ROOT without sky130A
+expect_error nokit_name "unknown kit PDK=nokit" env PDK=nokit "$tool" leaf tap -o "$tmp/out/tap.mag"
+mkdir -p "$tmp/nokit"
+expect_error nokit_root "no sky130A under PDK_ROOT" env PDK_ROOT="$tmp/nokit" "$tool" leaf tap -o "$tmp/out/tap.mag"
+expect_error compare_nokit "unknown kit PDK=nokit" env PDK=nokit "$tool" compare add16
 if [ "$(id -u)" -eq 0 ]; then  # root writes anywhere: use a path under a file instead
     touch "$tmp/file"
     expect_error unwritable "cannot write" "$tool" leaf tap -o "$tmp/file/tap.mag"

@@ -6,6 +6,9 @@ gds read $env(GDS)
 load $env(TOP)
 select top cell
 expand
+# an error box may lie just outside the cell (a too-narrow wire's met1.1 is drawn beside it); the
+# check and listall cover only the box
+box grow c 10um
 drc style drc(full)
 drc check
 drc catchup

@@ -20,6 +20,9 @@ check, views/resim.py).
 import argparse, json, math, os, re, subprocess, sys, tempfile, time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "checks" / "sim"))
+import spice  # noqa: E402  (the one ngspice runner: one OpenMP thread)
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 CORNERS = {"tt": {"lib": "tt", "vdd": 1.8, "temp": 25.0, "name": "tt_025C_1v80"},
@@ -167,13 +170,10 @@ class Deck:
 def run_ngspice(deck_text, workdir, tag):
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
-    # one OpenMP thread per ngspice (its default is 2, which oversubscribes parallel make jobs);
-    # ngspice reads .spiceinit from its working directory
-    (wd / ".spiceinit").write_text("set num_threads=1\n")
     sp = wd / f"{tag}.sp"
     sp.write_text(deck_text)
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, cwd=wd)
+    p = spice.ngspice(sp, wd)
     (wd / f"{tag}.log").write_text(p.stdout + p.stderr)
     res = []
     for ln in p.stdout.splitlines():

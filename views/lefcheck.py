@@ -127,7 +127,9 @@ def check_cell(cell, macro, magpath):
     rects, labels, props = read_mag(magpath)
     cuts = mag_rects(magpath, "viali")
     bb = [int(x) for x in props.get("FIXED_BBOX", [])]
-    if len(bb) == 4 and macro["size"] != ((bb[2] - bb[0]) / 200, (bb[3] - bb[1]) / 200):
+    if len(bb) != 4:
+        errs.append(f"no FIXED_BBOX in {magpath}: SIZE not checked")
+    elif macro["size"] != ((bb[2] - bb[0]) / 200, (bb[3] - bb[1]) / 200):
         errs.append(f"SIZE {macro['size']} != FIXED_BBOX {bb}")
     for pname, p in sorted(macro["pins"].items()):
         if not p["rects"]:

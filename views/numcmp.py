@@ -26,6 +26,35 @@ def tokens(text):
     return out
 
 
+def within(x, y, rel, abs_):
+    """Two numbers agree: |x - y| <= rel * max(|x|, |y|) + abs_. Returns (ok, limit)."""
+    lim = rel * max(abs(x), abs(y)) + abs_
+    return abs(x - y) <= lim, lim
+
+
+def compare(ref_text, new_text, rel, abs_):
+    """The gate: None when the texts agree (same token structure, equal words, numbers within
+    `within`), else the first difference. Returns (error or None, numbers compared, worst rel diff)."""
+    err, worst, nnum = None, 0.0, 0
+    ta, tb = tokens(ref_text), tokens(new_text)
+    if len(ta) != len(tb):
+        return f"structure differs ({len(ta)} vs {len(tb)} tokens)", nnum, worst
+    for k, (x, y) in enumerate(zip(ta, tb)):
+        if x[0] != y[0] or (x[0] == "s" and x[1] != y[1]):
+            err = f"token {k}: {x[1]!r} vs {y[1]!r}"
+            break
+        if x[0] == "n":
+            nnum += 1
+            d = abs(x[1] - y[1])
+            ok, lim = within(x[1], y[1], rel, abs_)
+            if d > 0:
+                worst = max(worst, d / max(abs(x[1]), abs(y[1]), 1e-30))
+            if not ok:
+                err = f"number {k}: {x[1]} vs {y[1]} (limit {lim:.3g})"
+                break
+    return err, nnum, worst
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("ref")
@@ -40,23 +69,7 @@ def main():
     if not Path(a.ref).exists() or not Path(a.new).exists():
         err = f"missing {a.ref if not Path(a.ref).exists() else a.new}"
     else:
-        ta, tb = tokens(Path(a.ref).read_text()), tokens(Path(a.new).read_text())
-        if len(ta) != len(tb):
-            err = f"structure differs ({len(ta)} vs {len(tb)} tokens)"
-        else:
-            for k, (x, y) in enumerate(zip(ta, tb)):
-                if x[0] != y[0] or (x[0] == "s" and x[1] != y[1]):
-                    err = f"token {k}: {x[1]!r} vs {y[1]!r}"
-                    break
-                if x[0] == "n":
-                    nnum += 1
-                    d = abs(x[1] - y[1])
-                    lim = a.rel * max(abs(x[1]), abs(y[1])) + a.abs
-                    if d > 0:
-                        worst = max(worst, d / max(abs(x[1]), abs(y[1]), 1e-30))
-                    if d > lim:
-                        err = f"number {k}: {x[1]} vs {y[1]} (limit {lim:.3g})"
-                        break
+        err, nnum, worst = compare(Path(a.ref).read_text(), Path(a.new).read_text(), a.rel, a.abs)
     line = (f"PASS {a.check} {a.subject}" if err is None
             else f"FAIL {a.check} {a.subject}: {err}")
     print(line + (f"  [{nnum} numbers, worst rel diff {worst:.2e}]" if err is None else ""))

@@ -116,6 +116,18 @@ def bilinear(i1, i2, vals, x, y):
             + (1 - u) * w * vals[a][b + 1] + u * w * vals[a + 1][b + 1])
 
 
+def within_tolerance(libv, sim, tol=TOL):
+    """The gate: (lib - sim) / sim within +-tol. Returns (ok, relative error)."""
+    err = (libv - sim) / sim
+    return abs(err) <= tol, err
+
+
+def verdict(ok, expect_fail):
+    """PASS of the result line: the value within tolerance, or with --expect-fail (a damaged
+    Liberty copy) the value outside it (the damage caught)."""
+    return not ok if expect_fail else ok
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--lib", required=True)
@@ -154,16 +166,14 @@ def main():
     if sim is None:
         line = f"FAIL {a.check} {subj}: no simulated value"
         return finish(line, a)
-    err = (libv - sim) / sim
+    ok, err = within_tolerance(libv, sim)
     detail = (f"{rel}->{pin} {tab} at slew {slew} ns, load {load} pF: sim {sim:.5f} ns, "
               f"Liberty {libv:.5f} ns, error {100 * err:+.2f}% (limit {100 * TOL:.0f}%)")
-    ok = abs(err) <= TOL
     print(f"resim {subj}: {detail}")
-    if a.expect_fail:
-        line = (f"PASS {a.check} {subj}" if not ok
-                else f"FAIL {a.check} {subj}: damage not caught: {detail}")
+    if verdict(ok, a.expect_fail):
+        line = f"PASS {a.check} {subj}"
     else:
-        line = f"PASS {a.check} {subj}" if ok else f"FAIL {a.check} {subj}: {detail}"
+        line = f"FAIL {a.check} {subj}: " + ("damage not caught: " if a.expect_fail else "") + detail
     return finish(line, a)
 
 

@@ -17,7 +17,8 @@ At tt the chain takes about 1.0 ns per bit (add4: DONE 4.0 ns after EN; add16: C
 follows DONE by about 0.45 ns: 1.25 ns per bit keeps ~20 % margin (1 ns per bit had none for add4).
 T0..T2 = the trim code (default 0). 5 fF on every output (S<i>, CO, DONE).
 Checks (each can fail): just before EN falls every S<i>, CO and DONE is solid (< 0.2 or > 0.8 VDD),
-{CO, S} == A + B + CI and DONE is high; at the end of the period (reset) all of them are low.
+{CO, S} == A + B + CI and DONE is high; at the end of the period (reset) all of them are low; on the
+vectors whose CO rises, DONE rises (50 %) no earlier than CO (self-timing: DONE marks completion).
 Measured: carry chain = EN 50 % -> CO 50 % on the vectors whose CO is 1 (A = ~B, CI = 1: a full
 ripple), worst; EN -> S<n-1> on the vectors whose S<n-1> is 1; completion EN -> DONE, worst;
 energy per add = VDD x supply charge over each period of the random vectors (evaluate + reset,
@@ -40,6 +41,42 @@ EDGE_PS, T_IN_PS, T_EN_PS, CLOAD = 100, 200, 600, 5e-15
 PER_BIT_PS = {"tt": (1250, 500), "ss": (2500, 1000), "ss27": (2000, 1000)}  # evaluate, reset per bit
 # before EN falls: 1 ns + the chain + the last sum after DONE (ss 100 C: cmmf_sum PS->S up to 3.4 ns)
 TAIL_PS = {"tt": 0, "ss": 3000, "ss27": 0}
+
+
+# ---------------------------------------------------------------- decisions (pure; tests/gates/sim_gates.py)
+def level(frac):
+    """Logic level of a voltage / VDD: 1 above 0.8, 0 below 0.2, else None (not solid: a fail)."""
+    return 1 if frac > 0.8 else 0 if frac < 0.2 else None
+
+
+def vector_errors(k, A, B, ci, n, at_eval, at_end):
+    """One vector: at_eval / at_end = {node: voltage / VDD} of s0..s<n-1>, co, done just before EN
+    falls / at the end of the period. Before EN falls {CO, S} == A + B + CI and DONE is high, every
+    one solid; at the end (reset) all of them low. Returns the error lines."""
+    want = A + B + ci
+    bad = []
+    for i, node in enumerate([f"s{i}" for i in range(n)] + ["co", "done"]):
+        exp = 1 if node == "done" else want >> i & 1
+        if level(at_eval[node]) != exp:
+            bad.append(f"v{k} {A:x}+{B:x}+{ci} {node}={at_eval[node]:.2f}VDD")
+        if level(at_end[node]) != 0:
+            bad.append(f"v{k} {node} not reset")
+    return bad
+
+
+def done_errors(k, t_co, t_done):
+    """Self-timing: on a vector whose CO rises, DONE (the completion the TDC reads) must not rise
+    before CO: DONE 50 % >= CO 50 % (times in s; None: no crossing in the evaluate phase, which
+    vector_errors already reports). S<n-1> follows DONE by design (docs/array.md), so it is not
+    compared."""
+    if t_co is not None and t_done is not None and t_done < t_co:
+        return [f"v{k} DONE {(t_co - t_done) * 1e12:.1f} ps before CO"]
+    return []
+
+
+def chain_errors(co):
+    """The carry-chain delay must have been measured on at least one vector (CO rising)."""
+    return [] if co else ["no vector with CO = 1 (no carry-chain delay)"]
 
 
 def main():
@@ -89,29 +126,26 @@ def main():
                len(vecs) * T, 10, 20)
     ts = w["time"]
 
-    def level(node, t):
-        v = w[f"v({node})"][min(bisect.bisect_left(ts, t), len(ts) - 1)] / vdd
-        return 1 if v > 0.8 else 0 if v < 0.2 else None
+    def frac(node, t):
+        return w[f"v({node})"][min(bisect.bisect_left(ts, t), len(ts) - 1)] / vdd
 
     bad, co, smsb, done = [], [], [], []
+    nodes = [f"s{i}" for i in range(n)] + ["co", "done"]
     for k, (A, B, ci) in enumerate(vecs):
         want = A + B + ci
         t_end_eval, t_end = (k * T + t_eval - 20) * 1e-12, ((k + 1) * T - 20) * 1e-12
-        for i, node in enumerate([f"s{i}" for i in range(n)] + ["co", "done"]):
-            exp = 1 if node == "done" else want >> i & 1
-            if level(node, t_end_eval) != exp:
-                bad.append(f"v{k} {A:x}+{B:x}+{ci} {node}={w[f'v({node})'][bisect.bisect_left(ts, t_end_eval)] / vdd:.2f}VDD")
-            if level(node, t_end) != 0:
-                bad.append(f"v{k} {node} not reset")
+        bad += vector_errors(k, A, B, ci, n, {x: frac(x, t_end_eval) for x in nodes}, {x: frac(x, t_end) for x in nodes})
         t_en = tb.cross(ts, w["v(en)"], vdd / 2, True, (k * T + T_EN_PS) * 1e-12)
+        t_out = {}
         for node, want_bit, acc in (("co", want >> n & 1, co), (f"s{n - 1}", want >> (n - 1) & 1, smsb), ("done", 1, done)):
             if want_bit:
                 tc = tb.cross(ts, w[f"v({node})"], vdd / 2, True, t_en)
                 if tc is not None and tc < t_end_eval:
                     acc.append(tc - t_en)
+                    t_out[node] = tc
+        bad += done_errors(k, t_out.get("co"), t_out.get("done"))
     e = energies(ts, w["i(vdd)"], vdd, T, range(6, len(vecs)))
-    if not co:
-        bad.append("no vector with CO = 1 (no carry-chain delay)")
+    bad += chain_errors(co)
     ps = lambda xs: round(max(xs) * 1e12, 1) if xs else None  # None: never measured (the chain stalled)
     res = {"design": f"array{n}", "corner": c["name"], "vdd": vdd, "temp": c["temp"], "bits": n,
            "period_ns": T / 1000, "eval_ns": t_eval / 1000, "input_edge_ps": EDGE_PS, "load_fF": CLOAD * 1e15,

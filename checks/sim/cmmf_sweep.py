@@ -12,14 +12,17 @@ cmmf_sum (docs/cmmf_sum.md): schematic variants, one ngspice run per corner with
 per variant and condition X with two units on (settled, 40 ns of PS high, the level the swing bound
 sees) and whether three units flip the latch (DC window; the 1 ns pulse is checked on the extraction).
 """
-import re, subprocess, sys, tempfile
+import os, re, subprocess, sys, tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402  (the one ngspice runner: one OpenMP thread)
 
 ROOT = Path(__file__).resolve().parents[2]
 SCH = ROOT / "cells" / "cmmf_carry.sch.spice"
 BENCH = ROOT / "checks" / "sim" / "logic_bench.py"
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIB = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice"
 TMP = Path(tempfile.mkdtemp(prefix="cmmf_sweep_"))
 
 
@@ -80,7 +83,7 @@ def sum_corner(corner, variants):
     deck += [f"print v(x{t})[length(time)-1] v(s{t})[length(time)-1]" for t, _ in probes] + [".endc", ".end"]
     f = TMP / f"sum_{corner}.sp"
     f.write_text("\n".join(deck) + "\n")
-    out = subprocess.run(["ngspice", "-b", str(f)], capture_output=True, text=True).stdout
+    out = spice.ngspice(f, f.parent).stdout
     val = lambda node: float(re.search(rf"v\({node}\)\[length\(time\)-1\] = (\S+)", out).group(1))
     return {(corner, t): (val(f"x{t}") / v, val(f"s{t}") / v) for t, v in probes}
 
@@ -124,7 +127,7 @@ def main():
                     ".control\nop\nlet r=-i(vk)/i(vn)\nprint i(vn) r\n.endc\n.end\n")
             f = TMP / f"ratio_{c}_{v}.sp"
             f.write_text(deck)
-            out = subprocess.run(["ngspice", "-b", str(f)], capture_output=True, text=True).stdout
+            out = spice.ngspice(f, f.parent).stdout
             iu = re.search(r"i\(vn\) = (\S+)", out).group(1)
             r = re.search(r"^r = (\S+)", out, re.M).group(1)
             print(f"ratio {c} {v}: I_unit {float(iu) * 1e6:.0f} uA, I_keeper/I_unit {float(r):.2f}")

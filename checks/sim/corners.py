@@ -2,7 +2,7 @@
 """`make corners` (outside CI): the timing leaves at the remaining model corners and a supply sweep.
 
   corners.py [--work build/work] [--out reports/corners] [--corners ff,sf,fs,ss@125,ff@-40]
-             [--sweep-corner tt] [--sweep 1.0,1.2,1.4,1.6,1.8,1.95] [--tmp DIR]
+             [--sweep-corner tt] [--sweep 1.0,1.2,1.4,1.6,1.8,1.95] [--tmp DIR] [--checks FILE]
 
 Runs on the extracted (R+C) netlists <work>/<leaf>/pex/<leaf>.rc.spice, with the CI benches
 unchanged (their bounds, loads and ramps; "C@T" = model section C at T degrees C, else 27 C):
@@ -11,7 +11,8 @@ unchanged (their bounds, loads and ramps; "C@T" = model section C at T degrees C
   drive_bench.py  ctrl_drv_4 / ctrl_drv_16 into 16- and 64-row enable columns, same corners
 Two benches run at a time (each runs its corners in parallel).
 Writes <out>/timing.md (PASS/FAIL lines and summaries, as the benches print them) and
-<out>/dly_trim_delay.png (mean delay against code per supply, and against supply per code).
+<out>/dly_trim_delay.png (mean delay against code per supply, and against supply per code);
+--checks FILE gets every PASS/FAIL line (`make corners` turns them into unmet-list records).
 Exit 0 when every bench ran (the report may still hold FAILs), 1 on a run error.
 """
 import argparse, subprocess, sys, tempfile
@@ -72,6 +73,7 @@ def main():
     ap.add_argument("--sweep-corner", default="tt")
     ap.add_argument("--sweep", default="1.0,1.2,1.4,1.6,1.8,1.95")
     ap.add_argument("--tmp")
+    ap.add_argument("--checks")
     a = ap.parse_args()
     W, out = Path(a.work), Path(a.out)
     tmp = Path(a.tmp or tempfile.mkdtemp(prefix="ixcorners_"))
@@ -119,6 +121,9 @@ def main():
         fails = [l for l in checks if l.startswith("FAIL")]
         txt += (["Failing checks:", ""] + [f"    {l[:300]}" for l in fails] + [""]) if fails else []
     (out / "timing.md").write_text("\n".join(txt))
+    if a.checks:
+        Path(a.checks).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.checks).write_text("".join(l + "\n" for checks, _ in res.values() for l in checks))
     print(f"corners: wrote {out / 'timing.md'} and {png} (work files {tmp})")
     return 0
 

@@ -63,6 +63,12 @@ def mutate(text, cell, kind):
     return out
 
 
+def as_expected(line, exp):
+    """The bench's last line gives the expected verdict: it starts with exp ("PASS" / "FAIL"); no
+    output never counts as a FAIL."""
+    return line.startswith(exp)
+
+
 def run_bench(cell, bench, f, corner, vdd):
     if bench == "logic":
         cmd = [str(HERE / "logic_bench.py"), "--cell", cell, "--check-swing"]
@@ -101,7 +107,7 @@ def main():
     bad = []
     for k, line in res.items():
         exp = kinds[k][3]
-        ok = line.startswith(exp)
+        ok = as_expected(line, exp)
         print(f"{k:20s} expect {exp}  {'ok ' if ok else 'BAD'}  {line[:200]}")
         if not ok:
             bad.append(k)

@@ -56,7 +56,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 KITMAG = Path(PDK_ROOT) / "sky130A/libs.ref/sky130_fd_sc_hd/mag"
 CLOAD = 5.0          # fF on every block's carry out and sum out
-from margins import SWING_MIN_FRAC, SWING_MAX_OVER  # noqa: E402  (the bound make check applies)
+from margins import SWING_MIN_FRAC, SWING_MAX_OVER, swing_ok  # noqa: E402  (the bound make check applies)
 # (corner, vdd, T): T stretches the whole cycle (margins.py default tscale for the supply)
 # ss 1.2 V at T = 10 as in make check (SIM_LOW): cmmf_sum needs a 4.3 ns evaluate pulse there (extracted)
 CONDS = [("tt", 1.8, 1), ("ss", 1.6, 1), ("tt", 1.2, 3), ("ss", 1.2, 10)]
@@ -206,21 +206,11 @@ def tran_deck(corner, vdd, T, blocks, subs_text, ports_of):
     return "\n".join(d) + "\n", ev, starts, tstop
 
 
-NG_HOME = None      # a HOME whose .spiceinit pins ngspice to one OpenMP thread (set in main)
-
-
-def one_thread_env():
-    """ngspice defaults to 2 OpenMP threads (OMP_NUM_THREADS is not read); with --jobs runs in parallel
-    that oversubscribes the cores and costs ~50 % more CPU. The .spiceinit in $HOME sets num_threads=1,
-    also for the ngspice runs of margins.py."""
-    return dict(os.environ, HOME=str(NG_HOME), OMP_NUM_THREADS="1") if NG_HOME else dict(os.environ)
-
-
 def run_ngspice(deck, wd, name):
+    """One run through the shared runner (spice.ngspice: one OpenMP thread; margins.py uses it too)."""
     wd.mkdir(parents=True, exist_ok=True)
     (wd / f"{name}.sp").write_text(deck)
-    r = subprocess.run(["ngspice", "-b", f"{name}.sp"], capture_output=True, text=True, cwd=wd,
-                       env=one_thread_env())
+    r = spice.ngspice(f"{name}.sp", wd)
     (wd / f"{name}.log").write_text(r.stdout + r.stderr)
     return r
 
@@ -384,7 +374,7 @@ def leak_from_log(text, blocks, vdd):
 # ---------------------------------------------------------------- margins.py jobs
 def margins_job(args):
     cmd = [sys.executable, str(HERE / "margins.py")] + args
-    r = subprocess.run(cmd, capture_output=True, text=True, env=one_thread_env())
+    r = subprocess.run(cmd, capture_output=True, text=True)
     line = (r.stdout.strip().splitlines() or ["FAIL (no output) " + r.stderr[-200:]])[-1]
     info = " ".join(l[6:] for l in r.stderr.splitlines() if l.startswith("info: ") and "run time" not in l)
     return line, info
@@ -619,7 +609,7 @@ def write_reports(out, R, L, M, areas, png_ok):
                 for c in conds:
                     lo, hi, fi, lv = R[c]["cmmf"]["swing"][lf]
                     vdd = c[1]
-                    ok = lo >= SWING_MIN_FRAC * vdd and hi <= vdd + SWING_MAX_OVER
+                    ok = swing_ok(lo, hi, vdd)
                     lines.append(f"| {lf} | {cond_name(c)} | {lo:.3f} V = {lo / vdd:.3f} VDD ({lv}) | {hi:.3f} V | "
                                  f"{'yes' if ok else '**no**'} | {fi * 1e6:.0f} uA |")
             if png_ok:
@@ -638,16 +628,10 @@ def main():
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--quick", action="store_true", help="coarser margins sweeps (for a try-out)")
     ap.add_argument("--no-margins", action="store_true")
-    ap.add_argument("--threads", type=int, default=1, help="ngspice OpenMP threads per run (0: ngspice default)")
     a = ap.parse_args()
     t_start = time.time()
     out, work = Path(a.out), Path(a.work)
     work.mkdir(parents=True, exist_ok=True)
-    global NG_HOME
-    if a.threads:
-        NG_HOME = work / "home"
-        NG_HOME.mkdir(exist_ok=True)
-        (NG_HOME / ".spiceinit").write_text(f"set num_threads={a.threads}\n")
     leaves = sorted({l for b in BLOCKS.values() for l in b[0]})
     for lf in leaves:
         if lf not in KIT and not netlist_of(lf, work).exists():

@@ -38,6 +38,11 @@ def tscale(v):
     return 1 if v >= 1.5 else 3 if v >= 1.1 else 10
 
 
+def drive_ok(rise, fall, v):
+    """The gate: far-end 10-90 % rise and fall (s; None: never crossed) both <= TR_MAX x tscale(v)."""
+    return rise is not None and fall is not None and max(rise, fall) <= TR_MAX * tscale(v)
+
+
 def load(path, cell=None):
     sub, subs, _ = tb.read_spice(path)
     key = cell or next((k for k in subs if k.startswith("ctrl_drv")), None)
@@ -152,7 +157,7 @@ def main():
         for v, di, rows, rise, fall, d in res:
             name = drivers[di][1]
             bound = TR_MAX * tscale(v)
-            good = rise is not None and fall is not None and max(rise, fall) <= bound
+            good = drive_ok(rise, fall, v)
             ok &= good
             lines.append(f"{'PASS' if good else 'FAIL'} drive {name} {rows} {c} {v:g}" +
                          ("" if good else f": far-end transition rise {ps(rise)} fall {ps(fall)} ps > {bound * 1e12:.0f} ps"))

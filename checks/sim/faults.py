@@ -83,6 +83,12 @@ def apply(text, cell, op, args):
     return out, hit
 
 
+def verdict_of(line):
+    """"PASS" / "FAIL" from the bench's last line; None when it printed no verdict (a broken
+    bench is neither: it never counts as catching a fault)."""
+    return "PASS" if line.startswith("PASS") else "FAIL" if line.startswith("FAIL") else None
+
+
 def run_one(cell, netlist, corner, vdd, name, op, args, exp, wd):
     text = Path(netlist).read_text()
     var, hit = apply(text, cell, op, args)
@@ -91,7 +97,7 @@ def run_one(cell, netlist, corner, vdd, name, op, args, exp, wd):
     r = subprocess.run([sys.executable, str(HERE / "margins.py"), "truth", "--cell", cell, "--netlist", str(f),
                         "--corner", corner, "--vdd", str(vdd)], capture_output=True, text=True)
     line = (r.stdout.strip().splitlines() or ["(no output)"])[-1]
-    got = "PASS" if line.startswith("PASS") else "FAIL"
+    got = verdict_of(line)
     return name, op, args, hit, exp, got, line
 
 

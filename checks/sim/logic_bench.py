@@ -43,6 +43,55 @@ def log(*a):
     print(*a, file=sys.stderr)
 
 
+# ---------------------------------------------------------------- decisions (pure; tests/gates/sim_gates.py)
+def level(v, vdd):
+    """Logic level of a sampled voltage: '1' at >= HI*VDD, '0' at <= LO*VDD, else 'X'."""
+    return "1" if v >= HI * vdd else "0" if v <= LO * vdd else "X"
+
+
+def vector_ok(exp, got):
+    """One sample: the bench's levels `got` equal the model's `exp` (lists of '0'/'1'/'X').
+    A model output that is not 0/1 (x, z) or a sample the model did not print is not checked."""
+    if exp is None or any(x not in "01" for x in exp):
+        return True
+    return got == exp
+
+
+def truth_problems(labels, exps, gots, outs):
+    """The truth-table check over all samples: labels, the model's expected levels (None: not
+    printed) and the bench's levels per sample. Returns (problems, mismatches): one line per
+    sample whose levels differ (vector_ok), and a problem when no sample was checked at all
+    (a model that printed nothing must not pass the bench)."""
+    bad, checked = [], 0
+    for lab, e, got in zip(labels, exps, gots):
+        if e is not None and all(x in "01" for x in e):
+            checked += 1
+        if not vector_ok(e, got):
+            bad.append(f"{lab} {'/'.join(outs)} exp {''.join(e)} got {''.join(got)}")
+    return bad + ([] if checked else ["no sample checked against the Verilog model"]), len(bad)
+
+
+def swing_ok(lo, hi, vdd):
+    """Reduced-swing bound of the current-summing node: min >= SWING_MIN_FRAC*VDD and
+    max <= VDD + SWING_MAX_OVER (also margins.py)."""
+    return lo >= SWING_MIN_FRAC * vdd and hi <= vdd + SWING_MAX_OVER
+
+
+def dc_problems(cur):
+    """DC test of a cell without logic. cur: {source name (v...): current text} as ngspice prints
+    it. Every one of the four supplies must be measured and carry |I| <= DC_IMAX.
+    Returns (problems, notes)."""
+    problems, notes = [], []
+    if len(cur) < 4:
+        return ["ngspice op failed (see ngspice.log)"], notes
+    for k, v in cur.items():
+        i = float(v)
+        notes.append(f"I({k[1:]}) = {float(v):.3e} A")
+        if abs(i) > DC_IMAX:
+            problems.append(f"|I({k[1:]})| = {abs(float(v)):.3e} A > {DC_IMAX:g} A")
+    return problems, notes
+
+
 # ---------------------------------------------------------------- verilog
 def verilog_ports(cell):
     vfile = ROOT / "cells" / f"{cell}.v"
@@ -228,14 +277,8 @@ def bench_dc(cell, sub, opts, ports, corner, vdd, wd):
     deck += (".control\nop\nprint i(Vvpwr) i(Vvpb) i(Vvgnd) i(Vvnb)\n.endc\n.end\n")
     r = run_ngspice(deck, wd)
     cur = dict(re.findall(r"i\((v\w+)\)\s*=\s*([-+\d.eE]+)", r.stdout))
-    if len(cur) < 4:
-        return problems + ["ngspice op failed (see ngspice.log)"], notes
-    for k, v in cur.items():
-        i = float(v)
-        notes.append(f"I({k[1:]}) = {float(v):.3e} A")
-        if abs(i) > DC_IMAX:
-            problems.append(f"|I({k[1:]})| = {abs(float(v)):.3e} A > {DC_IMAX:g} A")
-    return problems, notes
+    bad, more = dc_problems(cur)
+    return problems + bad, notes + more
 
 
 def bench_logic(cell, sub, opts, ports, corner, vdd, wd, a, vfile, ins, outs):
@@ -274,7 +317,7 @@ def bench_logic(cell, sub, opts, ports, corner, vdd, wd, a, vfile, ins, outs):
         aborted = "aborted" in (r.stdout + r.stderr) or not wf.exists()
         if not aborted:
             W = read_wrdata(wf)
-            if W["time"][-1] >= 0.999 * tstop * 1e-12:
+            if spice.reached_end(W["time"][-1], tstop, 1e-12):
                 break
         notes.append(f"ngspice try {k + 1} (max step {mx:g} ps {opt}) aborted")
     else:
@@ -283,25 +326,16 @@ def bench_logic(cell, sub, opts, ports, corner, vdd, wd, a, vfile, ins, outs):
                            if "rror" in l or "too small" in l)[:300]], notes
     W = read_wrdata(wf)
     ts = W["time"]
-    bad = []
-    for idx, (t, lab) in enumerate(st.samples):
-        e = exp.get(idx)
-        got = []
-        for o in outs:
-            v = interp(ts, W[f"v(n_{o.lower()})"], t * 1e-12)
-            got.append("1" if v >= HI * vdd else "0" if v <= LO * vdd else "X")
-        if e is None or any(x not in "01" for x in e):
-            continue                                   # model says unknown: not checked
-        if got != e:
-            bad.append(f"{lab} {'/'.join(outs)} exp {''.join(e)} got {''.join(got)}")
-    notes.append(f"{len(st.samples)} samples, {len(bad)} mismatches")
+    gots = [[level(interp(ts, W[f"v(n_{o.lower()})"], t * 1e-12), vdd) for o in outs] for t, _ in st.samples]
+    bad, nmis = truth_problems([lab for _, lab in st.samples], [exp.get(i) for i in range(len(st.samples))], gots, outs)
+    notes.append(f"{len(st.samples)} samples, {nmis} mismatches")
     problems += bad
     if a.check_swing and cell == "cmmf_carry":
         xs = W["v(n_con)"]
         for t0, t1, lab in st.windows:
             seg = [v for t, v in zip(ts, xs) if t0 * 1e-12 <= t <= t1 * 1e-12]
             lo, hi = min(seg), max(seg)
-            ok = lo >= SWING_MIN_FRAC * vdd and hi <= vdd + SWING_MAX_OVER
+            ok = swing_ok(lo, hi, vdd)
             notes.append(f"swing X {lab}: min {lo:.3f} V ({lo / vdd:.2f} VDD) max {hi:.3f} V "
                          f"[bound min >= {SWING_MIN_FRAC * vdd:.3f}, max <= {vdd + SWING_MAX_OVER:.3f}]")
             if not ok:

@@ -69,7 +69,82 @@ CELLS = {
 # that must not flip the latch, X stays >= 0.65 VDD (the sense inverter trips at 0.49 VDD in
 # cmmf_carry, 0.52-0.54 VDD in cmmf_sum) and <= VDD + 0.15 V
 SWING_NODE = {"cmmf_carry": "CON", "cmmf_sum": "SN"}
-from logic_bench import SWING_MIN_FRAC, SWING_MAX_OVER  # noqa: E402  (one bound for both halves)
+from logic_bench import SWING_MIN_FRAC, SWING_MAX_OVER, swing_ok  # noqa: E402,F401  (one bound for both halves)
+
+
+# ---------------------------------------------------------------- decisions (pure; tests/gates/sim_gates.py)
+def level(v, vdd):
+    """Logic level of a sampled voltage: 1 at >= HI*VDD, 0 at <= LO*VDD, else "X" (a fail)."""
+    return 1 if v >= HI * vdd else 0 if v <= LO * vdd else "X"
+
+
+def sample_problem(lab, outs, exp, got):
+    """One sample of the truth table: None when the levels `got` equal the expected `exp`, else the line."""
+    if got != list(exp):
+        return f"{lab} {'/'.join(outs)} exp {''.join(map(str, exp))} got {''.join(map(str, got))}"
+    return None
+
+
+def model_problems(cell, samples, got):
+    """The Verilog model against the bench's expected values: samples [(t, label, exp)], got
+    {sample index: printed levels}. One line per disagreement (a missing sample disagrees)."""
+    bad = []
+    for k, (t, lab, exp) in enumerate(samples):
+        if got.get(k) != [str(x) for x in exp]:
+            bad.append(f"model {cell}.v {lab}: {got.get(k)} vs bench {exp}")
+    return bad
+
+
+def pulse_search(lo, hi, points, res, oracle):
+    """Bisection of the narrowest evaluate pulse. Each round: `points` widths spaced geometrically in
+    [lo, hi] and oracle(widths, hi) -> ([passes all vectors], why the widest fails) (one ngspice
+    run in mode_pulse, every copy in a slot of width hi); the
+    min pulse is the smallest width such that it and every wider one pass. Rounds narrow the
+    bracket to the last failing / first passing width until hi/lo < 1 + res.
+    Returns (problem or None, min pulse, lo, hi, runs, history)."""
+    runs, history = 0, []
+    while True:
+        n = points
+        ws = [lo * (hi / lo) ** (i / (n - 1)) for i in range(n)]
+        ok, why = oracle(ws, hi)
+        runs += 1
+        history.append(" ".join(f"{w:.4g}:{'P' if o else 'F'}" for w, o in zip(ws, ok)))
+        if not ok[-1]:
+            return f"widest pulse {hi:g} ns fails: {why}", None, lo, hi, runs, history
+        j = len(ok) - 1
+        while j > 0 and ok[j - 1]:
+            j -= 1
+        if j == 0:
+            if runs == 1 and lo > 1e-3:
+                return f"narrowest tried pulse {lo:g} ns passes; lower --lo", None, lo, hi, runs, history
+            best = ws[0]
+            break
+        lo, hi = ws[j - 1], ws[j]
+        best = hi
+        if hi / lo < 1 + res:
+            break
+    return None, best, lo, hi, runs, history
+
+
+def pulse_verdict(best, max_pw):
+    """The stated margin of the pulse search: FAIL when the min pulse is wider than --max-pw."""
+    return [f"min pulse {best:.4g} ns > bound {max_pw:g} ns"] if max_pw and best > max_pw else []
+
+
+def vmin_search(vs, ok):
+    """Supplies vs (rising) and whether each passes: index of the lowest supply above which all
+    pass, or None when the highest fails."""
+    if not ok[-1]:
+        return None
+    j = len(ok) - 1
+    while j > 0 and ok[j - 1]:
+        j -= 1
+    return j
+
+
+def vmin_verdict(vmin, max_vmin):
+    """The stated margin of the supply sweep: FAIL when the min supply is above --max-vmin."""
+    return [f"min supply {vmin:g} V > bound {max_vmin:g} V"] if max_vmin and vmin > max_vmin else []
 
 
 def default_tscale(v):
@@ -167,11 +242,7 @@ def verilog_check(cell, sch, wd):
         return ["iverilog: " + r.stderr.strip()[:300]]
     r = subprocess.run(["vvp", "-n", str(wd / "tb.vvp")], capture_output=True, text=True)
     got = {int(l.split()[1]): l.split()[2:] for l in r.stdout.splitlines() if l.startswith("S ")}
-    bad = []
-    for k, (t, lab, exp) in enumerate(sch.samples):
-        if got.get(k) != [str(x) for x in exp]:
-            bad.append(f"model {cell}.v {lab}: {got.get(k)} vs bench {exp}")
-    return bad
+    return model_problems(cell, sch.samples, got)
 
 
 # ---------------------------------------------------------------- deck
@@ -235,19 +306,19 @@ def simulate(cell, netlist, corner, copies, cload, wd, swing=False):
     cols = list(zip(*[[float(x) for x in r] for r in rows[1:]]))
     W = {h: cols[i] for i, h in enumerate(head)}
     ts = W["time"]
+    if not spice.reached_end(ts[-1], tstop, 1e-12):
+        raise RuntimeError(f"ngspice stopped at {ts[-1]:.3g} s of {tstop * 1e-12:.3g} s (see {wd / 'ngspice.log'})")
     res = []
     for k, c in enumerate(copies):
         bad = []
         for t, lab, exp in c["sched"].samples:
-            got = []
-            for o in outs:
-                v = interp(ts, W[f"v(k{k}_{o.lower()})"], t * 1e-12)
-                got.append(1 if v >= HI * c["vdd"] else 0 if v <= LO * c["vdd"] else "X")
-            if got != list(exp):
-                bad.append(f"{lab} {'/'.join(outs)} exp {''.join(map(str, exp))} got {''.join(map(str, got))}")
+            got = [level(interp(ts, W[f"v(k{k}_{o.lower()})"], t * 1e-12), c["vdd"]) for o in outs]
+            p = sample_problem(lab, outs, exp, got)
+            if p:
+                bad.append(p)
         if swing:
             lo, hi, lab = c["swing"] = swing_of(ts, W[f"v(k{k}_{SWING_NODE[cell].lower()})"], c["sched"].windows)
-            if lo < SWING_MIN_FRAC * c["vdd"] or hi > c["vdd"] + SWING_MAX_OVER:
+            if not swing_ok(lo, hi, c["vdd"]):
                 bad.append(f"swing {SWING_NODE[cell]} min {lo:.3f} V ({lo / c['vdd']:.3f} VDD, {lab}) max {hi:.3f} V "
                            f"out of bound [{SWING_MIN_FRAC} VDD, VDD + {SWING_MAX_OVER} V]")
         res.append(bad)
@@ -293,33 +364,15 @@ def mode_pulse(a, wd):
         return ["pulse mode is for the CMMF cells"], ""
     vecs = vectors(a.cell, a.all)
     ts = a.tscale or default_tscale(a.vdd)
-    lo, hi = a.lo * ts, a.hi * ts
-    runs, history = 0, []
-    while True:
-        n = a.points
-        ws = [lo * (hi / lo) ** (i / (n - 1)) for i in range(n)]
+    def oracle(ws, hi):
         copies = [copy_for(a.cell, vecs, a.vdd, ts, w, hi) for w in ws]
         res = simulate(a.cell, a.netlist, a.corner, copies, a.cload, wd)
-        runs += 1
-        ok = [not r for r in res]
-        history.append(" ".join(f"{w:.4g}:{'P' if o else 'F'}" for w, o in zip(ws, ok)))
-        if not ok[-1]:
-            return [f"widest pulse {hi:g} ns fails: {res[-1][:3]}"], " | ".join(history)
-        j = len(ok) - 1
-        while j > 0 and ok[j - 1]:
-            j -= 1
-        if j == 0:
-            if runs == 1 and lo > 1e-3:
-                return [f"narrowest tried pulse {lo:g} ns passes; lower --lo"], " | ".join(history)
-            best = ws[0]
-            break
-        lo, hi = ws[j - 1], ws[j]
-        best = hi
-        if hi / lo < 1 + a.res:
-            break
-    prob = []
-    if a.max_pw and best > a.max_pw:
-        prob.append(f"min pulse {best:.4g} ns > bound {a.max_pw:g} ns")
+        return [not r for r in res], res[-1][:3]
+
+    err, best, lo, hi, runs, history = pulse_search(a.lo * ts, a.hi * ts, a.points, a.res, oracle)
+    if err:
+        return [err], " | ".join(history)
+    prob = pulse_verdict(best, a.max_pw)
     return prob, f"{a.vdd:g} V min pulse {best:.4g} ns (bracket {lo:.4g}..{hi:.4g}, {runs} runs; {' | '.join(history)})"
 
 
@@ -333,14 +386,10 @@ def mode_vmin(a, wd):
     res = simulate(a.cell, a.netlist, a.corner, copies, a.cload, wd)
     ok = [not r for r in res]
     line = " ".join(f"{v:g}:{'P' if o else 'F'}" for v, o in zip(vs, ok))
-    if not ok[-1]:
+    j = vmin_search(vs, ok)
+    if j is None:
         return [f"highest supply {vs[-1]:g} V fails: {res[-1][:3]}"], line
-    j = len(ok) - 1
-    while j > 0 and ok[j - 1]:
-        j -= 1
-    prob = []
-    if a.max_vmin and vs[j] > a.max_vmin:
-        prob.append(f"min supply {vs[j]:g} V > bound {a.max_vmin:g} V")
+    prob = vmin_verdict(vs[j], a.max_vmin)
     first_fail = f"; fails at {vs[j - 1]:g} V: {res[j - 1][:2]}" if j > 0 else "; all pass"
     tim = f"tscale {ts:g}" + (f", pulse {pw:g} ns" if CELLS[a.cell][1] else "")
     return prob, f"min supply {vs[j]:g} V ({tim}; {line}{first_fail})"

@@ -39,6 +39,59 @@ W_LO, W_HI = 1.25, 4.0
 ENO_MAX = 3.0
 
 
+# ---------------------------------------------------------------- decisions (pure; tests/gates/sim_gates.py)
+# Per EN cycle i, from the measured numbers (times in s, voltages in V; None: no crossing).
+def pc_pulse_problems(i, v, pc_pre, pr, pf, f, peak, after):
+    """pc_pulse: PC <= 0.1 VDD just before EN rises (pc_pre); one PC pulse (rise pr, fall pf) that
+    ends before EN falls (f) with peak >= 0.9 VDD; PC <= 0.2 VDD from EN fall to the next rise (after)."""
+    bad = []
+    if pc_pre > 0.1 * v:
+        bad.append(f"cycle {i}: PC high before EN rise")
+    if pr is None or pr > f:
+        bad.append(f"cycle {i}: no PC pulse")
+    elif pf is None or pf > f:
+        bad.append(f"cycle {i}: PC still high when EN falls")
+    elif peak < 0.9 * v:
+        bad.append(f"cycle {i}: PC peak {peak:.2f} V < 0.9 VDD")
+    if after > 0.2 * v:
+        bad.append(f"cycle {i}: PC reaches {after:.2f} V after EN falls")
+    return bad
+
+
+def pc_width_problems(i, w, t_eval):
+    """pc_width: W_LO x t_eval <= PC width (50 %) <= W_HI x t_eval (w None: no width)."""
+    if w is None:
+        return [f"cycle {i}: no width"]
+    if t_eval is None or not (W_LO * t_eval <= w <= W_HI * t_eval):
+        return [f"cycle {i}: width {w * 1e12:.0f} ps vs t_eval "
+                f"{'-' if t_eval is None else f'{t_eval * 1e12:.0f}'} ps"]
+    return []
+
+
+def carry_problems(i, v, c2, c1):
+    """carry: at the end of EN high C2's CO >= 0.9 VDD (must flip) and C1's CO <= 0.1 VDD (must hold)."""
+    return [f"cycle {i}: C2 CO {c2:.2f} V, C1 CO {c1:.2f} V"] if c2 < 0.9 * v or c1 > 0.1 * v else []
+
+
+def eno_problems(i, v, r, f, er, co9, eno_end, eno_pre):
+    """eno: ENO rises (er, 50 %) before EN falls (f), not before C2's CO reaches 0.9 VDD (co9) and
+    within ENO_MAX x (co9 - r) of EN's rise r; ENO >= 0.9 VDD at EN fall; <= 0.1 VDD before EN rise."""
+    bad = []
+    if er is None or er > f:
+        bad.append(f"cycle {i}: ENO does not rise")
+    else:
+        if co9 is None or er < co9:
+            bad.append(f"cycle {i}: ENO at {(er - r) * 1e12:.0f} ps before carry CO 90 % "
+                       f"{'never' if co9 is None else f'{(co9 - r) * 1e12:.0f} ps'}")
+        elif er - r > ENO_MAX * (co9 - r):
+            bad.append(f"cycle {i}: ENO {(er - r) * 1e12:.0f} ps > {ENO_MAX} x CO90 {(co9 - r) * 1e12:.0f} ps")
+    if eno_end < 0.9 * v:
+        bad.append(f"cycle {i}: ENO {eno_end:.2f} V at EN fall")
+    if eno_pre > 0.1 * v:
+        bad.append(f"cycle {i}: ENO {eno_pre:.2f} V before EN rise")
+    return bad
+
+
 def tscale(v):
     return 1 if v >= 1.5 else 3 if v >= 1.1 else 10
 
@@ -100,53 +153,30 @@ def check(W, v, corner, names):
     for i, (r, f) in enumerate(cyc):
         r, f = r * 1e-12, f * 1e-12
         pre = r - 100e-12 * tscale(v)
-        if tb.window(ts_, g("pc"), pre - 50e-12 * tscale(v), pre)[-1] > 0.1 * v:
-            bad["pc_pulse"].append(f"cycle {i}: PC high before EN rise")
+        pc_pre = tb.window(ts_, g("pc"), pre - 50e-12 * tscale(v), pre)[-1]
         pr = tb.cross(ts_, g("pc"), h, True, r - 20e-12)
         pf = None if pr is None else tb.cross(ts_, g("pc"), h, False, pr)
         peak = max(tb.window(ts_, g("pc"), r, f))
-        if pr is None or pr > f:
-            bad["pc_pulse"].append(f"cycle {i}: no PC pulse")
-        elif pf is None or pf > f:
-            bad["pc_pulse"].append(f"cycle {i}: PC still high when EN falls")
-        elif peak < 0.9 * v:
-            bad["pc_pulse"].append(f"cycle {i}: PC peak {peak:.2f} V < 0.9 VDD")
         nxt = cyc[i + 1][0] * 1e-12 if i + 1 < len(cyc) else ts_[-1]
         after = max(tb.window(ts_, g("pc"), f, nxt))
-        if after > 0.2 * v:
-            bad["pc_pulse"].append(f"cycle {i}: PC reaches {after:.2f} V after EN falls")
-        if pr is not None and pf is not None and pf <= f:
-            w = pf - pr
+        bad["pc_pulse"] += pc_pulse_problems(i, v, pc_pre, pr, pf, f, peak, after)
+        w = pf - pr if pr is not None and pf is not None and pf <= f else None
+        if w is not None:
             widths.append(w)
-            if t_eval is None or not (W_LO * t_eval <= w <= W_HI * t_eval):
-                bad["pc_width"].append(f"cycle {i}: width {w * 1e12:.0f} ps vs t_eval "
-                                       f"{'-' if t_eval is None else f'{t_eval * 1e12:.0f}'} ps")
-        else:
-            bad["pc_width"].append(f"cycle {i}: no width")
+        bad["pc_width"] += pc_width_problems(i, w, t_eval)
         end = f - 50e-12 * tscale(v)
         c2 = tb.window(ts_, g("coc2"), end - 20e-12, end)[-1]
         c1 = tb.window(ts_, g("coc1"), end - 20e-12, end)[-1]
-        if c2 < 0.9 * v or c1 > 0.1 * v:
-            bad["carry"].append(f"cycle {i}: C2 CO {c2:.2f} V, C1 CO {c1:.2f} V")
+        bad["carry"] += carry_problems(i, v, c2, c1)
         co9 = tb.cross(ts_, g("coc2"), 0.9 * v, True, r)
         er = tb.cross(ts_, g("eno"), h, True, r)
         eno_end = tb.window(ts_, g("eno"), end - 20e-12, end)[-1]
         eno_pre = tb.window(ts_, g("eno"), pre - 20e-12, pre)[-1]
-        if er is None or er > f:
-            bad["eno"].append(f"cycle {i}: ENO does not rise")
-        else:
+        if er is not None and er <= f:
             enod.append(er - r)
-            if co9 is None or er < co9:
-                bad["eno"].append(f"cycle {i}: ENO at {(er - r) * 1e12:.0f} ps before carry CO 90 % "
-                                  f"{'never' if co9 is None else f'{(co9 - r) * 1e12:.0f} ps'}")
-            elif er - r > ENO_MAX * (co9 - r):
-                bad["eno"].append(f"cycle {i}: ENO {(er - r) * 1e12:.0f} ps > {ENO_MAX} x CO90 {(co9 - r) * 1e12:.0f} ps")
+        bad["eno"] += eno_problems(i, v, r, f, er, co9, eno_end, eno_pre)
         if co9 is not None:
             co9d.append(co9 - r)
-        if eno_end < 0.9 * v:
-            bad["eno"].append(f"cycle {i}: ENO {eno_end:.2f} V at EN fall")
-        if eno_pre > 0.1 * v:
-            bad["eno"].append(f"cycle {i}: ENO {eno_pre:.2f} V before EN rise")
         if pr is not None:
             info.setdefault("pc_delay", pr - r)
     info.update(width=widths, eno=enod, co90=co9d)

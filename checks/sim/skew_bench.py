@@ -21,6 +21,16 @@ from drive_bench import tscale
 CLOAD = 5e-15
 
 
+def skew(rise, fall, bound_ps, ts):
+    """The gate of one supply: rise, fall = the 50 % crossing times (s) of ENO0..ENO<N-1> on each
+    edge (None: never switched). Skew of an edge = latest - earliest; both <= bound_ps x ts ps.
+    Returns (good, rise skew, fall skew) or None when a row never switches (a FAIL)."""
+    if None in rise or None in fall:
+        return None
+    sr, sf = max(rise) - min(rise), max(fall) - min(fall)
+    return max(sr, sf) <= bound_ps * ts * 1e-12, sr, sf
+
+
 def scale_r(text, k):
     """Multiply the resistors of the EN line: the signal net with the most resistor
     segments (extresist names its nodes NET.n1, NET.n2 ...), supplies excluded."""
@@ -78,13 +88,12 @@ def main():
         t, ts = f"{v:g}".replace(".", "p"), tscale(v)
         rise = [tb.cross(W["time"], W[f"v(eno{i}_{t})"], v / 2, True) for i in range(a.bits)]
         fall = [tb.cross(W["time"], W[f"v(eno{i}_{t})"], v / 2, False, 4e-9 * ts) for i in range(a.bits)]
-        bound = a.bound * ts * 1e-12
-        if None in rise or None in fall:
+        sk = skew(rise, fall, a.bound, ts)
+        if sk is None:
             ok = False
             lines.append(f"FAIL skew {a.bits} {a.corner} {v:g}: ENO rows {[i for i, x in enumerate(rise + fall) if x is None]} never switch")
             continue
-        sr, sf = max(rise) - min(rise), max(fall) - min(fall)
-        good = max(sr, sf) <= bound
+        good, sr, sf = sk
         ok &= good
         ps = lambda x: f"{x * 1e12:.1f}"
         lines.append(f"{'PASS' if good else 'FAIL'} skew {a.bits} {a.corner} {v:g}: rise {ps(sr)} ps, fall {ps(sf)} ps "

@@ -22,6 +22,12 @@ def ngspice(deck_file, cwd):
     return subprocess.run(["ngspice", "-b", str(deck_file)], capture_output=True, text=True, cwd=cwd)
 
 
+def reached_end(t_last, tstop, unit=1.0):
+    """A transient ran to its end: its last time point is at least 0.999 of tstop (tstop x unit
+    in seconds; ngspice stops early on "timestep too small")."""
+    return t_last >= 0.999 * tstop * unit
+
+
 def joined_lines(text):
     """Lines with '+' continuations joined."""
     out = []

@@ -12,7 +12,7 @@ driven node is nil (1.8 V / 1e12 = 1.8 pA).
 import os
 from pathlib import Path
 
-from spice import read_spice, connect, ngspice, SUBSTRATE  # noqa: F401  (read_spice, SUBSTRATE: used by the benches)
+from spice import read_spice, connect, ngspice, reached_end, SUBSTRATE  # noqa: F401  (read_spice, SUBSTRATE: used by the benches)
 
 ROOT = Path(__file__).resolve().parents[2]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -62,7 +62,7 @@ def run(deck, wd, tag, vecs, tstop_ps, step_ps, maxstep_ps):
     for r_ in rows[1:]:
         for h, x in zip(head, r_):
             cols[h].append(float(x))
-    if cols["time"][-1] < 0.999 * tstop_ps * 1e-12:
+    if not reached_end(cols["time"][-1], tstop_ps, 1e-12):
         raise RuntimeError(f"ngspice {tag} stopped at {cols['time'][-1]:.3g} s")
     return cols
 

@@ -68,7 +68,7 @@ def main():
     for k, extra in (("plain", []), ("balance", ["--balance", "rf"])):
         d = tmp / k
         d.mkdir(exist_ok=True)
-        jobs["tool_" + k] = [tool, "leaf", "dly_trim", "--weights", "1,2,4", *extra, "--timeout", "600", "-o", str(d / "dly_trim_1_2_4.mag")]
+        jobs["tool_" + k] = [tool, "leaf", "dly_trim", "--weights", "1,2,4", *extra, "-o", str(d / "dly_trim_1_2_4.mag")]
     with ThreadPoolExecutor(len(jobs)) as ex:
         res = dict(zip(jobs, ex.map(lambda k: run(jobs[k]), jobs)))
     for k, (rc, so, se) in res.items():

@@ -69,6 +69,14 @@ def mutate(text, kind):
     return "\n".join(res) + "\n"
 
 
+def caught(rc, out, prefixes):
+    """A planted fault is caught when its bench exits non-zero AND prints a line of the check that
+    must see it (prefixes, e.g. "FAIL trim_monotonic"): a bench that breaks or fails another check
+    does not count. Returns (caught, the matching lines)."""
+    hit = [l for l in out.splitlines() if any(l.startswith(p) for p in prefixes)]
+    return rc != 0 and bool(hit), hit
+
+
 def run(cmd):
     r = subprocess.run([sys.executable] + cmd, capture_output=True, text=True)
     return r.returncode, r.stdout
@@ -102,8 +110,7 @@ def main():
         res = dict(zip(jobs, ex.map(lambda k: run(jobs[k][0]), jobs)))
     bad = []
     for k, (rc, out) in res.items():
-        hit = [l for l in out.splitlines() if any(l.startswith(p) for p in jobs[k][1])]
-        ok = rc != 0 and bool(hit)
+        ok, hit = caught(rc, out, jobs[k][1])
         print(f"{'PASS' if ok else 'FAIL'} fault-{k}: bench " + (hit[0][:150] if hit else f"did not fail (rc {rc})"))
         if not ok:
             bad.append(k)

@@ -38,6 +38,30 @@ BOUND_REL, BOUND_ABS = 0.03, 2e-12
 STEP_FRAC = 0.25
 
 
+def no_edge(rows):
+    """Codes whose OUT did not switch (rise or fall never crossed VDD/2): rows [(code, t_rise, t_fall)]."""
+    return [r[0] for r in rows if r[1] is None or r[2] is None]
+
+
+def trim_checks(rows):
+    """The three gates of one corner and supply, rows [(code, t_rise s, t_fall s)] in code order:
+      monotonic    t_rise, t_fall and mean strictly increase from each code to the next;
+      steps        every step of the mean >= STEP_FRAC x the average step (mean(last) - mean(0)) / (codes - 1);
+      rf_mismatch  |t_rise - t_fall| <= BOUND_REL x mean + BOUND_ABS per code.
+    Returns (bad_m, bad_s, bad_r, mean, steps, avg, mism): the failing items of each and the numbers."""
+    mean = [(r[1] + r[2]) / 2 for r in rows]
+    bad_m = [f"{rows[i][0]}->{rows[i + 1][0]}" for i in range(len(rows) - 1)
+             if not (rows[i + 1][1] > rows[i][1] and rows[i + 1][2] > rows[i][2] and mean[i + 1] > mean[i])]
+    avg = (mean[-1] - mean[0]) / (len(rows) - 1)
+    steps = [mean[i + 1] - mean[i] for i in range(len(rows) - 1)]
+    bad_s = [f"{rows[i][0]}->{rows[i + 1][0]} {steps[i] * 1e12:.1f} ps" for i in range(len(steps))
+             if steps[i] < STEP_FRAC * avg]
+    mism = [abs(r[1] - r[2]) for r in rows]
+    bad_r = [f"code {rows[i][0]} {mism[i] * 1e12:.1f} ps > {(BOUND_REL * mean[i] + BOUND_ABS) * 1e12:.1f}"
+             for i in range(len(rows)) if mism[i] > BOUND_REL * mean[i] + BOUND_ABS]
+    return bad_m, bad_s, bad_r, mean, steps, avg, mism
+
+
 def tscale(v):
     return 1 if v >= 1.5 else 2 if v >= 1.1 else 8
 
@@ -160,21 +184,12 @@ def main():
         for v in a.vdds:
             rows = dut[v]
             tag = f"{name} {c} {v:g}"
-            if any(r[1] is None or r[2] is None for r in rows):
+            if no_edge(rows):
                 lines.append(f"FAIL trim_edges {tag}: OUT did not switch for code(s) "
-                             + " ".join(str(r[0]) for r in rows if r[1] is None or r[2] is None))
+                             + " ".join(str(c) for c in no_edge(rows)))
                 ok = False
                 continue
-            mean = [(r[1] + r[2]) / 2 for r in rows]
-            bad_m = [f"{rows[i][0]}->{rows[i + 1][0]}" for i in range(len(rows) - 1)
-                     if not (rows[i + 1][1] > rows[i][1] and rows[i + 1][2] > rows[i][2] and mean[i + 1] > mean[i])]
-            avg = (mean[-1] - mean[0]) / (len(rows) - 1)
-            steps = [mean[i + 1] - mean[i] for i in range(len(rows) - 1)]
-            bad_s = [f"{rows[i][0]}->{rows[i + 1][0]} {steps[i] * 1e12:.1f} ps" for i in range(len(steps))
-                     if steps[i] < STEP_FRAC * avg]
-            mism = [abs(r[1] - r[2]) for r in rows]
-            bad_r = [f"code {rows[i][0]} {mism[i] * 1e12:.1f} ps > {(BOUND_REL * mean[i] + BOUND_ABS) * 1e12:.1f}"
-                     for i in range(len(rows)) if mism[i] > BOUND_REL * mean[i] + BOUND_ABS]
+            bad_m, bad_s, bad_r, mean, steps, avg, mism = trim_checks(rows)
             lines.append(f"PASS trim_monotonic {tag}" if not bad_m else f"FAIL trim_monotonic {tag}: " + ", ".join(bad_m))
             lines.append(f"PASS trim_steps {tag}" if not bad_s else f"FAIL trim_steps {tag}: " + ", ".join(bad_s))
             lines.append(f"PASS rf_mismatch {tag}" if not bad_r else f"FAIL rf_mismatch {tag}: " + ", ".join(bad_r))

@@ -41,6 +41,8 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cstdio>
+#include <cstdlib>
 #include <set>
 #include <stdexcept>
 
@@ -81,6 +83,16 @@ namespace {
 // The rise/fall mismatch descent gets this many step budgets: its steps are harder
 // (sums of absolute stub lengths) and it runs once per balanced leaf.
 constexpr unsigned kBalanceBudget = 8;
+// The first placement (any that fits) gets this many step budgets.
+constexpr unsigned kFirstBudget = 25;
+const char* const kBudgetSpent = "no placement within the solver budget (raise --rlimit)";
+
+std::string used_rlimit(const z3::solver& s) {
+    const z3::stats st = s.statistics();
+    for (unsigned i = 0; i < st.size(); ++i)
+        if (st.key(i) == "rlimit count") return std::to_string(st.uint_value(i));
+    return "?";
+}
 
 struct Pin {
     int col;
@@ -387,27 +399,25 @@ Placement solve_once(const Circuit& c, const rules::Frame& f, const rules::Table
     // whole search; running out of it is an error, never a different cell.
     const int w_max = d_break * (C - 1) + 3;
     opt.add(width <= w_max);
-    z3::params tp(z);
-    tp.set("timeout", o.timeout_ms);
-    opt.set(tp);
+    // Every check runs under a z3 resource count, never a clock: a loaded machine writes the
+    // same cell. The first placement gets kFirstBudget step budgets.
+    auto budget = [&](unsigned rlimit) {
+        z3::params rp(z);
+        rp.set("rlimit", rlimit);
+        opt.set(rp);
+    };
+    budget(o.step_rlimit * kFirstBudget);
     const z3::check_result first = opt.check();
+    if (std::getenv("IXSLICE_RLIMIT_STATS")) std::fprintf(stderr, "first-check %s\n", used_rlimit(opt).c_str());
     if (first == z3::unsat) throw std::runtime_error("unsatisfiable");
-    if (first != z3::sat) throw std::runtime_error("no solution within the time limit");
+    if (first != z3::sat) throw std::runtime_error(kBudgetSpent);
     z3::model m = opt.get_model();
-    const auto deadline = start + std::chrono::milliseconds(o.timeout_ms);
     auto descend = [&](const z3::expr& cost, unsigned rlimit) {  // true when the last step proved no better exists
         for (int best = m.eval(cost, true).get_numeral_int();;) {
-            const auto left = std::chrono::duration_cast<std::chrono::milliseconds>(deadline - std::chrono::steady_clock::now());
-            if (left.count() <= 0) throw std::runtime_error("no solution within the time limit");
-            z3::params rp(z);
-            rp.set("timeout", static_cast<unsigned>(left.count()));
-            rp.set("rlimit", rlimit);
-            opt.set(rp);
+            budget(rlimit);
             z3::expr_vector bound(z);
             bound.push_back(cost < best);
             const z3::check_result r = opt.check(bound);
-            if (r == z3::unknown && std::chrono::steady_clock::now() >= deadline)
-                throw std::runtime_error("no solution within the time limit");
             if (r != z3::sat) return r == z3::unsat;
             m = opt.get_model();
             best = m.eval(cost, true).get_numeral_int();

@@ -29,17 +29,16 @@ struct Placement {
 };
 
 struct Options {
-    unsigned timeout_ms = 60000;
     int max_width = 0;  // dbu; 0 = no limit (the slice may fix the width)
     // Net pairs whose wiring should match (rise and fall paths of a delay).
     std::vector<std::pair<std::string, std::string>> balance;
     // Nets whose wiring (li1 stubs + met1 span) is minimised right after the width, before the
     // total: the slow nodes of a current-mode half (its decision node and evaluate tail).
     std::vector<std::string> critical;
-    unsigned step_rlimit = 4000000;  // z3 resource budget per improvement step
+    unsigned step_rlimit = 4000000;  // z3 resource count per improvement step (--rlimit, in thousands)
 };
 
-// Throws std::runtime_error naming the cell when unsat or out of time.
+// Throws std::runtime_error when unsatisfiable or when the first placement exceeds its budget.
 Placement place(const cells::Circuit& c, const rules::Frame& f, const rules::Table& t, const Options& o);
 
 // Pairs devices into gate columns (same gate net and L), before ordering.

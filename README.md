@@ -9,14 +9,21 @@ netlist against Verilog models, and a KLayout XOR against the kit.
 
 ```
 make            # installs missing system packages (idempotent), builds the tool and every leaf
-make check      # every check and every damaged copy; ends with "N passed, N failed"
+make check      # every check and every damaged copy; ends with the unmet list and "N passed, N failed"
 ```
 
 Needs `PDK_ROOT` (default /opt/pdk) with sky130A, and magic, netgen, klayout,
 ngspice, iverilog, z3 (libz3-dev) on the machine. `make check` runs its checks
 in parallel on all cores; one check reruns alone by its target (see checks/check.mk).
 
-Outside `make check` (longer, or not yet passing - see the session note):
+What is not met or not built yet is in one table, reports/unmet.md, which `make check` prints
+before its last line. The targets outside `make check` below write what they measure to
+build/unmet/; `make unmet-check` then fails on a miss that is not in the table and on a row that
+is met now. `make release VERSION=x.y` tags only while the table is empty. Every gate of the
+checks and its edge cases are listed in docs/gates.md; the values every flow run uses (SDC,
+limits, corners, model files) in docs/spec.md.
+
+Outside `make check` (longer, or not yet passing; each is a row of reports/unmet.md):
 
 ```
 make corners            # timing leaves at ff/sf/fs/ss@125/ff@-40, supply sweep, 64-bit enable column -> reports/corners/
@@ -40,10 +47,11 @@ ixslice leaf ctrl_drv --drive 4 -o ctrl_drv_4.mag
 ixslice leaf --help          # leaves and options
 ```
 
-The tool prints the solved width and solve time. Bad input (unknown leaf, a pitch
-that is not a whole number of 0.34 um tracks or is too small, an unsatisfiable or
-timed-out model, an unwritable path, no PDK) gives a one-line error, a non-zero
-exit and no file. `--drop-rule NAME` is a fault-injection flag: the model reads
+The tool prints the solved width and solve time. The solver's limits are counts (z3 resource
+units, `--rlimit`), never seconds, so a busy machine writes the same cell byte for byte. Bad input
+(unknown leaf, a pitch that is not a whole number of 0.34 um tracks or is too small, an
+unsatisfiable model or one whose first placement exceeds its budget, an unwritable path, no PDK
+or another kit than sky130A) gives a one-line error, a non-zero exit and no file. `--drop-rule NAME` is a fault-injection flag: the model reads
 that rule as 0, and the checks must catch the result.
 
 ```

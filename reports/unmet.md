@@ -1,0 +1,67 @@
+# Unmet list
+
+Every figure not yet met (a bound missed, a corner failing, a number worse than its stated goal),
+every check that is not in `make check`, and every row, cell, view and fault that an open issue
+asks for and that is not built yet. `make check` prints this table after its results, before the
+`N passed, N failed` line. Targets outside `make check` that measure a figure (`make corners`,
+`make array-add16`, `make tdc`, `make compare-table`) write records to build/unmet/; `make
+unmet-check` (also run by `make check`) fails on a miss that is not a row here and on a row whose
+figure is now met. `make release` refuses while this table holds a row. Ids of measured rows are
+the result line's check and subject (`FAIL <id>: ...`).
+
+| id | what | bound or goal | measured | command | issue |
+|---|---|---|---|---|---|
+| outside-check corners | timing leaves at ff, sf, fs, ss@125, ff@-40 and the supply sweep are not in `make check` | in `make check`, or each miss listed | runs outside CI (did not finish in 60 min on 2 cores at 97c6907) | make corners | #13 |
+| outside-check array-add16 | add16 (cmmf) DRC, LVS, R+C and the adder bench at tt and ss 100 C are not in `make check` | in `make check` | tt bench ~115 min of one core, ss ~30 min (reports/compare.md) | make array-add16 | #17 |
+| outside-check tdc-ss | the TDC bench at ss 27 C and ss 100 C is not in `make check` (tt is, with its per-code DNL) | in `make check` | about 9 min a corner (docs/tdc.md); DNL at ss not measured yet | make tdc | #13 |
+| cmmf done-before-sum | the cmmf array's DONE rises before its last sum settles (S<n-1> follows DONE by one pulse, docs/array.md) | DONE after the last output | add4 tt: EN->S3 4707 ps, EN->DONE 4139 ps (S3 568 ps late); ss27 1047 ps late; add16 tt S15 535 ps late | make check (adder-tt add4, adder-ss27 add4) | #16 |
+| outside-check compare | the kit side of the compare (ORFS add16, R+C, ngspice tt/ss) is not in `make check` | in `make check` (a cheap form) | ~27 CPU-min kit side plus the array benches | make compare-table | #17 |
+| outside-check encol64 | the 64-bit enable column checks are not in `make check` | in `make check` | outside CI | make corners-skew | #13 |
+| compare add16 area | cmmf add16 array area against the kit's fa chain through ORFS | <= kit 963.42 um^2 (cells incl. taps) | 4404.22 um^2 (4.6x) | make compare-table (reports/compare.md, d4e361c) | #17 |
+| compare add16 tt delay | cmmf add16 EN->CO against the kit's CI->CO at tt 1.8 V | <= kit 5939 ps | 16614 ps (2.8x) | make compare-table (reports/compare.md, d4e361c) | #17 |
+| compare add16 tt energy | cmmf add16 energy per add at tt 1.8 V | <= kit 783 fJ | 30704 fJ (39x) | make compare-table (reports/compare.md, d4e361c) | #17 |
+| compare add16 ss delay | cmmf add16 EN->CO at ss 100 C 1.6 V | <= kit 9193 ps | 31512 ps (3.4x) | make compare-table (reports/compare.md, d4e361c) | #17 |
+| compare add16 ss energy | cmmf add16 energy per add at ss 100 C 1.6 V | measured, <= kit 621 fJ | not measured (2 carry-chain vectors, no random ones) | make array-add16 | #17 |
+| compare kit-best | the kit's best adder (`a + b + ci` through Yosys/ABC at 1 ns and 10 ns clocks) is not a row of the compare | rows: Kogge-Stone 1.50 ns / 1306 um^2, Han-Carlson 2.33 ns / 791 um^2 | not built (only the fa chain, 3.09 ns / 843 um^2) | ixslice compare add16 | #17 |
+| compare slices | mf5 and mirror add16 are not rows of the compare | every slice a row | not built | ixslice compare add16 | #17 |
+| compare generated | reports/compare.md is typed from table.py's output, with no ratios at the top and no delay-area plot | written by the command | hand-typed | ixslice compare add16 | #17 |
+| compare time | the whole compare (both corners, all rows) | <= 30 min on 2 cores | array tt bench ~115 min of one core; killed at 6.3 GB (no .save) at 97c6907 | ixslice compare add16 --corners tt,ss | #17 |
+| compare gates | a damaged copy (one cell's output cut) for every kind of compare row | caught in each row kind | kit fa chain only (compare-kit-dmg, outside `make check`) | make compare-kit-dmg | #17 |
+| abut hvtp-corner | kit cells meeting diagonally at a corner of any leaf (shared VPWR): the two kit HVTP bands touch at one point | KLayout 0 | hvtp.1 x2 + hvtp.2 x2 at each such corner; 4 in a routed 16-bit block (sign-off of 97c6907) | KLayout deck on a checkerboard wrapper | #12 |
+| abut corner-wrapper | corner wrapper for every leaf in `make check` (kit fills, inv_1, clkdlybuf4s50_1 diagonal at all four corners, mirrored and not) | both decks 0; today's leaves fail it | not built | make check | #12 |
+| abut frame-doc | docs/frame.md states a frame that abuts at every corner, with the area cost per leaf | stated and tested | not built | docs/frame.md | #12 |
+| abut user-block | a second ORFS block on the platform's defaults (kit fill and tap, no DONT_USE for our sake): registered static adder, kit flops, ctrl_drv, dly_trim | routes; Magic DRC, KLayout, LVS of the merged GDS pass | not built | make check | #12 |
+| abut ctrl_drv-kept | ctrl_drv survives global placement (remove_buffers deleted both: RSZ-0026) | kept, stated in the README | removed (sign-off of 97c6907) | ORFS global_place on the user block | #12 |
+| abut lef-size | every LEF SIZE equals the GDS boundary (pins on drawn geometry are checked) | checked, damaged copy caught | SIZE not checked | make views-check | #12 |
+| first-hour path | the README's build leaves `ixslice` off PATH and says nothing of build/tool/ixslice | works as typed | `ixslice: command not found` | README commands on a clean clone | #13 |
+| first-hour out-dir | `-o` into a missing folder fails only after the solve (26 s; array 130 s) | refused or created before any work | `cannot write slices/cmmf_carry.mag` after the work | ixslice leaf cmmf_carry --pitch 8 -o slices/cmmf_carry.mag | #13 |
+| first-hour readme-test | a test runs the README's cheap example commands verbatim | in `make check` | not built | make check | #13 |
+| first-hour compare-memory | compare's ngspice memory | < 4 GB per ngspice on 2 cores | 6.3 GB at 57.7 of 420 ns, killed (no .save) | ixslice compare add16 --corners tt,ss | #13 |
+| first-hour ngspice-setup | ngspice set-up time (`set ngbehavior=hsa`, `set skywaterpdk` through the one helper) | checked on the benches and used everywhere | 415 s vs 27 s of set-up on a 2467-device block; not applied | any bench | #13 |
+| first-hour failure-lines | every ngspice failure line gives the reason (signal, last error, memory); a FAIL result is retried on rerun | reason given; retried | empty reason; FAIL counts as up to date | ixslice compare add16 | #13 |
+| first-hour corners-time | `make corners` honours -j and finishes on 2 cores | <= 45 min on 2 cores, < 4 GB per ngspice | did not finish in 60 min; 6 ngspice at once under -j2; sweep 4 GB | make corners | #13 |
+| first-hour progress | progress lines at least every minute on runs longer than that | every minute | silent for 43-46 min | make corners; ixslice compare | #13 |
+| first-hour stale-reports | a generated report names its commit; `make check` fails or flags a stale one | checked | reports/corners predates the current dly_trim (ff 1.8 V 108.8-132.9 ps reported, 97.9-123.0 ps fresh); the plot's log axis hides the 4 ps steps | make check | #13 |
+| first-hour portable-array | array .mag refers to leaves without absolute paths; leaf folder explicit; an unbalanced dly_trim gets its own name | portable, one name per layout | absolute `use` paths; ./ read before build/mag; same name with and without --balance | ixslice array add16 | #13 |
+| first-hour jobs | the cmake build and ORFS honour -j | -j respected | cmake -j$(nproc); ORFS takes every core | make -j2 | #13 |
+| first-hour cli-gaps | --pitch above the frame's tallest refused or used; help explains every option and the cell name it makes; --version; compare --help states time and memory; README names no missing note | all present | --pitch 40 gives an empty 13.6 um cell; no --version; README points to "the session note" | ixslice leaf --help | #13 |
+| library one-description | one library file (recipe, class, function, characterisation kind, resim arc, damage parameters, bench tiers) that generates the Makefile lists | a new cell = recipe + schematic + .v + one entry | about 14 files touched for tdc_latch | cells/ | #14 |
+| library probe-points | damage probe points written by the tool into the .mag, none in Makefiles | no coordinates in Makefiles | CHK_NODE_* and ARR_VIA_NTH in Makefiles | make check | #14 |
+| library corner-table | one corner table with full names (tt_025C_1v80, ss_027C_1v60, ss_100C_1v60) read by every script | one table | corners defined in eight places; "ss" means 27 C and 100 C | make check | #14 |
+| library python-package | one Python package for units, PDK paths, readers, ngspice runner, PWL; no sys.path.insert across folders; char.py and datasheet.py split | one package | 7 SPICE readers, 8 .mag readers, 4 LEF readers, 4 ngspice runners; char.py 995 lines | make check | #14 |
+| library rules-json | `ixslice rules --json`; solve_once as a model class; the netlist type below solve/; the pitch carried to LEF site, arrays, wrappers or refused | built | not built (solve_once 367 lines) | ixslice rules --json | #14 |
+| liberty side-state | every input's arc at its worst sensitising side state (or `when` arcs) | within 10 % of the worst state | mf5_sum/mirror_s A->S 2.4x at 1.5 ns slew (tt 0.180 vs 0.074 ns), 1.17x tt / 1.34x ss in table; maj3i/mirror_co C->CON 1.5x | independent characterisation at 97c6907 | #15 |
+| liberty dly_trim-codes | dly_trim arcs for every trim code (when arcs or the worst code) | worst code within 10 % | code 000 only; codes up to 111 1.29x (tt) / 1.58x (ss) slower | independent characterisation at 97c6907 | #15 |
+| liberty pulse-arcs | EN->PC of pulsegen/pulsegen_sum as real edges (positive_unate rise, negative_unate fall) | report_edges shows only real edges | combinational_rise non_unate: a false EN fall -> PC rise edge; the pulse end (~1.03 ns) never used | OpenSTA report_edges | #15 |
+| liberty cmmf-power | CMMF clock-pin internal power per `when` state at the nominal pulse width | within 15 % of simulation | 0.00265 / 0.0064 pJ scalar; 0.276 pJ (carry, one input on) and 0.89 pJ (sum no-flip) simulated: 50-150x | independent characterisation at 97c6907 | #15 |
+| liberty pin-cap-max | dly_trim T0/T1/T2 capacitance as the maximum over states | max over states | minimum taken; the other state 1.28x / 1.35x / 1.79x | independent characterisation at 97c6907 | #15 |
+| liberty missing-power | internal power of tdc_latch STOP, the CMMF EN pins, the enable's EN/PC pins | present | missing (tdc_latch STOP 0.012 pJ per fall simulated) | independent characterisation at 97c6907 | #15 |
+| liberty model-file | the SPICE model file named in the Liberty header, docs/spec.md and the README, used by every bench | stated and one file | libs.tech/combined in char.py, not stated in the Liberty | lib/*.lib | #15 |
+| liberty ngspice-models | cmmf_carry, cmmf_sum, enable truth tables on libs.tech/ngspice models at tt and ss | pass | cmmf_sum never flips in its four 3-unit states at ss 100 C 1.6 V (S stays 0 through an 11-14 ns pulse) | independent characterisation at 97c6907 | #15 |
+| liberty second-char | a second, independent characterisation in `make check` (own extraction, own decks, two points per arc, every entry type) with its damaged copies | in `make check`, catches x2, swapped edges, flipped sense, min for max, swapped leakage state, dropped parasitic C | not built (an extraction without parasitic C passes 332 of 333 checks) | make check | #15 |
+| static mf5-mirror-arrays | `ixslice array add16 --slice mf5` and `--slice mirror`: bit-sliced static adders with alternating carry polarity and a bundled-data completion | built, DRC/LVS/R+C, every vector right at tt and ss, DONE after the last output | not built | ixslice array add16 --slice mf5 | #16 |
+| static add4-checks | add4 of mf5 and mirror in `make check` with damaged copies (carry via removed, completion one code short) | in `make check` | not built | make check | #16 |
+| static figures | area, CI->CO, last sum, DONE, energy, leakage of each slice at tt_025C_1v80 and ss_100C_1v60, with a second estimate | written by a make target | not built | make target | #16 |
+| static carry-target | best static slice carry chain at tt 1.8 V, extracted | < 1.50 ns (kit Kogge-Stone) | not built | make array-add16 | #16 |
+| static area-target | best static slice area | < 791 um^2 (kit Han-Carlson) | not built | make array-add16 | #16 |
+| static energy-target | best static slice energy per add | < 0.78 pJ (kit fa chain) | not built | make array-add16 | #16 |
