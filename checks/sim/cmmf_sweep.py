@@ -22,7 +22,8 @@ import spice  # noqa: E402  (the one ngspice runner: one OpenMP thread)
 ROOT = Path(__file__).resolve().parents[2]
 SCH = ROOT / "cells" / "cmmf_carry.sch.spice"
 BENCH = ROOT / "checks" / "sim" / "logic_bench.py"
-LIB = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIB = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 TMP = Path(tempfile.mkdtemp(prefix="cmmf_sweep_"))
 
 

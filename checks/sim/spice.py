@@ -14,11 +14,17 @@ from pathlib import Path
 SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
 
 
+# .spiceinit of every run: one OpenMP thread (ngspice starts 2 unless told, and OMP_NUM_THREADS is
+# not read: with `make -j` on every core that oversubscribes the machine); ngbehavior=hsa and
+# skywaterpdk make the sky130 model set-up 2-15x faster, with the same waveform (measured on the
+# benches: identical output files).
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n"
+
+
 def ngspice(deck_file, cwd):
-    """`ngspice -b deck_file` in cwd with one OpenMP thread. ngspice starts 2 threads unless told
-    otherwise (OMP_NUM_THREADS is not read); with `make -j` on every core that oversubscribes the
-    machine. ngspice reads the .spiceinit of its working directory."""
-    Path(cwd, ".spiceinit").write_text("set num_threads=1\n")
+    """`ngspice -b deck_file` in cwd with the project's .spiceinit (ngspice reads the one in its
+    working directory)."""
+    Path(cwd, ".spiceinit").write_text(SPICEINIT)
     return subprocess.run(["ngspice", "-b", str(deck_file)], capture_output=True, text=True, cwd=cwd)
 
 

@@ -105,7 +105,7 @@ whose flow output is absent says NOT READ (a FAIL with `--require`, as make runs
 | corners | writer checks/sim/margins.py | `models=combined` | LIB |
 | corners | writer checks/sim/tbench.py | `models=combined,ngspice` | LIB; LIB_LEGACY only where combined stops ngspice (the kit's dlygate4sd3_1 at ss, trim reference) |
 | corners | writer checks/sim/datasheet.py | `models=combined` | LIB (make datasheets, outside make check) |
-| corners | writer checks/sim/cmmf_sweep.py | `models=combined` | LIB, a fixed /opt/pdk path (not $PDK_ROOT): sizing sweeps for docs/, outside make check |
+| corners | writer checks/sim/cmmf_sweep.py | `models=combined` | LIB (from $PDK_ROOT): sizing sweeps for docs/, outside make check |
 | corners | writer checks/sim/array_adder_bench.py | `models=combined` | tbench.LIB |
 | corners | writer checks/sim/tdc_bench.py | `models=combined` | tbench.LIB |
 | corners | writer compare/adder_bench.py | `models=combined` | tbench.LIB |

@@ -83,8 +83,12 @@ D and the array wiring load every tap.
 ## What is weak
 
 * The curve has 6 samples (every ~9 codes): it proves monotonic thermometer codes and the linear
-  fit there, not the DNL of every step. A second transient with the samples shifted by half a
-  period would double the points at the same cost again.
+  fit there. The DNL of every step comes from the same transient instead: the 50 % crossing of
+  each tap (the latch's D node, found by walking the delay line from START), DNL_k = W_k / mean - 1
+  for codes 1..47, goal |DNL| <= 0.5 LSB (DNL_GOAL in checks/sim/tdc_bench.py; a miss goes to the
+  unmet list through `--unmet`). tt: codes 1-46 within -0.009..+0.017 LSB, code 47 -0.22 LSB (the
+  last tap drives only its latch). The waveform is saved every 20 ps at most, so steps below
+  ~0.02 LSB are at the limit of what this resolves.
 * The calibration uses a linear STOP edge with DONE's 20-80 % time; DONE's edge is not linear, and
   the tt reading is +0.39 LSB high (ss27 +0.04). One vector only: EN -> DONE hardly depends on the
   data in this self-timed adder (every stage waits for its replica), so more vectors would show
