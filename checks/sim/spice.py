@@ -15,10 +15,10 @@ SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
 
 
 # .spiceinit of every run: one OpenMP thread (ngspice starts 2 unless told, and OMP_NUM_THREADS is
-# not read: with `make -j` on every core that oversubscribes the machine); ngbehavior=hsa and
-# skywaterpdk make the sky130 model set-up 2-15x faster, with the same waveform (measured on the
-# benches: identical output files).
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset skywaterpdk\n"
+# not read: with `make -j` on every core that oversubscribes the machine). Not `set ngbehavior=hsa`:
+# it changes results (cmmf_sum PS->S at ss 100 C 1.6 V: 3.37 -> 5.27 ns, the resim point; tt the
+# same), and on these small decks it saved little set-up time.
+SPICEINIT = "set num_threads=1\n"
 
 
 def ngspice(deck_file, cwd):

@@ -37,7 +37,7 @@ the result line's check and subject (`FAIL <id>: ...`).
 | first-hour out-dir | `-o` into a missing folder fails only after the solve (26 s; array 130 s) | refused or created before any work | `cannot write slices/cmmf_carry.mag` after the work | ixslice leaf cmmf_carry --pitch 8 -o slices/cmmf_carry.mag | #13 |
 | first-hour readme-test | a test runs the README's cheap example commands verbatim | in `make check` | not built | make check | #13 |
 | first-hour compare-memory | compare's ngspice memory | < 4 GB per ngspice on 2 cores | 6.3 GB at 57.7 of 420 ns, killed (no .save) | ixslice compare add16 --corners tt,ss | #13 |
-| first-hour ngspice-setup | ngspice set-up time (`set ngbehavior=hsa`, `set skywaterpdk` through the one helper) | checked on the benches and used everywhere | 415 s vs 27 s of set-up on a 2467-device block; not applied | any bench | #13 |
+| first-hour ngspice-setup | faster ngspice set-up on the large extracted decks (compare, arrays) through the one helper | same results, shorter set-up | not applied: `set ngbehavior=hsa` changes results (cmmf_sum PS->S at ss 100 C 1.6 V 3.37 -> 5.27 ns, views-resim); `set skywaterpdk` alone gives the same outputs, no gain measured on the leaf benches (maj3i truth 9.3 s either way) | ngspice -b on build/views/resim/cmmf_sum_ss_spice/points.sp | #13 |
 | first-hour failure-lines | every ngspice failure line gives the reason (signal, last error, memory); a FAIL result is retried on rerun | reason given; retried | empty reason; FAIL counts as up to date | ixslice compare add16 | #13 |
 | first-hour corners-time | `make corners` honours -j and finishes on 2 cores | <= 45 min on 2 cores, < 4 GB per ngspice | did not finish in 60 min; 6 ngspice at once under -j2; sweep 4 GB | make corners | #13 |
 | first-hour progress | progress lines at least every minute on runs longer than that | every minute | silent for 43-46 min | make corners; ixslice compare | #13 |
