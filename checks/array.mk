@@ -159,10 +159,10 @@ CHK_RESULTS += $(CHK_R)/resolve-drc-magic__add4.txt $(CHK_R)/resolve-lvs__add4.t
 .PHONY: corners-skew array-add16
 corners-skew: $(call arr_checks,encol64,$(ARR_CORNERS))
 	@cat $^
-	@python3 checks/unmet.py record $(UNMET_RECORDS)/corners-skew.tsv --source corners-skew $^
+	@python3 checks/unmet.py record --out $(UNMET_RECORDS)/corners-skew.tsv --source corners-skew $^
 array-add16: $(call add_checks,add16,$(ARR_CORNERS),tt ss)
 	@cat $^
-	@python3 checks/unmet.py record $(UNMET_RECORDS)/array-add16.tsv --source array-add16 $^
+	@python3 checks/unmet.py record --out $(UNMET_RECORDS)/array-add16.tsv --source array-add16 $^
 
 check-results: $(CHK_RESULTS)
 
@@ -205,7 +205,7 @@ CHK_RESULTS += $(foreach a,$(TDC_ARRAYS),$(foreach c,drc-magic drc-klayout lvs p
 .PHONY: tdc
 tdc: $(foreach a,$(TDC_ARRAYS),$(CHK_R)/tdc-tt__$(a).txt $(foreach c,ss27 ss,$(ARR_CORNERS)/results/tdc-$(c)__$(a).txt))
 	@cat $^
-	@python3 checks/unmet.py record $(UNMET_RECORDS)/tdc.tsv --source tdc $^
+	@python3 checks/unmet.py record --out $(UNMET_RECORDS)/tdc.tsv --source tdc $^
 	@python3 checks/sim/tdc_plot.py $(foreach a,$(TDC_ARRAYS),$(CHK_BUILD)/work/$(a)/tdc-tt.json \
 	  $(foreach c,ss27 ss,$(ARR_CORNERS)/work/$(a)/tdc-$(c).json)) -o reports/tdc_curve.png
 check-results: $(CHK_RESULTS)

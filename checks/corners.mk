@@ -14,4 +14,4 @@ corners: $(foreach c,$(CORNERS_LEAVES),$(CHK_R)/pex__$(c).txt) $(CORNERS_EXTRA)
 	@for c in $(CORNERS_LEAVES); do grep -q '^PASS' $(CHK_R)/pex__$$c.txt || { echo "corners: pex of $$c failed" >&2; exit 1; }; done
 	@python3 checks/sim/corners.py --corners $(CORNERS_LIST) --sweep $(CORNERS_SWEEP) --out reports/corners \
 	  --tmp $(abspath $(CHK_BUILD))/work/corners --checks $(CHK_BUILD)/work/corners/checks.txt
-	@python3 checks/unmet.py record $(UNMET_RECORDS)/corners.tsv --source corners $(CHK_BUILD)/work/corners/checks.txt
+	@python3 checks/unmet.py record --out $(UNMET_RECORDS)/corners.tsv --source corners $(CHK_BUILD)/work/corners/checks.txt

@@ -2,7 +2,7 @@
 # One check, one result line.  Called by check.mk; usable by hand.
 #   run.sh drc-magic   SUBJECT MAGDIR CELL            Magic drc(full) of CELL, PASS if 0
 #   run.sh drc-klayout SUBJECT GDS                    kit deck (feol+beol+offgrid), PASS if 0
-#   run.sh lvs         SUBJECT MAG SCH                netgen, PASS on "Circuits match uniquely"
+#   run.sh lvs         SUBJECT MAG SCH                netgen (checks/lvs.sh): a unique match with no property error
 #   run.sh pex         SUBJECT MAG SCH                R+C netlist with the cell's ports
 #   run.sh gds         CELL MAGDIR OUT                (helper, no result line)
 #   run.sh caught-drc-magic   SUBJECT DMGMAG BASELOG LEAFDIR [TAP]  the damaged copy (between TAP cells)

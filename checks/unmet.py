@@ -7,7 +7,7 @@ every row, cell, view and fault that an open issue asks for and that is not buil
         every row well formed (id unique, each column filled, issue #N); and against the records
         that figure-measuring targets write (DIR/*.tsv): a MISS whose id is not a row fails, and so
         does a row whose id a target now records as MET
-  unmet.py record  OUT --source NAME [RESULT_FILES...]   (result lines on stdin when no files)
+  unmet.py record  --out OUT --source NAME [RESULT_FILES...]   (result lines on stdin when no files)
         result lines -> records: "PASS <check> <subject>" is MET, "FAIL <check> <subject>: why" a MISS,
         with the id "<check> <subject>"; OUT is rewritten (one file per measuring target)
   unmet.py release [LIST]                         exit 1 while the list holds a row
@@ -123,7 +123,7 @@ def main():
             p.add_argument("--records", required=True)
             p.add_argument("--result")
     p = sub.add_parser("record")
-    p.add_argument("out")
+    p.add_argument("--out", required=True)
     p.add_argument("--source", required=True)
     p.add_argument("files", nargs="*")
     a = ap.parse_args()

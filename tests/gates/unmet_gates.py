@@ -1,5 +1,5 @@
 """Gates of the unmet list (checks/unmet.py): its rows, its records, the release."""
-import importlib.util, tempfile
+import importlib.util, subprocess, sys, tempfile
 from pathlib import Path
 
 from framework import gate
@@ -57,6 +57,24 @@ MISS = ("MISS", "rf_mismatch dly_trim_1_2_4 ff 1.8", "code 0 5.5 ps > 5.3")
        lambda: unmet.to_records(["FAIL rf_mismatch dly_trim_1_2_4 ff 1.8: code 0"]) == [("MISS", MISS[1], "code 0")])
  .case("a PASS line is met", True, lambda: unmet.to_records(["PASS adder-ss add16"])[0][0] == "MET")
  .case("a FAIL line read as met fails", False, lambda: unmet.to_records(["FAIL adder-ss add16: wrong S3"])[0][0] == "MET"))
+
+def recorded(lines):
+    """The command line the make targets run: `unmet.py record --out F --source S RESULT_FILE`."""
+    with tempfile.TemporaryDirectory() as d:
+        Path(d, "r.txt").write_text("".join(l + "\n" for l in lines))
+        subprocess.run([sys.executable, str(ROOT / "checks" / "unmet.py"), "record", "--out", f"{d}/o.tsv",
+                        "--source", "t", f"{d}/r.txt"], check=True, capture_output=True)
+        return Path(d, "o.tsv").read_text().splitlines()
+
+
+(gate("unmet-record-cli", check="make corners / array-add16 / tdc records",
+      limit="`unmet.py record` writes one MISS per FAIL line and one MET per PASS line",
+      source="checks/unmet.py:main (record)")
+ .case("a FAIL and a PASS line give a MISS and a MET", True,
+       lambda: recorded(["FAIL adder-ss add16: stalled", "PASS adder-tt add16"]) ==
+       ["MISS\tadder-ss add16\tstalled", "MET\tadder-tt add16\t"])
+ .case("a FAIL line recorded as met fails", False,
+       lambda: recorded(["FAIL adder-ss add16: stalled"])[0].startswith("MET")))
 
 (gate("release", check="make release", limit="tagged only while the list holds 0 rows",
       source="checks/unmet.py:release_allowed")
