@@ -61,3 +61,20 @@ Whole library, clean clone + `CI=true .ci/run` (2026-12-16, this machine has 8 c
 * 04fee64 (final of the session: + min_pulse_width of tdc_latch, the faster landing search): pinned to
   2 cores (taskset -c 0,1; one ngspice of `make compare-table` ran on another core), 41 min 39 s wall,
   77 CPU-min, 333 passed, 0 failed. The TDC bench (tdc-tt, ~6-9 min) is the last job to finish.
+
+Issue 11 (the unmet list, gate edge cases, spec test, solver limits by count), 2026-12-17. This
+machine ran about 2x slower per job than on 2026-12-16 (a clean clone of the unchanged 97c6907
+took 37 min 55 s and 149 CPU-min on 8 cores, against 15 min 49 s before), so the times below are
+compared with the unchanged commit run beside them, not with the figures above:
+* fa36b7e, clean clone, empty HOME, `CI=true taskset -c 0,1 bash .ci/run`, while a `make corners`
+  ngspice ran on another core: 78 min 43 s wall, 147 CPU-min, 420 passed, 0 failed.
+* Side by side, both started at once from clean clones with an empty HOME, nothing else running:
+  c472f32 (this issue) `taskset -c 4,5`: 73 min 37 s wall, 137 CPU-min, 421 passed, 0 failed;
+  97c6907 (unchanged) `taskset -c 2,3`: 70 min 21 s wall, 132 CPU-min, 333 passed, 0 failed.
+  The 88 new results (63 gates, the gate table, 16 spec results, solve-load, unmet-check, the new
+  cli cases) cost +3 min 16 s (+4.6 %) and +5 CPU-min; at the 2026-12-16 speed that is about
+  41 min 39 s x 1.046 = 43.6 min. The phys gates take ~60 CPU-s, spec ~30 CPU-s, solve-load ~45 s
+  wall (two leaves twice, nproc `yes` jobs during the second solve).
+* `make corners` (checks/sim/corners.py) on 8 shared cores: 123 min, the tt supply sweep's single
+  ngspice (48 instances, no .save, 1 ps steps) grew to 8.6 GB and was killed; the other three
+  benches finished (reports/unmet.md has their 62 misses).
