@@ -25,15 +25,15 @@ RESULT = re.compile(r"^(PASS|FAIL) ([^:(]+?)\s*(?::\s*(.*)|\((.*)\)\s*)?$")
 
 def read_rows(path):
     """-> (rows as dicts, problems). The table is the one whose header is COLUMNS."""
-    rows, problems, header = [], [], None
+    rows, problems, in_table, found = [], [], False, False
     for n, ln in enumerate(Path(path).read_text().splitlines(), 1):
         if not ln.startswith("|"):
-            header = None if header and rows else header
+            in_table = False   # a table ends at its first line that is not a row
             continue
         cells = [c.strip() for c in re.split(r"(?<!\\)\|", ln.strip())[1:-1]]
-        if header is None:
+        if not in_table:
             if [c.lower() for c in cells] == COLUMNS:
-                header = cells
+                in_table = found = True
             continue
         if set("".join(cells)) <= set("-: "):
             continue
@@ -41,9 +41,8 @@ def read_rows(path):
             problems.append(f"line {n}: {len(cells)} columns, want {len(COLUMNS)}")
             continue
         rows.append(dict(zip(COLUMNS, cells), line=n))
-    if header is None and not rows:
-        if "| id |" not in Path(path).read_text():
-            problems.append(f"no table with the columns {' | '.join(COLUMNS)}")
+    if not found:
+        problems.append(f"no table with the columns {' | '.join(COLUMNS)}")
     return rows, problems
 
 

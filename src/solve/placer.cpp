@@ -393,14 +393,12 @@ Placement solve_once(const Circuit& c, const rules::Frame& f, const rules::Table
     z3::expr wire = z.int_val(0);
     for (const std::string& n : nets) wire = wire + (hi.at(n) - lo.at(n));
 
-    // First any placement, then descend: each step asks for a narrower cell,
-    // then a shorter met1 total, under a fixed resource budget so the result
-    // does not depend on the machine's speed. The wall-clock limit covers the
-    // whole search; running out of it is an error, never a different cell.
+    // First any placement, then descend: each step asks for a narrower cell, then a shorter met1
+    // total. Every check runs under a z3 resource count, never a clock, so a loaded machine writes
+    // the same cell. The first placement gets kFirstBudget step budgets; running out of it is an
+    // error, never a different cell. IXSLICE_RLIMIT_STATS prints the count that placement used.
     const int w_max = d_break * (C - 1) + 3;
     opt.add(width <= w_max);
-    // Every check runs under a z3 resource count, never a clock: a loaded machine writes the
-    // same cell. The first placement gets kFirstBudget step budgets.
     auto budget = [&](unsigned rlimit) {
         z3::params rp(z);
         rp.set("rlimit", rlimit);
