@@ -46,13 +46,13 @@ CHK_SWAP_mirror_co := A CO
 CHK_SWAP_tdc_latch := D STOP
 CHK_CONTACT_LABEL_tdc_latch := D
 # the only contact of an internal node (um; `checks/damage.py nodes build/mag/<leaf>.mag` lists them)
-CHK_NODE_cmmf_carry := 1.200 0.495
-CHK_NODE_cmmf_sum := 14.070 0.465
+CHK_NODE_cmmf_carry := 4.670 1.605
+CHK_NODE_cmmf_sum := 8.310 0.580
 CHK_NODE_maj3i := 4.690 0.515
 CHK_NODE_mf5_sum := 5.740 1.160
 CHK_NODE_mirror_co := 4.690 0.515
 CHK_NODE_mirror_s := 0.700 1.160
-CHK_NODE_tdc_latch := 2.830 0.495
+CHK_NODE_tdc_latch := 2.830 1.160
 CHK_WRAPS := w_taps w_row w_block3 w_kit w_adders
 # three rows: the mirrored middle row shares VPWR with the first and VGND with the third
 CHK_ROWS_w_block3 := tap ctrl_drv_1 cmmf_carry ctrl_drv_4 tap | tap ctrl_drv_4 fill_2 cmmf_carry fill_1 ctrl_drv_1 tap | \

@@ -14,8 +14,8 @@
 *  pfet keeper over tt/ss far better than L 0.15 units (docs/cmmf_sum.md).
 .subckt cmmf_sum A B C CON EN PS S SN VPWR VGND VPB VNB
 * precharge pfet (gate EN), 2 fingers: overpowers INV2's nfet on reset
-XMPC0 SN EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMPC1 SN EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMPC0 SN EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMPC1 SN EN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * evaluate nfet (gate PS), 6 fingers: the series drop stays small at 3 I (faster flip)
 XMEV0 SN PS Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMEV1 SN PS Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -29,11 +29,11 @@ XMB Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XMC Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XMD0 Y CON VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
 XMD1 Y CON VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.25
-* INV1: X -> S (n 0.42, p 3 x 0.98: S rises sooner on a flip)
+* INV1: X -> S (n 0.42, p 3 x 0.86: S rises sooner on a flip)
 XI1N S SN VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI1P0 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XI1P1 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XI1P2 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XI1P0 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XI1P1 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XI1P2 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * INV2: S -> X. pfet = keeper / reference current, 4 x 0.65 (about 2.5 I);
 * nfet 0.42/0.15 standard Vt: weak enough for MPC to reset the latch
 XI2N SN S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -17,13 +17,13 @@ XMN4 N3 C VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
 XMN5 SN A N4 VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
 XMN6 N4 B N5 VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
 XMN7 N5 C VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15
-XMP1 SN CON P3 VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMP2 P3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMP3 P3 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMP4 P3 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMP5 SN A P4 VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMP6 P4 B P5 VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
-XMP7 P5 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.98 l=0.15
+XMP1 SN CON P3 VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMP2 P3 A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMP3 P3 B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMP4 P3 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMP5 SN A P4 VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMP6 P4 B P5 VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
+XMP7 P5 C VPWR VPB sky130_fd_pr__pfet_01v8 w=0.86 l=0.15
 * output inverter SN -> S
 XMN8 S SN VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
 XMP8 S SN VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15

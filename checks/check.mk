@@ -143,6 +143,45 @@ CHK_PHONY += dmg-node-lvs/$(1)
 endef
 $(foreach c,$(CHK_DMG),$(eval $(call CHK_DMG_T,$(c))))
 
+# ---- corners: kit cells meet diagonally at every corner of each leaf (docs/frame.md, "HVTP band") ----
+# w_corner_<leaf>: 4-row checkerboard (checks/corner_rows.py). Magic drc(full) on the .mag; the kit
+# deck on the GDS a flow would merge (checks/merge_gds.py: our cells' Magic GDS beside the kit's GDS).
+# hvtp-gate: no HVTP over or within hvtp.4 of our pfet gates (the leaf alone; the wrapper, where the
+# kit's hvt gates are allowed). dmg-nohvtp-klayout: the wrapper on the leaf without its band (the
+# leaves before it) must show hvtp.1/hvtp.2.
+CHK_CORNER_LEAVES ?= $(CHK_LEAVES)
+CHK_CORNER_ROWS = $(CHK)/corner_rows.py $(CHK)/mkwrap.py
+CHK_MERGE = $(CHK_PYTHON) $(CHK)/merge_gds.py
+define CHK_CORNER_T # $(1) leaf
+$(CHK_W)/w_corner_$(1).mag wrap/w_corner_$(1): $(CHK_MAG)/$(1).mag $(CHK_MAG)/$(CHK_TAP).mag $(CHK_CORNER_ROWS)
+	@rows=$$$$($(CHK)/corner_rows.py $(CHK_MAG)/$(1).mag) && \
+	 $(CHK)/mkwrap.py -o $(CHK_W)/w_corner_$(1).mag -I $(CHK_MAG) -I $(CHK_KITMAG) "$$$$rows"
+$(CHK_R)/drc-magic__corner_$(1).txt drc-magic/corner_$(1): $(CHK_W)/w_corner_$(1).mag $(CHK_SRC_DRC)
+	@$(CHK_RUN) drc-magic corner_$(1) $(CHK_W) w_corner_$(1) $$(CHK_OK)
+$(CHK_G)/corner_$(1).gds: $(CHK_W)/w_corner_$(1).mag $(CHK_G)/$(1).gds $(CHK_G)/$(CHK_TAP).gds $(CHK)/merge_gds.py
+	@$(CHK_MERGE) $$< $$@ -I $(CHK_G)
+$(CHK_R)/drc-klayout__corner_$(1).txt drc-klayout/corner_$(1): $(CHK_G)/corner_$(1).gds $(CHK_SRC_KL)
+	@$(CHK_RUN) drc-klayout corner_$(1) $(CHK_G)/corner_$(1).gds $$(CHK_OK)
+$(CHK_R)/hvtp-gate__$(1).txt hvtp-gate/$(1): $(CHK_G)/$(1).gds $(CHK)/run.sh $(CHK)/hvtp_gate.py
+	@$(CHK_RUN) hvtp-gate $(1) $(CHK_G)/$(1).gds $$(CHK_OK)
+$(CHK_R)/hvtp-gate__corner_$(1).txt hvtp-gate/corner_$(1): $(CHK_G)/corner_$(1).gds $(CHK)/run.sh $(CHK)/hvtp_gate.py
+	@$(CHK_RUN) hvtp-gate corner_$(1) $(CHK_G)/corner_$(1).gds --kit $$(CHK_OK)
+$(CHK_D)/nohvtp/$(1)/$(1).mag: $(CHK_MAG)/$(1).mag $(CHK)/damage.py
+	$$(call CHK_DAMAGE,nohvtp $$< $$@)
+$(CHK_D)/nohvtp/$(1)/corner_$(1).gds: $(CHK_D)/nohvtp/$(1)/$(1).mag $(CHK_W)/w_corner_$(1).mag $(CHK_G)/$(CHK_TAP).gds \
+    $(CHK)/merge_gds.py $(CHK)/gds.tcl
+	@if grep -q '^DAMAGE_FAILED' $$<; then cp $$< $$@; else $(CHK_RUN) gds $(1) $$(@D) $$(@D)/$(1).gds && \
+	 $(CHK_MERGE) $(CHK_W)/w_corner_$(1).mag $$@ -I $$(@D) -I $(CHK_G) && cp $$<.expect $$@.expect; fi
+$(CHK_R)/dmg-nohvtp-klayout__$(1).txt dmg-nohvtp-klayout/$(1): $(CHK_D)/nohvtp/$(1)/corner_$(1).gds \
+    $(CHK_R)/drc-klayout__corner_$(1).txt $(CHK_SRC_KL)
+	@CHK_NAME=dmg-nohvtp-klayout $(CHK_RUN) caught-drc-klayout $(1) $$< $(CHK_BUILD)/logs/drc-klayout__corner_$(1).log $$(CHK_OK)
+CHK_RESULTS += $(foreach c,drc-magic__corner_$(1) drc-klayout__corner_$(1) hvtp-gate__$(1) hvtp-gate__corner_$(1) \
+    dmg-nohvtp-klayout__$(1),$(CHK_R)/$(c).txt)
+CHK_PHONY += wrap/w_corner_$(1) drc-magic/corner_$(1) drc-klayout/corner_$(1) hvtp-gate/$(1) hvtp-gate/corner_$(1) \
+    dmg-nohvtp-klayout/$(1)
+endef
+$(foreach c,$(CHK_CORNER_LEAVES),$(eval $(call CHK_CORNER_T,$(c))))
+
 # ---- aggregate -----------------------------------------------------------------
 .PHONY: check check-results check-summary check-clean xor-all $(CHK_PHONY)
 check-results: $(CHK_RESULTS)

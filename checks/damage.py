@@ -21,6 +21,9 @@
       node whose li1/met1 is at X,Y.  Refused unless the node is unlabelled and the cut
       splits it (so LVS must see it).
   damage.py nodes   IN.mag
+  damage.py nohvtp  IN.mag OUT.mag
+      Drop the HVTP band (the MASKHINTS_HVTP line): the leaf as it was before the band
+      (docs/frame.md); the corner wrapper must then show hvtp.1/hvtp.2 in the kit deck.
       List the internal nodes and, per node, the contacts whose removal splits it.
 Exit 1 (and no OUT) if the damage cannot be applied.  Coordinates in .mag units (0.005 um).
 """
@@ -354,6 +357,14 @@ def swap(mag, n1, n2):
     print(f"damage swap: labels {n1} <-> {n2}")
 
 
+def no_hvtp(mag):
+    keep = [ln for ln in mag.lines if not ln.startswith("string MASKHINTS_HVTP ")]
+    if len(keep) != len(mag.lines) - 1:
+        sys.exit("damage: no single MASKHINTS_HVTP line")
+    mag.lines = keep
+    print("damage nohvtp: HVTP band removed")
+
+
 def main():
     ap = argparse.ArgumentParser()
     sub = ap.add_subparsers(dest="kind", required=True)
@@ -367,6 +378,7 @@ def main():
     n = sub.add_parser("node"); n.add_argument("inp"); n.add_argument("out")
     n.add_argument("--at", nargs=2, type=float, required=True)
     l = sub.add_parser("nodes"); l.add_argument("inp")
+    h = sub.add_parser("nohvtp"); h.add_argument("inp"); h.add_argument("out")
     a = ap.parse_args()
     mag = Mag(a.inp)
     if a.kind == "space":
@@ -384,6 +396,11 @@ def main():
         mag.write(a.out)
     elif a.kind == "nodes":
         list_nodes(mag)
+    elif a.kind == "nohvtp":
+        no_hvtp(mag)
+        mag.write(a.out)
+        with open(a.out + ".expect", "w") as f:
+            f.write("magic -\nklayout ^hvtp\\.[12]$\n")
     else:
         swap(mag, *a.names)
         mag.write(a.out)

@@ -4,15 +4,19 @@
 #   run.sh drc-klayout SUBJECT GDS                    kit deck (feol+beol+offgrid), PASS if 0
 #   run.sh lvs         SUBJECT MAG SCH                netgen (checks/lvs.sh): a unique match with no property error
 #   run.sh pex         SUBJECT MAG SCH                R+C netlist with the cell's ports
+#   run.sh hvtp-gate   SUBJECT GDS [--kit]            checks/hvtp_gate.py: no HVTP over or within hvtp.4 of our
+#                                                     pfet gates (--kit: the kit's hvt gates allowed), PASS if 0
 #   run.sh gds         CELL MAGDIR OUT                (helper, no result line)
 #   run.sh caught-drc-magic   SUBJECT DMGMAG BASELOG LEAFDIR [TAP]  the damaged copy (between TAP cells)
 #                                      must show more of its expected rule (DMGMAG.expect) than BASELOG
-#   run.sh caught-drc-klayout SUBJECT DMGMAG BASELOG                  same, kit deck on the damaged leaf
+#   run.sh caught-drc-klayout SUBJECT DMG BASELOG                     same, kit deck on the damaged leaf
+#                                      (DMG a .mag, or a .gds already written; DMG.expect names the rules)
 #   run.sh caught-lvs  SUBJECT DMGMAG SCH BASERESULT  damaged copy must FAIL LVS (netgen mismatch)
 #   run.sh verdict KIND ARGS   a check's decision alone, on existing files; prints "PASS" or "FAIL reason",
 #                              exit 0/1 (tests/gates/phys_gates.py feeds it synthetic logs):
 #     verdict drc-magic LOG                     DRC_TOTAL 0, and the DRC_RULE counts add up to it
 #     verdict drc-klayout LOG                   KLAYOUT_TOTAL 0, and the KLAYOUT_RULE counts add up to it
+#     verdict hvtp-gate LOG                     HVTP_GATE_TOTAL 0, and the HVTP_GATE_RULE counts add up to it
 #     verdict caught-drc PREFIX REGEX LOG BASELOG   more boxes of the rules matching REGEX than the baseline
 #     verdict caught-lvs RC                     lvs.sh exit status 1 (netgen compared and found a difference)
 # CHK_NAME=<name> in the environment names the result (default: the check).
@@ -40,6 +44,7 @@ v_total() {  # v_total LOG TOTALKEY RULEKEY TOOL NRULES: TOTAL present, non-nega
 }
 v_drc_magic() { v_total "$1" DRC_TOTAL DRC_RULE magic 3; }
 v_drc_klayout() { v_total "$1" KLAYOUT_TOTAL KLAYOUT_RULE klayout 5; }
+v_hvtp_gate() { v_total "$1" HVTP_GATE_TOTAL HVTP_GATE_RULE hvtp-gate 3; }
 v_caught_drc() {  # v_caught_drc PREFIX REGEX LOG BASELOG: the damaged copy has more boxes of REGEX than the baseline
   local got base
   [ -n "$2" ] || { echo "FAIL no expected rule for the damage"; return 1; }
@@ -60,7 +65,7 @@ check=$1; shift
 if [ "$check" = verdict ]; then
   kind=${1:-}; shift
   case $kind in
-  drc-magic) v_drc_magic "$1" ;; drc-klayout) v_drc_klayout "$1" ;;
+  drc-magic) v_drc_magic "$1" ;; drc-klayout) v_drc_klayout "$1" ;; hvtp-gate) v_hvtp_gate "$1" ;;
   caught-drc) v_caught_drc "$@" ;; caught-lvs) v_caught_lvs "$1" ;;
   *) echo "run.sh: unknown verdict $kind" >&2; exit 2 ;;
   esac
@@ -108,6 +113,10 @@ drc-klayout)
   "$here/klayout_drc.sh" "$(abs "$1")" "$work/$subj.lyrdb" > "$log" 2>&1
   v=$(v_drc_klayout "$log") && result PASS
   result FAIL "${v#FAIL }" ;;
+hvtp-gate)
+  "${PYTHON_EXE:-python3}" "$here/hvtp_gate.py" "${@:2}" "$(abs "$1")" > "$log" 2>&1
+  v=$(v_hvtp_gate "$log") && result PASS
+  result FAIL "${v#FAIL }" ;;
 lvs)
   out=$("$here/lvs.sh" "$subj" "$1" "$2" "$work" 2>&1); echo "$out" > "$log"
   [ "${out%% *}" = LVS_PASS ] && result PASS
@@ -128,11 +137,15 @@ caught-drc-magic)  # DMGMAG BASELOG LEAFDIR [SANDWICH]: DRC the damaged leaf (be
   [[ "$n" =~ ^[0-9]+$ ]] || result FAIL "magic run broke (see $log)"
   v=$(v_caught_drc DRC_RULE "$re" "$log" "$2") && result PASS
   result FAIL "${v#FAIL }, total $n" ;;
-caught-drc-klayout)  # DMGMAG BASELOG
+caught-drc-klayout)  # DMG BASELOG: DMG a damaged .mag (written to GDS here) or a damaged .gds
   damaged "$1"
-  cell=$(basename "$1" .mag); re=$(awk '$1=="klayout" {print $2}' "$1.expect")
-  "$0" gds "$cell" "$(dirname "$1")" "$work/$cell.gds" || result FAIL "gds failed"
-  "$here/klayout_drc.sh" "$work/$cell.gds" "$work/$subj.lyrdb" > "$log" 2>&1
+  re=$(awk '$1=="klayout" {print $2}' "$1.expect")
+  gds=$(abs "$1")
+  if [ "${1%.gds}" = "$1" ]; then
+    cell=$(basename "$1" .mag); gds=$work/$cell.gds
+    "$0" gds "$cell" "$(dirname "$1")" "$gds" || result FAIL "gds failed"
+  fi
+  "$here/klayout_drc.sh" "$gds" "$work/$subj.lyrdb" > "$log" 2>&1
   grep -q KLAYOUT_TOTAL "$log" || result FAIL "klayout run broke (see $log)"
   v=$(v_caught_drc KLAYOUT_RULE "$re" "$log" "$2") && result PASS
   result FAIL "${v#FAIL }" ;;

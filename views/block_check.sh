@@ -1,6 +1,7 @@
 #!/bin/bash
 # block_check.sh KIND GDS TOP WORKDIR RESULTS   KIND = drc-magic | drc-klayout | lvs
-# Writes RESULTS/block-<KIND>__<TOP>.txt. Run from the repo root.
+# Writes RESULTS/block-<KIND>__<TOP>.txt. Run from the repo root. Step times go to $BLOCK_TIMES
+# (default build/views/times; views/userblk.mk gives its block its own directory).
 #   block_check.sh verdict KIND FILE TOP   the same decision on an existing file, result line on stdout,
 #                                          exit 0 PASS / 1 FAIL (tests/gates/phys_gates.py):
 #     drc-magic: the Magic log (DRC_LISTALL_SUM, DRC_RULE lines), drc-klayout: the .lyrdb,
@@ -44,7 +45,7 @@ kind=$1 gds=$(realpath "$2") top=$3 work=$(realpath -m "$4") res=$(realpath -m "
 root=$(pwd)
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 M="magic -dnull -noconsole -rcfile $RC"
-T="$here/timed.sh $root/build/views/times"
+T="$here/timed.sh $(realpath -m "${BLOCK_TIMES:-$root/build/views/times}")"
 mkdir -p "$work" "$res"
 out=$res/block-${kind}__${top}.txt
 case $kind in

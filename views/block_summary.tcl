@@ -1,5 +1,6 @@
-# Cell count, area and the use of our cells in the routed block. Env: IX_CELLS (our cell names); paths from the repo root.
-read_db build/views/orfs/results/sky130hd/ixblk/base/6_final.odb
+# Cell count, area and the use of our cells in the routed block. Env: IX_CELLS (our cell names),
+# ODB (default: the ixblk block's 6_final.odb); paths from the repo root.
+if {[info exists ::env(ODB)]} { read_db $::env(ODB) } else { read_db build/views/orfs/results/sky130hd/ixblk/base/6_final.odb }
 set block [ord::get_db_block]
 set n 0
 array set per {}

@@ -3,6 +3,8 @@
 
   damage.py lef-pin-shift IN.lef OUT.lef CELL PIN DX_UM   move every RECT of PIN in CELL by DX
                                                           (PIN "-": the first signal pin)
+  damage.py lef-rect-shift IN.lef OUT.lef CELL PIN DX_UM  move only the first RECT of PIN in CELL by DX
+  damage.py lef-size IN.lef OUT.lef CELL DW_UM           SIZE of CELL DW wider
   damage.py lef-obs-over-pin IN.lef OUT.lef CELL PIN     an OBS met1 rectangle over PIN's first li1 rect
   damage.py lib-halve IN.lib OUT.lib CELL PIN RELATED TABLE   halve one delay table
 """
@@ -21,8 +23,8 @@ def first_signal_pin(lines, cell):
     sys.exit(f"damage: no signal pin in {cell}")
 
 
-def lef_pin_shift(src, dst, cell, pin, dx):
-    """pin "-": the cell's first signal pin."""
+def lef_pin_shift(src, dst, cell, pin, dx, first_only=False):
+    """pin "-": the cell's first signal pin; first_only: only its first RECT."""
     lines = Path(src).read_text().splitlines()
     if pin == "-":
         pin = first_signal_pin(lines, cell)
@@ -35,7 +37,7 @@ def lef_pin_shift(src, dst, cell, pin, dx):
             in_pin = True
         elif in_pin and t[:2] == ["END", pin]:
             in_pin = False
-        elif in_pin and t[:1] == ["RECT"]:
+        elif in_pin and t[:1] == ["RECT"] and not (first_only and n):
             x0, y0, x1, y1 = (float(v) for v in t[1:5])
             ln = re.sub(r"RECT .*;", f"RECT {x0 + dx:.3f} {y0:.3f} {x1 + dx:.3f} {y1:.3f} ;", ln)
             n += 1
@@ -43,6 +45,14 @@ def lef_pin_shift(src, dst, cell, pin, dx):
     if not n:
         sys.exit(f"damage: no RECT of {cell}/{pin}")
     Path(dst).write_text("\n".join(out) + "\n")
+
+
+def lef_size(src, dst, cell, dw):
+    text = Path(src).read_text()
+    m = re.search(rf"^MACRO {re.escape(cell)}\n(?:(?!^END {re.escape(cell)}\n).)*?^  SIZE ([-\d.]+) BY", text, re.M | re.S)
+    if not m:
+        sys.exit(f"damage: no SIZE of {cell}")
+    Path(dst).write_text(text[:m.start(1)] + f"{float(m.group(1)) + dw:.3f}" + text[m.end(1):])
 
 
 def lef_obs_over_pin(src, dst, cell, pin):
@@ -94,6 +104,10 @@ def lib_halve(src, dst, cell, pin, related, table):
 if __name__ == "__main__":
     if sys.argv[1] == "lef-pin-shift":
         lef_pin_shift(sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5], float(sys.argv[6]))
+    elif sys.argv[1] == "lef-rect-shift":
+        lef_pin_shift(sys.argv[2], sys.argv[3], sys.argv[4], sys.argv[5], float(sys.argv[6]), first_only=True)
+    elif sys.argv[1] == "lef-size":
+        lef_size(sys.argv[2], sys.argv[3], sys.argv[4], float(sys.argv[5]))
     elif sys.argv[1] == "lef-obs-over-pin":
         lef_obs_over_pin(*sys.argv[2:6])
     elif sys.argv[1] == "lib-halve":

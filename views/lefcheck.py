@@ -71,34 +71,57 @@ def own_cuts(cuts, met1):
     return [c for c in cuts if covered(c, met1)]
 
 
-def read_lef(path):
-    macros, cur, pin, layer = {}, None, None, None
+def read_lef(path, scale=200):
+    """{macro: {"pins": {name: {"rects", "polys", "dir", "use"}}, "size", "origin", "foreign", "obs"}}.
+    Coordinates in 1/scale um (200: the .mag's 0.005 um units; lefgds.py reads nm with 1000);
+    polys and obs hold (layer, points) / (layer, rect). POLYGON and RECT may span lines."""
+    macros, cur, pin, layer, in_obs, acc = {}, None, None, None, False, None
     for ln in Path(path).read_text().splitlines():
-        t = ln.replace(";", " ").split()
+        t = ln.replace(";", " ; ").split()
+        if acc is not None:   # a RECT/POLYGON continued on this line
+            acc += t
+            if ";" not in t:
+                continue
+            t, acc = acc, None
+        elif t[:1] in (["RECT"], ["POLYGON"]) and ";" not in t:
+            acc = t
+            continue
+        t = [x for x in t if x != ";"]
         if not t:
             continue
         if t[0] == "MACRO":
-            cur = macros.setdefault(t[1], {"pins": {}, "size": None})
+            cur = macros.setdefault(t[1], {"pins": {}, "size": None, "origin": None, "foreign": None,
+                                          "obs": [], "obs_polys": []})
+            pin, in_obs = None, False
         elif cur is None:
             continue
         elif t[0] == "SIZE":
             cur["size"] = (float(t[1]), float(t[3]))
+        elif t[0] == "ORIGIN":
+            cur["origin"] = (float(t[1]), float(t[2]))
+        elif t[0] == "FOREIGN":
+            cur["foreign"] = (t[1], tuple(float(x) for x in t[2:4]))
         elif t[0] == "PIN":
-            pin = cur["pins"].setdefault(t[1], {"rects": [], "dir": None, "use": None})
+            pin = cur["pins"].setdefault(t[1], {"rects": [], "polys": [], "dir": None, "use": None})
         elif t[0] == "END" and pin is not None and len(t) > 1 and t[1] in cur["pins"]:
             pin = None
         elif t[0] == "OBS":
-            pin = None
+            pin, in_obs = None, True
+        elif t == ["END"] and in_obs:
+            in_obs = False
         elif pin is not None and t[0] == "DIRECTION":
             pin["dir"] = t[1]
         elif pin is not None and t[0] == "USE":
             pin["use"] = t[1]
         elif t[0] == "LAYER":
             layer = t[1]
-        elif pin is not None and t[0] == "RECT":
-            pin["rects"].append((layer, tuple(round(float(x) * 200) for x in t[1:5])))
-        elif t[0] == "END" and len(t) > 1 and cur is not None and t[1] not in cur["pins"] and t[1] != "LIBRARY":
-            pass
+        elif t[0] == "RECT" and (pin is not None or in_obs):
+            r = (layer, tuple(round(float(x) * scale) for x in t[1:5]))
+            (pin["rects"] if pin is not None else cur["obs"]).append(r)
+        elif t[0] == "POLYGON" and (pin is not None or in_obs):
+            v = [round(float(x) * scale) for x in t[1:]]
+            poly = (layer, tuple(zip(v[0::2], v[1::2])))
+            (pin["polys"] if pin is not None else cur["obs_polys"]).append(poly)
     return macros
 
 
@@ -181,13 +204,18 @@ def main():
             errs.append(f"{cell}: no MACRO")
             continue
         errs += [f"{cell}: {e}" for e in check_cell(cell, macros[cell], Path(a.mag) / f"{cell}.mag")]
-    line = f"PASS {a.check} {a.subject}" if not errs else f"FAIL {a.check} {a.subject}: " + "; ".join(errs[:4]) + \
+    sys.exit(report(a.check, a.subject, errs, a.result))
+
+
+def report(check, subject, errs, result=None):
+    """One result line (the first 4 errors), printed and written to `result`; -> exit status."""
+    line = f"PASS {check} {subject}" if not errs else f"FAIL {check} {subject}: " + "; ".join(errs[:4]) + \
         (f" (+{len(errs) - 4} more)" if len(errs) > 4 else "")
     print(line)
-    if a.result:
-        Path(a.result).parent.mkdir(parents=True, exist_ok=True)
-        Path(a.result).write_text(line + "\n")
-    sys.exit(0 if not errs else 1)
+    if result:
+        Path(result).parent.mkdir(parents=True, exist_ok=True)
+        Path(result).write_text(line + "\n")
+    return 0 if not errs else 1
 
 
 if __name__ == "__main__":

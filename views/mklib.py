@@ -122,7 +122,13 @@ def comb_cell(j, pg):
     for p in j["pin_cap"]:
         o += sig_pin_head(p, "input", pg, cap_lines(j["pin_cap"][p])) + ["    }"]
     for out in sorted(j["function"]):
-        o += sig_pin_head(out, "output", pg, [f'function : "{j["function"][out]}";', f"max_capacitance : {f6(l[-1])};"])
+        fn = j["function"][out]
+        # A plain buffer (one input, one output equal to it: ctrl_drv_*) is written without `function`:
+        # OpenSTA calls such a cell a buffer (LibertyCell::isBuffer) and OpenROAD's remove_buffers (ORFS
+        # global place, RSZ-0026) and repair_timing's unbuffer move delete its instances; dont_use does not
+        # protect them. The timing arcs (timing_sense) stay, so STA timing is unchanged.
+        buf = len(j["pin_cap"]) == 1 and len(j["function"]) == 1 and fn == next(iter(j["pin_cap"]))
+        o += sig_pin_head(out, "output", pg, ([] if buf else [f'function : "{fn}";']) + [f"max_capacitance : {f6(l[-1])};"])
         for a in (x for x in j["arcs"] if x["out"] == out):
             t = a["tables"]
             sense = "positive_unate" if a["sense"] > 0 else "negative_unate"

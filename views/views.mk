@@ -9,12 +9,18 @@
 #     views-lef-pins          LEF pin rectangles on drawn geometry of their layer, at their port labels
 #     views-lef-pins-dmg      per logic cell, damaged LEF (first signal pin moved 1 um off its shape), and the
 #                             unclipped LEF (li1 within ct.2 of the pin's own mcon): PASS when caught
+#     views-lef-gds           LEF (committed and fresh) against the Magic GDS ORFS merges: pins and OBS on drawn
+#                             geometry of their GDS layer, SIZE = boundary 235/4 at ORIGIN 0 0 (views/lefgds.py)
+#     views-lef-gds-dmg       fresh LEF with, per logic cell, the first rect of its first signal pin 0.005 um right,
+#                             and per cell SIZE 0.005 um wider: PASS when caught (and the intact LEF passes)
 #     views-pin-access        every li1-only signal pin has room for the router's mcon pad; damaged copy caught
 #     views-sta               OpenSTA reads each Liberty file with no warning, reports paths through our cells
 #     views-resim             per cell and corner, one arc re-simulated off the grid, within 10% of Liberty
 #     views-resim-dmg         Liberty copy with ctrl_drv_1 A->X cell_rise halved: PASS when resim catches it
 #     views-block             tests/cases/ixblk through ORFS sky130hd (result block-flow), cell counts, areas
 #     views-block-drc-magic, views-block-drc-klayout, views-block-lvs   checks of the final GDS
+#     useradd-*               tests/cases/useradd, a user's design on the platform's defaults (views/userblk.mk):
+#                             the same checks of its final GDS, and every ctrl_drv kept through the flow
 #   views-times    wall and CPU seconds per step (build/views/times/*.txt)
 
 VW          := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
@@ -30,6 +36,8 @@ VW_LIBNAME_ss := ixslice_ss_100C_1v60
 VW_REL      ?= 0.01
 VW_ABS      ?= 2e-5
 PDK_ROOT    ?= /opt/pdk
+# the Python with klayout.db (views/lefgds.py)
+VW_KPY      ?= $(or $(PYTHON_EXE),python3)
 FLOW_HOME   ?= /opt/orfs/flow
 VW_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VW_MAGIC    := magic -dnull -noconsole -rcfile $(VW_RC)
@@ -49,7 +57,8 @@ VW_ORFS     := $(VB)/orfs
 VW_FINAL    := $(VW_ORFS)/results/sky130hd/$(VW_BLK)/base
 VW_BLKW     := $(VB)/block
 
-.PHONY: views views-check views-times views-diff views-lef-pins views-lef-pins-dmg views-pin-access views-sta \
+.PHONY: views views-check views-times views-diff views-lef-pins views-lef-pins-dmg views-lef-gds views-lef-gds-dmg \
+        views-pin-access views-sta \
         views-resim views-resim-dmg views-block views-block-drc-magic views-block-drc-klayout \
         views-block-lvs views-clean
 
@@ -128,6 +137,35 @@ views-lef-pins-dmg: $(VW_MAGS) $(VB)/lef/ixslice.lef
 	  echo "FAIL lef-pins-dmg unclipped: li1 over own mcons not caught" > $(VR)/lef-pins-dmg__unclipped.txt; \
 	else echo "PASS lef-pins-dmg unclipped" > $(VR)/lef-pins-dmg__unclipped.txt; fi; cat $(VR)/lef-pins-dmg__unclipped.txt
 
+# LEF against the GDS ORFS merges (build/views/gds, Magic gds write): the committed LEF and the fresh one
+views-lef-gds: $(VB)/gds/.done $(VB)/lef/ixslice.lef
+	@rm -f $(VR)/lef-gds__*.txt
+	@$(VW_KPY) $(VW)/lefgds.py --lef lef/ixslice.lef --gds $(VB)/gds --cells "$(VW_CELLS)" \
+	  --subject ixslice --result $(VR)/lef-gds__ixslice.txt || true
+	@$(VW_KPY) $(VW)/lefgds.py --lef $(VB)/lef/ixslice.lef --gds $(VB)/gds --cells "$(VW_CELLS)" \
+	  --subject fresh --result $(VR)/lef-gds__fresh.txt || true
+
+# damaged copies of the fresh LEF (written from the same .mag as the GDS): $(1) subject, $(2) damage.py arguments
+# (mode, then cell and values; the copy is $(VB)/dmg/lefgds_$(1).lef), $(3) text the FAIL line must hold (the damage,
+# not something else, was caught). Judged only when the intact fresh LEF passes.
+define VW_LEFGDS_CAUGHT
+if [ "$$base" != 0 ]; then echo "FAIL lef-gds-dmg $(1): the intact fresh LEF does not pass lefgds, cannot judge"; \
+elif ! python3 $(VW)/damage.py $(word 1,$(2)) $(VB)/lef/ixslice.lef $(VB)/dmg/lefgds_$(1).lef $(wordlist 2,9,$(2)); then \
+  echo "FAIL lef-gds-dmg $(1): damage.py $(2) could not damage the LEF"; \
+elif $(VW_KPY) $(VW)/lefgds.py --lef $(VB)/dmg/lefgds_$(1).lef --gds $(VB)/gds --check lef-gds-dmg-raw --subject $(1) \
+     > $(VB)/dmg/lefgds_$(1).txt; then echo "FAIL lef-gds-dmg $(1): damage not caught"; \
+elif ! grep -q "^FAIL .*$(3)" $(VB)/dmg/lefgds_$(1).txt; then echo "FAIL lef-gds-dmg $(1): lefgds failed, but not on '$(3)'"; \
+else echo "PASS lef-gds-dmg $(1)"; fi > $(VR)/lef-gds-dmg__$(1).txt; \
+sed -n "s/^FAIL [^:]*: /  lefgds on the damaged copy: /p" $(VB)/dmg/lefgds_$(1).txt 2>/dev/null | cut -c1-160; \
+cat $(VR)/lef-gds-dmg__$(1).txt;
+endef
+
+views-lef-gds-dmg: $(VB)/gds/.done $(VB)/lef/ixslice.lef
+	@mkdir -p $(VB)/dmg $(VR) && rm -f $(VB)/dmg/lefgds_* $(VR)/lef-gds-dmg__*
+	@$(VW_KPY) $(VW)/lefgds.py --lef $(VB)/lef/ixslice.lef --gds $(VB)/gds --subject fresh > $(VB)/dmg/lefgds_intact.txt; base=$$?; \
+	$(foreach c,$(VW_LOGIC),$(call VW_LEFGDS_CAUGHT,$(c)_pin_shift,lef-rect-shift $(c) - 0.005,$(c): pin )) \
+	$(foreach c,$(VW_CELLS),$(call VW_LEFGDS_CAUGHT,$(c)_size,lef-size $(c) 0.005,$(c): SIZE )) true
+
 # li1-only signal pins: room for the router's mcon pad (views/pinaccess.py); damaged: met1 over cmmf_carry A
 views-pin-access: $(VB)/lef/ixslice.lef
 	@python3 $(VW)/pinaccess.py lef/ixslice.lef --subject ixslice --result $(VR)/pin-access__ixslice.txt || true
@@ -185,13 +223,17 @@ views-block-drc-klayout: $(VW_FINAL)/6_final.gds
 views-block-lvs: $(VW_FINAL)/6_final.gds
 	@$(VW)/block_check.sh lvs $(VW_FINAL)/6_final.gds $(VW_BLK) $(VB)/block $(VR)
 
-views-check: views-diff views-lef-pins views-lef-pins-dmg views-pin-access views-sta views-resim views-resim-dmg \
-             views-block views-block-drc-magic views-block-drc-klayout views-block-lvs
-	@cat $(VR)/views-diff__*.txt $(VR)/lef-pins*__*.txt $(VR)/pin-access*__*.txt $(VR)/sta__*.txt $(VR)/resim*__*.txt $(VR)/block-*__*.txt
+views-check: views-diff views-lef-pins views-lef-pins-dmg views-lef-gds views-lef-gds-dmg views-pin-access views-sta \
+             views-resim views-resim-dmg \
+             views-block views-block-drc-magic views-block-drc-klayout views-block-lvs \
+             useradd-summary useradd-drc-magic useradd-drc-klayout useradd-lvs useradd-keep useradd-keep-dmg
+	@cat $(VR)/views-diff__*.txt $(VR)/lef-pins*__*.txt $(VR)/lef-gds*__*.txt $(VR)/pin-access*__*.txt $(VR)/sta__*.txt $(VR)/resim*__*.txt $(VR)/block-*__*.txt \
+	  $(VR)/keep-ctrl-drv*__*.txt
 	@$(MAKE) --no-print-directory -f $(VW)/views.mk views-times
 
 views-times:
 	@cat $(VT)/*.txt 2>/dev/null | sort -k2 -n -r | awk 'BEGIN {print "step wall_s cpu_s"} {w+=$$2; c+=$$3; print} END {printf "sum %.1f %.1f\n", w, c}'
 
 views-clean:
-	rm -rf $(VB) $(VR)/views-diff__* $(VR)/lef-pins* $(VR)/pin-access* $(VR)/sta__* $(VR)/resim* $(VR)/block-*
+	rm -rf $(VB) $(VR)/views-diff__* $(VR)/lef-pins* $(VR)/lef-gds* $(VR)/pin-access* $(VR)/sta__* $(VR)/resim* $(VR)/block-*
+include views/userblk.mk

@@ -113,8 +113,8 @@ def main():
         sum_sweep()
         return 0
     if what == "keeper":
-        ks = [(2, w) for w in (0.65, 0.7, 0.74, 0.76, 0.8, 0.9, 0.98)] + \
-             [(3, w) for w in (0.74, 0.78, 0.82, 0.9, 0.98)]
+        ks = [(2, w) for w in (0.65, 0.7, 0.74, 0.76, 0.8, 0.86)] + \
+             [(3, w) for w in (0.74, 0.78, 0.82, 0.86)]
         items = [(k, c, v) for k in ks for c, v in (("tt", 1.8), ("ss", 1.6))]
         res = pmap(lambda it: bench(keeper_variant(*it[0]), it[1], it[2]), items)
         for (k, c, v), r in zip(items, res):
@@ -122,7 +122,7 @@ def main():
     elif what == "ratio":
         for c, v in (("tt", 1.8), ("ss", 1.6), ("tt", 1.2)):
             deck = (f"* ratio\n.lib {LIB} {c}\nVDD vdd 0 {v}\nVx x 0 {v / 2}\n"
-                    "Vk x k 0\nXk k 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=0.15 m=2\n"
+                    "Vk x k 0\nXk k 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.86 l=0.15 m=2\n"
                     "Vn x n 0\nXe n vdd s 0 sky130_fd_pr__nfet_01v8_lvt w=0.65 l=0.15 m=3\n"
                     "Xi s vdd 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15\n"
                     ".control\nop\nlet r=-i(vk)/i(vn)\nprint i(vn) r\n.endc\n.end\n")

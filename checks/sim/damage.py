@@ -16,7 +16,7 @@ cmmf_carry (bench: logic_bench.py --check-swing), expected verdict:
 cmmf_sum (bench: margins.py truth --check-swing):
   precharge_cut   FAIL  the precharge pfets (gate EN) no longer reach X (= SN)
   swap_ps_a       FAIL  nets PS and A exchanged
-  keeper_weak     FAIL  keeper pfets (gate S, on X) 15 % narrower: logic still right at tt 1.8 V,
+  keeper_weak     FAIL  keeper pfets (gate S, on X) 12 % narrower: logic still right at tt 1.8 V,
                         X falls below the swing bound
   keeper_weak_noswing PASS  the same netlist without --check-swing: only the swing check sees it
   swap_ab         PASS  control
@@ -45,8 +45,8 @@ KINDS = {
     "cmmf_sum": {
         "precharge_cut": ("cut", ("SN", "EN"), "truth", "FAIL"),
         "swap_ps_a": ("swap", ("PS", "A"), "truth", "FAIL"),
-        "keeper_weak": ("width", ("S", "SN", 0.85), "truth", "FAIL"),
-        "keeper_weak_noswing": ("width", ("S", "SN", 0.85), "truth-noswing", "PASS"),
+        "keeper_weak": ("width", ("S", "SN", 0.88), "truth", "FAIL"),
+        "keeper_weak_noswing": ("width", ("S", "SN", 0.88), "truth-noswing", "PASS"),
         "swap_ab": ("swap", ("A", "B"), "truth", "PASS"),
         "permute_ports": ("ports", (), "truth", "PASS"),
     },

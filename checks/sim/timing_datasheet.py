@@ -90,7 +90,7 @@ def main():
 {hdr}
 Function: OUT = IN delayed; trim bits T0, T1, T2 (weights 1, 2, 4) add delay (code = T2 T1 T0).
 Circuit: IN -> INV1 -> D1 -> INV2 -> OUT (regular-Vt; {circuit}); each weight unit = one
-complementary MOS cap on D1 (L 0.28): a pfet (W 0.98) with source/drain on the trim bit Ti, inverted
+complementary MOS cap on D1 (L 0.28): a pfet (W 0.86) with source/drain on the trim bit Ti, inverted
 while D1 is low, and an nfet (W 0.42) with source/drain on TBi = !Ti (a minimum inverter per bit),
 inverted while D1 is high. A pfet-only cap loads D1's rising edge far more than its falling edge, by
 an amount that moves with corner and supply; the pair loads both D1 edges alike, so a code adds the
@@ -182,7 +182,7 @@ Checks:
     dtxt = f"""# ctrl_drv_16: enable-column driver
 
 {hdr}
-Function: X = A, output stage 16 fingers (n 0.65 / p 0.98), first stage 4 fingers
+Function: X = A, output stage 16 fingers (n 0.65 / p 0.86), first stage 4 fingers
 (src/cells/ctrl_drv.cpp, --drive 16).
 
 | cell | size |

@@ -60,29 +60,42 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
                           (strip ? strip->w() : 0);
         if (cost >= best_cost) return;
         for (bool tall : {true, false})
-            for (bool mtall : {true, false}) {
-                if (ym < 0 && !mtall) continue;
-                Landing l;
-                l.via = centred(x, y, via, via);
-                l.m2 = tall ? centred(x, y, via, via + 2 * ext) : centred(x, y, via + 2 * ext, via);
-                l.m1 = l.m2;
-                l.has_mcon = ym >= 0;
-                if (strip) l.has_strip = true, l.strip = *strip;
-                if (l.has_mcon) {
-                    l.mcon = centred(px, ym, ct, ct);
-                    const int ex = mtall ? mcon_in : mcon_ext, ey = mtall ? mcon_ext : mcon_in;
-                    const Rect e{l.mcon.x0 - ex, l.mcon.y0 - ey, l.mcon.x1 + ex, l.mcon.y1 + ey};
-                    l.m1 = {std::min(l.m1.x0, e.x0), std::min(l.m1.y0, e.y0), std::max(l.m1.x1, e.x1), std::max(l.m1.y1, e.y1)};
+            for (bool mtall : {true, false})
+                for (bool split : {false, true}) {
+                    if (ym < 0 && (!mtall || split)) continue;
+                    if (split && strip) continue;
+                    Landing l;
+                    l.via = centred(x, y, via, via);
+                    l.m2 = tall ? centred(x, y, via, via + 2 * ext) : centred(x, y, via + 2 * ext, via);
+                    l.m1 = l.m2;
+                    l.has_mcon = ym >= 0;
+                    if (strip) l.has_strip = true, l.strip = *strip;
+                    if (l.has_mcon) {
+                        l.mcon = centred(px, ym, ct, ct);
+                        const int ex = mtall ? mcon_in : mcon_ext, ey = mtall ? mcon_ext : mcon_in;
+                        const Rect e{l.mcon.x0 - ex, l.mcon.y0 - ey, l.mcon.x1 + ex, l.mcon.y1 + ey};
+                        if (!split) {
+                            l.m1 = {std::min(l.m1.x0, e.x0), std::min(l.m1.y0, e.y0), std::max(l.m1.x1, e.x1), std::max(l.m1.y1, e.y1)};
+                        } else {
+                            // the mcon pad drawn out sideways to the via pad, within the pad's height: a T, not
+                            // their bounding box (a pin between two pads of a neighbour's column)
+                            if (e.y0 < l.m1.y0 || e.y1 > l.m1.y1) continue;
+                            l.has_strip = true;
+                            l.strip = {std::min(e.x0, l.m1.x0), e.y0, std::max(e.x1, l.m1.x1), e.y1};
+                        }
+                    }
+                    if (l.m1.x0 < t["m1.2"] / 2 || l.m1.x1 > leaf.width - t["m1.2"] / 2) continue;  // room for a neighbour
+                    if (l.m1.y0 < 0 || l.m1.y1 > leaf.height) continue;
+                    bool ok = true;
+                    for (const Rect& m : other) ok &= apart(l.m1, m, t["m1.2"]) && (!l.has_strip || apart(l.strip, m, t["m1.2"]));
+                    for (const Rect& m : own) {  // join it or keep clear
+                        ok &= !apart(l.m1, m, 0) || apart(l.m1, m, t["m1.2"]);
+                        if (split) ok &= !apart(l.strip, m, 0) || apart(l.strip, m, t["m1.2"]);
+                    }
+                    for (const Rect& m : keep_m2) ok &= apart(l.m2, m, t["m2.2"]);
+                    if (!ok) continue;
+                    if (cost < best_cost) best_cost = cost, best = l;
                 }
-                if (l.m1.x0 < t["m1.2"] / 2 || l.m1.x1 > leaf.width - t["m1.2"] / 2) continue;  // room for a neighbour
-                if (l.m1.y0 < 0 || l.m1.y1 > leaf.height) continue;
-                bool ok = true;
-                for (const Rect& m : other) ok &= apart(l.m1, m, t["m1.2"]) && (!strip || apart(*strip, m, t["m1.2"]));
-                for (const Rect& m : own) ok &= !apart(l.m1, m, 0) || apart(l.m1, m, t["m1.2"]);  // join it or keep clear
-                for (const Rect& m : keep_m2) ok &= apart(l.m2, m, t["m2.2"]);
-                if (!ok) continue;
-                if (cost < best_cost) best_cost = cost, best = l;
-            }
     };
     // mcon on the pin, clear of the leaf's: every other dbu, and the pin's top end (odd or even)
     std::vector<int> yms;

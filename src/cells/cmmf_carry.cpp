@@ -18,11 +18,11 @@ Recipe cmmf_carry_recipe() {
                           {{"A", geom::PortDir::input}, {"B", geom::PortDir::input}, {"C", geom::PortDir::input},
                            {"EN", geom::PortDir::input}, {"PC", geom::PortDir::input},
                            {"CO", geom::PortDir::output}, {"CON", geom::PortDir::output}}};
-                const int n65 = um(0.65), n42 = um(0.42), p98 = um(0.98), l15 = um(0.15);
+                const int n65 = um(0.65), n42 = um(0.42), p86 = um(0.86), pk = um(0.65), l15 = um(0.15);
                 c.devices = {
-                    {"MPC0", Kind::pfet, "EN", kVdd, "CON", p98, l15},  // precharge
-                    {"MPC1", Kind::pfet, "EN", kVdd, "CON", p98, l15},
-                    {"MPC2", Kind::pfet, "EN", kVdd, "CON", p98, l15},
+                    {"MPC0", Kind::pfet, "EN", kVdd, "CON", p86, l15},  // precharge
+                    {"MPC1", Kind::pfet, "EN", kVdd, "CON", p86, l15},
+                    {"MPC2", Kind::pfet, "EN", kVdd, "CON", p86, l15},
                     {"MEV0", Kind::nfet_lvt, "PC", "CON", "S", n65, l15},  // evaluate
                     {"MEV1", Kind::nfet_lvt, "PC", "CON", "S", n65, l15},
                     {"MEV2", Kind::nfet_lvt, "PC", "CON", "S", n65, l15},
@@ -30,11 +30,13 @@ Recipe cmmf_carry_recipe() {
                     {"MB", Kind::nfet_lvt, "B", "S", kGnd, n42, l15},
                     {"MC", Kind::nfet_lvt, "C", "S", kGnd, n42, l15},
                     {"MI1N", Kind::nfet_lvt, "CON", kGnd, "CO", n42, l15},  // INV1: X -> CO
-                    {"MI1P0", Kind::pfet, "CON", kVdd, "CO", p98, l15},
-                    {"MI1P1", Kind::pfet, "CON", kVdd, "CO", p98, l15},
+                    {"MI1P0", Kind::pfet, "CON", kVdd, "CO", p86, l15},
+                    {"MI1P1", Kind::pfet, "CON", kVdd, "CO", p86, l15},
                     {"MI2N", Kind::nfet_lvt, "CO", kGnd, "CON", n42, um(0.28)},  // INV2: CO -> X, weak nfet
-                    {"MI2P0", Kind::pfet, "CO", kVdd, "CON", p98, l15},  // keeper: sets the 1.5 I threshold
-                    {"MI2P1", Kind::pfet, "CO", kVdd, "CON", p98, l15},
+                    // keeper: sets the 1.5 I threshold; 3 x 0.65 (the 2 x 0.98 of before the HVTP band)
+                    {"MI2P0", Kind::pfet, "CO", kVdd, "CON", pk, l15},
+                    {"MI2P1", Kind::pfet, "CO", kVdd, "CON", pk, l15},
+                    {"MI2P2", Kind::pfet, "CO", kVdd, "CON", pk, l15},
                 };
                 return solve_and_draw(c, a.solver, f, t);
             }};

@@ -21,10 +21,10 @@ Recipe cmmf_sum_recipe() {
                           {{"A", geom::PortDir::input}, {"B", geom::PortDir::input}, {"C", geom::PortDir::input},
                            {"CON", geom::PortDir::input}, {"EN", geom::PortDir::input}, {"PS", geom::PortDir::input},
                            {"S", geom::PortDir::output}, {"SN", geom::PortDir::output}}};
-                const int n65 = um(0.65), n42 = um(0.42), p98 = um(0.98), pk = um(0.65), l15 = um(0.15), lu = um(0.25);
+                const int n65 = um(0.65), n42 = um(0.42), p86 = um(0.86), pk = um(0.65), l15 = um(0.15), lu = um(0.25);
                 c.devices = {
-                    {"MPC0", Kind::pfet, "EN", kVdd, "SN", p98, l15},  // precharge
-                    {"MPC1", Kind::pfet, "EN", kVdd, "SN", p98, l15},
+                    {"MPC0", Kind::pfet, "EN", kVdd, "SN", p86, l15},  // precharge
+                    {"MPC1", Kind::pfet, "EN", kVdd, "SN", p86, l15},
                 };
                 for (int i = 0; i < 6; ++i)  // evaluate switch, 6 fingers
                     c.devices.push_back({"MEV" + std::to_string(i), Kind::nfet, "PS", "SN", "Y", n65, l15});
@@ -36,9 +36,9 @@ Recipe cmmf_sum_recipe() {
                 c.devices.push_back({"MD1", Kind::nfet, "CON", "Y", kGnd, n42, lu});
                 // INV1: X -> S
                 c.devices.push_back({"MI1N", Kind::nfet, "SN", kGnd, "S", n42, l15});
-                c.devices.push_back({"MI1P0", Kind::pfet, "SN", kVdd, "S", p98, l15});
-                c.devices.push_back({"MI1P1", Kind::pfet, "SN", kVdd, "S", p98, l15});
-                c.devices.push_back({"MI1P2", Kind::pfet, "SN", kVdd, "S", p98, l15});
+                c.devices.push_back({"MI1P0", Kind::pfet, "SN", kVdd, "S", p86, l15});
+                c.devices.push_back({"MI1P1", Kind::pfet, "SN", kVdd, "S", p86, l15});
+                c.devices.push_back({"MI1P2", Kind::pfet, "SN", kVdd, "S", p86, l15});
                 // INV2: S -> X; its pfet is the keeper (reference, about 2.5 I)
                 c.devices.push_back({"MI2N", Kind::nfet, "S", kGnd, "SN", n42, l15});
                 for (int i = 0; i < 4; ++i)

@@ -22,12 +22,12 @@ Recipe ctrl_drv_recipe() {
                 for (int i = 0; i < first; ++i) {
                     const std::string s = first == 1 ? "" : "_" + std::to_string(i);
                     c.devices.push_back({"MN1" + s, Kind::nfet_lvt, "A", kGnd, "AN", um(big ? 0.65 : 0.42), um(0.15)});
-                    c.devices.push_back({"MP1" + s, Kind::pfet, "A", kVdd, "AN", um(big ? 0.98 : 0.65), um(0.15)});
+                    c.devices.push_back({"MP1" + s, Kind::pfet, "A", kVdd, "AN", um(big ? 0.86 : 0.65), um(0.15)});
                 }
                 for (int i = 0; i < drive; ++i) {
                     const std::string s = std::to_string(i);
                     c.devices.push_back({"MN2_" + s, Kind::nfet_lvt, "AN", kGnd, "X", um(0.65), um(0.15)});
-                    c.devices.push_back({"MP2_" + s, Kind::pfet, "AN", kVdd, "X", um(0.98), um(0.15)});
+                    c.devices.push_back({"MP2_" + s, Kind::pfet, "AN", kVdd, "X", um(0.86), um(0.15)});
                 }
                 return solve_and_draw(c, a.solver, f, t);
             }};

@@ -23,12 +23,13 @@ using rules::um;
 
 namespace {
 
-// Inverter sizes (um; L 0.15): nfet fingers x W, pfet fingers x W. INV2's nfet sets the rise/fall
-// offset (about +4 ps per +0.05 um at 1.8 V, +8 ps at 1.2 V). Unit trim cap W x L:
+// Inverter sizes (um; L 0.15): nfet fingers x W, pfet fingers x W. INV1's ratio keeps the rise/fall
+// offset flat over the codes, INV2's nfet sets it (about +4 ps per +0.05 um at 1.8 V, +8 ps at 1.2 V;
+// the solve's wiring moves it as much). Pfets 0.86 (HVTP band, docs/frame.md), nfets scaled with them. Unit trim cap W x L:
 // pfet and nfet on D1; the bit inverter Ti -> TBi is minimum size (it drives gates only).
 struct Stage { double n; int n_fingers; double p; int p_fingers; };
-constexpr Stage kInv1{0.60, 2, 0.98, 4}, kInv2{0.65, 1, 0.98, 2}, kBitInv{0.42, 1, 0.42, 1};
-constexpr double kCapPW = 0.98, kCapNW = 0.42, kCapL = 0.28;
+constexpr Stage kInv1{0.50, 2, 0.86, 4}, kInv2{0.48, 1, 0.86, 2}, kBitInv{0.42, 1, 0.42, 1};
+constexpr double kCapPW = 0.86, kCapNW = 0.42, kCapL = 0.28;
 
 std::vector<int> parse_weights(const std::string& s) {
     std::vector<int> w;

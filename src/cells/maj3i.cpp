@@ -15,7 +15,7 @@ Recipe maj3i_recipe() {
                 Circuit c{"maj3i", {},
                           {{"A", geom::PortDir::input}, {"B", geom::PortDir::input}, {"C", geom::PortDir::input},
                            {"CON", geom::PortDir::output}}};
-                const int n = um(0.52), p = um(0.98), l = um(0.15);
+                const int n = um(0.52), p = um(0.86), l = um(0.15);
                 c.devices = {
                     {"MN1", Kind::nfet_lvt, "A", "CON", "N1", n, l},  // A.B
                     {"MN2", Kind::nfet_lvt, "B", "N1", kGnd, n, l},

@@ -16,7 +16,7 @@ Recipe mf5_sum_recipe() {
                 Circuit c{"mf5_sum", {},
                           {{"A", geom::PortDir::input}, {"B", geom::PortDir::input}, {"C", geom::PortDir::input},
                            {"CON", geom::PortDir::input}, {"S", geom::PortDir::output}}};
-                const int n = um(0.65), p = um(0.98), l = um(0.15);
+                const int n = um(0.65), p = um(0.86), l = um(0.15);
                 c.devices = {
                     {"MN1", Kind::nfet_lvt, "CON", "SN", "N3", n, l},  // CON.(A+B+C)
                     {"MN2", Kind::nfet_lvt, "A", "N3", kGnd, n, l},

@@ -14,7 +14,7 @@ Recipe mirror_co_recipe() {
                 Circuit c{"mirror_co", {},
                           {{"A", geom::PortDir::input}, {"B", geom::PortDir::input}, {"C", geom::PortDir::input},
                            {"CO", geom::PortDir::output}, {"CON", geom::PortDir::output}}};
-                const int nc = um(0.52), p = um(0.98), l = um(0.15);
+                const int nc = um(0.52), p = um(0.86), l = um(0.15);
                 c.devices = {
                     {"MN1", Kind::nfet_lvt, "A", "CON", "N1", nc, l},
                     {"MN2", Kind::nfet_lvt, "B", "N1", kGnd, nc, l},

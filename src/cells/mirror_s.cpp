@@ -14,7 +14,7 @@ Recipe mirror_s_recipe() {
                 Circuit c{"mirror_s", {},
                           {{"A", geom::PortDir::input}, {"B", geom::PortDir::input}, {"C", geom::PortDir::input},
                            {"CON", geom::PortDir::input}, {"S", geom::PortDir::output}}};
-                const int ns = um(0.65), p = um(0.98), l = um(0.15);
+                const int ns = um(0.65), p = um(0.86), l = um(0.15);
                 c.devices = {
                     {"MN6", Kind::nfet_lvt, "CON", "SB", "N3", ns, l},
                     {"MN7", Kind::nfet_lvt, "A", "N3", kGnd, ns, l},

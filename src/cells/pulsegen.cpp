@@ -47,7 +47,7 @@ Recipe pulsegen_recipe() {
                         // under 4x the carry's evaluation at tt 1.2 V (pulse_bench)
                         const int l = !sum && i == 1 ? l15 : l28;
                         c.devices.push_back({"MN" + k + s, Kind::nfet_lvt, in, n2, n, um(0.42), l});
-                        c.devices.push_back({"MP" + k + s, Kind::pfet, in, p2, p, um(0.98), l});
+                        c.devices.push_back({"MP" + k + s, Kind::pfet, in, p2, p, um(0.86), l});
                         n = n2, p = p2;
                     }
                     in = out;
@@ -55,10 +55,10 @@ Recipe pulsegen_recipe() {
                 const std::string last = "D" + std::to_string(stages);
                 c.devices.push_back({"MNA1", Kind::nfet_lvt, "EN", "PCB", "M", um(0.65), l15});  // NAND(EN, last)
                 c.devices.push_back({"MNA2", Kind::nfet_lvt, last, "M", kGnd, um(0.65), l15});
-                c.devices.push_back({"MPA1", Kind::pfet, "EN", kVdd, "PCB", um(0.98), l15});
-                c.devices.push_back({"MPA2", Kind::pfet, last, kVdd, "PCB", um(0.98), l15});
+                c.devices.push_back({"MPA1", Kind::pfet, "EN", kVdd, "PCB", um(0.86), l15});
+                c.devices.push_back({"MPA2", Kind::pfet, last, kVdd, "PCB", um(0.86), l15});
                 c.devices.push_back({"MNO", Kind::nfet_lvt, "PCB", kGnd, "PC", um(0.65), l15});  // output inverter
-                c.devices.push_back({"MPO", Kind::pfet, "PCB", kVdd, "PC", um(0.98), l15});
+                c.devices.push_back({"MPO", Kind::pfet, "PCB", kVdd, "PC", um(0.86), l15});
                 return solve_and_draw(c, a.solver, f, t);
             }};
 }

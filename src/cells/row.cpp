@@ -29,6 +29,7 @@ void draw_frame(Layout& l, const rules::Frame& f, const rules::Table& t, Implant
     l.port({"VPB", Layer::nwell, {s, H - 2 * s, 2 * s, H - s}, PortDir::inout, "power"});
     l.port({"VNB", Layer::pwell, {s, -s, 2 * s, 0}, PortDir::inout, "ground"});
     const int e = f.well_ext;
+    l.hint("HVTP", {-f.hvtp_ext, f.hvtp_y0, W + f.hvtp_ext, f.hvtp_y1});
     if (bands == Implants::logic) {
         l.hint("NSDM", {0, -e, W, f.nsdm_y1});
         l.hint("PSDM", {0, f.psdm_y0, W, H + e});

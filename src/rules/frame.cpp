@@ -26,7 +26,16 @@ Frame make_frame(const Table& t, int tracks) {
     // Bottom half is fixed by the kit's band layout; the top half follows the top rail.
     f.nwell_y0 = f.height - um(1.415);          // 1.305 um at 8 tracks
     f.ndiff_y0 = um(0.235);
-    f.pdiff_y1 = f.height - um(0.255);
+    // HVTP band, hvtp.1 wide, centred on the VPWR edge: two mirrored rows share one band, and a
+    // row with no row above still has a full-width band. The pfet gates stay hvtp.4 below it.
+    const int hvtp_half = (t["hvtp.1"] + 1) / 2;
+    f.hvtp_y0 = f.height - hvtp_half;
+    f.hvtp_y1 = f.height + hvtp_half;
+    // One site past each side edge: a kit neighbour's band ends at 1.25..2.72, and a band that ended at our
+    // edge would meet its top corner at a 0.19 um neck (hvtp.1); overhangs of two leaves either side of a
+    // kit cell then meet (0.46, 0.92 um kit cells) or leave >= 0.46 um (hvtp.2).
+    f.hvtp_ext = f.site;
+    f.pdiff_y1 = f.hvtp_y0 - t["hvtp.4"];
     f.nsdm_y1 = um(1.015);
     f.psdm_y0 = f.height - um(1.365);
     f.npc_y0 = um(0.975);

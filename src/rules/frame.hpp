@@ -17,7 +17,9 @@ struct Frame {
     int nwell_y0;        // nwell bottom edge
     int well_ext;        // nwell overhang past the cell's left/right edge
     int ndiff_y0;        // nfet diffusion bottom
-    int pdiff_y1;        // pfet diffusion top
+    int pdiff_y1;        // pfet diffusion top (hvtp.4 below the HVTP band)
+    int hvtp_y0, hvtp_y1;  // HVTP band straddling the VPWR edge (docs/frame.md, "HVTP band")
+    int hvtp_ext;        // HVTP band overhang past the cell's left/right edge
     int nw_max, pw_max;  // widest finger that keeps the frame
     int pc_y;            // polycont centre
     int col_x0;          // first column centre

@@ -15,6 +15,10 @@ Table::Table()
           {"difftap.8", "nwell enclosure of pdiff", um(0.18)},
           {"difftap.9", "ndiff to nwell spacing", um(0.34)},
           {"nwell.1", "nwell width", um(0.84)},
+          // threshold implant (the kit cells' HVTP band; our pfets stay outside it)
+          {"hvtp.1", "hvtp width", um(0.38)},
+          {"hvtp.2", "hvtp spacing", um(0.38)},
+          {"hvtp.4", "hvtp to pfet gate spacing", um(0.18)},
           // poly
           {"poly.1a", "poly width (= min L)", um(0.15)},
           {"poly.2", "poly spacing", um(0.21)},

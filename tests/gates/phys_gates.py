@@ -4,9 +4,10 @@ kit XOR and the OpenSTA read.
 
 Every case runs the check's OWN code: the scripts the checks run (checks/run.sh, checks/lvs.sh,
 checks/lvs_nodev.py, checks/lyrdb_count.py, checks/magic_drc.tcl, views/block_check.sh,
-views/lefcheck.py, views/pinaccess.py, checks/xor_kit.py, views/sta_check.sh), either on tiny real
-inputs through the real tools (magic, klayout, netgen, sta) or, through the scripts' `verdict`
-entries, on synthetic logs and reports. Damaged inputs are written at test time.
+views/lefcheck.py, views/pinaccess.py, views/lefgds.py, checks/xor_kit.py, views/sta_check.sh),
+either on tiny real inputs through the real tools (magic, klayout, netgen, sta) or, through the
+scripts' `verdict` entries or decision functions (lefgds.decide), on synthetic logs, reports and
+shapes. Damaged inputs are written at test time.
 
 Inputs: GATES_BUILD (default build/) holds mag/<leaf>.mag (`make library`); committed files:
 cells/<leaf>.sch.spice, lef/ixslice.lef, lib/ixslice_tt_025C_1v80.lib. Scratch: GATES_WORK
@@ -26,7 +27,7 @@ ENV = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
 KPY = os.environ.get("PYTHON_EXE") or "python3"   # the Python with klayout.db (xor_kit.py)
 RUN, LVS = ROOT / "checks/run.sh", ROOT / "checks/lvs.sh"
 BLOCK = ROOT / "views/block_check.sh"
-LEAF = "ctrl_drv_1"   # 4 devices: XN1 w=0.42 (the narrowest W of the library), XP1 0.65, XN2 0.65, XP2 0.98
+LEAF = "ctrl_drv_1"   # 4 devices: XN1 w=0.42 (the narrowest W of the library), XP1 0.65, XN2 0.65, XP2 0.86
 SHORTS = "VPWR=VPB VGND=VNB"
 
 
@@ -122,8 +123,8 @@ g.case("XN1 W 0.42004 (0.0095 % above) passes", True,
        lambda: lvs_pass("w_in_high", _set(S, "XN1", "w", "0.42", "0.42004")))
 g.case("XN1 W 0.42005 (0.0119 % above) fails", False,
        lambda: lvs_pass("w_out_high", _set(S, "XN1", "w", "0.42", "0.42005")))
-g.case("XP2 W 0.98 -> 0.985 (one grid step on the widest device, 0.51 %) fails", False,
-       lambda: lvs_pass("w_wide_step", _set(S, "XP2", "w", "0.98", "0.985")))
+g.case("XP2 W 0.86 -> 0.865 (one grid step on the widest device, 0.58 %) fails", False,
+       lambda: lvs_pass("w_wide_step", _set(S, "XP2", "w", "0.86", "0.865")))
 
 
 T = _sch("tap")
@@ -551,6 +552,157 @@ g.case("met1 0.14 um above passes", True, lambda: pinaccess("above_ok", (0.2, 1.
 g.case("met1 0.135 um above fails", False, lambda: pinaccess("above_bad", (0.2, 1.335, 1.0, 1.6)))
 g.case("met1 diagonal at 0.099 um x and y (0.1400 um) passes", True, lambda: pinaccess("diag_ok", (0.799, 1.299, 1.0, 1.6)))
 g.case("met1 diagonal at 0.098 um x and y (0.1386 um) fails", False, lambda: pinaccess("diag_bad", (0.798, 1.298, 1.0, 1.6)))
+
+
+# ---- LEF against the GDS: lefgds.py ------------------------------------------------------------------
+import sys  # noqa: E402
+sys.path.insert(0, str(ROOT / "views"))
+import lefgds  # noqa: E402  (the decision is plain Python; only its GDS reader needs klayout)
+
+# Synthetic cell gg in nm (the GDS grid): boundary 1150 x 2720; li1 drawn as two abutting boxes
+# x 0..600 and 600..1000 at y 500..670 (and the li1 pin-purpose box 67/16 over them); the met1 rail
+# y -240..240; nwell x -190..1340, y 1305..2910; the pwell port box 122/16 Magic writes for VNB at
+# x 100..200, y -100..0. Pins A (li1, over both drawn boxes), VGND (met1), VPB (nwell), VNB (pwell:
+# y -190 up to the nwell edge 1305), OBS li1 x 0..300. The substrate (pwell's place) is
+# x 0..1150 (boundary), y -240..2910 (the drawn layers), outside nwell.
+GG_LI = [(0, 500, 600, 670), (600, 500, 1000, 670)]
+
+
+def gg_gds(li=GG_LI, boundary=((0, 0, 1150, 2720),), tops=("gg",), li_pin=((0, 500, 1000, 670),)):
+    return {"tops": list(tops), "boundary": list(boundary),
+            "boxes": {(67, 20): list(li), (67, 16): list(li_pin), (68, 20): [(0, -240, 1150, 240)],
+                      (64, 20): [(-190, 1305, 1340, 2910)], (122, 16): [(100, -100, 200, 0)]}}
+
+
+def gg_lef(tag, a=(("li1", (460, 500, 1000, 670)),), size=(1.15, 2.72), origin="0.000 0.000",
+           foreign="gg", obs=(("li1", (0, 500, 300, 670)),), pwell=(0, -190, 1150, 1305)):
+    """The LEF text of gg (coordinates in nm; a shape with more than 4 values is a POLYGON), read
+    back with the LEF reader lefgds uses -> macro."""
+    def geo(shapes):
+        out = []
+        for layer, v in shapes:
+            out += [f"      LAYER {layer} ;",
+                    f"        {'RECT' if len(v) == 4 else 'POLYGON'} " + " ".join(f"{x / 1000:.3f}" for x in v) + " ;"]
+        return out
+    pins = {"A": (("INPUT", "SIGNAL"), a), "VGND": (("INOUT", "GROUND"), (("met1", (0, -240, 1150, 240)),)),
+            "VPB": (("INOUT", "POWER"), (("nwell", (-190, 1305, 1340, 2910)),)),
+            "VNB": (("INOUT", "GROUND"), (("pwell", pwell),))}
+    if pwell is None:
+        del pins["VNB"]
+    out = ["VERSION 5.7 ;", "MACRO gg", "  CLASS CORE ;", f"  FOREIGN {foreign} ;", f"  ORIGIN {origin} ;",
+           f"  SIZE {size[0]:.3f} BY {size[1]:.3f} ;", "  SITE unithd ;"]
+    for p, ((dr, use), shapes) in pins.items():
+        out += [f"  PIN {p}", f"    DIRECTION {dr} ;", f"    USE {use} ;", "    PORT"] + geo(shapes) + ["    END", f"  END {p}"]
+    if obs:
+        out += ["  OBS"] + geo(obs) + ["  END"]
+    out += ["END gg", "END LIBRARY"]
+    lef = _write(WORK / "lefgds" / f"{tag}.lef", "\n".join(out) + "\n")
+    return lefgds.read_lef(lef, scale=lefgds.NM)["gg"]
+
+
+def lefgds_ok(tag, gds=None, **lef):
+    """lefgds.decide on the synthetic LEF and GDS: True = agrees."""
+    return not lefgds.decide("gg", gg_lef(tag, **lef), gds or gg_gds())
+
+
+@functools.lru_cache(maxsize=None)
+def lefgds_real_views():
+    """LEF (views/lef.tcl + lefmerge.py --mag) and GDS (views/gds.tcl) of build/mag/ctrl_drv_1.mag,
+    written by Magic as `make views` writes them -> (LEF path, GDS directory)."""
+    d = _dir("lefgds", "real")
+    shutil.copy(MAG / f"{LEAF}.mag", d / f"{LEAF}.mag")
+    for tcl in ("lef.tcl", "gds.tcl"):
+        p = _sh(["magic", "-dnull", "-noconsole", "-rcfile", f"{ENV['PDK_ROOT']}/sky130A/libs.tech/magic/sky130A.magicrc",
+                 ROOT / "views" / tcl], env={"WORK": d, "CELLS": LEAF, "OUT": d})
+        if f"{'LEF' if tcl == 'lef.tcl' else 'GDS'}_DONE {LEAF}" not in p.stdout:
+            raise RuntimeError(f"magic {tcl}: {p.stdout[-300:]}{p.stderr[-300:]}")
+    p = _sh(["python3", ROOT / "views/lefmerge.py", d / "lib.lef", "--mag", d, d / f"{LEAF}.lef"])
+    if p.returncode:
+        raise RuntimeError(f"lefmerge: {p.stderr[-300:]}")
+    return d / "lib.lef", d
+
+
+def lefgds_real(tag, damage=None):
+    """views/lefgds.py (klayout) on ctrl_drv_1's LEF and GDS; damage: damage.py arguments after IN OUT."""
+    lef, d = lefgds_real_views()
+    if damage:
+        dmg = d / f"{tag}.lef"
+        p = _sh(["python3", ROOT / "views/damage.py", damage[0], lef, dmg, *damage[1:]])
+        if p.returncode:
+            raise RuntimeError(f"damage.py {damage}: {p.stderr}")
+        lef = dmg
+    p = _sh([KPY, ROOT / "views/lefgds.py", "--lef", lef, "--gds", d, "--cells", LEAF, "--subject", tag])
+    if p.returncode not in (0, 1):
+        raise RuntimeError(f"lefgds.py broke (rc {p.returncode}): {p.stderr[-300:]}")
+    return p.returncode == 0 and f"PASS lef-gds {tag}" in p.stdout
+
+
+g = gate("lef-gds-pin", check="views-lef-gds",
+         limit="every LEF pin RECT/POLYGON covered by GDS drawing of its layer (li1 67/20, met1 68/20, met2 69/20, "
+               "nwell 64/20; pin purpose 67/16 etc. does not count); 1 nm (the GDS grid) past fails",
+         source="views/lefgds.py:decide")
+g.case(f"{LEAF}: LEF and GDS written by Magic from build/mag (views/lef.tcl, gds.tcl) pass", True,
+       lambda: lefgds_real("intact"))
+g.case(f"{LEAF}: pin A's first rect 0.005 um right fails", False,
+       lambda: lefgds_real("pin_shift", ("lef-rect-shift", LEAF, "A", "0.005")))
+g.case("synthetic cell gg intact (pin A over two abutting drawn li1 boxes, flush with the end) passes", True,
+       lambda: lefgds_ok("pin_intact"))
+g.case("pin A 0.001 um inside the drawn end passes", True,
+       lambda: lefgds_ok("pin_in", a=(("li1", (460, 500, 999, 670)),)))
+g.case("pin A 0.001 um past the drawn end fails", False,
+       lambda: lefgds_ok("pin_past1", a=(("li1", (460, 500, 1001, 670)),)))
+g.case("pin A 0.005 um past the drawn end fails", False,
+       lambda: lefgds_ok("pin_past5", a=(("li1", (460, 500, 1005, 670)),)))
+g.case("pin A 0.005 um past the drawn bottom fails", False,
+       lambda: lefgds_ok("pin_past_y", a=(("li1", (460, 495, 1000, 670)),)))
+g.case("pin A over a 0.001 um gap between the drawn boxes fails", False,
+       lambda: lefgds_ok("pin_gap", gds=gg_gds(li=[(0, 500, 600, 670), (601, 500, 1000, 670)])))
+g.case("pin A on the li1 pin-purpose box 67/16 only (no drawing under x 600..1000) fails", False,
+       lambda: lefgds_ok("pin_purpose", gds=gg_gds(li=[(0, 500, 600, 670)])))
+g.case("pin A as an L POLYGON on drawn li1 passes", True,
+       lambda: lefgds_ok("poly_in", a=(("li1", (460, 500, 1000, 500, 1000, 670, 600, 670, 600, 600, 460, 600)),)))
+g.case("the L POLYGON with one edge 0.005 um past the drawn end fails", False,
+       lambda: lefgds_ok("poly_past", a=(("li1", (460, 500, 1005, 500, 1005, 670, 600, 670, 600, 600, 460, 600)),)))
+g.case("a diagonal POLYGON (not Manhattan) fails", False,
+       lambda: lefgds_ok("poly_diag", a=(("li1", (460, 500, 1000, 500, 1000, 670)),)))
+g.case("pin A on a LEF layer with no GDS layer here (poly) fails", False,
+       lambda: lefgds_ok("pin_layer", a=(("poly", (460, 500, 1000, 670)),)))
+
+g = gate("lef-gds-pwell", check="views-lef-gds",
+         limit="pwell (no GDS drawing): inside the substrate (boundary x span, y span of boundary and drawn layers), "
+               "clear of nwell 64/20, and covering the GDS pwell port box 122/16",
+         source="views/lefgds.py:decide")
+g.case("VNB pwell up to the nwell edge passes", True, lambda: lefgds_ok("pw_ok"))
+g.case("VNB pwell 0.005 um into nwell fails", False, lambda: lefgds_ok("pw_nwell", pwell=(0, -190, 1150, 1310)))
+g.case("VNB pwell 0.005 um past the boundary's right edge fails", False,
+       lambda: lefgds_ok("pw_x", pwell=(0, -190, 1155, 1305)))
+g.case("VNB pwell leaving the 122/16 port box uncovered (starts 0.005 um above it) fails", False,
+       lambda: lefgds_ok("pw_port", pwell=(0, 5, 1150, 1305)))
+g.case("no VNB pin (no LEF pwell) though the GDS has a 122/16 port box fails", False, lambda: lefgds_ok("pw_none", pwell=None))
+
+g = gate("lef-gds-size", check="views-lef-gds",
+         limit="SIZE W BY H at ORIGIN 0 0 = the one GDS boundary box 235/4 (0, 0, W, H) to 1 nm; FOREIGN = the GDS top cell",
+         source="views/lefgds.py:decide")
+g.case(f"{LEAF}: SIZE 0.005 um wider (Magic LEF and GDS) fails", False,
+       lambda: lefgds_real("size_wide", ("lef-size", LEAF, "0.005")))
+g.case("SIZE 1.150 BY 2.720 = boundary (0 0 1150 2720) passes", True, lambda: lefgds_ok("size_ok"))
+g.case("SIZE 0.005 um wider fails", False, lambda: lefgds_ok("size_w5", size=(1.155, 2.72)))
+g.case("SIZE 0.001 um wider fails", False, lambda: lefgds_ok("size_w1", size=(1.151, 2.72)))
+g.case("SIZE 0.001 um narrower fails", False, lambda: lefgds_ok("size_n1", size=(1.149, 2.72)))
+g.case("SIZE 0.001 um taller fails", False, lambda: lefgds_ok("size_h1", size=(1.15, 2.721)))
+g.case("boundary at x 0.005 (same size) fails", False,
+       lambda: lefgds_ok("size_moved", gds=gg_gds(boundary=((5, 0, 1155, 2720),))))
+g.case("ORIGIN 0.005 0 fails", False, lambda: lefgds_ok("size_origin", origin="0.005 0.000"))
+g.case("no boundary 235/4 in the GDS fails", False, lambda: lefgds_ok("size_nobnd", gds=gg_gds(boundary=())))
+g.case("two boundary shapes fail", False,
+       lambda: lefgds_ok("size_2bnd", gds=gg_gds(boundary=((0, 0, 1150, 2720), (0, 0, 1150, 2720)))))
+g.case("FOREIGN naming another cell than the GDS top fails", False, lambda: lefgds_ok("size_foreign", foreign="gx"))
+
+g = gate("lef-gds-obs", check="views-lef-gds", limit="every OBS RECT/POLYGON on GDS drawing of its layer (1 nm past fails)",
+         source="views/lefgds.py:decide")
+g.case("OBS li1 flush with the drawn start passes", True, lambda: lefgds_ok("obs_ok"))
+g.case("OBS li1 0.001 um before the drawn start fails", False, lambda: lefgds_ok("obs_past", obs=(("li1", (-1, 500, 300, 670)),)))
+g.case("OBS met1 where only li1 is drawn fails", False, lambda: lefgds_ok("obs_layer", obs=(("met1", (0, 500, 300, 670)),)))
 
 
 # ---- checks/xor_kit.py ----------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # Each writes build/results/<check>__<subject>.txt, its details in build/logs/<check>__<subject>.log:
 #   spec__sdc, spec__derate, spec__limits, spec__corners   SDCs, ORFS configs (evaluated by make),
 #                          Liberty headers and the scripts' deck writers against docs/spec.md
-#   spec__orfs_outputs     the SDCs ORFS wrote for ixblk and the Liberty/RC files its logs read
+#   spec__orfs_outputs     the SDCs ORFS wrote for ixblk and useradd and the Liberty/RC files their logs read
 #                          (after the block's flow, $(VW_FINAL)/6_final.gds)
 #   spec__sim_decks        the decks the characterisation and the benches of `make check` left
 #                          (after those runs), and the style line of every Magic .ext file
@@ -43,7 +43,7 @@ endef
 
 SPEC_RESULTS :=
 $(foreach s,sdc derate limits corners,$(eval $(call SPEC_T,$(s),)))
-$(eval $(call SPEC_T,orfs_outputs,$(VW_FINAL)/6_final.gds))
+$(eval $(call SPEC_T,orfs_outputs,$(VW_FINAL)/6_final.gds $(UA_FINAL)/6_final.gds))
 $(eval $(call SPEC_T,sim_decks,$(SPEC_RUNS)))
 # damaged copies, name:subject (DAMAGES in spec_check.py): the SDC clock period x10, an IO delay
 # changed, a derate added, the Liberty's default_max_transition halved, the tt Liberty's extraction

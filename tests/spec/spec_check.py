@@ -7,16 +7,16 @@
   spec_check.py --list                               subjects and damages
 
 Subjects (docs/spec.md says which rows each reads):
-  sdc           tests/cases/ixblk/ixblk.sdc, tests/cases/add16/add16.sdc (the SDC_FILE of each
-                config.mk, evaluated by make with ORFS's variables.mk) and views/sta.tcl
+  sdc           the SDC_FILE of tests/cases/{ixblk,add16,useradd}/config.mk (evaluated by make with
+                ORFS's variables.mk) and views/sta.tcl
   derate        no set_timing_derate in any SDC, repo or platform script; no platform derate.tcl
   limits        Liberty defaults and pin limits (lib/*.lib, the platform's kit Liberty), SDC limits,
                 ORFS repair margins
   corners       Liberty headers, Liberty <-> extraction <-> SPICE pairs, the ORFS Liberty/RC of
                 each config, the Magic extraction style, and every simulation's deck header as
                 its script's own deck writer produces it (no ngspice run)
-  orfs_outputs  the SDCs ORFS wrote for ixblk (DIR/views/orfs/results/...) and the Liberty/RC
-                files its logs show it read
+  orfs_outputs  the SDCs ORFS wrote for ixblk (DIR/views/orfs/results/...) and useradd
+                (DIR/userblk/orfs/results/...) and the Liberty/RC files their logs show they read
   sim_decks     the ngspice decks the runs left in DIR (model file, section, temperature,
                 supply) and the style line of every Magic .ext file there
 A subject whose flow output is absent says "not read"; that is a FAIL only with --require
@@ -39,10 +39,12 @@ MODEL_FILES = {"combined": f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.sp
 SUBJECTS = ["sdc", "derate", "limits", "corners", "orfs_outputs", "sim_decks"]
 # rows a subject must compare every time (sim rows: by their writer; decks when the runs left them)
 OWNS = {"sdc": ("sdc",), "derate": ("derate",), "limits": ("limits",), "corners": ("corners", "sim")}
-NOT_OWNED = {"sdc": {("sdc", "ixblk orfs added")}}
+NOT_OWNED = {"sdc": {("sdc", "ixblk orfs added"), ("sdc", "useradd orfs added")}}
 SPEC_FILE = [ROOT / "docs" / "spec.md"]
-ORFS_RESULTS = "views/orfs/results/sky130hd/ixblk/base"
-ORFS_LOGS = "views/orfs/logs/sky130hd/ixblk/base"
+# the ORFS designs (tests/cases/<design>/config.mk) and, for those `make check` runs, their results and logs
+DESIGNS = ("ixblk", "add16", "useradd")
+ORFS_RUNS = {"ixblk": ("views/orfs/results/sky130hd/ixblk/base", "views/orfs/logs/sky130hd/ixblk/base"),
+             "useradd": ("userblk/orfs/results/sky130hd/useradd/base", "userblk/orfs/logs/sky130hd/useradd/base")}
 
 
 class NotRead(Exception):
@@ -209,18 +211,28 @@ def tcl_words(text):
 
 
 def verilog_ports(path, module=None):
-    """(inputs, outputs) of an ANSI module header; buses as name[i] bits."""
+    """(inputs, outputs) of an ANSI module header; buses as name[i] bits. A `#(parameter N = v, ...)`
+    list gives the default values that bus ranges such as [N-1:0] are taken at."""
     txt = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", "", Path(path).read_text(), flags=re.S))
-    m = re.search(r"\bmodule\s+" + (re.escape(module) if module else r"\w+") + r"\s*\((.*?)\)\s*;", txt, re.S)
+    m = re.search(r"\bmodule\s+" + (re.escape(module) if module else r"\w+") +
+                  r"\s*(?:#\s*\((.*?)\)\s*)?\((.*?)\)\s*;", txt, re.S)
     if not m:
         raise SystemExit(f"spec: no module header in {path}")
+    params = dict(re.findall(r"(?:parameter\s+)?(\w+)\s*=\s*(\d+)", m.group(1) or ""))
+
+    def bound(expr):
+        e = re.sub(r"\b[A-Za-z_]\w*\b", lambda w: params.get(w.group(0), w.group(0)), expr)
+        if not re.fullmatch(r"[\d\s+\-*()]+", e):
+            raise SystemExit(f"spec: cannot evaluate bus bound '{expr}' of {path}")
+        return int(eval(e))  # digits and + - * ( ) only
     ins, outs, cur, rng = [], [], None, None
-    for part in m.group(1).split(","):
-        mm = re.match(r"\s*(input|output|inout)?\s*(?:wire|reg)?\s*(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(\w+)\s*$", part)
+    for part in m.group(2).split(","):
+        mm = re.match(r"\s*(input|output|inout)?\s*(?:wire|reg)?\s*(\[\s*([^:\]]+?)\s*:\s*([^\]]+?)\s*\])?\s*(\w+)\s*$",
+                      part)
         if not mm:
             raise SystemExit(f"spec: cannot read port '{part.strip()}' of {path}")
         if mm.group(1):
-            cur, rng = mm.group(1), (int(mm.group(3)), int(mm.group(4))) if mm.group(2) else None
+            cur, rng = mm.group(1), (bound(mm.group(3)), bound(mm.group(4))) if mm.group(2) else None
         name = mm.group(5)
         bits = [f"{name}[{k}]" for k in range(min(rng), max(rng) + 1)] if rng else [name]
         (ins if cur == "input" else outs).extend(bits)
@@ -262,8 +274,9 @@ class Sdc:
         if kind == "bracket":
             w = tcl_words(text[1:-1])[0]
             cmd, args = w[0][0], [a for a, _ in w[1:] if not a.startswith("-")]
-            if cmd == "all_inputs":
-                return "ports", set(self.ins)
+            if cmd == "all_inputs":  # -no_clocks: without the source ports of the clocks defined so far
+                clock_ports = {p for _, src, _ in self.clocks.values() for p in src.split(",")}
+                return "ports", set(self.ins) - (clock_ports if "-no_clocks" in (a for a, _ in w[1:]) else set())
             if cmd == "all_outputs":
                 return "ports", set(self.outs)
             if cmd == "all_clocks":
@@ -274,7 +287,8 @@ class Sdc:
             if cmd == "get_ports":
                 got = set()
                 for p in pats:
-                    hit = {b for b in self.ins + self.outs if fnmatch.fnmatchcase(b, p) or b.split("[")[0] == p}
+                    hit = {b for b in self.ins + self.outs  # a bus bit by its name, a[0], too
+                           if b == p or fnmatch.fnmatchcase(b, p) or b.split("[")[0] == p}
                     got |= hit or {p + "(no such port)"}
                 return "ports", got
             return cmd, set(pats)
@@ -693,7 +707,7 @@ def sources(build):
     return {
         "build": Path(build),
         "spec": SPEC_FILE[0],
-        "config": {"ixblk": ROOT / "tests/cases/ixblk/config.mk", "add16": ROOT / "tests/cases/add16/config.mk"},
+        "config": {d: ROOT / f"tests/cases/{d}/config.mk" for d in DESIGNS},
         "sdc_override": {},
         "sta": ROOT / "views" / "sta.tcl",
         "lib": {"tt": ROOT / "lib/ixslice_tt_025C_1v80.lib", "ss": ROOT / "lib/ixslice_ss_100C_1v60.lib"},
@@ -724,7 +738,7 @@ def sim_rows(rep):
 
 # ------------------------------------------------------------------ subjects
 def subj_sdc(rep, src, work):
-    for design in ("ixblk", "add16"):
+    for design in DESIGNS:
         cfg = orfs_config(src["config"][design], work / design)
         sdc_file = cfg["SDC_FILE"]
         rel = os.path.relpath(sdc_file, ROOT)
@@ -737,7 +751,7 @@ def subj_sdc(rep, src, work):
 
 def subj_derate(rep, src, work):
     subj_sdc_models = []
-    for design in ("ixblk", "add16"):
+    for design in DESIGNS:
         cfg = orfs_config(src["config"][design], work / design)
         path = src["sdc_override"].get(design, cfg["SDC_FILE"])
         s = Sdc(path, verilog_ports(cfg["VERILOG_FILES"].split()[0], cfg["DESIGN_NAME"]))
@@ -779,7 +793,7 @@ def subj_limits(rep, src, work):
                     if v:
                         caps.append(f"{cell}={','.join(v)}")
                 rep.check("limits", "ixslice pin max_capacitance", " ".join(caps), f"{f.name} output pins")
-    for design in ("ixblk", "add16"):
+    for design in DESIGNS:
         cfg = orfs_config(src["config"][design], work / design)
         path = src["sdc_override"].get(design, cfg["SDC_FILE"])
         s = Sdc(path, verilog_ports(cfg["VERILOG_FILES"].split()[0], cfg["DESIGN_NAME"]))
@@ -841,7 +855,7 @@ def subj_corners(rep, src, work):
                 (atom(h.get("nom_temperature", "")), atom(h.get("nom_voltage", ""))) != (cn[1], cn[2]):
             rep.fail(f"{item}: Liberty {name} (nom {h.get('nom_temperature')} C {h.get('nom_voltage')} V) paired with "
                      f"{pv.get('sim')} `{sim[0]}`")
-    for design in ("ixblk", "add16"):
+    for design in DESIGNS:
         cfg = orfs_config(src["config"][design], work / design)
         rep.check("corners", f"orfs {design}", orfs_pair(cfg), f"{design} config.mk + ORFS variables.mk")
         if cfg["RCX_RULES"]:
@@ -905,19 +919,28 @@ def check_lib_header(rep, h, f, item):
 
 
 def subj_orfs_outputs(rep, src, work, build):
-    res = build / ORFS_RESULTS
-    files = sorted(res.glob("*.sdc")) if res.is_dir() else []
-    if src["orfs_sdc"]:
+    for design in ORFS_RUNS:
+        orfs_outputs(rep, src, work, build, design)
+
+
+def orfs_outputs(rep, src, work, build, design):
+    """The SDCs ORFS wrote for `design` and the Liberty/RC files its logs read (the damaged copy of
+    an ORFS SDC, src["orfs_sdc"], stands for ixblk's)."""
+    res, logs = (build / d for d in ORFS_RUNS[design])
+    # updated_clks.sdc (write_ref_sdc.tcl, one-clock designs) is a reference, not a constraint the flow
+    # applies: the clock at the period the routed design would just meet, 5 % under it
+    files = sorted(f for f in res.glob("*.sdc") if f.name != "updated_clks.sdc") if res.is_dir() else []
+    if src["orfs_sdc"] and design == "ixblk":
         files = [src["orfs_sdc"]]
     if not files:
         raise NotRead(f"no ORFS SDC in {res}")
-    cfg = orfs_config(src["config"]["ixblk"], work / "ixblk")
-    ports = verilog_ports(cfg["VERILOG_FILES"].split()[0], "ixblk")
+    cfg = orfs_config(src["config"][design], work / design)
+    ports = verilog_ports(cfg["VERILOG_FILES"].split()[0], design)
     for f in files:
         s = Sdc(f, ports)
-        stage = f.name
-        check_sdc(rep, "ixblk", s, f"ORFS {stage}", skip=("propagated_clock", "other"))
-        want = rep.row("sdc", "ixblk orfs added")
+        stage = f"{design} {f.name}"
+        check_sdc(rep, design, s, f"ORFS {stage}", skip=("propagated_clock", "other"))
+        want = rep.row("sdc", f"{design} orfs added")
         if want is not None:
             added = set(s.other) | ({"set_propagated_clock"} if s.prop else set())
             allowed = {t for t in re.split(r"[ ,=]", want) if t and t != "commands"}
@@ -926,18 +949,17 @@ def subj_orfs_outputs(rep, src, work, build):
                 rep.fail(f"ORFS {stage}: commands the spec does not allow: {','.join(extra)}")
         if s.prop and s.prop != set(s.clocks):
             rep.fail(f"ORFS {stage}: propagated {sorted(s.prop)}, clocks {sorted(s.clocks)}")
-    rep.info.append(f"{len(files)} ORFS SDC files")
-    # ORFS's clock_period.txt (from the SDC, for synthesis): one of the spec's ixblk clock periods
+    rep.info.append(f"{len(files)} ORFS SDC files of {design}")
+    # ORFS's clock_period.txt (from the SDC, for synthesis): one of the spec's clock periods of the design
     cp = res / "clock_period.txt"
-    if cp.exists() and not src["orfs_sdc"]:
+    if cp.exists() and not (src["orfs_sdc"] and design == "ixblk"):
         periods = {atom(v[0].split("period=")[1].split()[0]) for (s_, i), v in rep.spec.items()
-                   if s_ == "sdc" and i.startswith("ixblk clock ") and "period=" in v[0]}
+                   if s_ == "sdc" and i.startswith(f"{design} clock ") and "period=" in v[0]}
         got = atom(cp.read_text().split()[0]) if cp.read_text().split() else None
         rep.n += 1
         if got not in periods:
-            rep.fail(f"ixblk clock period (ORFS clock_period.txt): {got}, the spec's clocks have {sorted(periods)}")
+            rep.fail(f"{design} clock period (ORFS clock_period.txt): {got}, the spec's clocks have {sorted(periods)}")
     # what the flow read: the Liberty files and the RC file its logs name
-    logs = build / ORFS_LOGS
     texts = {p.name: p.read_text(errors="replace") for p in sorted(logs.glob("*.log"))} if logs.is_dir() else {}
     if not texts:
         raise NotRead(f"no ORFS logs in {logs}")
@@ -947,10 +969,10 @@ def subj_orfs_outputs(rep, src, work, build):
     rcs = sorted({plat_name(m) for t in texts.values() for m in re.findall(r"source\s+(\S*setRC\S*\.tcl|\S+parasitics\S*\.tcl)", t)})
     rcx = sorted({plat_name(m) for t in texts.values() for m in re.findall(r"Reading extraction model file (\S+)", t)})
     idx = sorted({m for t in texts.values() for m in re.findall(r"process_corner \S+ with ext_model_index (\d+)", t)})
-    rep.check("corners", "orfs rcx corner", f"index={','.join(idx) or 'none'}", "ORFS 6_report.log (RCX-0431)")
+    rep.check("corners", "orfs rcx corner", f"index={','.join(idx) or 'none'}", f"ORFS {design} 6_report.log (RCX-0431)")
     got = f"liberty={','.join(libs) or 'none'} rc={','.join(rcs) or 'none'} rcx={','.join(rcx) or 'none'}" + \
         (f" corners={','.join(corners)}" if corners else "")
-    rep.check("corners", "orfs ixblk", got, f"ORFS logs {logs}")
+    rep.check("corners", f"orfs {design}", got, f"ORFS logs {logs}")
 
 
 def subj_sim_decks(rep, src, work, build):
@@ -1013,9 +1035,9 @@ def copy_edit(orig, dest, pattern, repl, count=1):
     return dest
 
 
-def dmg_sdc(edit):
+def dmg_sdc(edit, design="ixblk"):
     def apply(src, d):
-        src["sdc_override"]["ixblk"] = copy_edit(ROOT / "tests/cases/ixblk/ixblk.sdc", d / "ixblk.sdc", *edit)
+        src["sdc_override"][design] = copy_edit(ROOT / f"tests/cases/{design}/{design}.sdc", d / f"{design}.sdc", *edit)
     return apply
 
 
@@ -1041,7 +1063,7 @@ def dmg_models(src, d):
 
 
 def dmg_orfs_sdc(src, d):
-    f = src["build"] / ORFS_RESULTS / "6_final.sdc"
+    f = src["build"] / ORFS_RUNS["ixblk"][0] / "6_final.sdc"
     if not f.exists():
         raise NotRead(f"no {f}")
     src["orfs_sdc"] = copy_edit(f, d / "6_final.sdc", r"(create_clock -name clk -period )([\d.]+)",
@@ -1060,6 +1082,8 @@ def dmg_deck(src, d):
 DAMAGES = {
     "period_x10": ("sdc", dmg_sdc((r"(create_clock -name clk -period )5\.0", r"\g<1>50.0")), "ixblk clock clk"),
     "io_delay": ("sdc", dmg_sdc((r"^set_output_delay 0\.5", "set_output_delay 0.4")), "ixblk output_delay"),
+    "useradd_clock_delayed": ("sdc", dmg_sdc((r"\[all_inputs -no_clocks\]", "[all_inputs]"), "useradd"),
+                              "useradd input_delay"),
     "derate_added": ("derate", dmg_sdc((r"\Z", "set_timing_derate -late 1.05\n")), "set_timing_derate"),
     "max_transition": ("limits", dmg_lib, "ixslice default_max_transition"),
     "tt_lib_ss_rc": ("corners", dmg_rc, "magic extraction style"),

@@ -80,6 +80,20 @@ against A+B+CI), and prints the table beside our column (`make compare-array`: b
 `make array-add16`, the same kind of bench on its R+C netlist, docs/array.md). The kit side takes
 about 27 CPU-minutes (ngspice on the R+C netlist is most of it), so it is not part of `make check` (reports/compare.md).
 
+## Using the cells in your own ORFS block
+
+Add `lef/ixslice.lef`, `lib/ixslice_tt_025C_1v80.lib` and the cells' GDS (`make views`, build/views/gds)
+as ADDITIONAL_LEFS / ADDITIONAL_LIBS / ADDITIONAL_GDS, instantiate the cells by name and put them in
+DONT_USE_CELLS; kit tap and fill cells are fine beside them (docs/frame.md, "HVTP band").
+tests/cases/useradd is such a block (`make -f views/views.mk useradd-check`).
+
+**ctrl_drv survives the flow.** The Liberty gives ctrl_drv_1/4/16 their timing arcs (A -> X,
+positive_unate) but no `function`: with X = A, OpenROAD takes a cell for a buffer, and the resizer
+(`remove_buffers` in global placement, RSZ-0026; repair_timing's unbuffering) deletes its instances
+whatever DONT_USE says. A Liberty `dont_touch` is ignored there, and `set_dont_touch` on the
+instances also stops the PDN's global connections. `keep-ctrl-drv__useradd` shows the instance kept
+through placement and routing; its damaged copy (the function put back) loses it.
+
 ## Layout
 
 | path | what |
@@ -95,7 +109,7 @@ about 27 CPU-minutes (ngspice on the R+C netlist is most of it), so it is not pa
 | compare/ | kit side of `ixslice compare`: extraction, adder bench, table |
 | views/ | LEF, Liberty (ngspice characterisation of the R+C netlists), the ORFS block and its checks (views/README.md) |
 | lef/, lib/ | committed LEF and Liberty (tt_025C_1v80, ss_100C_1v60); `make views` regenerates them |
-| tests/cases/ | test inputs we wrote (ixblk: the routed block with every row cell; add16: the compare Verilog) |
+| tests/cases/ | test inputs we wrote (ixblk: the routed block with every row cell; useradd: a user's design on the platform's defaults; add16: the compare Verilog) |
 | reports/ | benchmark and short reports |
 
 Generated layouts, GDS, extraction output and waveforms live under build/ (git-ignored).

@@ -31,14 +31,26 @@ and supply; they only cancel if the two stages move together.
 3. **Offset.** With 1 and 2 fixed the remaining offset is set by the P/N ratios; INV2's nfet moves
    it by about +4 ps per +0.05 um at 1.8 V and +8 ps at 1.2 V. A fixed OUT cap (the other candidate
    knob) moved 1.8 V and 1.2 V alike and was not needed; low/high-Vt mixes made 1.2 V worse.
+4. **The HVTP band (issue 12).** The frame's pfets are at most 0.865 um now (docs/frame.md), so
+   every 0.98 um pfet became 0.86 um, the trim cap pfets too. With the nfets unchanged, D1's rise
+   (INV1's pfets) grew slower with the code than its fall: at ss 1.2 V the offset ran from -5.5 ps
+   (code 0) to -14.8 ps (code 7), just past the 14.8 ps bound. Scaling INV1's nfets with the pfets
+   (2 x 0.50) flattened it over the codes (+3.0 to +4.7 ps), and INV2's nfet 0.48 sets the offset.
+   Four sizings were solved, extracted and run through the bench (INV1 n / INV2 n: 0.53/0.57,
+   0.50/0.53, 0.50/0.48, 0.50/0.46 um); two passed nowhere near, one missed by 2 ps, 0.50/0.48 passed
+   at all four corner/supply points. The same sizes solved to a different layout moved the offset
+   by up to 15 ps (the wiring the solver picks matters as much as a 0.05 um nfet step), so the leaf
+   is kept as solved. The nfets are now 0.48-0.50 um, below the 0.6 um of point 2: they track less
+   well at ss, which the bench's ss bounds check.
 
 ## Result (extracted, checks/sim/trim_bench.py)
 
-Worst |rise - fall| over the 8 codes: tt 1.8 V 2.1 ps, tt 1.2 V 3.8 ps, ss 1.8 V 2.5 ps,
-ss 1.2 V 2.1 ps (bounds 5.3-6.2, 10.4-11.9, 5.9-6.9, 12.6-14.4 ps); before: 6.1, 16.0, 3.7, 6.3 ps.
+Worst |rise - fall| over the 8 codes: tt 1.8 V 3.5 ps, tt 1.2 V 3.6 ps, ss 1.8 V 7.1 ps,
+ss 1.2 V 4.7 ps (bounds 5.8-6.7, 11.6-13.2, 6.5-7.6, 14.7-16.6 ps; ss 1.8 V code 7 is within 0.5 ps
+of its bound); with the 0.98 um pfets it was 2.1, 3.8, 2.5, 2.1 ps.
 Table: reports/datasheet/dly_trim_1_2_4.md.
 
-Cost: 35 sites (was 25): 7 nfet caps share the cap columns, plus one column per trim bit for its
+Cost: 36 sites (was 25): 7 nfet caps share the cap columns, plus one column per trim bit for its
 inverter and one more INV1 pfet column. The ports are unchanged.
 
 Not covered: ff (outside the stated check, `make corners` only). ff 1.8 V runs -0.4 ps (code 0) to

@@ -19,8 +19,10 @@ Files: `$PDK_ROOT` = /opt/pdk by default, `$FLOW_HOME` = /opt/orfs/flow; "platfo
   `key=value` tokens (a bare token is a plain value: `none`, `1.5`); a comma list is a set;
   numbers compare as numbers (`5.0` = `5`); ` + ` separates groups (an SDC item with two values).
 * SDC port lists: `all_inputs` / `all_outputs` when the ports are exactly the design's inputs or
-  outputs (from its Verilog header: ixblk.v, add16.v with buses as bits, views/sta_top.v), else
-  the port names. `all_inputs` includes the clock ports (SDC's `all_inputs` does).
+  outputs (from its Verilog header: ixblk.v, add16.v, useradd.v with buses as bits at the
+  parameters' defaults, views/sta_top.v), else the port names. `all_inputs` includes the clock
+  ports (SDC's `all_inputs` does); `all_inputs -no_clocks` does not. ORFS's updated_clks.sdc (a
+  reference period for one-clock designs, not a constraint of the run) is not read.
 * `sim` rows: the read-from column names the deck writer the test calls (`writer name(corner[, vdd])`,
   the script's own function, with the ngspice call replaced by one that hands the deck back) and
   the decks the run leaves in the build folder (`build/...`, globs). The writer gives the model
@@ -61,6 +63,16 @@ whose flow output is absent says NOT READ (a FAIL with `--require`, as make runs
 | sdc | add16 driving_cell | `none` | add16.sdc |
 | sdc | add16 propagated_clock | `none` | add16.sdc |
 | sdc | add16 other | `none` | add16.sdc |
+| sdc | useradd file | `tests/cases/useradd/useradd.sdc` | SDC_FILE of tests/cases/useradd/config.mk (the user's block, views/userblk.mk) |
+| sdc | useradd clock clk | `period=5.0 source=clk` | useradd.sdc; the SDCs ORFS wrote |
+| sdc | useradd input_delay | `value=1.0 clock=clk ports=a[0],a[1],a[2],a[3],a[4],a[5],a[6],a[7],b[0],b[1],b[2],b[3],b[4],b[5],b[6],b[7],cin,clr,stb` | `[all_inputs -no_clocks]`: every input but clk |
+| sdc | useradd output_delay | `value=1.0 clock=clk ports=all_outputs` | useradd.sdc |
+| sdc | useradd input_transition | `value=0.1 ports=all_inputs` | useradd.sdc |
+| sdc | useradd load | `value=0.005 ports=all_outputs` | useradd.sdc |
+| sdc | useradd driving_cell | `none` | useradd.sdc |
+| sdc | useradd propagated_clock | `none` | ideal clock in the SDC we give ORFS |
+| sdc | useradd other | `none` | useradd.sdc |
+| sdc | useradd orfs added | `commands=set_propagated_clock` | as ixblk: the only command the SDCs ORFS wrote may add |
 | sdc | sta clock pcclk | `period=5.0 source=pc` | views/sta.tcl (views-sta, OpenSTA on each Liberty file alone) |
 | sdc | sta input_delay | `value=0.2 clock=pcclk ports=a,b,c,en,t0,t1,t2` | views/sta.tcl |
 | sdc | sta output_delay | `value=0.2 clock=pcclk ports=all_outputs` | views/sta.tcl |
@@ -97,6 +109,7 @@ whose flow output is absent says NOT READ (a FAIL with `--require`, as make runs
 | corners | pair ixslice_ss_100C_1v60 | `extraction=ngspice() sim=char-ss` | ss Liberty = the same R+C netlist with the ss section, 100 C, 1.6 V |
 | corners | magic extraction style | `style=ngspice()` | the only Magic extraction style used: no script runs `extract style`, so Magic takes sky130A.tech's default (first) style; the tech's variants (orig) (si) (hrhc) (lrhc) (hrlc) (lrlc) are never selected, so there is no RC corner on the Magic side (both Liberty corners, every bench and the compare's kit netlist use the nominal R and C). Run check: the `style` line of every .ext file in the build |
 | corners | orfs ixblk | `liberty=sky130_fd_sc_hd__tt_025C_1v80,ixslice_tt_025C_1v80 rc=setRC.tcl rcx=rcx_patterns.rules` | LIB_FILES (platform tt + ADDITIONAL_LIBS), LAYER_PARASITICS_FILE (unset: platform/setRC.tcl, the estimates from floorplan to route), RCX_RULES (final SPEF); after the flow also from its logs |
+| corners | orfs useradd | `liberty=sky130_fd_sc_hd__tt_025C_1v80,ixslice_tt_025C_1v80 rc=setRC.tcl rcx=rcx_patterns.rules` | as ixblk, for the user's block (platform defaults); after its flow also from its logs |
 | corners | orfs add16 | `liberty=sky130_fd_sc_hd__tt_025C_1v80 rc=setRC.tcl rcx=rcx_patterns.rules` | the same for the compare's kit side (kit cells only) |
 | corners | orfs rcx models | `count=1` | `DensityRate` of platform/rcx_patterns.rules: one model, so one RC corner |
 | corners | orfs rcx corner | `index=0` | the model the final SPEF uses: `define_process_corner -ext_model_index 0` in ORFS scripts/final_report.tcl; after the flow also from 6_report.log (RCX-0431) |

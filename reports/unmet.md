@@ -9,7 +9,9 @@ unmet-check` (also run by `make check`) fails on a miss that is not a row here a
 figure is now met. `make release` refuses while this table holds a row. Ids of measured rows are
 the result line's check and subject (`FAIL <id>: ...`). Figure misses that no open issue takes on
 yet carry #11, the issue that listed them. The `make corners` rows are from one run at 3917fca
-(checks/sim/corners.py with --checks, 2026-12-17).
+(checks/sim/corners.py with --checks, 2026-12-17). The leaves changed after it (issue 12: the HVTP band, pfets
+0.98 -> 0.86 um, docs/frame.md), so those figures are from the cells before the band until the next
+`make corners` run re-measures them (`make unmet-check` then flags rows now met and new misses).
 
 | id | what | bound or goal | measured | command | issue |
 |---|---|---|---|---|---|
@@ -30,12 +32,6 @@ yet carry #11, the issue that listed them. The `make corners` rows are from one 
 | compare generated | reports/compare.md is typed from table.py's output, with no ratios at the top and no delay-area plot | written by the command | hand-typed | ixslice compare add16 | #17 |
 | compare time | the whole compare (both corners, all rows) | <= 30 min on 2 cores | array tt bench ~115 min of one core; killed at 6.3 GB (no .save) at 97c6907 | ixslice compare add16 --corners tt,ss | #17 |
 | compare gates | a damaged copy (one cell's output cut) for every kind of compare row | caught in each row kind | kit fa chain only (compare-kit-dmg, outside `make check`) | make compare-kit-dmg | #17 |
-| abut hvtp-corner | kit cells meeting diagonally at a corner of any leaf (shared VPWR): the two kit HVTP bands touch at one point | KLayout 0 | hvtp.1 x2 + hvtp.2 x2 at each such corner; 4 in a routed 16-bit block (sign-off of 97c6907) | KLayout deck on a checkerboard wrapper | #12 |
-| abut corner-wrapper | corner wrapper for every leaf in `make check` (kit fills, inv_1, clkdlybuf4s50_1 diagonal at all four corners, mirrored and not) | both decks 0; today's leaves fail it | not built | make check | #12 |
-| abut frame-doc | docs/frame.md states a frame that abuts at every corner, with the area cost per leaf | stated and tested | not built | docs/frame.md | #12 |
-| abut user-block | a second ORFS block on the platform's defaults (kit fill and tap, no DONT_USE for our sake): registered static adder, kit flops, ctrl_drv, dly_trim | routes; Magic DRC, KLayout, LVS of the merged GDS pass | not built | make check | #12 |
-| abut ctrl_drv-kept | ctrl_drv survives global placement (remove_buffers deleted both: RSZ-0026) | kept, stated in the README | removed (sign-off of 97c6907) | ORFS global_place on the user block | #12 |
-| abut lef-size | every LEF SIZE equals the GDS boundary (pins on drawn geometry are checked) | checked, damaged copy caught | SIZE not checked | make views-check | #12 |
 | first-hour path | the README's build leaves `ixslice` off PATH and says nothing of build/tool/ixslice | works as typed | `ixslice: command not found` | README commands on a clean clone | #13 |
 | first-hour out-dir | `-o` into a missing folder fails only after the solve (26 s; array 130 s) | refused or created before any work | `cannot write slices/cmmf_carry.mag` after the work | ixslice leaf cmmf_carry --pitch 8 -o slices/cmmf_carry.mag | #13 |
 | first-hour readme-test | a test runs the README's cheap example commands verbatim | in `make check` | not built | make check | #13 |

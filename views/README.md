@@ -14,6 +14,8 @@ against them. Committed outputs: `lef/ixslice.lef`, `lib/ixslice_tt_025C_1v80.li
 | `views-diff` | fresh views against the committed ones (`views/numcmp.py`): every non-numeric token identical, numbers within **rel 1% + abs 2e-5** (Liberty: ns, pF, pJ, nW) and **abs 0.0005 um** (LEF). Re-runs on this machine are bit-identical; the tolerance is for other CPUs/ngspice builds |
 | `views-lef-pins` | `views/lefcheck.py`: every LEF pin RECT lies on drawn geometry of its layer in the .mag, every port label touches its pin (li1, or the met1 above it), a signal pin's li1 keeps ct.2 from the pin's own mcons, DIRECTION/USE match the port, SIZE = FIXED_BBOX |
 | `views-lef-pins-dmg` | one damaged LEF per logic cell (its first signal pin moved 1 um right, `views/damage.py`), and the unclipped LEF (`build/views/lef/unclipped.lef`): PASS when `lefcheck` fails on each |
+| `views-lef-gds` | `views/lefgds.py` (KLayout Python, `$PYTHON_EXE`): `lef/ixslice.lef` (result `lef-gds__ixslice`) and the fresh LEF (`lef-gds__fresh`) against the Magic GDS that ORFS merges (`build/views/gds/<cell>.gds`), in nm: every PIN and OBS RECT/POLYGON lies on GDS drawing of its layer (li1 67/20, met1 68/20, met2 69/20, nwell 64/20; pin purposes 67/16, 68/16, 64/16 never count); pwell has no GDS drawing (Magic writes only the VNB label 64/59 and port box 122/16), so a pwell rectangle must lie in the substrate (boundary x span, y span of boundary and drawn layers) clear of nwell 64/20 and cover every 122/16 box; SIZE at ORIGIN 0 0 = the one boundary box 235/4 (Magic's FIXED_BBOX); FOREIGN = the GDS top cell |
+| `views-lef-gds-dmg` | damaged copies of the fresh LEF (`views/damage.py`): per logic cell the first rectangle of its first signal pin 0.005 um right, per cell SIZE 0.005 um wider. PASS when `lefgds` fails on the copy naming that cell's pin / SIZE, and only when the intact fresh LEF passes |
 | `views-pin-access` | `views/pinaccess.py`: every li1-only signal pin has an mcon position whose met1 pad keeps m1.2 from all other met1 of the cell; damaged copy (OBS met1 over cmmf_carry A) must fail |
 | `views-sta` | OpenSTA reads each Liberty file alone (`views/sta.tcl`, netlist `views/sta_top.v` with every logic cell), PASS when there is no warning/error line and the reports show the paths a->u1->u2->u4/A (setup), pc->u3->u4/PC->CO->u5, PC->CON->u6, EN->CON (preset), pc->u3->u10 (dly_trim)->u11/PS->S (cmmf_sum), and paths through pulsegen, pulsegen_sum, ctrl_drv_16, enable, maj3i, mf5_sum, mirror_co (CO and CON) and mirror_s |
 | `views-resim` | per logic cell (all 13) and corner, one arc (`ARCS` in `views/resim.py`) re-simulated on the extracted netlist at an off-grid point (slew sqrt(s3*s4), load (l3+l4)/2) and compared with the bilinear Liberty value; limit 10% |
@@ -112,6 +114,11 @@ take the pg_pins from the LEF.
   (= !MAJ(A,B,C)): the 2I/3I threshold is a current ratio, Liberty sees a Boolean function.
 * Both CMMF cells: the next_state function is what the latch computes at the characterised
   corners only; at low VDD the current ratio and thus the function itself can fail (docs/).
+* ctrl_drv_1/4/16 have no `function` (views/mklib.py writes none for a one-input cell whose output
+  equals its input): with X = A OpenSTA calls the cell a buffer, and OpenROAD's resizer
+  (remove_buffers, RSZ-0026; repair_timing's unbuffering) deletes its instances in a user's flow.
+  The arcs and their `timing_sense : positive_unate` stay; STA timing is the same, but STA cannot
+  propagate a constant or an activity through X (README, "ctrl_drv survives the flow").
 
 ### cmmf_carry in Liberty: what it can and cannot say
 
@@ -146,6 +153,18 @@ Not expressible (the user must keep these by protocol):
   use 2 fF on the other output.
 * The keeper/evaluate current ratio (the function itself) depends on VDD and corner; the
   tables are valid only at the two characterised corners.
+
+## The user's block (tests/cases/useradd, views/userblk.mk)
+
+An 8-bit registered adder as a user would write it: the carry through maj3i (the polarity
+alternating bit by bit: odd bits take inverted operands and carry, no inverter in the carry
+chain), the sums from mf5_sum, 29 kit dfxtp_1, one ctrl_drv_4 buffering the registered clear (fanout
+9), one dly_trim_1_2_4 delaying a registered strobe (trim 000). ORFS runs on the platform's
+defaults: kit tap and fill cells, no TAPCELL_TCL or FILL_CELLS, no DONT_USE of kit cells (only our
+cells, which are instantiated by name), IO pins 1.0 um for m3.6. Results: block-flow, block-drc-magic,
+block-drc-klayout, block-lvs `__useradd`; keep-ctrl-drv__useradd (every ctrl_drv of the Verilog in
+3_place.odb and 6_final.odb) and keep-ctrl-drv-dmg__useradd_buffer_func (the Liberty with the buffer
+function put back: global placement must lose it, "Removed 1 buffers").
 
 ## The block (tests/cases/ixblk)
 
