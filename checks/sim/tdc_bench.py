@@ -53,7 +53,7 @@ DNL_GOAL = 0.5           # LSB, |DNL| per code: a goal (MET/MISS to --unmet), no
 # D -> Q time (~0.2 ns) more; read at 450 ps, such bits were still on their way (between 0.2 and 0.8 VDD).
 # Low 600 ps (50 %-50 %): with 300 ps (50 ps flat between the 250 ps edges) the latches never reopened.
 HIGH_PS, LOW_PS, READ_PS = 900, 600, 850
-NOMINAL_PS = {"tt": 190, "ss": 305, "ss27": 255}  # a tap's delay in the array, for the sweep and windows only
+NOMINAL_PS = {"tt": 200, "ss": 305, "ss27": 320}  # a tap's delay in the array, for the sweep and windows only
 SCALE = {"tt": 1.0, "ss": 1.7, "ss27": 1.4}
 # START and STOP edges (0-100 %) as the adder's EN (100 ps) and DONE (about 150 ps 20-80 % at tt)
 T_START_PS, START_EDGE_PS, EDGE_PS, CLOAD = 300, 100, 250, 5e-15

@@ -104,6 +104,13 @@ bridges (nsdm.1/psdm.1, 1-4 per wrapper) that no flow's merged GDS contains.
 | tap | 0.46 | 0.46 |
 | tdc_latch | 7.82 | 7.82 |
 
+The cost in delay (reports/datasheet/, extracted, tt 1.8 V, before -> with the band): maj3i
+123 -> 159 ps, mf5 sum slice 153 -> 195 ps, mirror_co 170 -> 177 ps, mirror28 210 -> 218 ps,
+cmmf_carry 250 -> 331 ps, the cmmf slice 272 -> 361 ps (kit maj3_1 387 ps, fa_1 390 ps); energy per
+add within 1-10 %; add4's EN -> DONE 4125 -> 4494 ps (docs/tdc.md). The static leaves whose output
+stage is a 2-stack of 0.86 um pfets lose most (about 30 %); a second pfet finger would buy it back
+at one or two sites per leaf.
+
 ## Pin access (router side)
 
 ORFS sky130hd routes on met1 tracks at y = 0.17 + 0.34k (platform make_tracks.tcl); the frame's

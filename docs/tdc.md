@@ -66,18 +66,23 @@ Extracted R+C netlist of tdc48 (flat: 2074 devices, 20586 resistors), 5 fF on ev
 * **Damaged copy** (`dmg-tdc`, in make check): Q5 and Q9 swapped on the netlist; one sample at
   7.3 steps must show the bubble (it reads 1111101111000..).
 
-Measured (2026-12-16, make tdc):
+Measured (2026-12-17, make tdc, the leaves with the HVTP band of issue 12: pfets 0.86 um, dly_trim
+nfets 0.50/0.48 um, so every tap is slower than before, 157.9 -> 196.6 ps at tt):
 
-| corner | LSB | offset | INL (6 samples) | range | add4 EN -> DONE: TDC | waveform | error |
+| corner | LSB | offset | INL | range | add4 EN -> DONE: TDC | waveform | error |
 |---|---|---|---|---|---|---|---|
-| tt 25 C 1.8 V | 157.9 ps | -234.7 ps | 0.30 LSB | 7.58 ns | code 28 = 4186 ps | 4125 ps | +0.39 LSB |
-| ss 27 C 1.6 V | 233.3 ps | -399.2 ps | 0.00 LSB | 11.20 ns | code 31 = 6834 ps | 6824 ps | +0.04 LSB |
-| ss 100 C 1.6 V | 225.7 ps | -325.2 ps | 0.40 LSB | 10.83 ns | code 36 = 7799 ps | 7839 ps | -0.18 LSB |
+| tt 25 C 1.8 V | 196.6 ps | -286.4 ps | 0.39 LSB | 9.44 ns | code 24 = 4433 ps | 4494 ps | -0.31 LSB |
+| ss 27 C 1.6 V | 300.0 ps | -504.0 ps | 0.00 LSB | 14.40 ns | code 26 = 7296 ps | 7250 ps | +0.15 LSB |
+| ss 100 C 1.6 V | 291.7 ps | -533.5 ps | 0.37 LSB | 14.00 ns | code 31 = 8508 ps | 8452 ps | +0.19 LSB |
+
+Before the band (2026-12-16): tt LSB 157.9 ps, add4 EN -> DONE 4125 ps; ss 27 C 233.3 ps / 6824 ps;
+ss 100 C 225.7 ps / 7839 ps. The bench's nominal tap delay (the sweep's span, not a bound) went
+165/270/225 -> 200/305/320 ps with it: the sweep must reach code 46.
 
 ![transfer curves and the completion readings](../reports/tdc_curve.png)
 
-The offset is negative: the latches close about 0.25-0.4 ns after STOP's 50 % point (the driver
-and the line). The step at code 0 is 158 ps against the bare leaf's 111 ps (datasheet): the latch's
+The offset is negative: the latches close about 0.3-0.5 ns after STOP's 50 % point (the driver
+and the line). The step at tt is 197 ps against the bare leaf's 126 ps (datasheet): the latch's
 D and the array wiring load every tap.
 
 ## What is weak

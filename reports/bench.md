@@ -1,6 +1,6 @@
 # Benchmark
 
-Machine: 1 cores, x86_64; 2026-12-16. Wall time of each `ixslice leaf` run (solve + write).
+Machine: 1 cores, x86_64; 2026-12-17. Wall time of each `ixslice leaf` run (solve + write).
 
 | leaf | pitch (tracks) | width (um) | sites | gate columns | solve (s) | width minimal |
 |---|---|---|---|---|---|---|
@@ -12,34 +12,36 @@ Machine: 1 cores, x86_64; 2026-12-16. Wall time of each `ixslice leaf` run (solv
 | fill_2 | 10 | 0.92 | 2 | - | - | - |
 | endcap | 8 | 0.92 | 2 | - | - | - |
 | endcap | 10 | 0.92 | 2 | - | - | - |
-| ctrl_drv_1 | 8 | 2.30 | 5 | 2 | 0.020 | yes |
-| ctrl_drv_1 | 10 | 2.30 | 5 | 2 | 0.019 | yes |
-| ctrl_drv_4 | 8 | 4.60 | 10 | 5 | 0.069 | yes |
-| ctrl_drv_4 | 10 | 4.60 | 10 | 5 | 0.059 | yes |
-| cmmf_carry | 8 | 11.04 | 24 | 14 | 16.357 | best in budget |
-| cmmf_carry | 10 | 11.04 | 24 | 14 | 8.087 | best in budget |
-| cmmf_sum | 8 | 15.18 | 33 | 20 | 20.984 | best in budget |
-| cmmf_sum | 10 | 15.18 | 33 | 20 | 26.620 | best in budget |
-| maj3i | 8 | 5.06 | 11 | 5 | 0.788 | yes |
-| maj3i | 10 | 4.60 | 10 | 5 | 0.201 | yes |
-| mf5_sum | 8 | 6.44 | 14 | 8 | 10.629 | yes |
-| mf5_sum | 10 | 6.44 | 14 | 8 | 9.868 | yes |
-| mirror_co | 8 | 5.06 | 11 | 6 | 1.233 | yes |
-| mirror_co | 10 | 5.06 | 11 | 6 | 1.157 | yes |
-| mirror_s | 8 | 6.44 | 14 | 8 | 9.887 | yes |
-| mirror_s | 10 | 6.44 | 14 | 8 | 7.689 | yes |
-| dly_trim_1_2_4 | 8 | 16.56 | 36 | 16 | 8.514 | best in budget |
-| dly_trim_1_2_4 | 10 | 16.10 | 35 | 16 | 24.779 | best in budget |
-| pulsegen | 8 | 17.48 | 38 | 14 | 6.771 | best in budget |
-| pulsegen | 10 | 17.94 | 39 | 14 | 4.789 | best in budget |
-| pulsegen_sum | 8 | 23.92 | 52 | 18 | 6.868 | best in budget |
-| pulsegen_sum | 10 | 23.00 | 50 | 18 | 18.097 | best in budget |
-| enable | 8 | 13.80 | 30 | 17 | 5.345 | best in budget |
-| enable | 10 | 13.80 | 30 | 17 | 7.331 | best in budget |
-| ctrl_drv_16 | 8 | 15.18 | 33 | 20 | 10.037 | best in budget |
-| ctrl_drv_16 | 10 | 15.18 | 33 | 20 | 7.790 | best in budget |
-| tdc_latch | 8 | 7.82 | 17 | 7 | 6.179 | yes |
-| tdc_latch | 10 | 7.82 | 17 | 7 | 5.279 | best in budget |
+| ctrl_drv_1 | 8 | 2.30 | 5 | 2 | 0.056 | yes |
+| ctrl_drv_1 | 10 | 2.30 | 5 | 2 | 0.044 | yes |
+| ctrl_drv_4 | 8 | 4.60 | 10 | 5 | 0.116 | yes |
+| ctrl_drv_4 | 10 | 4.60 | 10 | 5 | 0.115 | yes |
+| cmmf_carry | 8 | 11.50 | 25 | 15 | 41.875 | best in budget |
+| cmmf_carry | 10 | 11.50 | 25 | 15 | 34.826 | best in budget |
+| cmmf_sum | 8 | 15.18 | 33 | 20 | 40.490 | best in budget |
+| cmmf_sum | 10 | 15.18 | 33 | 20 | 40.049 | best in budget |
+| maj3i | 8 | 5.06 | 11 | 5 | 1.311 | yes |
+| maj3i | 10 | 4.60 | 10 | 5 | 0.421 | yes |
+| mf5_sum | 8 | 6.44 | 14 | 8 | 15.172 | yes |
+| mf5_sum | 10 | 6.44 | 14 | 8 | 10.608 | yes |
+| mirror_co | 8 | 5.06 | 11 | 6 | 1.839 | yes |
+| mirror_co | 10 | 5.06 | 11 | 6 | 1.293 | yes |
+| mirror_s | 8 | 6.44 | 14 | 8 | 17.801 | yes |
+| mirror_s | 10 | 6.44 | 14 | 8 | 11.020 | yes |
+| dly_trim_1_2_4 | 8 | 16.56 | 36 | 16 | 21.496 | best in budget |
+| dly_trim_1_2_4 | 10 | 17.48 | 38 | 16 | 13.613 | best in budget |
+| pulsegen | 8 | 16.10 | 35 | 14 | 15.347 | best in budget |
+| pulsegen | 10 | 17.94 | 39 | 14 | 21.278 | best in budget |
+| pulsegen_sum | 8 | 24.38 | 53 | 18 | 13.389 | best in budget |
+| pulsegen_sum | 10 | 24.38 | 53 | 18 | 21.738 | best in budget |
+| enable | 8 | 15.18 | 33 | 18 | 10.654 | best in budget |
+| enable | 10 | 13.80 | 30 | 18 | 7.296 | best in budget |
+| ctrl_drv_16 | 8 | 15.18 | 33 | 20 | 9.032 | best in budget |
+| ctrl_drv_16 | 10 | 15.18 | 33 | 20 | 7.149 | best in budget |
+| tdc_latch | 8 | 7.82 | 17 | 7 | 8.184 | yes |
+| tdc_latch | 10 | 7.82 | 17 | 7 | 15.740 | best in budget |
+
+(The table above: issue 12's leaves, `scripts/bench.sh` on core 7 while a CI run held cores 0,1.)
 
 Whole library, clean clone + `CI=true .ci/run` (2026-12-16, this machine has 8 cores):
 * 02c2777 (first 7 row cells' views): 8 cores idle, 10 min 41 s wall, 78.6 CPU-min, 251 passed, 0 failed.
@@ -78,3 +80,14 @@ compared with the unchanged commit run beside them, not with the figures above:
 * `make corners` (checks/sim/corners.py) on 8 shared cores: 123 min, the tt supply sweep's single
   ngspice (48 instances, no .save, 1 ps steps) grew to 8.6 GB and was killed; the other three
   benches finished (reports/unmet.md has their 62 misses).
+
+Issue 12 (the HVTP band, corner wrappers, the user's block, ctrl_drv kept, LEF/GDS check), 2026-12-17:
+* 73e76d6, clean clone, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` (the datasheets and
+  `make tdc` ran on cores 2-7 part of the time): 53 min 38 s wall, 99 CPU-min (user), 557 passed,
+  0 failed. The 136 new results (18 leaves x 5 corner results, the useradd block's 6, lef-gds and
+  its 32 damaged copies, the hvtp gate, one spec damage) add about 6 CPU-min: corner wrappers
+  47 s wall on 4 cores (2.6 CPU-min), the useradd flow ~1 min ORFS + 18 s extraction + 24 s for the
+  damaged copy's placement, lef-gds-dmg 12 s. The machine ran faster than for c472f32 earlier that
+  day (73 min 37 s), so the two are not comparable; no unchanged commit was run beside it.
+* `make check` on 8 cores (incremental build dir, all results stale): 18 min 51 s wall, 557 passed.
+

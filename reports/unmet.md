@@ -15,7 +15,7 @@ yet carry #11, the issue that listed them. The `make corners` rows are from one 
 
 | id | what | bound or goal | measured | command | issue |
 |---|---|---|---|---|---|
-| ci-time 2-cores | `CI=true bash .ci/run` on a clean clone pinned to 2 cores | < 45 min (brief) | 73 min 37 s, 137 CPU-min (c472f32, taskset -c 4,5, 2026-12-17); the unchanged 97c6907 beside it took 70 min 21 s (41 min 39 s on 2026-12-16: the machine ran ~1.7x slower that day, reports/bench.md) | taskset -c 0,1 bash .ci/run | #11 |
+| ci-time 2-cores | `CI=true bash .ci/run` on a clean clone pinned to 2 cores | < 45 min (brief) | 53 min 38 s, 99 CPU-min, 557 passed (73e76d6, issue 12, taskset -c 0,1, 2026-12-17 08:08-09:02); 73 min 37 s for c472f32 earlier that day, 41 min 39 s for 04fee64 on 2026-12-16: the machine's speed varies by day (reports/bench.md) | taskset -c 0,1 bash .ci/run | #11 |
 | outside-check corners | timing leaves at ff, sf, fs, ss@125, ff@-40 and the supply sweep are not in `make check` (their misses are the rows with command `make corners`) | in `make check`, or each miss listed | outside CI: 123 min on 8 shared cores at 3917fca, the sweep's ngspice killed at 8.6 GB | make corners | #13 |
 | outside-check array-add16 | add16 (cmmf) DRC, LVS, R+C and the adder bench at tt and ss 100 C are not in `make check` | in `make check` | tt bench ~115 min of one core, ss ~30 min (reports/compare.md) | make array-add16 | #17 |
 | outside-check tdc-ss | the TDC bench at ss 27 C and ss 100 C is not in `make check` (tt is, with its per-code DNL) | in `make check` | about 9 min a corner (docs/tdc.md); DNL at ss not measured yet | make tdc | #13 |

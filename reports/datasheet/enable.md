@@ -8,15 +8,15 @@ inputs against the same keeper, started by the same PC) has flipped; ENO falls w
 
 | cell | size |
 |---|---|
-| enable | 13.80 x 2.72 um (30 sites, 37.5 um^2) |
+| enable | 15.18 x 2.72 um (33 sites, 41.3 um^2) |
 
 Bench (checks/sim/pulse_bench.py, same run as pulsegen): ENO (10 fF load) must rise after the
 two-input carry's CO reaches 0.9 VDD and within 3x that time. Times from EN 50 %.
 
-* tt 1.8 V: t_eval 258 ps, PC delay 125 ps, PC width 884/884 ps, C2 CO 90 % 509/509 ps, ENO 624/624 ps (times from EN 50 %, per cycle)
-* tt 1.2 V: t_eval 642 ps, PC delay 302 ps, PC width 2538/2538 ps, C2 CO 90 % 1228/1228 ps, ENO 1478/1478 ps (times from EN 50 %, per cycle)
-* ss 1.8 V: t_eval 404 ps, PC delay 146 ps, PC width 1055/1055 ps, C2 CO 90 % 697/697 ps, ENO 852/852 ps (times from EN 50 %, per cycle)
-* ss 1.2 V: t_eval 1240 ps, PC delay 392 ps, PC width 3255/3255 ps, C2 CO 90 % 1968/1968 ps, ENO 2240/2240 ps (times from EN 50 %, per cycle)
+* tt 1.8 V: t_eval 343 ps, PC delay 143 ps, PC width 866/866 ps, C2 CO 90 % 669/669 ps, ENO 693/692 ps (times from EN 50 %, per cycle)
+* tt 1.2 V: t_eval 843 ps, PC delay 348 ps, PC width 2593/2593 ps, C2 CO 90 % 1579/1579 ps, ENO 1615/1615 ps (times from EN 50 %, per cycle)
+* ss 1.8 V: t_eval 487 ps, PC delay 169 ps, PC width 1035/1035 ps, C2 CO 90 % 871/871 ps, ENO 909/909 ps (times from EN 50 %, per cycle)
+* ss 1.2 V: t_eval 1534 ps, PC delay 457 ps, PC width 3337/3338 ps, C2 CO 90 % 2441/2441 ps, ENO 2368/2368 ps (times from EN 50 %, per cycle)
 
 Checks:
     PASS pc_pulse pulsegen tt 1.8
@@ -34,4 +34,4 @@ Checks:
     PASS pc_pulse pulsegen ss 1.2
     PASS pc_width pulsegen ss 1.2
     PASS carry pulsegen ss 1.2
-    PASS eno enable ss 1.2
+    FAIL eno enable ss 1.2: cycle 0: ENO at 2368 ps before carry CO 90 % 2441 ps; cycle 1: ENO at 2368 ps before carry CO 90 % 2441 ps

@@ -7,16 +7,16 @@ one pulse per EN rising edge, none on the falling edge (src/cells/pulsegen.cpp).
 
 | cell | size |
 |---|---|
-| pulsegen | 17.48 x 2.72 um (38 sites, 47.5 um^2) |
+| pulsegen | 16.10 x 2.72 um (35 sites, 43.8 um^2) |
 
 Bench (checks/sim/pulse_bench.py): EN ideal ramp 50 ps x ts, PC drives two cmmf_carry
 copies (A=B=1 and A=1) and the enable cell. t_eval = the carry's EN -> CO time with an
 ideal, long PC; bound 1.25 t_eval <= width <= 4 t_eval. Times from EN 50 %.
 
-* tt 1.8 V: t_eval 258 ps, PC delay 125 ps, PC width 884/884 ps, C2 CO 90 % 509/509 ps, ENO 624/624 ps (times from EN 50 %, per cycle)
-* tt 1.2 V: t_eval 642 ps, PC delay 302 ps, PC width 2538/2538 ps, C2 CO 90 % 1228/1228 ps, ENO 1478/1478 ps (times from EN 50 %, per cycle)
-* ss 1.8 V: t_eval 404 ps, PC delay 146 ps, PC width 1055/1055 ps, C2 CO 90 % 697/697 ps, ENO 852/852 ps (times from EN 50 %, per cycle)
-* ss 1.2 V: t_eval 1240 ps, PC delay 392 ps, PC width 3255/3255 ps, C2 CO 90 % 1968/1968 ps, ENO 2240/2240 ps (times from EN 50 %, per cycle)
+* tt 1.8 V: t_eval 343 ps, PC delay 143 ps, PC width 866/866 ps, C2 CO 90 % 669/669 ps, ENO 693/692 ps (times from EN 50 %, per cycle)
+* tt 1.2 V: t_eval 843 ps, PC delay 348 ps, PC width 2593/2593 ps, C2 CO 90 % 1579/1579 ps, ENO 1615/1615 ps (times from EN 50 %, per cycle)
+* ss 1.8 V: t_eval 487 ps, PC delay 169 ps, PC width 1035/1035 ps, C2 CO 90 % 871/871 ps, ENO 909/909 ps (times from EN 50 %, per cycle)
+* ss 1.2 V: t_eval 1534 ps, PC delay 457 ps, PC width 3337/3338 ps, C2 CO 90 % 2441/2441 ps, ENO 2368/2368 ps (times from EN 50 %, per cycle)
 
 Checks:
     PASS pc_pulse pulsegen tt 1.8
@@ -34,7 +34,7 @@ Checks:
     PASS pc_pulse pulsegen ss 1.2
     PASS pc_width pulsegen ss 1.2
     PASS carry pulsegen ss 1.2
-    PASS eno enable ss 1.2
+    FAIL eno enable ss 1.2: cycle 0: ENO at 2368 ps before carry CO 90 % 2441 ps; cycle 1: ENO at 2368 ps before carry CO 90 % 2441 ps
 
 Planted fault (inner delay node D4 cut, on the schematic), must make the bench FAIL:
-    PASS fault-pulse_cut: bench FAIL pc_pulse pulsegen tt 1.8: cycle 0: PC still high when EN falls; cycle 0: PC reaches 2.19 V after EN falls; cycle 1: PC still high when EN falls; 
+    PASS fault-pulse_cut: bench FAIL pc_pulse pulsegen tt 1.8: cycle 0: PC still high when EN falls; cycle 0: PC reaches 2.17 V after EN falls; cycle 1: PC still high when EN falls; 

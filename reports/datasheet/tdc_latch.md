@@ -7,7 +7,7 @@ Both latches are transparent while the enable (STOP / GATE_N) is low.
 
 | corner | cell | area um^2 | leakage nW | C(D) fF | C(en) fF | D->Q rise/fall ps | en->Q rise/fall ps | setup rise/fall ps | hold rise/fall ps |
 |---|---|---|---|---|---|---|---|---|---|
-| tt 25 C 1.80 V | tdc_latch | 21.27 | 0.340 | 1.94 | 4.00 | 190/267 | 236/233 | 90/255 | -62/-230 |
+| tt 25 C 1.80 V | tdc_latch | 21.27 | 0.341 | 1.81 | 4.46 | 189/262 | 230/229 | 90/248 | -60/-220 |
 | tt 25 C 1.80 V | sky130_fd_sc_hd__dlxtn_1 | 15.01 | 0.008 | 1.80 | 1.75 | 354/260 | 427/285 | 154/132 | -144/-118 |
-| ss 100 C 1.60 V | tdc_latch | 21.27 | 2.431 | 1.92 | 3.96 | 294/380 | 342/332 | 144/329 | -103/-304 |
+| ss 100 C 1.60 V | tdc_latch | 21.27 | 2.430 | 1.79 | 4.43 | 292/373 | 332/326 | 144/329 | -103/-298 |
 | ss 100 C 1.60 V | sky130_fd_sc_hd__dlxtn_1 | 15.01 | 12.810 | 1.67 | 1.63 | 708/481 | 835/533 | 356/249 | -327/-219 |
