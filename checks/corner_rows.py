@@ -8,8 +8,9 @@ each row between two of our taps. A kit block is as wide as the leaf, so at ever
 leaf two kit cells meet diagonally, on the VPWR edges (rows 0/1 and 2/3) and the VGND edge
 (rows 1/2): the place where the kit's HVTP bands touch at one point unless the leaf's own band
 joins them. The cells at a block's ends, the ones at the corners, are kit fills, inv_1 and
-clkdlybuf4s50_1 (each in both row orientations); a kit tap next to each end keeps every leaf
-diffusion within the latch-up distance of a tap.
+clkdlybuf4s50_1 in both row orientations where the leaf is wide enough for them (a block as wide
+as a 1-5 site leaf holds fills, or inv_1 and fills); a kit tap next to each end, where it fits, keeps
+every leaf diffusion within the latch-up distance of a tap.
 """
 import re
 import sys
@@ -18,8 +19,9 @@ SITE = 92  # 0.46 um in .mag units (0.005 um)
 KIT = "sky130_fd_sc_hd__"
 SITES = {"fill_1": 1, "fill_2": 2, "fill_4": 4, "fill_8": 8, "inv_1": 3, "clkdlybuf4s50_1": 8,
          "tapvpwrvgnd_1": 1}
-# block end cells (left, right) per row: every kit corner cell once at a left and once at a right end
-ENDS = [("inv_1", "clkdlybuf4s50_1"), ("clkdlybuf4s50_1", "fill_1"), ("fill_2", "inv_1"), ("fill_1", "fill_2")]
+# block end cells (left, right) per row (rows 0, 2 unmirrored, 1, 3 mirrored): inv_1, clkdlybuf4s50_1 and
+# the fills each at a left and a right end and in both orientations (as the leaf's width allows)
+ENDS = [("inv_1", "clkdlybuf4s50_1"), ("clkdlybuf4s50_1", "fill_1"), ("fill_2", "inv_1"), ("inv_1", "fill_2")]
 
 
 def fills(n):
