@@ -90,4 +90,5 @@ Issue 12 (the HVTP band, corner wrappers, the user's block, ctrl_drv kept, LEF/G
   damaged copy's placement, lef-gds-dmg 12 s. The machine ran faster than for c472f32 earlier that
   day (73 min 37 s), so the two are not comparable; no unchanged commit was run beside it.
 * `make check` on 8 cores (incremental build dir, all results stale): 18 min 51 s wall, 557 passed.
-
+* cebb772 (final of the issue), clean clone, empty HOME, `CI=true bash .ci/run` on all 8 cores, nothing
+  else running: 19 min 50 s wall, 103 CPU-min (user), 557 passed, 0 failed.
