@@ -21,10 +21,10 @@
       node whose li1/met1 is at X,Y.  Refused unless the node is unlabelled and the cut
       splits it (so LVS must see it).
   damage.py nodes   IN.mag
+      List the internal nodes and, per node, the contacts whose removal splits it.
   damage.py nohvtp  IN.mag OUT.mag
       Drop the HVTP band (the MASKHINTS_HVTP line): the leaf as it was before the band
       (docs/frame.md); the corner wrapper must then show hvtp.1/hvtp.2 in the kit deck.
-      List the internal nodes and, per node, the contacts whose removal splits it.
 Exit 1 (and no OUT) if the damage cannot be applied.  Coordinates in .mag units (0.005 um).
 """
 import argparse, os, re, sys

@@ -91,7 +91,7 @@ useradd-check: useradd-summary useradd-drc-magic useradd-drc-klayout useradd-lvs
 	@$(MAKE) --no-print-directory -f $(VW)/views.mk useradd-times
 
 useradd-times:
-	@cat $(UA_T)/*.txt 2>/dev/null | sort -k2 -n -r | awk 'BEGIN {print "step wall_s cpu_s"} {w+=$$2; c+=$$3; print} END {printf "sum %.1f %.1f\n", w, c}'
+	@$(call VW_TIMES_SUM,$(UA_T))
 
 useradd-clean:
 	rm -rf $(UA_B)/orfs $(UA_B)/orfs_dmg $(UA_B)/block $(UA_T) $(VR)/block-*__$(UA).txt $(VR)/keep-ctrl-drv*__$(UA)*.txt

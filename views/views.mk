@@ -231,9 +231,12 @@ views-check: views-diff views-lef-pins views-lef-pins-dmg views-lef-gds views-le
 	  $(VR)/keep-ctrl-drv*__*.txt
 	@$(MAKE) --no-print-directory -f $(VW)/views.mk views-times
 
+# the step times in directory $(1) (views/timed.sh writes one file a step), longest first, and their sum
+VW_TIMES_SUM = cat $(1)/*.txt 2>/dev/null | sort -k2 -n -r | \
+  awk 'BEGIN {print "step wall_s cpu_s"} {w+=$$2; c+=$$3; print} END {printf "sum %.1f %.1f\n", w, c}'
 views-times:
-	@cat $(VT)/*.txt 2>/dev/null | sort -k2 -n -r | awk 'BEGIN {print "step wall_s cpu_s"} {w+=$$2; c+=$$3; print} END {printf "sum %.1f %.1f\n", w, c}'
+	@$(call VW_TIMES_SUM,$(VT))
 
 views-clean:
 	rm -rf $(VB) $(VR)/views-diff__* $(VR)/lef-pins* $(VR)/lef-gds* $(VR)/pin-access* $(VR)/sta__* $(VR)/resim* $(VR)/block-*
-include views/userblk.mk
+include $(VW)/userblk.mk
