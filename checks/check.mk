@@ -47,6 +47,9 @@ export CHK_BUILD
 CHK_R := $(CHK_BUILD)/results
 # every rule may write its result and log at once, in any -j order
 $(shell mkdir -p $(CHK_R) $(CHK_BUILD)/logs)
+# A result that failed is made again on the next run: its file is dated to 1970, older than any
+# source, so make does not count it as up to date (the compare's, the corners' and the arrays' too).
+$(shell grep -l -s '^FAIL' $(CHK_R)/*.txt $(CHK_BUILD)/corners/results/*.txt | xargs -r touch -d @0)
 CHK_W := $(CHK_BUILD)/wrap
 CHK_G := $(CHK_BUILD)/gds
 CHK_D := $(CHK_BUILD)/dmg

@@ -175,6 +175,8 @@ def run_ngspice(deck_text, workdir, tag):
     t0 = time.time()
     p = spice.ngspice(sp, wd)
     (wd / f"{tag}.log").write_text(p.stdout + p.stderr)
+    if p.reason():
+        print(f"char: ngspice {tag}: {p.reason()}", file=sys.stderr)
     res = []
     for ln in p.stdout.splitlines():
         if ln.startswith("RES "):

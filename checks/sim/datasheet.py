@@ -665,9 +665,9 @@ def main():
         if kind == "tran":
             name = tran_name(c)
             (work / f"{name}.txt").unlink(missing_ok=True)
-            run_ngspice(deck, work, name)
+            r = run_ngspice(deck, work, name)
             if not (work / f"{name}.txt").exists():
-                raise RuntimeError(f"ngspice {name} failed (see {work / name}.log)")
+                raise RuntimeError(f"ngspice {name} failed: {r.reason() or 'no waveform'} (see {work / name}.log)")
             return kind, c, time.time() - t0
         if kind == "pulse":
             return kind, c, (pulse_job(c[0], c[1], c[2], a.quick), time.time() - t0)

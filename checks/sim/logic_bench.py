@@ -321,9 +321,7 @@ def bench_logic(cell, sub, opts, ports, corner, vdd, wd, a, vfile, ins, outs):
                 break
         notes.append(f"ngspice try {k + 1} (max step {mx:g} ps {opt}) aborted")
     else:
-        return ["ngspice transient aborted on every try (see ngspice.log): " +
-                " | ".join(l.strip() for l in (r.stdout + r.stderr).splitlines()
-                           if "rror" in l or "too small" in l)[:300]], notes
+        return ["ngspice transient aborted on every try (see ngspice.log): " + r.reason()[:300]], notes
     W = read_wrdata(wf)
     ts = W["time"]
     gots = [[level(interp(ts, W[f"v(n_{o.lower()})"], t * 1e-12), vdd) for o in outs] for t, _ in st.samples]

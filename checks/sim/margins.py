@@ -299,8 +299,7 @@ def simulate(cell, netlist, corner, copies, cload, wd, swing=False):
     (wd / "ngspice.log").write_text(r.stdout + r.stderr)
     wf = wd / "wave.txt"
     if not wf.exists():
-        raise RuntimeError("ngspice failed: " + " | ".join(l for l in (r.stdout + r.stderr).splitlines()
-                                                           if "rror" in l)[:300])
+        raise RuntimeError("ngspice failed: " + (r.reason() or "no waveform written")[:300])
     rows = [l.split() for l in wf.read_text().splitlines() if l.strip()]
     head = [h.lower() for h in rows[0]]
     cols = list(zip(*[[float(x) for x in r] for r in rows[1:]]))

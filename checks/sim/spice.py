@@ -8,7 +8,7 @@
 Net names of extracted netlists may carry suffixes (EN.n1, X#3): a net matches by its part
 before the first '.' or '#'.
 """
-import re, subprocess
+import re, signal, subprocess, sys, threading, time
 from pathlib import Path
 
 SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
@@ -19,13 +19,145 @@ SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
 # it changes results (cmmf_sum PS->S at ss 100 C 1.6 V: 3.37 -> 5.27 ns, the resim point; tt the
 # same), and on these small decks it saved little set-up time.
 SPICEINIT = "set num_threads=1\n"
+# Every ngspice run is bounded: killed when its resident memory passes this (MB).
+MEM_LIMIT_MB = 4096
+# Progress lines (stderr) every PROGRESS_S seconds of a run that lasts longer.
+PROGRESS_S = 60
+_VEC = re.compile(r"\b([vi])\(\s*([^()\s]+?)\s*\)", re.I)
+_ANALYSIS = re.compile(r"^\s*(tran|op|dc|ac|noise)\b", re.I)
 
 
-def ngspice(deck_file, cwd):
+def save_measured(deck):
+    """The deck with a `save` line before the first analysis of its .control block that names every
+    v(node) and i(source) the block reads (meas, let, print, wrdata), so ngspice keeps only those
+    vectors (a 40k-element R+C netlist otherwise holds every node: 6 GB). Decks with their own
+    `save`, or without a .control analysis, are returned as they are."""
+    lines = deck.splitlines()
+    try:
+        c0 = next(i for i, l in enumerate(lines) if l.strip().lower() == ".control")
+        c1 = next(i for i in range(c0, len(lines)) if lines[i].strip().lower() == ".endc")
+    except StopIteration:
+        return deck
+    block = lines[c0 + 1:c1]
+    if any(l.strip().lower().startswith("save") for l in block):
+        return deck
+    first = next((i for i, l in enumerate(block) if _ANALYSIS.match(l)), None)
+    if first is None:
+        return deck
+    vecs = []
+    for l in block:
+        for kind, node in _VEC.findall(l):
+            v = f"{kind.lower()}({node.lower()})"
+            if v not in vecs:
+                vecs.append(v)
+    if not vecs:
+        return deck
+    save = ["save " + " ".join(vecs[i:i + 32]) for i in range(0, len(vecs), 32)]
+    out = lines[:c0 + 1 + first] + save + lines[c0 + 1 + first:]
+    return "\n".join(out) + ("\n" if deck.endswith("\n") else "")
+
+
+def _tstop(deck):
+    """Stop time (s) of the deck's first tran, or None."""
+    m = re.search(r"^\s*\.?tran\s+\S+\s+(\S+)", deck, re.I | re.M)
+    if not m:
+        return None
+    sc = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    t = m.group(1).lower()
+    mm = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)s?", t)
+    return float(mm.group(1)) * sc.get(mm.group(2), 1.0) if mm else None
+
+
+def _rss_mb(pid):
+    try:
+        for ln in Path(f"/proc/{pid}/status").read_text().splitlines():
+            if ln.startswith("VmRSS:"):
+                return int(ln.split()[1]) / 1024
+    except OSError:
+        pass
+    return 0.0
+
+
+class Run(subprocess.CompletedProcess):
+    """An ngspice run: returncode, stdout, stderr, and peak_mb (peak resident memory), seconds,
+    killed (the reason when the runner stopped it)."""
+
+    def reason(self):
+        """'' for a clean exit, else why it failed: the exit signal or code, the runner's kill, the
+        last ngspice error line, and the peak memory."""
+        if self.returncode == 0 and not self.killed:
+            return ""
+        rc = self.returncode
+        why = [self.killed] if self.killed else []
+        if rc and rc < 0:
+            why.append(f"killed by {signal.Signals(-rc).name}" + (" (out of memory?)" if -rc == 9 and not self.killed else ""))
+        elif rc:
+            why.append(f"exit {rc}")
+        errs = [l.strip() for l in (self.stdout + self.stderr).splitlines()
+                if re.search(r"rror|atal|too small|abort|not found|unknown", l)]
+        if errs:
+            why.append("last error: " + errs[-1][:200])
+        why.append(f"peak {self.peak_mb:.0f} MB after {self.seconds:.0f} s")
+        return "; ".join(why)
+
+
+def ngspice(deck_file, cwd, tag=None):
     """`ngspice -b deck_file` in cwd with the project's .spiceinit (ngspice reads the one in its
-    working directory)."""
-    Path(cwd, ".spiceinit").write_text(SPICEINIT)
-    return subprocess.run(["ngspice", "-b", str(deck_file)], capture_output=True, text=True, cwd=cwd)
+    working directory), the deck given a `save` line of the vectors it measures (save_measured),
+    memory bounded by MEM_LIMIT_MB, and a progress line on stderr every PROGRESS_S seconds
+    (simulated time of the transient, estimate of the time left, memory). Returns a Run."""
+    cwd = Path(cwd)
+    path = Path(deck_file) if Path(deck_file).is_absolute() else cwd / deck_file
+    deck = path.read_text()
+    saved = save_measured(deck)
+    if saved != deck:
+        path.write_text(saved)
+    (cwd / ".spiceinit").write_text(SPICEINIT)
+    tag = tag or path.stem
+    tstop = _tstop(saved)
+    p = subprocess.Popen(["ngspice", "-b", str(deck_file)], cwd=cwd, stdout=subprocess.PIPE,
+                         stderr=subprocess.PIPE)
+    out, err, sim_t = [], [], [0.0]
+
+    def read(stream, buf, track):
+        for raw in iter(lambda: stream.read(4096), b""):
+            s = raw.decode(errors="replace")
+            buf.append(s)
+            if track:
+                m = re.findall(r"Reference value\s*:\s*(\S+)", s)
+                if m:
+                    try:
+                        sim_t[0] = float(m[-1])
+                    except ValueError:
+                        pass
+    readers = [threading.Thread(target=read, args=(p.stdout, out, True), daemon=True),
+               threading.Thread(target=read, args=(p.stderr, err, True), daemon=True)]
+    for r in readers:
+        r.start()
+    t0, last, peak, killed = time.time(), time.time(), 0.0, ""
+    while p.poll() is None:
+        time.sleep(0.5)
+        rss = _rss_mb(p.pid)
+        peak = max(peak, rss)
+        if rss > MEM_LIMIT_MB and not killed:
+            killed = f"stopped at the {MEM_LIMIT_MB} MB memory bound ({rss:.0f} MB, t = {sim_t[0]:.3g} s)"
+            p.kill()
+        now = time.time()
+        if now - last >= PROGRESS_S:
+            last = now
+            el = now - t0
+            msg = f"progress ngspice {tag}: {el / 60:.0f} min"
+            if tstop and sim_t[0] > 0:
+                f = min(sim_t[0] / tstop, 1.0)
+                msg += f", t = {sim_t[0] * 1e9:.4g} of {tstop * 1e9:.4g} ns ({100 * f:.0f} %)"
+                if f > 0.02:
+                    msg += f", about {el * (1 - f) / f / 60:.0f} min left"
+            print(msg + f", {rss:.0f} MB", file=sys.stderr, flush=True)
+    for r in readers:
+        r.join()
+    res = Run(p.args, p.returncode, "".join(out), "".join(err))
+    res.peak_mb, res.seconds, res.killed = peak, time.time() - t0, killed
+    return res
 
 
 def reached_end(t_last, tstop, unit=1.0):

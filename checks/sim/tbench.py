@@ -50,12 +50,10 @@ def run(deck, wd, tag, vecs, tstop_ps, step_ps, maxstep_ps):
            f"wrdata {wave.name} {' '.join(vecs)}\n.endc\n.end\n")
     f = wd / f"{tag}.sp"
     f.write_text(deck + ctl)
-    r = ngspice(f.name, wd)
+    r = ngspice(f.name, wd, tag)
     (wd / f"{tag}.log").write_text(r.stdout + r.stderr)
-    if not wave.exists():
-        why = [l.strip() for l in (r.stdout + r.stderr).splitlines()
-               if "rror" in l or "atal" in l or "too small" in l or "abort" in l]
-        raise RuntimeError(f"ngspice {tag} failed: " + " | ".join(why[:4]))
+    if not wave.exists() or r.killed:
+        raise RuntimeError(f"ngspice {tag} failed: {r.reason() or 'no waveform written'}")
     rows = [l.split() for l in wave.read_text().splitlines() if l.strip()]
     head = [h.lower() for h in rows[0]]
     cols = {h: [] for h in head}
