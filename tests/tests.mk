@@ -37,3 +37,10 @@ release:
 	@python3 checks/unmet.py release $(UNMET_LIST)
 	@test -n "$(VERSION)" || { echo "release: give VERSION=x.y" >&2; exit 1; }
 	@git tag -a v$(VERSION) -m "ixslice $(VERSION)" && echo "release: tagged v$(VERSION)"
+
+# Generated reports against the sources named in their stamps (checks/sim/report_stamp.py); it only
+# hashes files, so it runs every time, after the leaves are built.
+.PHONY: report-fresh
+report-fresh: library
+	@python3 checks/sim/report_stamp.py check --results $(CHK_R) > $(CHK_BUILD)/logs/report-fresh.log || true
+check-results: report-fresh

@@ -7,6 +7,12 @@ fit, and where the TDC read add4's completion against the EN -> DONE time on the
 import argparse, json
 from pathlib import Path
 
+from report_stamp import png_metadata, python_sources, leaf_mags, EXTRACTION, ROOT
+
+# the TDC (tdc48) and the adder it reads (add4): their leaves and the array tiler
+LEAVES = ["tap", "fill_1", "fill_2", "ctrl_drv_4", "dly_trim_1_2_4", "tdc_latch", "pulsegen", "pulsegen_sum",
+          "enable", "cmmf_carry", "cmmf_sum"]
+
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -35,7 +41,9 @@ def main():
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
-    fig.savefig(a.out, dpi=110)
+    srcs = (python_sources(__file__, Path(__file__).with_name("tdc_bench.py")) + leaf_mags(*LEAVES) + EXTRACTION
+            + sorted(str(p.relative_to(ROOT)) for p in (ROOT / "src/array").glob("*.[ch]pp")))
+    fig.savefig(a.out, dpi=110, metadata=png_metadata("make tdc", srcs))
     print(f"wrote {a.out}")
 
 

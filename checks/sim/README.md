@@ -8,6 +8,15 @@
   - Cells with no logic get a DC test: |I| < 10 nA from each supply.
   - A run takes about 4-5 s, almost all of it the kit model load.
 - `run_all.py [--source sch|pex]`: every leaf at tt 1.8 V and ss 1.6 V.
+- `spice.ngspice`: the one ngspice runner, used by every bench. It writes `.spiceinit` (one OpenMP
+  thread), adds a `save` line of the vectors the deck's `.control` block reads (`save_measured`: every
+  `v(node)`/`i(source)` of its meas, let, print and wrdata lines; a deck with its own `save` is left
+  alone), kills a run that passes 4096 MB of resident memory, prints
+  `progress ngspice <tag>: N min, t = x of y ns (p %), about m min left, MB` on stderr every minute,
+  and returns the run with `reason()`: the exit signal or code, the runner's kill, ngspice's last
+  error line and the peak memory, which every failure line quotes.
+- `report_stamp.py`: the stamp of every generated report (make target, commit, source hashes) and
+  `check`, the `report-fresh__<report>` results of `make check` (docs/gates.md, gate report-fresh).
 - `spice.py`: the one SPICE reader (`read_spice`: continuation lines, .subckt ports), port-to-bench
   connection by name (`connect`: VPB/VNB and merged rails, VSUBS, unknown ports left open) and the net
   edits inside one .subckt (`swap_nets`, `cut_net`, `swap_gates`, `scale_width`, `reverse_ports`).
