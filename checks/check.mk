@@ -194,7 +194,13 @@ UNMET_LIST    ?= reports/unmet.md
 UNMET_RECORDS ?= $(CHK_BUILD)/unmet
 check: check-results
 	@python3 $(CHK)/unmet.py check $(UNMET_LIST) --records $(UNMET_RECORDS) --result $(CHK_R)/unmet-check__list.txt > /dev/null || true
+	@$(CHK)/progress.sh $(CHK_R) check done
 	@$(CHK)/summary.sh $(CHK_R) $(UNMET_LIST)
+# a progress line a minute while the results are made (stops with make)
+.PHONY: check-progress
+check-progress:
+	@$(CHK)/progress.sh $(CHK_R) check $$PPID &
+check-results: check-progress
 check-summary:
 	@$(CHK)/summary.sh $(CHK_R) $(UNMET_LIST)
 xor-all: $(patsubst %,$(CHK_G)/%.gds,$(CHK_LEAVES))
