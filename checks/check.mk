@@ -200,7 +200,16 @@ check: check-results
 .PHONY: check-progress
 check-progress:
 	@$(CHK)/progress.sh $(CHK_R) check $$PPID &
-check-results: check-progress
+check-results: | check-progress
+# the same for the long targets outside `make check`: $(1) target, $(2) its results dir or -
+define PROGRESS_T
+.PHONY: progress-$(1)
+progress-$(1):
+	@$(CHK)/progress.sh $(2) $(1) $$$$PPID &
+$(1): | progress-$(1)
+endef
+$(foreach t,array-add16 corners-skew tdc,$(eval $(call PROGRESS_T,$(t),$(CHK_BUILD)/corners/results)))
+$(foreach t,datasheets timing-datasheets views,$(eval $(call PROGRESS_T,$(t),-)))
 check-summary:
 	@$(CHK)/summary.sh $(CHK_R) $(UNMET_LIST)
 xor-all: $(patsubst %,$(CHK_G)/%.gds,$(CHK_LEAVES))

@@ -4,8 +4,10 @@
 # the time left (from that count), and the running ngspice / magic / netgen / klayout / openroad jobs.
 # The count of a complete run is kept in RESULTS_DIR/../logs/<LABEL>.count (write it with `done`).
 #   progress.sh DIR LABEL $$PPID &    ...    progress.sh DIR LABEL done
+# DIR "-": no result count, only the time and the running tools.
 dir=$1 label=$2 pid=$3
 count_file=$dir/../logs/$label.count
+[ "$dir" = - ] && count_file=/dev/null
 if [ "$pid" = done ]; then
   find "$dir" -maxdepth 1 -name '*.txt' | wc -l > "$count_file"
   exit 0
@@ -18,7 +20,7 @@ tick=0
 while kill -0 "$pid" 2>/dev/null; do
   sleep 5; tick=$((tick + 5))
   [ $((tick % 60)) -eq 0 ] || continue
-  n=$(find "$dir" -maxdepth 1 -name '*.txt' -newer "$mark" | wc -l)
+  n=$(find "$dir" -maxdepth 1 -name '*.txt' -newer "$mark" 2>/dev/null | wc -l)
   el=$(( ($(date +%s) - start) / 60 ))
   # the tools among make's descendants
   jobs=$(ps -eo pid=,ppid=,comm= | awk -v top="$pid" '
@@ -31,5 +33,9 @@ while kill -0 "$pid" 2>/dev/null; do
     eta=", about $(( el * (expect - n) / n )) min left"
   fi
   of=""; [ "$expect" -gt 0 ] && of=" of $expect (the last complete run)"
-  echo "progress $label: $n results$of after $el min$eta; running: ${jobs:-nothing}"
+  if [ "$dir" = - ]; then
+    echo "progress $label: $el min; running: ${jobs:-nothing}"
+  else
+    echo "progress $label: $n results$of after $el min$eta; running: ${jobs:-nothing}"
+  fi
 done
