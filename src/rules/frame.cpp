@@ -1,6 +1,7 @@
 #include "rules/frame.hpp"
 
 #include <algorithm>
+#include <cstdio>
 #include <stdexcept>
 #include <string>
 
@@ -8,14 +9,22 @@ namespace rules {
 
 namespace {
 constexpr int kTrack = um(0.34);      // routing track (met2 pitch of sky130_fd_sc_hd)
-constexpr int kMinTracks = 8;         // unithd: 2.72 um
+
+std::string um_text(int tracks) {
+    char s[32];
+    std::snprintf(s, sizeof s, "%.2f um", tracks * 0.34);
+    return s;
+}
 }  // namespace
 
 Frame make_frame(const Table& t, int tracks) {
-    if (tracks < kMinTracks)
-        throw std::invalid_argument("pitch " + std::to_string(tracks) + " tracks (" +
-                                    std::to_string(tracks * 0.34) +
-                                    " um) is below the 8-track unithd row that the rails, wells and devices need");
+    if (tracks < kStdTracks)
+        throw std::invalid_argument("pitch " + std::to_string(tracks) + " tracks (" + um_text(tracks) +
+                                    ") is below the 8-track unithd row that the rails, wells and devices need");
+    if (tracks > kMaxTracks)
+        throw std::invalid_argument("pitch " + std::to_string(tracks) + " tracks (" + um_text(tracks) +
+                                    ") is above 16 (5.44 um, the kit's tallest row): devices stop growing at 8, "
+                                    "more height only adds empty met1 tracks; the library and arrays use 8");
     Frame f{};
     f.tracks = tracks;
     f.height = tracks * kTrack;

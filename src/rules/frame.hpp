@@ -34,7 +34,13 @@ struct Frame {
     int nsdm_y1, psdm_y0, npc_y0, npc_y1;
 };
 
-// Throws std::invalid_argument when the pitch cannot hold a row cell.
+// Pitches the tool draws, in tracks: 8 is the unithd row (2.72 um) of the library, the arrays,
+// the LEF and the Liberty. Above 8 the devices do not grow (the lower half is fixed and the pfets
+// hang from the top rail): a taller pitch adds only met1 tracks between them. 16 (5.44 um) is the
+// kit's tallest row (unithddbl); a taller cell fits no row of the sky130hd platform.
+constexpr int kStdTracks = 8, kMaxTracks = 16;
+
+// Throws std::invalid_argument when the pitch cannot hold a row cell or is above kMaxTracks.
 Frame make_frame(const Table& t, int tracks);
 
 }  // namespace rules
