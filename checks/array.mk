@@ -143,10 +143,13 @@ endef
 $(foreach a,$(ADD_ARRAYS),$(eval $(call ADD_DMG_T,$(a))))
 
 # Leaves re-solved (the landings and the routing must follow them): add4 rebuilt with dly_trim_1_2_4
-# solved without --balance (other pin columns: T0 moves from 4.6 to 0.35 um), Magic DRC and LVS.
+# solved with --balance none (other pin columns: T0 moves from 4.6 to 0.35 um), Magic DRC and LVS.
+# The tool names that layout dly_trim_1_2_4_nb; it is put in the resolve folder under the library
+# name, which the array takes (same circuit and pins, another layout).
 RESOLVE := $(CHK_BUILD)/resolve
 $(RESOLVE)/mag/dly_trim_1_2_4.mag: $(TOOL)
-	@mkdir -p $(@D) && $(TOOL) leaf dly_trim --weights 1,2,4 -o $@ > $@.log
+	@mkdir -p $(@D) && $(TOOL) leaf dly_trim --weights 1,2,4 --balance none -o $(@D)/dly_trim_1_2_4_nb.mag > $@.log \
+	 && mv $(@D)/dly_trim_1_2_4_nb.mag $@
 $(foreach c,$(filter-out dly_trim_1_2_4,$(ARR_CELLS_cmmf)),$(eval $(RESOLVE)/mag/$(c).mag: $(MAG)/$(c).mag ; @mkdir -p $$(@D) && cp $$< $$@))
 $(RESOLVE)/array/add4.mag: $(TOOL) $(patsubst %,$(RESOLVE)/mag/%.mag,$(ARR_CELLS_cmmf))
 	@mkdir -p $(@D) && $(TOOL) array add4 $(ARR_ARGS_add4) --leaves $(RESOLVE)/mag -o $@ > $@.log

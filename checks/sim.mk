@@ -111,7 +111,7 @@ $(CHK_R)/dmg-timing__$(TRIM_LEAF).txt: $(CHK_R)/pex__$(TRIM_LEAF).txt cells/puls
 # Rise/fall wiring balance (--balance rf): the li1 mismatch between the two output edges' drain
 # stubs (D1 pull-down + OUT pull-up against D1 pull-up + OUT pull-down) that the tool prints for
 # the library leaf must be within TRIM_WIRE_BOUND um (stated in reports/datasheet/dly_trim_1_2_4.md);
-# the same leaf solved without --balance (balancing constraint removed: the damaged input) must
+# the same leaf solved with --balance none (cell <leaf>_nb; balancing constraint removed: the damaged input) must
 # exceed it -> PASS when caught.
 TRIM_WIRE_BOUND ?= 0.5
 TRIM_WIRE_CHECK = python3 checks/sim/wiring_balance.py --nets D1,OUT --bound $(TRIM_WIRE_BOUND)
@@ -120,7 +120,7 @@ $(CHK_R)/wiring__$(TRIM_LEAF).txt: $(MAG)/$(TRIM_LEAF).mag checks/sim/wiring_bal
 $(CHK_D)/nobalance/$(TRIM_LEAF).log: $(TOOL) cells/leaves.txt
 	@mkdir -p $(@D)
 	@args=$$(awk '$$1 == "$(TRIM_LEAF)" {$$1 = ""; print}' cells/leaves.txt | sed 's/--balance *[a-z]*//'); \
-	 $(TOOL) leaf $$args -o $(@D)/$(TRIM_LEAF).mag > $@ 2>&1 || echo "DAMAGE_FAILED" >> $@
+	 $(TOOL) leaf $$args --balance none -o $(@D)/$(TRIM_LEAF)_nb.mag > $@ 2>&1 || echo "DAMAGE_FAILED" >> $@
 $(CHK_R)/dmg-wiring__$(TRIM_LEAF).txt: $(CHK_D)/nobalance/$(TRIM_LEAF).log checks/sim/wiring_balance.py
 	@$(TRIM_WIRE_CHECK) --expect-fail --log $< | sed 's/^\(PASS\|FAIL\) wiring_balance/\1 dmg-wiring/' | tee $@
 

@@ -13,7 +13,8 @@ tmp=$(mktemp -d); trap 'rm -rf "$tmp"' EXIT
     echo "|---|---|---|---|---|---|---|"
     while read -r cell args; do
         for pitch in 8 10; do
-            line=$("$tool" leaf $args --pitch $pitch -o "$tmp/$cell.mag" | sed -n 1p)  # the rest: wiring lines
+            name=$cell; [ "$pitch" = 8 ] || name=${cell}_p$pitch  # another pitch, another cell name
+            line=$("$tool" leaf $args --pitch $pitch -o "$tmp/$name.mag" | sed -n 1p)  # the rest: wiring lines
             w=$(sed -E 's/^[^:]*: ([0-9.]+) x.*/\1/' <<<"$line")
             sites=$(sed -E 's/.*\(([0-9]+) sites\).*/\1/' <<<"$line")
             cols=$(grep -oE '[0-9]+ gate columns' <<<"$line" | cut -d' ' -f1 || true)

@@ -1,10 +1,15 @@
 // ixslice: draws SKY130 leaf cells and tiles them into bit-sliced adders.
+#include <unistd.h>
+#include <algorithm>
+#include <cerrno>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -18,26 +23,56 @@ namespace {
 const char* kUsage =
     "usage: ixslice <command> [options]\n"
     "commands:\n"
-    "  leaf NAME [--pitch N] [-o PATH.mag]   solve and write one leaf (ixslice leaf --help)\n"
-    "  array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o DIR/NAME.mag]\n"
+    "  leaf NAME [options] [-o PATH.mag]     solve and write one leaf cell (ixslice leaf --help)\n"
+    "  array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o PATH/NAME.mag]\n"
     "                                        tile leaves into an N-bit array (ixslice array --help)\n"
     "  compare NAME [--corners tt,ss]        the same Verilog through ORFS with sky130_fd_sc_hd: area, carry delay,\n"
-    "                                        energy per add on the extracted layout, beside our adder array\n";
+    "                                        energy per add on the extracted layout, beside our adder array\n"
+    "                                        (hours of CPU: ixslice compare --help)\n";
+
+// The words of `text`; "->" stays with the word after it (the cell name it points to).
+std::vector<std::string> words(const std::string& text) {
+    std::istringstream in(text);
+    std::vector<std::string> out;
+    for (std::string w; in >> w;) {
+        if (!out.empty() && out.back() == "->") out.back() += " " + w;
+        else out.push_back(w);
+    }
+    return out;
+}
 
 void leaf_help() {
-    std::cout << "usage: ixslice leaf NAME [--pitch N] [-o PATH.mag] [leaf options]\n"
-                 "  --pitch N          bit pitch in 0.34 um tracks (default 8 = the 2.72 um unithd row)\n"
-                 "  -o PATH.mag        output; the file name must be the cell name (default ./CELL.mag)\n"
-                 "  --rlimit N         z3 resource count per solver step, in thousands (default 4000; the\n"
-                 "                     first placement gets 25 steps). A count, not a time: every machine\n"
-                 "                     writes the same cell. Raise it when the tool says the budget was spent\n"
-                 "  --max-sites N      widest cell allowed, in 0.46 um sites (unsatisfiable if too narrow)\n"
-                 "  --drop-rule NAME   fault injection: the solver reads rule NAME as 0 (DRC must catch it)\n"
-                 "leaves:\n";
+    std::cout << "usage: ixslice leaf NAME [leaf options] [--pitch N] [-o PATH.mag]\n"
+                 "Solves the layout of leaf NAME with z3 and writes a Magic .mag. The cell name (the first word the\n"
+                 "tool prints) follows from NAME and the options below; -o must name it: Magic names a cell by\n"
+                 "its file. The folder of -o is created if missing and must be writable; both are checked\n"
+                 "before the solve. The library (cells/leaves.txt, `make library`) uses each leaf's defaults.\n"
+                 "  -o PATH.mag        output (default ./CELL.mag); written whole or not at all\n"
+                 "  --pitch N          row height in 0.34 um tracks, 8..16 (default 8 = 2.72 um, the unithd row that\n"
+                 "                     the library, arrays, LEF and Liberty use). Devices do not grow above 8: a\n"
+                 "                     taller pitch only adds met1 tracks (16 = 5.44 um, the kit's tallest row).\n"
+                 "                     -> CELL_pN for N other than 8\n"
+                 "  --max-sites N      widest cell allowed, in 0.46 um sites; unsatisfiable if too narrow\n"
+                 "                     -> CELL_maxN\n"
+                 "  --rlimit N         z3 resource count per solver step, in thousands (default 4000; the first\n"
+                 "                     placement gets 25 steps). A count, not a time: every machine writes the same\n"
+                 "                     cell. Raise it when the tool says the budget was spent -> CELL_rN for N other\n"
+                 "                     than 4000 (a larger budget may find another layout)\n"
+                 "  --drop-rule NAME   fault injection: the solver reads rule NAME (e.g. difftap.3) as 0, so DRC\n"
+                 "                     must catch the result; keeps the cell name (a damaged copy stands in for the\n"
+                 "                     cell in the checks), warns, and marks the .mag (ixslice_dropped_rule)\n"
+                 "leaves (NAME, what it is -> the cell name with the default options):\n";
     for (const cells::Recipe& r : cells::recipes()) {
-        std::string opts;
-        for (const std::string& o : r.options) opts += " " + o;
-        std::printf("  %-11s %s%s%s\n", r.name.c_str(), r.summary.c_str(), opts.empty() ? "" : "; options:", opts.c_str());
+        std::printf("  %-11s %s -> %s\n", r.name.c_str(), r.summary.c_str(), (r.cell ? r.cell({}) : r.name).c_str());
+        for (const cells::Option& o : r.options) {
+            std::string line = "      " + o.flag + " " + o.values;
+            line.resize(std::max<size_t>(line.size() + 2, 26), ' ');
+            for (const std::string& word : words(o.help)) {  // wrapped at 100 columns
+                if (line.size() + word.size() > 100) std::printf("%s\n", line.c_str()), line = std::string(26, ' ');
+                line += (line.back() == ' ' ? "" : " ") + word;
+            }
+            std::printf("%s\n", line.c_str());
+        }
     }
 }
 
@@ -76,6 +111,31 @@ int options(const std::vector<std::string>& args, std::vector<std::pair<std::str
     return -1;
 }
 
+// The folder of `out` is created if missing and must take a new file (one is created and removed
+// there): checked before any solve, so a path that cannot be written costs no work. Returns an
+// error message, or "" when `out` can be written.
+std::string output_error(const std::string& out) {
+    namespace fs = std::filesystem;
+    const fs::path dir = fs::path(out).parent_path().empty() ? fs::path(".") : fs::path(out).parent_path();
+    std::error_code ec;
+    fs::create_directories(dir, ec);
+    if (ec) return "cannot write " + out + ": cannot make folder " + dir.string() + " (" + ec.message() + ")";
+    std::string probe = (dir / ".ixslice-probe-XXXXXX").string();
+    const int fd = mkstemp(probe.data());
+    if (fd < 0)
+        return "cannot write " + out + ": folder " + dir.string() + " takes no new file (" + std::strerror(errno) + ")";
+    ::close(fd);
+    std::remove(probe.c_str());
+    return "";
+}
+
+// -o must be CELL.mag (Magic names a cell by its file); "" when it is.
+std::string name_error(const std::string& out, const std::string& cell) {
+    const std::filesystem::path op(out);
+    if (op.extension() == ".mag" && op.stem() == cell) return "";
+    return "output must be named " + cell + ".mag (Magic names a cell by its file), not " + out;
+}
+
 int leaf(const std::vector<std::string>& args) {
     if (args.empty() || args[0] == "--help" || args[0] == "-h") {
         leaf_help();
@@ -86,7 +146,7 @@ int leaf(const std::vector<std::string>& args) {
     if (!recipe) return fail("unknown leaf '" + name + "' (ixslice leaf --help lists them)");
 
     cells::LeafArgs la;
-    std::string out, pitch = "8", drop;
+    std::string out, pitch = std::to_string(rules::kStdTracks), drop;
     int max_sites = 0;
     std::vector<std::pair<std::string, std::string>> opts;
     if (const int rc = options(args, opts, leaf_help); rc >= 0) return rc;
@@ -104,11 +164,10 @@ int leaf(const std::vector<std::string>& args) {
         } else if (a == "--timeout") {
             return fail("--timeout is gone: solver limits are counts (--rlimit N, thousands of z3 steps)");
         } else if (a.rfind("--", 0) == 0) {
-            const std::string key = a.substr(2);
             bool known = false;
-            for (const std::string& o : recipe->options) known |= o.rfind(a + " ", 0) == 0;
+            for (const cells::Option& o : recipe->options) known |= o.flag == a;
             if (!known) return fail("leaf " + name + " takes no option " + a);
-            la.opts[key] = v;
+            la.opts[a.substr(2)] = v;
         } else
             return fail("unexpected argument '" + a + "'");
     }
@@ -117,17 +176,22 @@ int leaf(const std::vector<std::string>& args) {
     if (const std::string e = kit_error("libs.tech/magic/sky130A.tech"); !e.empty()) return fail(e);
 
     try {
+        // Everything cheap first (rules, frame, options, cell name, output): no solve on bad input.
         rules::Table table;
         if (!drop.empty() && !table.drop(drop)) return fail("no rule named '" + drop + "' to drop");
         const rules::Frame frame = rules::make_frame(table, std::stoi(pitch));
         la.solver.max_width = max_sites * frame.site;
-        cells::Built b = recipe->build(la, frame, table);
-        const std::string cell = b.layout.name();
+        const std::string cell = cells::cell_name(*recipe, la, frame.tracks, max_sites);
         if (out.empty()) out = cell + ".mag";
-        const std::filesystem::path op(out);
-        if (op.extension() != ".mag" || op.stem() != cell)
-            return fail("output must be named " + cell + ".mag (Magic names a cell by its file), not " + out);
+        if (const std::string e = name_error(out, cell); !e.empty()) return fail(e);
+        if (const std::string e = output_error(out); !e.empty()) return fail(e);
+
         if (!drop.empty()) std::cerr << "ixslice: WARNING rule " << drop << " dropped (fault injection)\n";
+        cells::Built b = recipe->build(la, frame, table);
+        const std::string drawn = recipe->cell ? recipe->cell(la) : recipe->name;
+        if (b.layout.name() != drawn)
+            throw std::logic_error("recipe " + name + " drew " + b.layout.name() + " but names it " + drawn);
+        if (!drop.empty()) b.layout.property("ixslice_dropped_rule", drop);
         b.layout.write_mag(out);
         std::printf("%s: %.2f x %.2f um (%d sites)", cell.c_str(), b.layout.width() / 200.0, b.layout.height() / 200.0,
                     b.layout.width() / frame.site);

@@ -10,7 +10,7 @@ ctrl_drv_4, ctrl_drv_16 (`make pex/<leaf>`) and <mag>/<leaf>.mag for the sizes. 
   pulse_bench.py  (pulsegen + enable + cmmf_carry)
   drive_bench.py  (ctrl_drv_4 and ctrl_drv_16 into 8/16/64-row enable columns)
   timing_faults.py (planted faults, on the hand-written schematics)
-and the tool twice (dly_trim --weights 1,2,4 without and with --balance rf) for the wiring figures.
+and the tool twice (dly_trim --weights 1,2,4 with --balance none and rf) for the wiring figures.
 Every number in the sheets comes from these runs; PASS/FAIL lines are copied as they are.
 Exit 0 when everything ran (the sheets may still show FAILs), 1 on a run error.
 """
@@ -65,10 +65,10 @@ def main():
                   "--enable", pex("enable"), "--out", str(tmp / "drive")],
         "faults": [py, str(HERE / "timing_faults.py"), "--out", str(tmp / "faults")],
     }
-    for k, extra in (("plain", []), ("balance", ["--balance", "rf"])):
+    for k, bal, cell in (("plain", "none", "dly_trim_1_2_4_nb"), ("balance", "rf", "dly_trim_1_2_4")):
         d = tmp / k
         d.mkdir(exist_ok=True)
-        jobs["tool_" + k] = [tool, "leaf", "dly_trim", "--weights", "1,2,4", *extra, "-o", str(d / "dly_trim_1_2_4.mag")]
+        jobs["tool_" + k] = [tool, "leaf", "dly_trim", "--weights", "1,2,4", "--balance", bal, "-o", str(d / f"{cell}.mag")]
     with ThreadPoolExecutor(len(jobs)) as ex:
         res = dict(zip(jobs, ex.map(lambda k: run(jobs[k]), jobs)))
     for k, (rc, so, se) in res.items():
@@ -117,7 +117,7 @@ Checks:
 Planted fault (trim bits 0 and 2 swapped inside the cell, schematic), must make the bench FAIL:
 {chr(10).join('    ' + l for l in checks['faults'] if 'trim_swap02' in l)}
 
-Layout model, `ixslice leaf dly_trim --weights 1,2,4` without / with `--balance rf`. One output edge is
+Layout model, `ixslice leaf dly_trim --weights 1,2,4` with `--balance none` (cell dly_trim_1_2_4_nb) / `--balance rf`. One output edge is
 driven through D1's pull-down and OUT's pull-up drains, the other through D1's pull-up and OUT's
 pull-down (both charge the same met1); `--balance rf` minimises the difference of their li1 stubs.
 Bound (chosen with the check, after one balanced and one unbalanced solve; asserted in `make check` (checks/sim/wiring_balance.py):

@@ -8,8 +8,9 @@
 // D1 edges about equally, so a code adds delay to both output edges alike. The
 // remaining rise/fall offset (the two stages' nfet/pfet strength ratio) is set by
 // INV2's nfet (checks/sim/trim_bench.py on the extracted leaf; docs/dly_trim.md).
-// --balance rf makes the layout model balance the li1 of the two edges' drain
-// stubs (D1 pull-down + OUT pull-up against D1 pull-up + OUT pull-down).
+// --balance rf (the default) makes the layout model balance the li1 of the two edges' drain
+// stubs (D1 pull-down + OUT pull-up against D1 pull-up + OUT pull-down); --balance none
+// leaves it out and names the cell dly_trim_<weights>_nb (another layout, another name).
 #include <sstream>
 #include <tuple>
 #include <stdexcept>
@@ -51,18 +52,41 @@ std::vector<int> parse_weights(const std::string& s) {
     return w;
 }
 
+std::vector<int> weights_of(const LeafArgs& a) {
+    auto it = a.opts.find("weights");
+    return parse_weights(it == a.opts.end() ? "1,2,4" : it->second);
+}
+
+// --balance rf (the default) or none
+bool balanced(const LeafArgs& a) {
+    auto it = a.opts.find("balance");
+    if (it == a.opts.end() || it->second == "rf") return true;
+    if (it->second == "none") return false;
+    throw std::invalid_argument("dly_trim: --balance takes rf or none, not '" + it->second + "'");
+}
+
+// dly_trim_<weights>, _nb when not balanced: the two solves draw different layouts
+std::string cell_of(const LeafArgs& a) {
+    std::string name = "dly_trim";
+    for (int w : weights_of(a)) name += "_" + std::to_string(w);
+    return balanced(a) ? name : name + "_nb";
+}
+
 }  // namespace
 
 Recipe dly_trim_recipe() {
-    return {"dly_trim", "matched delay IN -> OUT with binary-weighted trim bits T0..", {"--weights 1,2,4", "--balance rf"},
+    return {"dly_trim", "matched delay IN -> OUT with binary-weighted trim bits T0..",
+            {{"--weights", "1,2,4",
+              "unit trim caps per bit T0,T1,..: 1 to 4 bits, each a whole number 1..8 (default 1,2,4) "
+              "-> dly_trim_<weights joined by _>, e.g. dly_trim_1_2_4"},
+             {"--balance", "rf|none",
+              "rf (default): the layout model minimises the li1 difference between the two output "
+              "edges' drain stubs (D1 pull-down + OUT pull-up against D1 pull-up + OUT pull-down), so the "
+              "wiring loads the rising and the falling edge alike and their delays stay matched (the "
+              "library cell, docs/dly_trim.md); none: no balancing, another layout -> dly_trim_1_2_4_nb"}},
             [](const LeafArgs& a, const rules::Frame& f, const rules::Table& t) {
-                auto it = a.opts.find("weights");
-                const std::vector<int> weights = parse_weights(it == a.opts.end() ? "1,2,4" : it->second);
-                auto bal = a.opts.find("balance");
-                if (bal != a.opts.end() && bal->second != "rf") throw std::invalid_argument("dly_trim: --balance takes rf");
-                std::string name = "dly_trim";
-                for (int w : weights) name += "_" + std::to_string(w);
-                Circuit c{name, {}, {{"IN", geom::PortDir::input}, {"OUT", geom::PortDir::output}}};
+                const std::vector<int> weights = weights_of(a);
+                Circuit c{cell_of(a), {}, {{"IN", geom::PortDir::input}, {"OUT", geom::PortDir::output}}};
                 const int l15 = um(0.15);
                 auto inverter = [&](const std::string& tag, const std::string& in, const std::string& out, Stage sz) {
                     auto fingers = [&](const char* pre, Kind k, const char* rail, int n, double w) {
@@ -85,11 +109,12 @@ Recipe dly_trim_recipe() {
                     }
                 }
                 solve::Options o = a.solver;
-                if (bal != a.opts.end()) o.balance = {{"D1", "OUT"}};
+                if (balanced(a)) o.balance = {{"D1", "OUT"}};
                 Built b = solve_and_draw(c, o, f, t);
                 b.report_nets = {"D1", "OUT"};
                 return b;
-            }};
+            },
+            cell_of};
 }
 
 }  // namespace cells

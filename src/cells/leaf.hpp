@@ -26,15 +26,31 @@ struct Built {
     std::vector<std::string> report_nets;  // nets whose wiring the tool prints
 };
 
+// A leaf option: flag, its values ("1|4|16": the choices; "1,2,4": an example), and what it does.
+struct Option {
+    std::string flag, values, help;
+};
+
 struct Recipe {
     std::string name;
     std::string summary;
-    std::vector<std::string> options;  // "--drive 1|4" ...
+    std::vector<Option> options;
     std::function<Built(const LeafArgs&, const rules::Frame&, const rules::Table&)> build;
+    // The cell name for the leaf options, without solving; throws std::invalid_argument on a bad
+    // option. Empty for a leaf without options: its cell is `name`.
+    std::function<std::string(const LeafArgs&)> cell = {};
 };
 
 const std::vector<Recipe>& recipes();
 const Recipe* find_recipe(const std::string& name);
+
+// The cell that `ixslice leaf` writes for these options: the recipe's cell name, then _p<N> for a
+// pitch other than rules::kStdTracks, _max<N> for --max-sites N, _r<N> for a --rlimit other than the
+// default (each changes the layout; the library uses none). Validates the leaf options.
+std::string cell_name(const Recipe& r, const LeafArgs& a, int pitch, int max_sites);
+
+// The `ixslice leaf ...` command that writes `cell` with its recipe's listed option values, or "".
+std::string leaf_command(const std::string& cell);
 
 // Solve and draw a transistor leaf.
 struct Circuit;

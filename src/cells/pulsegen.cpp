@@ -22,14 +22,27 @@ using rules::um;
 constexpr int kStages = 11;    // odd: D11 = !EN, delayed
 constexpr int kSumStages = 5;  // --for sum, each a 3-stack
 
+namespace {
+
+bool for_sum(const LeafArgs& a) {
+    const auto it = a.opts.find("for");
+    const std::string use = it == a.opts.end() ? "carry" : it->second;
+    if (use != "carry" && use != "sum") throw std::invalid_argument("pulsegen: --for must be carry or sum");
+    return use == "sum";
+}
+
+std::string cell_of(const LeafArgs& a) { return for_sum(a) ? "pulsegen_sum" : "pulsegen"; }
+
+}  // namespace
+
 Recipe pulsegen_recipe() {
-    return {"pulsegen", "evaluate pulse PC from EN (width = 11 inverter delays)", {"--for carry|sum"},
+    return {"pulsegen", "evaluate pulse PC from EN (width = 11 inverter delays)",
+            {{"--for", "carry|sum",
+              "the half it times (default carry: 11 inverters -> pulsegen; sum: five 3-stack inverters, "
+              "a pulse about 2.8x as long -> pulsegen_sum)"}},
             [](const LeafArgs& a, const rules::Frame& f, const rules::Table& t) {
-                const auto it = a.opts.find("for");
-                const std::string use = it == a.opts.end() ? "carry" : it->second;
-                if (use != "carry" && use != "sum") throw std::invalid_argument("pulsegen: --for must be carry or sum");
-                const bool sum = use == "sum";
-                Circuit c{sum ? "pulsegen_sum" : "pulsegen", {}, {{"EN", geom::PortDir::input}, {"PC", geom::PortDir::output}}};
+                const bool sum = for_sum(a);
+                Circuit c{cell_of(a), {}, {{"EN", geom::PortDir::input}, {"PC", geom::PortDir::output}}};
                 const int l15 = um(0.15), l28 = um(0.28);
                 // carry: eleven inverters; sum: five inverters of three series devices each (the
                 // frame holds no gate longer than ~0.3 um; a 3-stack has ~9x the stage delay)
@@ -60,7 +73,8 @@ Recipe pulsegen_recipe() {
                 c.devices.push_back({"MNO", Kind::nfet_lvt, "PCB", kGnd, "PC", um(0.65), l15});  // output inverter
                 c.devices.push_back({"MPO", Kind::pfet, "PCB", kVdd, "PC", um(0.86), l15});
                 return solve_and_draw(c, a.solver, f, t);
-            }};
+            },
+            cell_of};
 }
 
 }  // namespace cells

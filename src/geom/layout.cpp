@@ -1,6 +1,13 @@
 #include "geom/layout.hpp"
 
+#include <sys/stat.h>
+#include <unistd.h>
+
+#include <cerrno>
 #include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -92,19 +99,27 @@ std::string Layout::mag_text() const {
 }
 
 void Layout::write_mag(const std::string& path) const {
-    const std::string tmp = path + ".tmp";
-    {
-        std::ofstream f(tmp);
-        if (!f) throw std::runtime_error("cannot write " + path);
-        f << mag_text();
-        if (!f.flush()) {
-            std::remove(tmp.c_str());
-            throw std::runtime_error("cannot write " + path);
-        }
+    // A temporary file in the same folder, renamed over `path` once complete: an interrupted or
+    // failed run never leaves a half-written .mag (rename is atomic within one file system).
+    const std::filesystem::path p(path);
+    const std::filesystem::path dir = p.parent_path().empty() ? std::filesystem::path(".") : p.parent_path();
+    std::string tmp = (dir / ("." + p.filename().string() + ".XXXXXX")).string();
+    const int fd = mkstemp(tmp.data());
+    if (fd < 0) throw std::runtime_error("cannot write " + path + ": " + std::strerror(errno));
+    const mode_t mask = umask(0);  // mkstemp makes 0600; give the mode a plain create would
+    umask(mask);
+    const std::string text = mag_text();
+    bool ok = fchmod(fd, 0666 & ~mask) == 0;
+    for (size_t done = 0; ok && done < text.size();) {
+        const ssize_t n = ::write(fd, text.data() + done, text.size() - done);
+        ok = n > 0;
+        if (ok) done += static_cast<size_t>(n);
     }
-    if (std::rename(tmp.c_str(), path.c_str()) != 0) {
+    ok = ::close(fd) == 0 && ok;
+    if (!ok || std::rename(tmp.c_str(), path.c_str()) != 0) {
+        const std::string why = std::strerror(errno);
         std::remove(tmp.c_str());
-        throw std::runtime_error("cannot write " + path);
+        throw std::runtime_error("cannot write " + path + ": " + why);
     }
 }
 

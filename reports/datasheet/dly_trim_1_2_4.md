@@ -85,7 +85,7 @@ Checks:
 Planted fault (trim bits 0 and 2 swapped inside the cell, schematic), must make the bench FAIL:
     PASS fault-trim_swap02: bench FAIL trim_monotonic dly_trim_1_2_4 tt 1.8: 1->2, 3->4, 5->6
 
-Layout model, `ixslice leaf dly_trim --weights 1,2,4` without / with `--balance rf`. One output edge is
+Layout model, `ixslice leaf dly_trim --weights 1,2,4` with `--balance none` (cell dly_trim_1_2_4_nb) / `--balance rf`. One output edge is
 driven through D1's pull-down and OUT's pull-up drains, the other through D1's pull-up and OUT's
 pull-down (both charge the same met1); `--balance rf` minimises the difference of their li1 stubs.
 Bound (chosen with the check, after one balanced and one unbalanced solve; asserted in `make check` (checks/sim/wiring_balance.py):
