@@ -59,6 +59,7 @@ def family(layer):
 class Mag:
     def __init__(self, path):
         self.lines = open(path).read().splitlines()
+        self.folder = os.path.dirname(os.path.realpath(path))
 
     def rects(self):
         """[(line index, type, [x0,y0,x1,y1])] for all paint rects."""
@@ -85,8 +86,14 @@ class Mag:
 
     def write(self, path):
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+        # a `use` path relative to the original's folder (Magic reads it from there), made
+        # relative to the copy's folder so that the copy finds the same subcells
+        dest = os.path.dirname(os.path.realpath(path))
+        lines = [re.sub(r"^(use \S+ \S+ )(?!/)(\S+)$",
+                        lambda m: m[1] + os.path.relpath(os.path.join(self.folder, m[2]), dest), l)
+                 for l in self.lines]
         with open(path, "w") as f:
-            f.write("\n".join(self.lines) + "\n")
+            f.write("\n".join(lines) + "\n")
 
 
 def touch(a, b):

@@ -14,7 +14,7 @@ for line in mag.read_text().splitlines():
     m = re.match(r"use (\S+) (\S+)(?: (\S+))?$", line)
     if m:
         cell, inst, d = m.groups()
-        src = Path(d or mag.parent) / f"{cell}.mag"
+        src = (mag.parent / d if d else mag.parent) / f"{cell}.mag"  # Magic: relative to the parent's folder
         if not src.is_file():
             sys.exit(f"localize: {src} not found")
         shutil.copy(src, work / f"{cell}.mag")

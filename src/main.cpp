@@ -213,26 +213,38 @@ int leaf(const std::vector<std::string>& args) {
 }
 
 void array_help() {
-    std::cout << "usage: ixslice array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o DIR/NAME.mag]\n"
+    std::cout << "usage: ixslice array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o PATH/NAME.mag]\n"
+                 "Tiles leaf cells into a block of N rows, one bit per row, with vertical met2 control lines, and\n"
+                 "writes it as Magic .mag cell NAME whose `use` lines name the leaves by a path relative to the\n"
+                 "output's folder: move the output and the leaf folder together and Magic finds them from any cwd.\n"
                  "  --bits N      bits = rows (1..999)\n"
                  "  --slice S     enable: a ctrl_drv_16 in row 0 drives one met2 EN line through N rows of\n"
                  "                `tap enable tap`; each enable's PC is tied to EN and its ENO is pin ENO<i>\n"
-                 "                cmmf: the self-timed CMMF adder, one bit per row (docs/array.md)\n"
+                 "                (leaves tap enable ctrl_drv_16)\n"
+                 "                cmmf: the self-timed CMMF adder, one bit per row (docs/array.md; leaves tap enable\n"
+                 "                pulsegen pulsegen_sum dly_trim_1_2_4 cmmf_carry cmmf_sum)\n"
                  "                tdc: delay-line time-to-digital converter, one dly_trim tap and one tdc_latch\n"
-                 "                per row, STOP on a vertical line from a ctrl_drv_4 in the top row (docs/tdc.md)\n"
-                 "  --timing T    timing leaf of the slice (none for enable, dly_trim for cmmf and tdc)\n"
-                 "  --leaves DIR  where the leaf .mag files are (default: the output directory, then build/mag)\n"
-                 "  -o PATH.mag   output; the file name must be NAME.mag (default ./NAME.mag)\n";
+                 "                per row, STOP on a vertical line from a ctrl_drv_4 in the top row (docs/tdc.md;\n"
+                 "                leaves tap fill_1 fill_2 ctrl_drv_4 dly_trim_1_2_4 tdc_latch)\n"
+                 "  --timing T    timing leaf of the slice: none for enable (the default), dly_trim for cmmf and tdc\n"
+                 "  --leaves DIR  the folder of the leaf .mag files, by their library names (default build/mag,\n"
+                 "                relative to the cwd: `make library` writes it). Nothing else is searched; a\n"
+                 "                missing leaf is an error that names the `ixslice leaf` command that makes it\n"
+                 "  -o PATH.mag   output; the file name must be NAME.mag, Magic's cell name (default ./NAME.mag).\n"
+                 "                Its folder is created if missing and checked writable before any work\n"
+                 "examples: ixslice array add16 --bits 16 --slice cmmf --timing dly_trim -o build/array/add16.mag\n"
+                 "          ixslice array encol16 --bits 16 --slice enable -o build/array/encol16.mag\n";
 }
 
 int array_cmd(const std::vector<std::string>& args) {
+    namespace fs = std::filesystem;
     if (args.empty() || args[0] == "--help" || args[0] == "-h") {
         array_help();
         return args.empty() ? 2 : 0;
     }
     array::Spec spec;
     spec.name = args[0];
-    std::string out, bits, leaves;
+    std::string out, bits, leaves = "build/mag";
     std::vector<std::pair<std::string, std::string>> opts;
     if (const int rc = options(args, opts, array_help); rc >= 0) return rc;
     for (const auto& [a, v] : opts) {
@@ -244,21 +256,33 @@ int array_cmd(const std::vector<std::string>& args) {
         else return fail("array takes no option " + a);
     }
     if (spec.slice.empty()) return fail("array needs --slice (ixslice array --help)");
-    if (!whole_number(bits) || std::stoi(bits) < 1) return fail("--bits takes a whole number of bits from 1 to 999, not '" + bits + "'");
+    if (!whole_number(bits) || std::stoi(bits) < 1)
+        return fail("--bits takes a whole number of bits from 1 to 999, not '" + bits + "'");
     spec.bits = std::stoi(bits);
+    try {
+        array::check(spec);
+    } catch (const std::exception& e) {
+        return fail(e.what());
+    }
     if (out.empty()) out = spec.name + ".mag";
-    const std::filesystem::path op(out);
-    if (op.extension() != ".mag" || op.stem() != spec.name)
-        return fail("output must be named " + spec.name + ".mag (Magic names a cell by its file), not " + out);
-    if (!leaves.empty()) spec.leaf_dirs.push_back(leaves);
-    spec.leaf_dirs.push_back(op.parent_path().empty() ? "." : op.parent_path().string());
-    spec.leaf_dirs.push_back("build/mag");
+    if (const std::string e = name_error(out, spec.name); !e.empty()) return fail(e);
+    std::error_code ec;
+    if (!fs::is_directory(leaves, ec))
+        return fail("no leaf folder " + leaves + " (--leaves DIR; `make library` writes build/mag, "
+                    "`ixslice leaf NAME -o DIR/CELL.mag` one leaf)");
+    if (const std::string e = output_error(out); !e.empty()) return fail(e);
+    // The `use` path: the leaf folder relative to the output's (both resolved, so that Magic's
+    // parent-folder + path lands on the leaf folder through any symlinks).
+    const fs::path out_dir = fs::canonical(fs::absolute(out).parent_path(), ec);
+    const fs::path rel = ec ? fs::path() : fs::canonical(leaves, ec).lexically_relative(out_dir);
+    if (ec || rel.empty()) return fail("cannot find the leaf folder " + leaves + " from " + out + "'s folder");
+    spec.leaves = {leaves, rel.string()};
     try {
         const rules::Table table;
-        const geom::Layout l = array::build(spec, rules::make_frame(table, 8), table);
+        const geom::Layout l = array::build(spec, rules::make_frame(table, rules::kStdTracks), table);
         l.write_mag(out);
-        std::printf("%s: %d bits of %s, %.2f x %.2f um -> %s\n", spec.name.c_str(), spec.bits, spec.slice.c_str(),
-                    l.width() / 200.0, l.height() / 200.0, out.c_str());
+        std::printf("%s: %d bits of %s, %.2f x %.2f um, leaves from %s -> %s\n", spec.name.c_str(), spec.bits,
+                    spec.slice.c_str(), l.width() / 200.0, l.height() / 200.0, rel.c_str(), out.c_str());
     } catch (const std::exception& e) {
         return fail(e.what());
     }

@@ -29,10 +29,10 @@ const std::vector<std::string> kTrimBits{"T0", "T1", "T2"};
 geom::Layout adder(const Spec& s, const rules::Frame& f, const rules::Table& t) {
     if (s.timing != "dly_trim")
         throw std::invalid_argument("slice cmmf needs --timing dly_trim (the matched delay between stages)");
-    const LeafView tap = read_leaf("tap", s.leaf_dirs), pg = read_leaf("pulsegen", s.leaf_dirs),
-                   en = read_leaf("enable", s.leaf_dirs), dly = read_leaf(kTrim, s.leaf_dirs),
-                   car = read_leaf("cmmf_carry", s.leaf_dirs), sum = read_leaf("cmmf_sum", s.leaf_dirs),
-                   pgs = read_leaf("pulsegen_sum", s.leaf_dirs);
+    const LeafView tap = read_leaf("tap", s.leaves), pg = read_leaf("pulsegen", s.leaves),
+                   en = read_leaf("enable", s.leaves), dly = read_leaf(kTrim, s.leaves),
+                   car = read_leaf("cmmf_carry", s.leaves), sum = read_leaf("cmmf_sum", s.leaves),
+                   pgs = read_leaf("pulsegen_sum", s.leaves);
 
     // Landings in leaf coordinates, the same in every row (odd rows mirror them); the carry's CO
     // starts a riser to the row above, so it has a second landing for odd rows.

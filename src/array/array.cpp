@@ -16,18 +16,22 @@ const std::vector<std::string>& slices() {
     return all;
 }
 
-geom::Layout build(const Spec& s, const rules::Frame& f, const rules::Table& t) {
+void check(const Spec& s) {
     if (s.bits < 1) throw std::invalid_argument("--bits must be a whole number >= 1");
-    if (s.slice == "enable") {
-        if (!s.timing.empty() && s.timing != "none")
-            throw std::invalid_argument("slice enable takes no timing leaf (--timing none)");
-        return enable_column(s, f, t);
-    }
-    if (s.slice == "cmmf") return adder(s, f, t);
-    if (s.slice == "tdc") return tdc(s, f, t);
+    if (s.slice == "enable" && !s.timing.empty() && s.timing != "none")
+        throw std::invalid_argument("slice enable takes no timing leaf (--timing none)");
+    const std::vector<std::string>& all = slices();
+    if (std::find(all.begin(), all.end(), s.slice) != all.end()) return;
     std::string known;
-    for (const std::string& k : slices()) known += " " + k;
+    for (const std::string& k : all) known += " " + k;
     throw std::invalid_argument("unknown slice '" + s.slice + "' (slices:" + known + ")");
+}
+
+geom::Layout build(const Spec& s, const rules::Frame& f, const rules::Table& t) {
+    check(s);
+    if (s.slice == "enable") return enable_column(s, f, t);
+    if (s.slice == "cmmf") return adder(s, f, t);
+    return tdc(s, f, t);
 }
 
 Block::Block(const std::string& name, const rules::Frame& f, const rules::Table& t)

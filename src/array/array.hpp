@@ -14,10 +14,13 @@ namespace array {
 struct Spec {
     std::string name, slice, timing;
     int bits = 0;
-    std::vector<std::string> leaf_dirs;  // where the leaf .mag files are looked up, in order
+    LeafDir leaves;  // where the leaf .mag files are, and the path the `use` lines give
 };
 
 const std::vector<std::string>& slices();  // the slice kinds `array` builds
+
+// Throws std::invalid_argument on a bad bit count, slice kind or timing leaf (no leaf is read).
+void check(const Spec& s);
 
 // Throws std::invalid_argument on a bad spec, std::runtime_error when a leaf is missing
 // or a line cannot be routed.

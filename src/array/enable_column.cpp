@@ -21,8 +21,8 @@ constexpr const char* kDriver = "ctrl_drv_16";
 }  // namespace
 
 geom::Layout enable_column(const Spec& s, const rules::Frame& f, const rules::Table& t) {
-    const LeafView tap = read_leaf("tap", s.leaf_dirs), en = read_leaf("enable", s.leaf_dirs),
-                   drv = read_leaf(kDriver, s.leaf_dirs);
+    const LeafView tap = read_leaf("tap", s.leaves), en = read_leaf("enable", s.leaves),
+                   drv = read_leaf(kDriver, s.leaves);
     const int line = rules::um(0.2);  // met2 line width
     const int H = f.height;
 

@@ -10,13 +10,19 @@
 namespace array {
 
 struct LeafView {
-    std::string name, dir;                   // cell name and the directory of its .mag
+    std::string name, dir;                   // cell name and the path of its folder for `use` lines
     int width = 0, height = 0;               // FIXED_BBOX
     std::map<std::string, geom::Rect> pins;  // signal pins on li1
     std::vector<geom::Rect> met1, mcon;
 };
 
-// Reads DIR/NAME.mag from the first of dirs that has it; throws if none does.
-LeafView read_leaf(const std::string& name, const std::vector<std::string>& dirs);
+// The leaf folder: `path` to read it from here, `use_path` to write in the array's `use` lines
+// (relative to the array .mag's folder: Magic resolves it from there, whatever the cwd).
+struct LeafDir {
+    std::string path, use_path;
+};
+
+// Reads NAME.mag from the leaf folder; throws (naming the command that makes it) if it is not there.
+LeafView read_leaf(const std::string& name, const LeafDir& dir);
 
 }  // namespace array

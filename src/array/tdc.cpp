@@ -27,9 +27,9 @@ const std::vector<std::string> kTrimBits{"T0", "T1", "T2"};
 
 geom::Layout tdc(const Spec& s, const rules::Frame& f, const rules::Table& t) {
     if (s.timing != "dly_trim") throw std::invalid_argument("slice tdc needs --timing dly_trim (its delay leaf)");
-    const LeafView tap = read_leaf("tap", s.leaf_dirs), dly = read_leaf(kDelay, s.leaf_dirs),
-                   lat = read_leaf("tdc_latch", s.leaf_dirs), drv = read_leaf(kDriver, s.leaf_dirs),
-                   fill1 = read_leaf("fill_1", s.leaf_dirs), fill2 = read_leaf("fill_2", s.leaf_dirs);
+    const LeafView tap = read_leaf("tap", s.leaves), dly = read_leaf(kDelay, s.leaves),
+                   lat = read_leaf("tdc_latch", s.leaves), drv = read_leaf(kDriver, s.leaves),
+                   fill1 = read_leaf("fill_1", s.leaves), fill2 = read_leaf("fill_2", s.leaves);
     const int H = f.height, line = rules::um(0.2), N = s.bits;
 
     // Landings in leaf coordinates, the same in every row (odd rows mirror them). The STOP line

@@ -3,7 +3,14 @@
 One bit per row. Rows are the 2.72 um frame rows (docs/frame.md); leaves abut left to right
 inside a row (data flows along the row); rows stack upwards, odd rows mirrored in y so that
 neighbouring rows share a rail (as checks/mkwrap.py's wrappers). The top .mag places the leaf
-.mag files as subcells (`use`) and holds only the routing:
+.mag files as subcells (`use`) and holds only the routing. The leaves come from one folder,
+`--leaves DIR` (default build/mag of the cwd, nothing else searched), and each `use` line names it
+by a path relative to the array's own folder (`use tap r0_0_tap ../mag` for build/array/x.mag):
+Magic 8.3 reads a relative `use` path from the parent .mag's folder whatever the cwd (a `use`
+without a path: the parent's folder, then the cwd and the search path; a relative path that holds
+no such cell: the cwd again, silently), so the array opens from anywhere while it moves with its
+leaf folder. Copies that move the array alone rewrite the path (checks/damage.py), or copy the leaves
+beside it (checks/localize.py):
 
 * **Control lines run vertically on met2**, at right angles to the data. A line reaches a leaf's
   li1 pin through a *landing* (src/array/landing.cpp): a via1 on a met1 pad, with an mcon onto the
@@ -116,7 +123,7 @@ vectors, EN -> DONE, energy per add) at tt 1.8 V and ss 27 C 1.6 V (add16: tt an
 one damaged copy: the via1 where the carry leaves bit 1 removed (the tool records it as the
 property ixslice_carry_via1), which LVS must fail, and whose extracted netlist must fail the adder
 bench (`dmg-adder-tt`, first two vectors: the carry ripples through bit 1 in the second).
-`resolve-drc-magic` / `resolve-lvs`: add4 rebuilt from a dly_trim_1_2_4 solved without `--balance`
-(its pins in other columns) must pass Magic DRC and LVS.
+`resolve-drc-magic` / `resolve-lvs`: add4 rebuilt from dly_trim_1_2_4_nb (`--balance none`, its pins in
+other columns), put in its own leaf folder under the library name, must pass Magic DRC and LVS.
 Extraction runs on a private copy of the block and its leaves (checks/localize.py): Magic writes
 a cell's .ext next to its .mag, and parallel checks must not share them.
