@@ -10,17 +10,27 @@ TOOL := $(BUILD)/tool/ixslice
 MAG := $(BUILD)/mag
 LEAVES := $(shell awk '!/^\#/ && NF {print $$1}' cells/leaves.txt)
 
-.PHONY: all setup tool library check bench clean
+# The job count make was given (-jN in MAKEFLAGS; the line above adds one), else every core.
+JOBS := $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell nproc))
+PREFIX ?= $(HOME)/.local
+
+.PHONY: all setup tool library install check bench clean
 all: setup tool library
 
 setup:
 	@scripts/setup.sh
 
 tool: $(TOOL)
-$(TOOL): CMakeLists.txt $(shell find src -name '*.cpp' -o -name '*.hpp')
+$(TOOL): CMakeLists.txt src/version.hpp.in $(shell find src -name '*.cpp' -o -name '*.hpp')
 	@cmake -S . -B $(BUILD)/tool -DCMAKE_BUILD_TYPE=Release >/dev/null
-	@cmake --build $(BUILD)/tool -j$$(nproc) >/dev/null
-	@echo "built $@"
+	@MAKEFLAGS= cmake --build $(BUILD)/tool -j$(JOBS) >/dev/null
+	@echo "built $@ (-j$(JOBS))"
+
+# ixslice on PATH: a symlink $(PREFIX)/bin/ixslice -> this repository's tool (`ixslice compare`
+# finds the repository from the tool's real path).
+install: $(TOOL)
+	@mkdir -p $(PREFIX)/bin && ln -sfn $(abspath $(TOOL)) $(PREFIX)/bin/ixslice
+	@echo "installed $(PREFIX)/bin/ixslice -> $(abspath $(TOOL))"
 
 library: $(foreach c,$(LEAVES),$(MAG)/$(c).mag)
 

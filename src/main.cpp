@@ -17,11 +17,12 @@
 #include "cells/leaf.hpp"
 #include "rules/frame.hpp"
 #include "rules/rules.hpp"
+#include "version.hpp"  // generated (CMakeLists.txt)
 
 namespace {
 
 const char* kUsage =
-    "usage: ixslice <command> [options]\n"
+    "usage: ixslice <command> [options]     (ixslice --version: version and commit)\n"
     "commands:\n"
     "  leaf NAME [options] [-o PATH.mag]     solve and write one leaf cell (ixslice leaf --help)\n"
     "  array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o PATH/NAME.mag]\n"
@@ -311,7 +312,14 @@ int compare(const std::vector<std::string>& args) {
     if (args.empty() || args[0] == "--help" || args[0] == "-h") {
         std::cout << "usage: ixslice compare NAME [--corners tt,ss]\n"
                      "  NAME       a design in tests/cases/NAME (config.mk for ORFS), e.g. add16\n"
-                     "  --corners  comma-separated, from tt (25 C, 1.8 V) and ss (100 C, 1.6 V); default tt,ss\n";
+                     "  --corners  comma-separated, from tt (25 C, 1.8 V) and ss (100 C, 1.6 V); default tt,ss\n"
+                     "Runs `make compare-table` in the repository (found from the cwd upwards, else from the tool's\n"
+                     "real path, so a symlink on PATH works). It runs on the cores make is given: the -jN of\n"
+                     "MAKEFLAGS (e.g. MAKEFLAGS=-j2 ixslice compare add16), else every core.\n"
+                     "Time and memory (about; measured figures in reports/bench.md and reports/compare.md):\n"
+                     "  kit side  ORFS flow, R+C extraction, ngspice at tt and ss: about 27 CPU-minutes\n"
+                     "  our side  make array-add16 (DRC, LVS, R+C, self-timed bench): several CPU-hours at tt\n"
+                     "  each ngspice is bounded at 4 GB of memory\n";
         return args.empty() ? 2 : 0;
     }
     const std::string name = args[0];
@@ -361,6 +369,10 @@ int main(int argc, char** argv) {
         std::cout << kUsage;
         leaf_help();
         return args.empty() ? 2 : 0;
+    }
+    if (args[0] == "--version" || args[0] == "-V") {
+        std::cout << "ixslice " << IXSLICE_VERSION << " (" << IXSLICE_COMMIT << ")\n";
+        return args.size() == 1 ? 0 : fail("--version takes no arguments");
     }
     const std::string cmd = args[0];
     args.erase(args.begin());
