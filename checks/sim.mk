@@ -6,7 +6,8 @@
 #   dmg-sim/<leaf>                the bench must fail the damaged netlists (checks/sim/damage.py;
 #                                 cmmf_carry and cmmf_sum: precharge cut, net swaps, weak keeper vs swing)
 #   dmg-droprule-{magic,klayout}/<leaf>  leaf solved with --drop-rule difftap.3: DRC must catch it
-#   cli                           bad input to ixslice (tests/cli.sh)
+#   cli                           bad input to ixslice, cell names, help, --version, make install,
+#                                 the array's relative use paths (tests/cli.sh)
 
 SIM_MARGINS ?=                      # adder slices: checks/sim/margins.py truth (EN/pulse sequences)
 SIM_LEAVES  ?= $(filter-out $(SIM_MARGINS),$(CHK_LEAVES))
@@ -83,8 +84,9 @@ CHK_RESULTS += $(CHK_R)/dmg-droprule-magic__$(1).txt $(CHK_R)/dmg-droprule-klayo
 endef
 $(foreach c,$(DROP_LEAVES),$(eval $(call DROP_T,$(c))))
 
-$(CHK_R)/cli__unknown_leaf.txt: $(TOOL) tests/cli.sh $(MAG)/tap.mag $(MAG)/enable.mag $(MAG)/ctrl_drv_16.mag \
-  $(MAG)/dly_trim_1_2_4.mag $(MAG)/cmmf_carry.mag $(MAG)/cmmf_sum.mag $(MAG)/fill_1.mag $(MAG)/fill_2.mag $(MAG)/ctrl_drv_4.mag
+# (cli.sh copies the whole library, checks the help against cells/leaves.txt, --version against
+# CMakeLists.txt, and runs `make install` into a temporary PREFIX)
+$(CHK_R)/cli__unknown_leaf.txt: $(TOOL) tests/cli.sh cells/leaves.txt CMakeLists.txt Makefile $(foreach c,$(LEAVES),$(MAG)/$(c).mag)
 	@tests/cli.sh $(TOOL) $(CHK_R)
 CHK_RESULTS += $(CHK_R)/cli__unknown_leaf.txt
 
