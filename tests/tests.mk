@@ -3,6 +3,7 @@
 #   gates-doc__docs     docs/gates.md equals the registered gates
 #   solve-load__<a_b>   two leaves solved on a quiet and on a busy machine: byte-identical .mag files
 #   unmet-check__list   reports/unmet.md against the records of the measuring targets (run by `check`)
+#   readme__<name>      the README's example commands run as typed (tests/readme.sh)
 # `make unmet-check` runs the last alone (after `make corners`, `make tdc`, `make array-add16`, ...);
 # `make release VERSION=x.y` tags only while reports/unmet.md holds no row.
 GATE_RUN := tests/gates/run.py
@@ -25,7 +26,13 @@ SOLVE_LOAD_RESULT := $(CHK_R)/solve-load__$(subst $(tests_space),_,$(SOLVE_LOAD_
 $(SOLVE_LOAD_RESULT): $(TOOL) tests/solve_load.sh cells/leaves.txt $(patsubst %,$(MAG)/%.mag,$(SOLVE_LOAD_LEAVES))
 	@tests/solve_load.sh $(TOOL) $(MAG) $(CHK_R) $(SOLVE_LOAD_LEAVES) || true
 
-TEST_RESULTS := $(CHK_BUILD)/gates/.done $(CHK_R)/gates-doc__docs.txt $(SOLVE_LOAD_RESULT)
+# The README's example commands as typed (tests/readme.sh, its rule says which run): readme__<line>_<command>
+# per line run, readme__notes, readme__coverage. After the tool and the library (a copy is its build/mag).
+README_RESULT := $(CHK_R)/readme__coverage.txt
+$(README_RESULT): $(TOOL) tests/readme.sh README.md $(foreach c,$(LEAVES),$(MAG)/$(c).mag)
+	@tests/readme.sh $(TOOL) $(MAG) $(CHK_R) || true
+
+TEST_RESULTS := $(CHK_BUILD)/gates/.done $(CHK_R)/gates-doc__docs.txt $(SOLVE_LOAD_RESULT) $(README_RESULT)
 check-results: $(TEST_RESULTS)
 
 .PHONY: gates unmet-check release

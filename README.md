@@ -41,40 +41,69 @@ make views              # regenerate lef/ixslice.lef and lib/*.lib (make check c
 
 ## Use
 
+Put `ixslice` on PATH: `export PATH="$PWD/build/tool:$PATH"` (from the repo root) or `make install` (a symlink ~/.local/bin/ixslice to build/tool/ixslice; `make install PREFIX=DIR` puts it in DIR/bin).
+
 ```
-ixslice leaf cmmf_carry --pitch 8 -o slices/cmmf_carry.mag
+ixslice --version
+ixslice leaf maj3i --pitch 8 -o slices/maj3i.mag
 ixslice leaf ctrl_drv --drive 4 -o ctrl_drv_4.mag
-ixslice leaf --help          # leaves and options
+ixslice leaf ctrl_drv --drive 4 --pitch 10 -o slices/ctrl_drv_4_p10.mag   # another pitch, another cell name
+ixslice leaf --help          # leaves, options, and the cell name each makes
 ```
 
-The tool prints the solved width and solve time. The solver's limits are counts (z3 resource
-units, `--rlimit`), never seconds, so a busy machine writes the same cell byte for byte. Bad input
-(unknown leaf, a pitch that is not a whole number of 0.34 um tracks or is too small, an
-unsatisfiable model or one whose first placement exceeds its budget, an unwritable path, no PDK
-or another kit than sky130A) gives a one-line error, a non-zero exit and no file. `--drop-rule NAME` is a fault-injection flag: the model reads
-that rule as 0, and the checks must catch the result.
+The tool prints the cell name, the solved width and the solve time. The cell name follows from the
+leaf and its options, and `-o` must name it (Magic names a cell by its file): options that change
+the layout change the name. `dly_trim --weights 1,2,4` is dly_trim_1_2_4, its layout balanced for
+rise and fall (`--balance rf`, the default and the library cell); `--balance none` draws another
+layout, dly_trim_1_2_4_nb. A pitch other than 8 tracks adds _p<N> (8 to 16; only 8 abuts the kit's
+cells, and the library, arrays, LEF and Liberty use it), `--max-sites N` adds _max<N>, a `--rlimit`
+other than the default adds _r<N>. The solver's limits are counts (z3 resource units, `--rlimit`),
+never seconds, so a busy machine writes the same cell byte for byte. The folder of `-o` is created
+if missing and checked writable before the solve, and the .mag is written whole or not at all. Bad
+input (unknown leaf or option, a pitch that is not a whole number of 0.34 um tracks or is outside
+8..16, a wrong -o name, an unsatisfiable model or one whose first placement exceeds its budget, an
+unwritable path, no PDK or another kit than sky130A) gives a one-line error, a non-zero exit and no
+file:
+
+```
+ixslice leaf ctrl_drv --drive 3 -o ctrl_drv_3.mag
+# ixslice: ctrl_drv: --drive must be 1, 4 or 16
+ixslice leaf tap -o slices/other.mag
+# ixslice: output must be named tap.mag (Magic names a cell by its file), not slices/other.mag
+ixslice array add4 --bits 4 --slice cmmf --timing dly_trim --leaves nowhere -o build/array/add4.mag
+# ixslice: no leaf folder nowhere (--leaves DIR; `make library` writes build/mag, `ixslice leaf NAME -o DIR/CELL.mag` one leaf)
+```
+
+`--drop-rule NAME` is a fault-injection flag: the model reads that rule as 0, and the checks must
+catch the result (the cell keeps its name, so that the damaged copy stands in for it; the .mag
+says `ixslice_dropped_rule`).
 
 ```
 ixslice array encol16 --bits 16 --slice enable -o build/array/encol16.mag   # leaves from build/mag
-```
-
-```
-ixslice array add16 --bits 16 --slice cmmf --timing dly_trim -o build/array/add16.mag
-```
-
-```
+ixslice array add4 --bits 4 --slice cmmf --timing dly_trim -o build/array/add4.mag
 ixslice array tdc48 --bits 48 --slice tdc --timing dly_trim -o build/array/tdc48.mag
+ixslice array add16 --bits 16 --slice cmmf --timing dly_trim -o build/array/add16.mag   # long: more than 25 CPU-minutes
 ```
 
 `ixslice array` tiles leaves into one-bit-per-row blocks with vertical met2 control lines
 (docs/array.md): the `enable` column (issue 4's skew proof), the self-timed `cmmf` adder, and the
 delay-line `tdc` (phase 2, docs/tdc.md: dly_trim_1_2_4 taps sampled by tdc_latch leaves, measuring
-add4's completion time after extraction).
+add4's completion time after extraction). It reads the leaves by their library names from one
+folder, `--leaves DIR` (default build/mag of the current directory; nothing else is searched), and
+its `use` lines name that folder relative to the array's own folder: Magic reads such a path from
+the parent .mag's folder whatever the cwd, so the array opens anywhere as long as the two folders
+move together. To try another layout of a leaf in an array (dly_trim_1_2_4_nb, say), copy it under
+the library name into a folder of its own and give that as `--leaves`.
+
+tests/readme.sh (in `make check`) runs this README's examples as typed: every `ixslice` line of its
+code blocks but `ixslice compare` and lines marked `# long:`, a bad input against the error line
+under it; lines whose command is `make` are not run.
 
 ```
-ixslice compare add16 --corners tt,ss   # needs PDK_ROOT and FLOW_HOME (ORFS); run from the repo
+ixslice compare add16 --corners tt,ss   # needs PDK_ROOT and FLOW_HOME (ORFS); hours: ixslice compare --help
 ```
-runs `make compare-table` (checks/compare.mk): tests/cases/add16/add16.v through ORFS sky130hd, the final
+runs `make compare-table` (checks/compare.mk) in the repository (the cwd's, else the one the tool on PATH was
+built in): tests/cases/add16/add16.v through ORFS sky130hd, the final
 GDS extracted R+C with Magic, ngspice per corner (carry-chain delay, energy per add, every output checked
 against A+B+CI), and prints the table beside our column (`make compare-array`: build/array/add16 through
 `make array-add16`, the same kind of bench on its R+C netlist, docs/array.md). The kit side takes
