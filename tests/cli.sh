@@ -30,13 +30,13 @@ expect_error() {  # name, expected message fragment, command...
 expect_cell() {  # name, cell, output .mag, command...: exit 0, prints the cell first, writes the .mag only
     local name=$1 cell=$2 mag=$3; shift 3
     local out rc extra
-    out=$("$@" 2>&1); rc=$?
+    out=$("$@" 2>"$tmp/err"); rc=$?
     extra=$(ls -A "$(dirname "$mag")" | grep -vx "$(basename "$mag")")  # no temporary or probe file left
     if [ $rc -eq 0 ] && [ "${out%%:*}" = "$cell" ] && [ -s "$mag" ] && [ "$(head -1 "$mag")" = magic ] \
         && [ "$(tail -1 "$mag")" = "<< end >>" ] && [ -z "$extra" ]; then
         result "$name" ""
     else
-        result "$name" "rc=$rc, printed '$(head -1 <<<"$out")', $mag $([ -s "$mag" ] && echo written || echo missing), also '$extra'"
+        result "$name" "rc=$rc, printed '$(head -1 <<<"$out")', said '$(head -1 "$tmp/err")', $mag $([ -s "$mag" ] && echo written || echo missing), also '$extra'"
     fi
 }
 mkdir -p "$tmp/out" "$tmp/ro"; chmod 555 "$tmp/ro"
@@ -83,6 +83,16 @@ expect_error rlimit_name "must be named ctrl_drv_4_r8000.mag" "$tool" leaf ctrl_
 expect_error tall_pitch "pitch 17 tracks (5.78 um) is above 16" "$tool" leaf tap --pitch 17 -o "$tmp/out/tap_p17.mag"
 expect_error pitch_40 "pitch 40 tracks (13.60 um) is above 16" "$tool" leaf tap --pitch 40 -o "$tmp/out/tap_p40.mag"
 expect_cell pitch_16 tap_p16 "$tmp/p16/tap_p16.mag" "$tool" leaf tap --pitch 16 -o "$tmp/p16/tap_p16.mag"
+# --drop-rule (fault injection) keeps the cell name, warns, and marks the .mag
+expect_cell drop_rule tap "$tmp/drop/tap.mag" "$tool" leaf tap --drop-rule difftap.3 -o "$tmp/drop/tap.mag"
+if ! grep -qx "string ixslice_dropped_rule difftap.3" "$tmp/drop/tap.mag"; then
+    result drop_rule_mark "$tmp/drop/tap.mag has no 'string ixslice_dropped_rule difftap.3'"
+elif [ "$("$tool" leaf tap --drop-rule difftap.3 -o "$tmp/drop/tap.mag" 2>&1 >/dev/null)" != \
+      "ixslice: WARNING rule difftap.3 dropped (fault injection)" ]; then
+    result drop_rule_mark "no warning on stderr"
+else
+    result drop_rule_mark ""
+fi
 
 # array (leaves from the library next to the tool: build/tool/ixslice -> build/mag)
 leaves=$(dirname "$tool")/../mag
