@@ -143,8 +143,14 @@ by a wire's height) or on the pin's met1. Two rules keep that legal wherever it 
   free missed them by 2-5 nm: the router never tries the frame track's height).
 
 Pitches above 8 tracks keep the lower half (nfets, gate contacts) fixed and move the
-pfets, nwell and top rail up; more met1 tracks fit in between. Below 8 tracks the tool
-refuses the pitch.
+pfets, nwell and top rail up; more met1 tracks fit in between. The devices do not grow (the widest
+nfet is set by the gate contacts, the widest pfet by the nwell edge and the HVTP band, both fixed
+distances), so a taller pitch only adds met1 tracks. Eight leaves (maj3i, mirror_co, mirror_s,
+mf5_sum, tdc_latch, enable, ctrl_drv_4, ctrl_drv_16) solved at 8 to 14, 16 and 20 tracks gain only at
+9-10 tracks (enable 3 sites from 9, maj3i 1 site at 10) and are nowhere narrower above 10; at 10,
+dly_trim and pulsegen solve wider within their budget (reports/bench.md). The tool draws 8 to 16 tracks (16 = 5.44 um,
+unithddbl, the kit's tallest row) and refuses the rest; a pitch other than 8 names the cell
+<cell>_p<N>. Only 8 abuts the kit's cells: the library, the arrays, the LEF and the Liberty use it.
 
 ## Supplies and corners
 
