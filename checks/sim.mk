@@ -6,7 +6,8 @@
 #   dmg-sim/<leaf>                the bench must fail the damaged netlists (checks/sim/damage.py;
 #                                 cmmf_carry and cmmf_sum: precharge cut, net swaps, weak keeper vs swing)
 #   dmg-droprule-{magic,klayout}/<leaf>  leaf solved with --drop-rule difftap.3: DRC must catch it
-#   cli                           bad input to ixslice (tests/cli.sh)
+#   cli                           bad input to ixslice, cell names, help, --version, make install,
+#                                 the array's relative use paths (tests/cli.sh)
 
 SIM_MARGINS ?=                      # adder slices: checks/sim/margins.py truth (EN/pulse sequences)
 SIM_LEAVES  ?= $(filter-out $(SIM_MARGINS),$(CHK_LEAVES))
@@ -83,8 +84,9 @@ CHK_RESULTS += $(CHK_R)/dmg-droprule-magic__$(1).txt $(CHK_R)/dmg-droprule-klayo
 endef
 $(foreach c,$(DROP_LEAVES),$(eval $(call DROP_T,$(c))))
 
-$(CHK_R)/cli__unknown_leaf.txt: $(TOOL) tests/cli.sh $(MAG)/tap.mag $(MAG)/enable.mag $(MAG)/ctrl_drv_16.mag \
-  $(MAG)/dly_trim_1_2_4.mag $(MAG)/cmmf_carry.mag $(MAG)/cmmf_sum.mag $(MAG)/fill_1.mag $(MAG)/fill_2.mag $(MAG)/ctrl_drv_4.mag
+# (cli.sh copies the whole library, checks the help against cells/leaves.txt, --version against
+# CMakeLists.txt, and runs `make install` into a temporary PREFIX)
+$(CHK_R)/cli__unknown_leaf.txt: $(TOOL) tests/cli.sh cells/leaves.txt CMakeLists.txt Makefile $(foreach c,$(LEAVES),$(MAG)/$(c).mag)
 	@tests/cli.sh $(TOOL) $(CHK_R)
 CHK_RESULTS += $(CHK_R)/cli__unknown_leaf.txt
 
@@ -111,7 +113,7 @@ $(CHK_R)/dmg-timing__$(TRIM_LEAF).txt: $(CHK_R)/pex__$(TRIM_LEAF).txt cells/puls
 # Rise/fall wiring balance (--balance rf): the li1 mismatch between the two output edges' drain
 # stubs (D1 pull-down + OUT pull-up against D1 pull-up + OUT pull-down) that the tool prints for
 # the library leaf must be within TRIM_WIRE_BOUND um (stated in reports/datasheet/dly_trim_1_2_4.md);
-# the same leaf solved without --balance (balancing constraint removed: the damaged input) must
+# the same leaf solved with --balance none (cell <leaf>_nb; balancing constraint removed: the damaged input) must
 # exceed it -> PASS when caught.
 TRIM_WIRE_BOUND ?= 0.5
 TRIM_WIRE_CHECK = python3 checks/sim/wiring_balance.py --nets D1,OUT --bound $(TRIM_WIRE_BOUND)
@@ -120,7 +122,7 @@ $(CHK_R)/wiring__$(TRIM_LEAF).txt: $(MAG)/$(TRIM_LEAF).mag checks/sim/wiring_bal
 $(CHK_D)/nobalance/$(TRIM_LEAF).log: $(TOOL) cells/leaves.txt
 	@mkdir -p $(@D)
 	@args=$$(awk '$$1 == "$(TRIM_LEAF)" {$$1 = ""; print}' cells/leaves.txt | sed 's/--balance *[a-z]*//'); \
-	 $(TOOL) leaf $$args -o $(@D)/$(TRIM_LEAF).mag > $@ 2>&1 || echo "DAMAGE_FAILED" >> $@
+	 $(TOOL) leaf $$args --balance none -o $(@D)/$(TRIM_LEAF)_nb.mag > $@ 2>&1 || echo "DAMAGE_FAILED" >> $@
 $(CHK_R)/dmg-wiring__$(TRIM_LEAF).txt: $(CHK_D)/nobalance/$(TRIM_LEAF).log checks/sim/wiring_balance.py
 	@$(TRIM_WIRE_CHECK) --expect-fail --log $< | sed 's/^\(PASS\|FAIL\) wiring_balance/\1 dmg-wiring/' | tee $@
 

@@ -1,10 +1,15 @@
 // ixslice: draws SKY130 leaf cells and tiles them into bit-sliced adders.
+#include <unistd.h>
+#include <algorithm>
+#include <cerrno>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -12,32 +17,63 @@
 #include "cells/leaf.hpp"
 #include "rules/frame.hpp"
 #include "rules/rules.hpp"
+#include "version.hpp"  // generated (CMakeLists.txt)
 
 namespace {
 
 const char* kUsage =
-    "usage: ixslice <command> [options]\n"
+    "usage: ixslice <command> [options]     (ixslice --version: version and commit)\n"
     "commands:\n"
-    "  leaf NAME [--pitch N] [-o PATH.mag]   solve and write one leaf (ixslice leaf --help)\n"
-    "  array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o DIR/NAME.mag]\n"
+    "  leaf NAME [options] [-o PATH.mag]     solve and write one leaf cell (ixslice leaf --help)\n"
+    "  array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o PATH/NAME.mag]\n"
     "                                        tile leaves into an N-bit array (ixslice array --help)\n"
     "  compare NAME [--corners tt,ss]        the same Verilog through ORFS with sky130_fd_sc_hd: area, carry delay,\n"
-    "                                        energy per add on the extracted layout, beside our adder array\n";
+    "                                        energy per add on the extracted layout, beside our adder array\n"
+    "                                        (hours of CPU: ixslice compare --help)\n";
+
+// The words of `text`; "->" stays with the word after it (the cell name it points to).
+std::vector<std::string> words(const std::string& text) {
+    std::istringstream in(text);
+    std::vector<std::string> out;
+    for (std::string w; in >> w;) {
+        if (!out.empty() && out.back() == "->") out.back() += " " + w;
+        else out.push_back(w);
+    }
+    return out;
+}
 
 void leaf_help() {
-    std::cout << "usage: ixslice leaf NAME [--pitch N] [-o PATH.mag] [leaf options]\n"
-                 "  --pitch N          bit pitch in 0.34 um tracks (default 8 = the 2.72 um unithd row)\n"
-                 "  -o PATH.mag        output; the file name must be the cell name (default ./CELL.mag)\n"
-                 "  --rlimit N         z3 resource count per solver step, in thousands (default 4000; the\n"
-                 "                     first placement gets 25 steps). A count, not a time: every machine\n"
-                 "                     writes the same cell. Raise it when the tool says the budget was spent\n"
-                 "  --max-sites N      widest cell allowed, in 0.46 um sites (unsatisfiable if too narrow)\n"
-                 "  --drop-rule NAME   fault injection: the solver reads rule NAME as 0 (DRC must catch it)\n"
-                 "leaves:\n";
+    std::cout << "usage: ixslice leaf NAME [leaf options] [--pitch N] [-o PATH.mag]\n"
+                 "Solves the layout of leaf NAME with z3 and writes a Magic .mag. The cell name (the first word the\n"
+                 "tool prints) follows from NAME and the options below; -o must name it: Magic names a cell by\n"
+                 "its file. The folder of -o is created if missing and must be writable; both are checked\n"
+                 "before the solve. The library (cells/leaves.txt, `make library`) uses each leaf's defaults.\n"
+                 "  -o PATH.mag        output (default ./CELL.mag); written whole or not at all\n"
+                 "  --pitch N          row height in 0.34 um tracks, 8..16 (default 8 = 2.72 um, the unithd row that\n"
+                 "                     the library, arrays, LEF and Liberty use). Devices do not grow above 8: a\n"
+                 "                     taller pitch only adds met1 tracks (16 = 5.44 um, the kit's tallest row).\n"
+                 "                     -> CELL_pN for N other than 8\n"
+                 "  --max-sites N      widest cell allowed, in 0.46 um sites; unsatisfiable if too narrow\n"
+                 "                     -> CELL_maxN\n"
+                 "  --rlimit N         z3 resource count per solver step, in thousands (default 4000; the first\n"
+                 "                     placement gets 25 steps). A count, not a time: every machine writes the same\n"
+                 "                     cell. Raise it when the tool says the budget was spent -> CELL_rN for N other\n"
+                 "                     than 4000 (a larger budget may find another layout)\n"
+                 "  --drop-rule NAME   fault injection: the solver reads rule NAME (e.g. difftap.3) as 0, so DRC\n"
+                 "                     must catch the result; keeps the cell name (a damaged copy stands in for the\n"
+                 "                     cell in the checks), warns, and marks the .mag (ixslice_dropped_rule)\n"
+                 "leaves (NAME, what it is -> the cell name with the default options):\n";
     for (const cells::Recipe& r : cells::recipes()) {
-        std::string opts;
-        for (const std::string& o : r.options) opts += " " + o;
-        std::printf("  %-11s %s%s%s\n", r.name.c_str(), r.summary.c_str(), opts.empty() ? "" : "; options:", opts.c_str());
+        std::printf("  %-11s %s -> %s\n", r.name.c_str(), r.summary.c_str(), (r.cell ? r.cell({}) : r.name).c_str());
+        for (const cells::Option& o : r.options) {
+            std::string line = "      " + o.flag + " " + o.values;
+            line.resize(std::max<size_t>(line.size() + 2, 26), ' ');
+            for (const std::string& word : words(o.help)) {  // wrapped at 100 columns
+                if (line.size() + word.size() > 100) std::printf("%s\n", line.c_str()), line = std::string(26, ' ');
+                line += (line.back() == ' ' ? "" : " ") + word;
+            }
+            std::printf("%s\n", line.c_str());
+        }
     }
 }
 
@@ -76,6 +112,31 @@ int options(const std::vector<std::string>& args, std::vector<std::pair<std::str
     return -1;
 }
 
+// The folder of `out` is created if missing and must take a new file (one is created and removed
+// there): checked before any solve, so a path that cannot be written costs no work. Returns an
+// error message, or "" when `out` can be written.
+std::string output_error(const std::string& out) {
+    namespace fs = std::filesystem;
+    const fs::path dir = fs::path(out).parent_path().empty() ? fs::path(".") : fs::path(out).parent_path();
+    std::error_code ec;
+    fs::create_directories(dir, ec);
+    if (ec) return "cannot write " + out + ": cannot make folder " + dir.string() + " (" + ec.message() + ")";
+    std::string probe = (dir / ".ixslice-probe-XXXXXX").string();
+    const int fd = mkstemp(probe.data());
+    if (fd < 0)
+        return "cannot write " + out + ": folder " + dir.string() + " takes no new file (" + std::strerror(errno) + ")";
+    ::close(fd);
+    std::remove(probe.c_str());
+    return "";
+}
+
+// -o must be CELL.mag (Magic names a cell by its file); "" when it is.
+std::string name_error(const std::string& out, const std::string& cell) {
+    const std::filesystem::path op(out);
+    if (op.extension() == ".mag" && op.stem() == cell) return "";
+    return "output must be named " + cell + ".mag (Magic names a cell by its file), not " + out;
+}
+
 int leaf(const std::vector<std::string>& args) {
     if (args.empty() || args[0] == "--help" || args[0] == "-h") {
         leaf_help();
@@ -86,7 +147,7 @@ int leaf(const std::vector<std::string>& args) {
     if (!recipe) return fail("unknown leaf '" + name + "' (ixslice leaf --help lists them)");
 
     cells::LeafArgs la;
-    std::string out, pitch = "8", drop;
+    std::string out, pitch = std::to_string(rules::kStdTracks), drop;
     int max_sites = 0;
     std::vector<std::pair<std::string, std::string>> opts;
     if (const int rc = options(args, opts, leaf_help); rc >= 0) return rc;
@@ -104,11 +165,10 @@ int leaf(const std::vector<std::string>& args) {
         } else if (a == "--timeout") {
             return fail("--timeout is gone: solver limits are counts (--rlimit N, thousands of z3 steps)");
         } else if (a.rfind("--", 0) == 0) {
-            const std::string key = a.substr(2);
             bool known = false;
-            for (const std::string& o : recipe->options) known |= o.rfind(a + " ", 0) == 0;
+            for (const cells::Option& o : recipe->options) known |= o.flag == a;
             if (!known) return fail("leaf " + name + " takes no option " + a);
-            la.opts[key] = v;
+            la.opts[a.substr(2)] = v;
         } else
             return fail("unexpected argument '" + a + "'");
     }
@@ -117,17 +177,22 @@ int leaf(const std::vector<std::string>& args) {
     if (const std::string e = kit_error("libs.tech/magic/sky130A.tech"); !e.empty()) return fail(e);
 
     try {
+        // Everything cheap first (rules, frame, options, cell name, output): no solve on bad input.
         rules::Table table;
         if (!drop.empty() && !table.drop(drop)) return fail("no rule named '" + drop + "' to drop");
         const rules::Frame frame = rules::make_frame(table, std::stoi(pitch));
         la.solver.max_width = max_sites * frame.site;
-        cells::Built b = recipe->build(la, frame, table);
-        const std::string cell = b.layout.name();
+        const std::string cell = cells::cell_name(*recipe, la, frame.tracks, max_sites);
         if (out.empty()) out = cell + ".mag";
-        const std::filesystem::path op(out);
-        if (op.extension() != ".mag" || op.stem() != cell)
-            return fail("output must be named " + cell + ".mag (Magic names a cell by its file), not " + out);
+        if (const std::string e = name_error(out, cell); !e.empty()) return fail(e);
+        if (const std::string e = output_error(out); !e.empty()) return fail(e);
+
         if (!drop.empty()) std::cerr << "ixslice: WARNING rule " << drop << " dropped (fault injection)\n";
+        cells::Built b = recipe->build(la, frame, table);
+        const std::string drawn = recipe->cell ? recipe->cell(la) : recipe->name;
+        if (b.layout.name() != drawn)
+            throw std::logic_error("recipe " + name + " drew " + b.layout.name() + " but names it " + drawn);
+        if (!drop.empty()) b.layout.property("ixslice_dropped_rule", drop);
         b.layout.write_mag(out);
         std::printf("%s: %.2f x %.2f um (%d sites)", cell.c_str(), b.layout.width() / 200.0, b.layout.height() / 200.0,
                     b.layout.width() / frame.site);
@@ -149,26 +214,38 @@ int leaf(const std::vector<std::string>& args) {
 }
 
 void array_help() {
-    std::cout << "usage: ixslice array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o DIR/NAME.mag]\n"
+    std::cout << "usage: ixslice array NAME --bits N --slice S [--timing T] [--leaves DIR] [-o PATH/NAME.mag]\n"
+                 "Tiles leaf cells into a block of N rows, one bit per row, with vertical met2 control lines, and\n"
+                 "writes it as Magic .mag cell NAME whose `use` lines name the leaves by a path relative to the\n"
+                 "output's folder: move the output and the leaf folder together and Magic finds them from any cwd.\n"
                  "  --bits N      bits = rows (1..999)\n"
                  "  --slice S     enable: a ctrl_drv_16 in row 0 drives one met2 EN line through N rows of\n"
                  "                `tap enable tap`; each enable's PC is tied to EN and its ENO is pin ENO<i>\n"
-                 "                cmmf: the self-timed CMMF adder, one bit per row (docs/array.md)\n"
+                 "                (leaves tap enable ctrl_drv_16)\n"
+                 "                cmmf: the self-timed CMMF adder, one bit per row (docs/array.md; leaves tap enable\n"
+                 "                pulsegen pulsegen_sum dly_trim_1_2_4 cmmf_carry cmmf_sum)\n"
                  "                tdc: delay-line time-to-digital converter, one dly_trim tap and one tdc_latch\n"
-                 "                per row, STOP on a vertical line from a ctrl_drv_4 in the top row (docs/tdc.md)\n"
-                 "  --timing T    timing leaf of the slice (none for enable, dly_trim for cmmf and tdc)\n"
-                 "  --leaves DIR  where the leaf .mag files are (default: the output directory, then build/mag)\n"
-                 "  -o PATH.mag   output; the file name must be NAME.mag (default ./NAME.mag)\n";
+                 "                per row, STOP on a vertical line from a ctrl_drv_4 in the top row (docs/tdc.md;\n"
+                 "                leaves tap fill_1 fill_2 ctrl_drv_4 dly_trim_1_2_4 tdc_latch)\n"
+                 "  --timing T    timing leaf of the slice: none for enable (the default), dly_trim for cmmf and tdc\n"
+                 "  --leaves DIR  the folder of the leaf .mag files, by their library names (default build/mag,\n"
+                 "                relative to the cwd: `make library` writes it). Nothing else is searched; a\n"
+                 "                missing leaf is an error that names the `ixslice leaf` command that makes it\n"
+                 "  -o PATH.mag   output; the file name must be NAME.mag, Magic's cell name (default ./NAME.mag).\n"
+                 "                Its folder is created if missing and checked writable before any work\n"
+                 "examples: ixslice array add16 --bits 16 --slice cmmf --timing dly_trim -o build/array/add16.mag\n"
+                 "          ixslice array encol16 --bits 16 --slice enable -o build/array/encol16.mag\n";
 }
 
 int array_cmd(const std::vector<std::string>& args) {
+    namespace fs = std::filesystem;
     if (args.empty() || args[0] == "--help" || args[0] == "-h") {
         array_help();
         return args.empty() ? 2 : 0;
     }
     array::Spec spec;
     spec.name = args[0];
-    std::string out, bits, leaves;
+    std::string out, bits, leaves = "build/mag";
     std::vector<std::pair<std::string, std::string>> opts;
     if (const int rc = options(args, opts, array_help); rc >= 0) return rc;
     for (const auto& [a, v] : opts) {
@@ -180,21 +257,33 @@ int array_cmd(const std::vector<std::string>& args) {
         else return fail("array takes no option " + a);
     }
     if (spec.slice.empty()) return fail("array needs --slice (ixslice array --help)");
-    if (!whole_number(bits) || std::stoi(bits) < 1) return fail("--bits takes a whole number of bits from 1 to 999, not '" + bits + "'");
+    if (!whole_number(bits) || std::stoi(bits) < 1)
+        return fail("--bits takes a whole number of bits from 1 to 999, not '" + bits + "'");
     spec.bits = std::stoi(bits);
+    try {
+        array::check(spec);
+    } catch (const std::exception& e) {
+        return fail(e.what());
+    }
     if (out.empty()) out = spec.name + ".mag";
-    const std::filesystem::path op(out);
-    if (op.extension() != ".mag" || op.stem() != spec.name)
-        return fail("output must be named " + spec.name + ".mag (Magic names a cell by its file), not " + out);
-    if (!leaves.empty()) spec.leaf_dirs.push_back(leaves);
-    spec.leaf_dirs.push_back(op.parent_path().empty() ? "." : op.parent_path().string());
-    spec.leaf_dirs.push_back("build/mag");
+    if (const std::string e = name_error(out, spec.name); !e.empty()) return fail(e);
+    std::error_code ec;
+    if (!fs::is_directory(leaves, ec))
+        return fail("no leaf folder " + leaves + " (--leaves DIR; `make library` writes build/mag, "
+                    "`ixslice leaf NAME -o DIR/CELL.mag` one leaf)");
+    if (const std::string e = output_error(out); !e.empty()) return fail(e);
+    // The `use` path: the leaf folder relative to the output's (both resolved, so that Magic's
+    // parent-folder + path lands on the leaf folder through any symlinks).
+    const fs::path out_dir = fs::canonical(fs::absolute(out).parent_path(), ec);
+    const fs::path rel = ec ? fs::path() : fs::canonical(leaves, ec).lexically_relative(out_dir);
+    if (ec || rel.empty()) return fail("cannot find the leaf folder " + leaves + " from " + out + "'s folder");
+    spec.leaves = {leaves, rel.string()};
     try {
         const rules::Table table;
-        const geom::Layout l = array::build(spec, rules::make_frame(table, 8), table);
+        const geom::Layout l = array::build(spec, rules::make_frame(table, rules::kStdTracks), table);
         l.write_mag(out);
-        std::printf("%s: %d bits of %s, %.2f x %.2f um -> %s\n", spec.name.c_str(), spec.bits, spec.slice.c_str(),
-                    l.width() / 200.0, l.height() / 200.0, out.c_str());
+        std::printf("%s: %d bits of %s, %.2f x %.2f um, leaves from %s -> %s\n", spec.name.c_str(), spec.bits,
+                    spec.slice.c_str(), l.width() / 200.0, l.height() / 200.0, rel.c_str(), out.c_str());
     } catch (const std::exception& e) {
         return fail(e.what());
     }
@@ -223,7 +312,14 @@ int compare(const std::vector<std::string>& args) {
     if (args.empty() || args[0] == "--help" || args[0] == "-h") {
         std::cout << "usage: ixslice compare NAME [--corners tt,ss]\n"
                      "  NAME       a design in tests/cases/NAME (config.mk for ORFS), e.g. add16\n"
-                     "  --corners  comma-separated, from tt (25 C, 1.8 V) and ss (100 C, 1.6 V); default tt,ss\n";
+                     "  --corners  comma-separated, from tt (25 C, 1.8 V) and ss (100 C, 1.6 V); default tt,ss\n"
+                     "Runs `make compare-table` in the repository (found from the cwd upwards, else from the tool's\n"
+                     "real path, so a symlink on PATH works). It runs on the cores make is given: the -jN of\n"
+                     "MAKEFLAGS (e.g. MAKEFLAGS=-j2 ixslice compare add16), else every core.\n"
+                     "Time and memory (about; measured figures in reports/bench.md and reports/compare.md):\n"
+                     "  kit side  ORFS flow, R+C extraction, ngspice at tt and ss: about 27 CPU-minutes\n"
+                     "  our side  make array-add16 (DRC, LVS, R+C, self-timed bench): several CPU-hours at tt\n"
+                     "  each ngspice is bounded at 4 GB of memory\n";
         return args.empty() ? 2 : 0;
     }
     const std::string name = args[0];
@@ -273,6 +369,10 @@ int main(int argc, char** argv) {
         std::cout << kUsage;
         leaf_help();
         return args.empty() ? 2 : 0;
+    }
+    if (args[0] == "--version" || args[0] == "-V") {
+        std::cout << "ixslice " << IXSLICE_VERSION << " (" << IXSLICE_COMMIT << ")\n";
+        return args.size() == 1 ? 0 : fail("--version takes no arguments");
     }
     const std::string cmd = args[0];
     args.erase(args.begin());
