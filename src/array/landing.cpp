@@ -53,6 +53,7 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
     Landing best;
     long best_cost = std::numeric_limits<long>::max();
     const int mcon_ext = t["m1.5"], mcon_in = t["m1.4"];
+    const int m1_space = t["m1.2"], m2_space = t["m2.2"];  // read once: consider() runs millions of times
     // via at (x, y); with an mcon at (px, ym) on the pin (ym < 0: none) under the same met1 (their bounding box)
     auto consider = [&](int x, int y, int ym, const Rect* strip) {
         // the cost does not depend on the shapes: a candidate that cannot beat the best is not drawn
@@ -84,27 +85,28 @@ Landing land(const LeafView& leaf, const std::string& pin, const std::vector<Rec
                             l.strip = {std::min(e.x0, l.m1.x0), e.y0, std::max(e.x1, l.m1.x1), e.y1};
                         }
                     }
-                    if (l.m1.x0 < t["m1.2"] / 2 || l.m1.x1 > leaf.width - t["m1.2"] / 2) continue;  // room for a neighbour
+                    if (l.m1.x0 < m1_space / 2 || l.m1.x1 > leaf.width - m1_space / 2) continue;  // room for a neighbour
                     if (l.m1.y0 < 0 || l.m1.y1 > leaf.height) continue;
                     bool ok = true;
-                    for (const Rect& m : other) ok &= apart(l.m1, m, t["m1.2"]) && (!l.has_strip || apart(l.strip, m, t["m1.2"]));
+                    for (const Rect& m : other) ok &= apart(l.m1, m, m1_space) && (!l.has_strip || apart(l.strip, m, m1_space));
                     for (const Rect& m : own) {  // join it or keep clear
-                        ok &= !apart(l.m1, m, 0) || apart(l.m1, m, t["m1.2"]);
-                        if (split) ok &= !apart(l.strip, m, 0) || apart(l.strip, m, t["m1.2"]);
+                        ok &= !apart(l.m1, m, 0) || apart(l.m1, m, m1_space);
+                        if (split) ok &= !apart(l.strip, m, 0) || apart(l.strip, m, m1_space);
                     }
-                    for (const Rect& m : keep_m2) ok &= apart(l.m2, m, t["m2.2"]);
+                    for (const Rect& m : keep_m2) ok &= apart(l.m2, m, m2_space);
                     if (!ok) continue;
                     if (cost < best_cost) best_cost = cost, best = l;
                 }
     };
     // mcon on the pin, clear of the leaf's: every other dbu, and the pin's top end (odd or even)
+    const int ct_space = t["ct.2"];
     std::vector<int> yms;
     for (int ym = li.y0 + ct / 2; ym + ct - ct / 2 <= li.y1; ym += 2) yms.push_back(ym);
     if (!yms.empty() && yms.back() != li.y1 - (ct - ct / 2)) yms.push_back(li.y1 - (ct - ct / 2));
     for (int ym : yms) {
         const Rect c = centred(px, ym, ct, ct);
         bool ok = true;
-        for (const Rect& m : leaf.mcon) ok &= apart(c, m, t["ct.2"]);
+        for (const Rect& m : leaf.mcon) ok &= apart(c, m, ct_space);
         if (!ok) continue;
         for (int y = 0; y <= leaf.height; y += 2) consider(px, y, ym, nullptr);
         // or beside the pin, the met1 pad stretched across to the via (a crowded pin column)

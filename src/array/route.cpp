@@ -122,22 +122,24 @@ Option make_option(const Net& n, int row, int layer, int track, const Sizes& s, 
     return o;
 }
 
-int spacing(Layer l, const rules::Table& t) {
-    return l == Layer::metal2 ? t["m2.2"] : l == Layer::metal3 ? t["m3.2"] : l == Layer::metal4 ? t["m4.2"] : -1;
-}
+// Spacing of the routing metals (met2..met4), read once from the rule table.
+struct Spacing {
+    int m2, m3, m4, widest;
+    explicit Spacing(const rules::Table& t)
+        : m2(t["m2.2"]), m3(t["m3.2"]), m4(t["m4.2"]), widest(std::max({m2, m3, m4})) {}
+    int of(Layer l) const { return l == Layer::metal2 ? m2 : l == Layer::metal3 ? m3 : l == Layer::metal4 ? m4 : -1; }
+};
 
 bool touch(const Rect& a, const Rect& b) { return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1; }
 
 // Two options clash if their metal breaks a spacing rule: between nets, or between two edges
 // of one net that come close without joining (Magic's spacing rules are not net-aware).
-bool clash(const Option& a, const Option& b, bool same_net, const rules::Table& t) {
-    if (!apart(a.box, b.box, t["m3.2"])) {
-        for (const Shape& x : a.shapes)
-            for (const Shape& y : b.shapes)
-                if (x.layer == y.layer && spacing(x.layer, t) >= 0 && !apart(x.r, y.r, spacing(x.layer, t)) &&
-                    !(same_net && touch(x.r, y.r)))
-                    return true;
-    }
+bool clash(const Option& a, const Option& b, bool same_net, const Spacing& sp) {
+    if (apart(a.box, b.box, sp.widest)) return false;
+    for (const Shape& x : a.shapes)
+        for (const Shape& y : b.shapes)
+            if (x.layer == y.layer && sp.of(x.layer) >= 0 && !apart(x.r, y.r, sp.of(x.layer)) && !(same_net && touch(x.r, y.r)))
+                return true;
     return false;
 }
 
@@ -189,29 +191,63 @@ void route(Block& b, const std::vector<Net>& all, int w, const rules::Table& t) 
                     }
         if (opts[i].empty()) throw std::runtime_error("net " + nets[i].name + ": every track is blocked by a landing");
     }
-    z3::context c;
-    z3::optimize solver(c);
-    std::vector<std::vector<z3::expr>> x(nets.size());
+    // Track assignment, bottom up in windows of two rows: the edges whose lowest row is r or r+1
+    // are solved together (z3: no two chosen options clash, met3 before met4), and the choices of
+    // those in row r are kept; an option that clashes with a kept choice is out. One problem over
+    // every row grows too fast for z3 (add6: 37 s; add16 did not finish in 35 min).
+    const Spacing sp(t);
+    std::vector<int> low(nets.size()), chosen(nets.size(), -1);
+    int top = 0;
     for (size_t i = 0; i < nets.size(); ++i) {
-        z3::expr_vector any(c);
-        for (size_t k = 0; k < opts[i].size(); ++k) {
-            x[i].push_back(c.bool_const((nets[i].name + "_" + std::to_string(k)).c_str()));
-            any.push_back(x[i].back());
-            if (opts[i][k].layer == 4) solver.add_soft(!x[i].back(), 1);  // met3 where it fits
-        }
-        solver.add(z3::mk_or(any));
+        low[i] = nets[i].terms.front().row;
+        for (const Term& tm : nets[i].terms) low[i] = std::min(low[i], tm.row);
+        top = std::max(top, low[i]);
     }
-    for (size_t i = 0; i < nets.size(); ++i)
-        for (size_t j = i + 1; j < nets.size(); ++j)
-            for (size_t a = 0; a < opts[i].size(); ++a)
-                for (size_t bb = 0; bb < opts[j].size(); ++bb)
-                    if (clash(opts[i][a], opts[j][bb], nets[i].name == nets[j].name, t)) solver.add(!x[i][a] || !x[j][bb]);
-    if (solver.check() != z3::sat) throw std::runtime_error("no track assignment routes every net of " + b.name());
-    const z3::model m = solver.get_model();
+    for (int r = 0; r <= top; ++r) {
+        std::vector<size_t> win;
+        for (size_t i = 0; i < nets.size(); ++i)
+            if (chosen[i] < 0 && low[i] <= r + 1) win.push_back(i);
+        if (std::none_of(win.begin(), win.end(), [&](size_t i) { return low[i] == r; })) continue;
+        z3::context c;
+        z3::optimize solver(c);
+        std::vector<std::vector<size_t>> cand(win.size());  // options of win[w] clear of the kept choices
+        std::vector<std::vector<z3::expr>> x(win.size());
+        for (size_t w = 0; w < win.size(); ++w) {
+            const size_t i = win[w];
+            z3::expr_vector any(c);
+            for (size_t k = 0; k < opts[i].size(); ++k) {
+                bool ok = true;
+                for (size_t j = 0; j < nets.size() && ok; ++j)
+                    if (chosen[j] >= 0) ok = !clash(opts[i][k], opts[j][chosen[j]], nets[i].name == nets[j].name, sp);
+                if (!ok) continue;
+                cand[w].push_back(k);
+                x[w].push_back(c.bool_const((nets[i].name + "_" + std::to_string(k)).c_str()));
+                any.push_back(x[w].back());
+                if (opts[i][k].layer == 4) solver.add_soft(!x[w].back(), 1);  // met3 where it fits
+            }
+            solver.add(z3::mk_or(any));
+        }
+        for (size_t v = 0; v < win.size(); ++v)
+            for (size_t w = v + 1; w < win.size(); ++w) {
+                const bool same = nets[win[v]].name == nets[win[w]].name;
+                for (size_t a = 0; a < cand[v].size(); ++a)
+                    for (size_t bb = 0; bb < cand[w].size(); ++bb)
+                        if (clash(opts[win[v]][cand[v][a]], opts[win[w]][cand[w][bb]], same, sp))
+                            solver.add(!x[v][a] || !x[w][bb]);
+            }
+        if (solver.check() != z3::sat)
+            throw std::runtime_error("no track assignment routes every net of " + b.name() + " (rows " +
+                                     std::to_string(r) + "-" + std::to_string(r + 1) + ")");
+        const z3::model m = solver.get_model();
+        for (size_t w = 0; w < win.size(); ++w) {
+            if (low[win[w]] != r) continue;
+            size_t k = 0;
+            while (!m.eval(x[w][k], true).is_true()) ++k;
+            chosen[win[w]] = static_cast<int>(cand[w][k]);
+        }
+    }
     for (size_t i = 0; i < nets.size(); ++i) {
-        size_t k = 0;
-        while (!m.eval(x[i][k], true).is_true()) ++k;
-        const Option& o = opts[i][k];
+        const Option& o = opts[i][chosen[i]];
         for (const Shape& sh : o.shapes) {
             if (sh.layer == Layer::metal2) b.met2(nets[i].name, sh.r);
             else b.paint(sh.layer, sh.r);

@@ -98,7 +98,7 @@ says `ixslice_dropped_rule`).
 ixslice array encol16 --bits 16 --slice enable -o build/array/encol16.mag   # leaves from build/mag
 ixslice array add4 --bits 4 --slice cmmf --timing dly_trim -o build/array/add4.mag
 ixslice array tdc48 --bits 48 --slice tdc --timing dly_trim -o build/array/tdc48.mag
-ixslice array add16 --bits 16 --slice cmmf --timing dly_trim -o build/array/add16.mag   # long: more than 30 CPU-minutes
+ixslice array add16 --bits 16 --slice cmmf --timing dly_trim -o build/array/add16.mag
 ```
 
 `ixslice array` tiles leaves into one-bit-per-row blocks with vertical met2 control lines
