@@ -58,10 +58,11 @@ def save_measured(deck):
 
 
 def _tstop(deck):
-    """Stop time (s) of the deck's first tran, or None."""
-    m = re.search(r"^\s*\.?tran\s+\S+\s+(\S+)", deck, re.I | re.M)
-    if not m:
+    """Stop time (s) of the deck's one tran, or None (none, several, or one in a loop: no fraction)."""
+    trans = re.findall(r"^\s*\.?tran\s+\S+\s+(\S+)", deck, re.I | re.M)
+    if len(trans) != 1 or re.search(r"^\s*(while|dowhile|repeat|foreach)\b", deck, re.I | re.M):
         return None
+    m = re.match(r"(\S+)", trans[0])
     sc = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
     t = m.group(1).lower()
     mm = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)s?", t)

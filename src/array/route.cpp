@@ -191,10 +191,13 @@ void route(Block& b, const std::vector<Net>& all, int w, const rules::Table& t) 
                     }
         if (opts[i].empty()) throw std::runtime_error("net " + nets[i].name + ": every track is blocked by a landing");
     }
-    // Track assignment, bottom up in windows of two rows: the edges whose lowest row is r or r+1
-    // are solved together (z3: no two chosen options clash, met3 before met4), and the choices of
-    // those in row r are kept; an option that clashes with a kept choice is out. One problem over
-    // every row grows too fast for z3 (add6: 37 s; add16 did not finish in 35 min).
+    // Track assignment, bottom up in windows of kWindow rows: the edges whose lowest row is in the
+    // window are solved together (z3: no two chosen options clash, met3 before met4), and the
+    // choices of those in its first kStep rows are kept (all of them in the window that reaches the
+    // top row); an option that clashes with a kept choice is out. One problem over every row grows
+    // too fast for z3 (add6: 37 s; add16 did not finish in 35 min); up to kWindow rows (add4) it is
+    // that one problem.
+    constexpr int kWindow = 4, kStep = 2;
     const Spacing sp(t);
     std::vector<int> low(nets.size()), chosen(nets.size(), -1);
     int top = 0;
@@ -203,11 +206,12 @@ void route(Block& b, const std::vector<Net>& all, int w, const rules::Table& t) 
         for (const Term& tm : nets[i].terms) low[i] = std::min(low[i], tm.row);
         top = std::max(top, low[i]);
     }
-    for (int r = 0; r <= top; ++r) {
+    for (int r = 0; r <= top; r += kStep) {
+        const bool last = r + kWindow - 1 >= top;
+        const int keep_below = last ? top + 1 : r + kStep;  // rows whose choices this window keeps
         std::vector<size_t> win;
         for (size_t i = 0; i < nets.size(); ++i)
-            if (chosen[i] < 0 && low[i] <= r + 1) win.push_back(i);
-        if (std::none_of(win.begin(), win.end(), [&](size_t i) { return low[i] == r; })) continue;
+            if (chosen[i] < 0 && low[i] < r + kWindow) win.push_back(i);
         z3::context c;
         z3::optimize solver(c);
         std::vector<std::vector<size_t>> cand(win.size());  // options of win[w] clear of the kept choices
@@ -237,14 +241,15 @@ void route(Block& b, const std::vector<Net>& all, int w, const rules::Table& t) 
             }
         if (solver.check() != z3::sat)
             throw std::runtime_error("no track assignment routes every net of " + b.name() + " (rows " +
-                                     std::to_string(r) + "-" + std::to_string(r + 1) + ")");
+                                     std::to_string(r) + "-" + std::to_string(std::min(top, r + kWindow - 1)) + ")");
         const z3::model m = solver.get_model();
         for (size_t w = 0; w < win.size(); ++w) {
-            if (low[win[w]] != r) continue;
+            if (low[win[w]] >= keep_below) continue;
             size_t k = 0;
             while (!m.eval(x[w][k], true).is_true()) ++k;
             chosen[win[w]] = static_cast<int>(cand[w][k]);
         }
+        if (last) break;
     }
     for (size_t i = 0; i < nets.size(); ++i) {
         const Option& o = opts[i][chosen[i]];

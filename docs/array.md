@@ -83,10 +83,11 @@ between rows (the carry C_i+1 from C's CO, and EN_i+1, which meets row i+1's par
 column). A met4 edge may put one terminal's via stack on another track and join it by met4. z3
 chooses one option per edge so that no metal breaks a spacing rule, between nets or between edges
 of one net that come close without joining (Magic's rules are not net-aware); met3 is preferred.
-It solves bottom up in windows of two rows: the edges whose lowest row is r or r+1 together, keeping
-the choices of row r's edges, and an option that clashes with a kept choice is out. (One problem over
-every row grew too fast for z3: add6 37 s, add16 not done after 35 CPU-minutes; now add16 is built in
-about 7 s, add4 in 2 s.)
+It solves bottom up in windows of four rows, two rows apart: the edges whose lowest row is in the
+window together, keeping the choices of the first two rows' edges (all of them in the window that
+reaches the top row), and an option that clashes with a kept choice is out. Up to four rows (add4)
+that is the one problem over every row it was before; one problem over more rows grew too fast for
+z3 (add6 37 s, add16 not done after 35 CPU-minutes; now add16 is built in about 35 s, add4 in 5 s).
 Landings: each pin's landing keeps clear of the vertical band of the pins landed before it (so
 every stub is free to run up or down) and of their met1 and mcon; a pin that finds no room is
 landed first on a retry. The carry's CO has a second landing for odd rows, so a riser never meets
