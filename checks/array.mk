@@ -14,7 +14,9 @@
 #                                reports/datasheet/encol.md): tt 1.8 + 1.2 V, ss 1.6 + 1.2 V
 #   dmg-via-lvs                 one via1 removed (row 8's PC landing): LVS must fail
 #   dmg-skew                    the EN line's resistors x100: the skew bound must fail
-# results in build/results/<check>__<array>.txt. `make corners-skew`: the same checks of the
+# results in build/results/<check>__<array>.txt. The adder benches: a start line, the ngspice runner's
+# progress lines (one a minute) and the result line on the terminal; an ngspice failure's reason in the
+# result line. `make corners-skew`: the same checks of the
 # 64-bit column, results in build/corners/results (outside `make check`).
 
 comma := ,
@@ -49,7 +51,8 @@ arr_sch = $(patsubst %,cells/%.sch.spice,$(filter-out tap fill_%,$(ARR_CELLS_$(c
 ARR_CORNERS := $(CHK_BUILD)/corners
 define ARR_BASE_T
 $(ARR)/$(1).mag: $(TOOL) $(call arr_leaves,$(1))
-	@mkdir -p $(ARR) && $(TOOL) array $(1) $(ARR_ARGS_$(1)) --leaves $(MAG) -o $$@
+	@mkdir -p $(ARR) && views/progress.sh -q $$@.log "ixslice array $(1)" '' $(TOOL) array $(1) $(ARR_ARGS_$(1)) \
+	  --leaves $(MAG) -o $$@; rc=$$$$?; cat $$@.log; exit $$$$rc
 $(ARR)/$(1).sch.spice: $(CHK)/array_netlist.py $(call arr_sch,$(1))
 	@mkdir -p $(ARR) && python3 $(CHK)/array_netlist.py $(1) $(ARR_ARGS_$(1)) -o $$@
 $(2)/results/drc-magic__$(1).txt: $(ARR)/$(1).mag $(CHK_SRC_DRC)
@@ -89,10 +92,11 @@ define ADD_T
 $(call ARR_BASE_T,$(1),$(2))
 $(foreach c,$(3),
 $(2)/results/adder-$(c)__$(1).txt: $(2)/results/pex__$(1).txt checks/sim/array_adder_bench.py checks/sim/tbench.py compare/adder_bench.py
-	@mkdir -p $(2)/logs $(2)/work/$(1)/adder-$(c)
+	@mkdir -p $(2)/logs $(2)/work/$(1)/adder-$(c) && rm -f $(2)/work/$(1)/adder-$(c).json
+	@echo "adder-$(c) $(1): ngspice, $(ADD_VECTORS_$(1)_$(c)) vectors (log $(2)/logs/adder-$(c)__$(1).log)"
 	@python3 checks/sim/array_adder_bench.py --netlist $(2)/work/$(1)/pex/$(1).rc.spice --bits $(call arr_bits,$(1)) \
 	  --name $(1) --corner $(c) --vectors $(ADD_VECTORS_$(1)_$(c)) --work $(2)/work/$(1)/adder-$(c) \
-	  --out $(2)/work/$(1)/adder-$(c).json > $(2)/logs/adder-$(c)__$(1).log 2>&1; \
+	  --out $(2)/work/$(1)/adder-$(c).json 2>&1 | tee $(2)/logs/adder-$(c)__$(1).log | grep --line-buffered '^progress' >&2; \
 	 line=$$$$(grep -E '^(PASS|FAIL)' $(2)/logs/adder-$(c)__$(1).log | tail -1); \
 	 echo "$$$${line:-FAIL adder-$(c) $(1): bench broke: $$$$(tail -1 $(2)/logs/adder-$(c)__$(1).log)}" | tee $$@
 )

@@ -8,7 +8,11 @@ cell=$1 mag=$2 sch=$(realpath -m "$3") work=$(realpath -m "$4")
 here=$(cd "$(dirname "$0")" && pwd)
 RC=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 rm -rf "$work"; mkdir -p "$work"; python3 "$here/localize.py" "$mag" "$work"
-CELL=$cell MAGDIR=$work magic -dnull -noconsole -rcfile "$RC" "$here/pex.tcl" </dev/null > "$work/pex.log" 2>&1
+# Magic's output to pex.log; a line a minute (views/progress.sh) to fd 3 when the caller opened it (run.sh: the
+# terminal), else to stderr
+{ : >&3; } 2>/dev/null || exec 3>&2
+CELL=$cell MAGDIR=$work "$here/../views/progress.sh" -q "$work/pex.log" "pex $cell" '' \
+  magic -dnull -noconsole -rcfile "$RC" "$here/pex.tcl" </dev/null 2>&3
 out=$work/$cell.rc.spice
 [ -s "$out" ] || { echo "PEX_FAIL no $out (see $work/pex.log)"; exit 1; }
 python3 - "$out" "$sch" "$cell" "${FLATTEN:+_flat}" <<'PY'

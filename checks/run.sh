@@ -122,7 +122,7 @@ lvs)
   [ "${out%% *}" = LVS_PASS ] && result PASS
   result FAIL "${out#LVS_FAIL }" ;;
 pex)
-  out=$("$here/pex.sh" "$subj" "$1" "$2" "$work" 2>&1); echo "$out" > "$log"
+  out=$("$here/pex.sh" "$subj" "$1" "$2" "$work" 3>&2 2>&1); echo "$out" > "$log"   # fd 3: its progress lines
   [ "${out%% *}" = PEX_PASS ] && result PASS
   result FAIL "${out#PEX_FAIL }" ;;
 caught-drc-magic)  # DMGMAG BASELOG LEAFDIR [SANDWICH]: DRC the damaged leaf (between taps if SANDWICH)

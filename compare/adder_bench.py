@@ -18,7 +18,9 @@ Stimulus (stated, the same for both sides of the comparison):
 ngspice: KLU solver, time step at most 20 ps (delays are interpolated between time points; a
 100 ps step moved them by ~140 ps). Tolerances are ngspice's defaults.
 Check (can fail): at the end of every period every output is a solid level (< 0.2 VDD or
-> 0.8 VDD) and {CO, S} == A + B + CI. stdout and --result: one PASS/FAIL line; exit 0/1.
+> 0.8 VDD) and {CO, S} == A + B + CI. stdout and --result: one PASS/FAIL line; exit 0/1. A failed
+ngspice run (killed at the memory bound, stopped early, ...): "FAIL <tag>: ngspice failed: <reason>",
+and --out holds the set-up keys with "failed" (the reason) and nothing measured.
 """
 import argparse, bisect, json, random, re, sys
 from pathlib import Path
@@ -69,16 +71,25 @@ def energies(ts, i_vdd, vdd, T, periods):
 
 
 def finish(res, tag, summary, out, result):
-    """JSON to out, one PASS/FAIL line (PASS: summary) to stdout and result; exit code."""
+    """JSON to out, one PASS/FAIL line (PASS: summary) to stdout and result; exit code. A run that
+    failed (res["failed"]: the reason) gives "FAIL tag: <reason>"."""
     bad = res["errors"]
     if out:
         Path(out).write_text(json.dumps(res, indent=1) + "\n")
-    line = f"FAIL {tag}: {len(bad)} wrong: {'; '.join(bad[:3])}" if bad else f"PASS {tag}: {summary}"
+    line = (f"FAIL {tag}: {res['failed']}" if res.get("failed") else
+            f"FAIL {tag}: {len(bad)} wrong: {'; '.join(bad[:3])}" if bad else f"PASS {tag}: {summary}")
     print(line)
     if result:
         Path(result).parent.mkdir(parents=True, exist_ok=True)
         Path(result).write_text(line + "\n")
     return 0 if not bad else 1
+
+
+def run_failed(res, tag, err, out, result):
+    """The bench's ngspice run failed (err: tbench.run's RuntimeError, "ngspice failed: <reason>"): res
+    (the set-up keys, nothing measured) with the reason to out, "FAIL tag: <reason>" to stdout and
+    result; exit code 1."""
+    return finish({**res, "failed": str(err), "errors": [str(err)]}, tag, "", out, result)
 
 
 # ---------------------------------------------------------------- decisions (pure; tests/gates/sim_gates.py)
@@ -178,8 +189,15 @@ def main():
     nets.update({pwr: "vdd", gnd: "0"})
     deck.append(tb.inst("dut", name, plist, nets))
     tstop = len(vecs) * T
-    w = tb.run("\n".join(deck) + "\n", wd, f"{a.top}_{a.corner}", ["v(ci)", "i(vdd)"] + [f"v({x})" for x in outs.values()],
-               tstop, 10, 20)
+    res = {"design": a.top, "corner": c["name"], "vdd": vdd, "temp": c["temp"], "bits": n,
+           "period_ns": T / 1000, "input_edge_ps": EDGE_PS, "load_fF": CLOAD * 1e15,
+           "vectors": len(vecs), "random_vectors": N_RANDOM, "seed": SEED}
+    tag = f"compare-kit {a.top}_{a.corner}"
+    try:
+        w = tb.run("\n".join(deck) + "\n", wd, f"{a.top}_{a.corner}", ["v(ci)", "i(vdd)"] + [f"v({x})" for x in outs.values()],
+                   tstop, 10, 20)
+    except RuntimeError as err:
+        return run_failed(res, tag, err, a.out, a.result)
     ts = w["time"]
 
     def at(vname, t):
@@ -204,17 +222,14 @@ def main():
                 delays[node].append(tc - tci)
     # energy per add over the random vectors: trapezoid of -i(vdd)
     e = energies(ts, w["i(vdd)"], vdd, T, range(6, len(vecs)))
-    res = {"design": a.top, "corner": c["name"], "vdd": vdd, "temp": c["temp"], "bits": n,
-           "period_ns": T / 1000, "input_edge_ps": EDGE_PS, "load_fF": CLOAD * 1e15,
-           "vectors": len(vecs), "random_vectors": N_RANDOM, "seed": SEED,
-           "ci_co_ps": [round(d * 1e12, 1) for d in delays["co"]],
-           "ci_s_msb_ps": [round(d * 1e12, 1) for d in delays[f"s{n - 1}"]],
-           "worst_ci_co_ps": round(max(delays["co"], default=0) * 1e12, 1),
-           "worst_ci_s_msb_ps": round(max(delays[f"s{n - 1}"], default=0) * 1e12, 1),
-           "energy_per_add_fJ": round(sum(e) / len(e) * 1e15, 2),
-           "energy_min_max_fJ": [round(min(e) * 1e15, 2), round(max(e) * 1e15, 2)],
-           "errors": bad}
-    return finish(res, f"compare-kit {a.top}_{a.corner}",
+    res.update({"ci_co_ps": [round(d * 1e12, 1) for d in delays["co"]],
+                "ci_s_msb_ps": [round(d * 1e12, 1) for d in delays[f"s{n - 1}"]],
+                "worst_ci_co_ps": round(max(delays["co"], default=0) * 1e12, 1),
+                "worst_ci_s_msb_ps": round(max(delays[f"s{n - 1}"], default=0) * 1e12, 1),
+                "energy_per_add_fJ": round(sum(e) / len(e) * 1e15, 2),
+                "energy_min_max_fJ": [round(min(e) * 1e15, 2), round(max(e) * 1e15, 2)],
+                "errors": bad})
+    return finish(res, tag,
                   f"{len(vecs)} vectors correct; CI->CO {res['worst_ci_co_ps']} ps, "
                   f"CI->S{n - 1} {res['worst_ci_s_msb_ps']} ps, {res['energy_per_add_fJ']} fJ/add", a.out, a.result)
 

@@ -2,7 +2,8 @@
 """Print the `ixslice compare` table from build/compare/<design>/:
 kit side  area.txt (kit_area.tcl) and kit_<corner>.json (adder_bench.py);
 our side  array_area.txt and array_<corner>.json in the same formats (`make compare-array`), "n/a (array pending)"
-          until they exist. The array's delays are from EN rising (the self-timed add's start), not from CI.
+          until they exist. A side whose ngspice run failed ("failed" in its JSON) shows "none (ngspice failed)"
+          and the reason under the table. The array's delays are from EN rising (the self-timed add's start), not from CI.
   table.py --design add16 --dir build/compare/add16 --corners "tt ss" [--records FILE]
 --records: unmet-list records (checks/unmet.py), our figure against the kit's: ids "compare <design>
 area", "compare <design> <corner> delay|energy"; a miss where ours is worse or not measured.
@@ -11,6 +12,7 @@ import argparse, json
 from pathlib import Path
 
 PENDING = "n/a (array pending)"
+RUN_FAILED = "none (ngspice failed)"   # a side whose run failed ("failed" in its JSON: the reason)
 
 
 def areas(path):
@@ -72,6 +74,10 @@ def main():
             if os_ and ours is None:   # never measured: the chain stalled, or no random vector was run (energy)
                 ours = "n/a (0 random vectors)" if key == "energy_per_add_fJ" and not os_.get("random_vectors") \
                     else "none (failed)"
+            if ks.get("failed") and key != "completion_ps":
+                kit = RUN_FAILED
+            if os_.get("failed"):
+                ours = RUN_FAILED
             rows.append((f"{tag} {label}", kit, ours))
         rows.append((f"{tag} all vectors correct",
                      (not ks["errors"]) if ks else None, (not os_["errors"]) if os_ else None))
@@ -81,6 +87,10 @@ def main():
     print(f"{'':{w}}  {'kit (sky130_fd_sc_hd, ORFS)':>28}  {'ixslice array':>20}")
     for label, kv, ov in rows:
         print(f"{label:{w}}  {fmt(kv, 'missing'):>28}  {fmt(ov, PENDING):>20}")
+    for k in a.corners.split():
+        for side, f in (("kit", f"kit_{k}.json"), ("array", f"array_{k}.json")):
+            if sim(d / f).get("failed"):
+                print(f"{side} {k}: {sim(d / f)['failed']}")
     if a.records:
         write_records(Path(a.records), a.design, ka, oa, {k: (sim(d / f"kit_{k}.json"), sim(d / f"array_{k}.json"))
                                                            for k in a.corners.split()})

@@ -256,14 +256,22 @@ int compare(const std::vector<std::string>& args) {
     const std::string cmd = "make -C '" + root.string() + "' --no-print-directory compare-table CMP_DESIGN=" + name +
                             " CMP_CORNERS='" + corners + "'";
     if (std::system(cmd.c_str()) != 0) return fail("compare " + name + " failed (see the lines above)");
+    // each corner's result lines, kit side and array side: the ones that did not pass, with their reason
+    // (wrong sums, or "ngspice failed: <reason>")
     int bad = 0;
     std::string list = corners + " ";
     for (size_t s = 0, e; (e = list.find(' ', s)) != std::string::npos; s = e + 1) {
-        std::ifstream f(root / "build/results" / ("compare-kit__" + name + "_" + list.substr(s, e - s) + ".txt"));
-        std::string line;
-        if (!std::getline(f, line) || line.rfind("PASS", 0) != 0) ++bad;
+        const std::string k = list.substr(s, e - s);
+        for (const fs::path& r : {root / "build/results" / ("compare-kit__" + name + "_" + k + ".txt"),
+                                  root / "build/corners/results" / ("adder-" + k + "__" + name + ".txt")}) {
+            std::ifstream f(r);
+            std::string line;
+            if (std::getline(f, line) && line.rfind("PASS", 0) == 0) continue;
+            std::cerr << (line.empty() ? "FAIL " + k + ": no result line in " + r.string() : line) << "\n";
+            ++bad;
+        }
     }
-    if (bad) return fail(std::to_string(bad) + " corner(s) failed the correctness check (see the table)");
+    if (bad) return fail("compare " + name + ": " + std::to_string(bad) + " corner result(s) failed (the FAIL lines above)");
     return 0;
 }
 

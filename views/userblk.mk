@@ -17,7 +17,7 @@
 #   useradd-times       wall and CPU seconds per step (build/userblk/times/*.txt)
 #   useradd-clean       remove build/userblk and the useradd result lines
 # Options: UA_LIB=<Liberty> (default the committed tt Liberty) for both runs; UA_NUM_CORES=<n> (ORFS NUM_CORES,
-# default: ORFS's own, all cores).
+# default ORFS_CORES of views.mk: make's job count).
 
 UA          := useradd
 UA_DIR      := tests/cases/$(UA)
@@ -29,7 +29,7 @@ UA_LOGS     := $(UA_ORFS)/logs/sky130hd/$(UA)/base
 UA_DMG      := $(UA_B)/orfs_dmg
 UA_T        := $(UA_B)/times
 UA_LIB      ?= lib/$(VW_LIBNAME_tt).lib
-UA_NUM_CORES ?=
+UA_NUM_CORES ?= $(ORFS_CORES)
 # the ctrl_drv cells the Verilog instantiates (the keep test counts their instances)
 UA_KEEP     := $(sort $(shell grep -oE '^\s*ctrl_drv_[0-9]+\b' $(UA_DIR)/$(UA).v))
 UA_SRC      := $(UA_CFG) $(UA_DIR)/$(UA).v $(UA_DIR)/$(UA).sdc
@@ -37,9 +37,12 @@ UA_KEEP_SH  := $(UA_DIR)/keep.sh
 UA_DMG_R    := $(VR)/keep-ctrl-drv-dmg__$(UA)_buffer_func.txt
 
 # ORFS in work dir $(1), timed as step $(2), Liberty $(3), ORFS target $(4) (empty: the whole flow); log $(1)/flow.log
-UA_ORFS_RUN = cd $(1) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(abspath $(VW))/timed.sh $(abspath $(UA_T)) $(2) \
+# (its stage lines and a line a minute on the terminal)
+UA_ORFS_RUN = echo "$(UA) $(2): ORFS sky130hd, NUM_CORES=$(UA_NUM_CORES) (log $(1)/flow.log)" && \
+  cd $(1) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(abspath $(VW))/timed.sh $(abspath $(UA_T)) $(2) \
+  $(abspath $(VW))/progress.sh $(abspath $(1))/flow.log "$(UA) $(2)" '$(ORFS_STAGES)' \
   $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(UA_CFG)) WORK_HOME=$(abspath $(1)) IX=$(CURDIR) \
-  UA_LIB=$(abspath $(3)) $(if $(UA_NUM_CORES),NUM_CORES=$(UA_NUM_CORES)) $(4) > $(abspath $(1))/flow.log 2>&1
+  UA_LIB=$(abspath $(3)) NUM_CORES=$(UA_NUM_CORES) $(4)
 
 .PHONY: useradd-flow useradd-summary useradd-drc-magic useradd-drc-klayout useradd-lvs useradd-keep \
         useradd-keep-dmg useradd-check useradd-times useradd-clean

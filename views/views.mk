@@ -39,6 +39,12 @@ PDK_ROOT    ?= /opt/pdk
 # the Python with klayout.db (views/lefgds.py)
 VW_KPY      ?= $(or $(PYTHON_EXE),python3)
 FLOW_HOME   ?= /opt/orfs/flow
+# NUM_CORES of every ORFS run (this block, useradd, the compare's kit side): the job count make was given
+# (-jN; the top Makefile gives -j`nproc` when there is none), every core for a bare -j, 1 without -j
+ORFS_CORES  := $(or $(patsubst -j%,%,$(lastword $(filter -j%,$(MAKEFLAGS)))),$(if $(filter -j,$(MAKEFLAGS)),$(shell nproc),1))
+# ORFS's stages, from the lines of its log that start them, shown on the terminal as they come (views/progress.sh)
+ORFS_STAGES := s|^Running [^ ]+, stage (.+)|stage \1|p; s|.*scripts/synth[.]sh .*/([^/ ]+)[.]log$$|stage \1|p; \
+  s|.*/(6_1_merge)[.]log$$|stage \1|p
 VW_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VW_MAGIC    := magic -dnull -noconsole -rcfile $(VW_RC)
 # R+C extraction: the shared checks/pex.tcl if present, else ours (both: env CELL + MAGDIR/WORK)
@@ -202,9 +208,11 @@ views-resim-dmg: $(VR)/resim__ctrl_drv_1_tt.txt
 $(VW_FINAL)/6_final.gds: $(VB)/gds/.done lef/ixslice.lef lib/$(VW_LIBNAME_tt).lib \
                          $(wildcard tests/cases/$(VW_BLK)/*)
 	@rm -rf $(VW_ORFS) && mkdir -p $(VW_ORFS) $(VR)
+	@echo "block-flow $(VW_BLK): ORFS sky130hd, NUM_CORES=$(ORFS_CORES) (log $(VW_ORFS)/flow.log)"
 	@cd $(VW_ORFS) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL $(abspath $(VW))/timed.sh $(abspath $(VT)) orfs_flow \
+	  $(abspath $(VW))/progress.sh $(abspath $(VW_ORFS))/flow.log "block-flow $(VW_BLK)" '$(ORFS_STAGES)' \
 	  $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath $(VW_BLKCFG)) WORK_HOME=$(abspath $(VW_ORFS)) \
-	  IX=$(CURDIR) TAP_CELL_NAME=tap > $(abspath $(VW_ORFS))/flow.log 2>&1 \
+	  IX=$(CURDIR) TAP_CELL_NAME=tap NUM_CORES=$(ORFS_CORES) \
 	  || { tail -30 $(abspath $(VW_ORFS))/flow.log; echo "FAIL block-flow $(VW_BLK): ORFS failed (see $(VW_ORFS)/flow.log)" > $(abspath $(VR))/block-flow__$(VW_BLK).txt; exit 1; }
 	@echo "PASS block-flow $(VW_BLK)" > $(VR)/block-flow__$(VW_BLK).txt
 

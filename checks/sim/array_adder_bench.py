@@ -23,7 +23,8 @@ Measured: carry chain = EN 50 % -> CO 50 % on the vectors whose CO is 1 (A = ~B,
 ripple), worst; EN -> S<n-1> on the vectors whose S<n-1> is 1; completion EN -> DONE, worst;
 energy per add = VDD x supply charge over each period of the random vectors (evaluate + reset,
 leakage included, input sources not counted), averaged.
-stdout and --result: one PASS/FAIL line; --out: the same JSON keys as adder_bench.py; exit 0/1.
+stdout and --result: one PASS/FAIL line; --out: the same JSON keys as adder_bench.py; exit 0/1. A failed
+ngspice run: "FAIL <tag>: ngspice failed: <reason>" (adder_bench.run_failed).
 """
 import argparse, bisect, sys
 from pathlib import Path
@@ -35,7 +36,7 @@ sys.path.insert(0, str(ROOT / "compare"))
 import tbench as tb
 from char import CORNERS as KIT_CORNERS
 CORNERS = {**KIT_CORNERS, "ss27": {"lib": "ss", "vdd": 1.6, "temp": 27.0, "name": "ss_027C_1v60"}}
-from adder_bench import vectors, input_sources, energies, finish, SEED
+from adder_bench import vectors, input_sources, energies, finish, run_failed, SEED
 
 EDGE_PS, T_IN_PS, T_EN_PS, CLOAD = 100, 200, 600, 5e-15
 PER_BIT_PS = {"tt": (1250, 500), "ss": (2500, 1000), "ss27": (2000, 1000)}  # evaluate, reset per bit
@@ -122,8 +123,15 @@ def main():
     nets.update(outs)
     nets.update({"EN": "en", "T0": "t0", "T1": "t1", "T2": "t2", "VPWR": "vdd", "VGND": "0"})
     deck.append(tb.inst("dut", name, plist, nets))
-    w = tb.run("\n".join(deck) + "\n", wd, f"adder{n}_{a.corner}", ["v(en)", "i(vdd)"] + [f"v({x})" for x in outs.values()],
-               len(vecs) * T, 10, 20)
+    res = {"design": f"array{n}", "corner": c["name"], "vdd": vdd, "temp": c["temp"], "bits": n,
+           "period_ns": T / 1000, "eval_ns": t_eval / 1000, "input_edge_ps": EDGE_PS, "load_fF": CLOAD * 1e15,
+           "vectors": len(vecs), "random_vectors": max(0, len(vecs) - 6), "seed": SEED, "trim": a.trim}
+    tag = f"adder-{a.corner} {a.name or name}"
+    try:
+        w = tb.run("\n".join(deck) + "\n", wd, f"adder{n}_{a.corner}", ["v(en)", "i(vdd)"] + [f"v({x})" for x in outs.values()],
+                   len(vecs) * T, 10, 20)
+    except RuntimeError as err:
+        return run_failed(res, tag, err, a.out, a.result)
     ts = w["time"]
 
     def frac(node, t):
@@ -147,15 +155,12 @@ def main():
     e = energies(ts, w["i(vdd)"], vdd, T, range(6, len(vecs)))
     bad += chain_errors(co)
     ps = lambda xs: round(max(xs) * 1e12, 1) if xs else None  # None: never measured (the chain stalled)
-    res = {"design": f"array{n}", "corner": c["name"], "vdd": vdd, "temp": c["temp"], "bits": n,
-           "period_ns": T / 1000, "eval_ns": t_eval / 1000, "input_edge_ps": EDGE_PS, "load_fF": CLOAD * 1e15,
-           "vectors": len(vecs), "random_vectors": max(0, len(vecs) - 6), "seed": SEED, "trim": a.trim,
-           "en_co_ps": [round(d * 1e12, 1) for d in co], "worst_ci_co_ps": ps(co),
-           "worst_ci_s_msb_ps": ps(smsb), "completion_ps": ps(done),
-           "energy_per_add_fJ": round(sum(e) / len(e) * 1e15, 2) if e else None,
-           "energy_min_max_fJ": [round(min(e) * 1e15, 2), round(max(e) * 1e15, 2)] if e else None,
-           "errors": bad}
-    return finish(res, f"adder-{a.corner} {a.name or name}",
+    res.update({"en_co_ps": [round(d * 1e12, 1) for d in co], "worst_ci_co_ps": ps(co),
+                "worst_ci_s_msb_ps": ps(smsb), "completion_ps": ps(done),
+                "energy_per_add_fJ": round(sum(e) / len(e) * 1e15, 2) if e else None,
+                "energy_min_max_fJ": [round(min(e) * 1e15, 2), round(max(e) * 1e15, 2)] if e else None,
+                "errors": bad})
+    return finish(res, tag,
                   f"{len(vecs)} vectors correct; EN->CO {res['worst_ci_co_ps']} ps, EN->S{n - 1} "
                   f"{res['worst_ci_s_msb_ps']} ps, EN->DONE {res['completion_ps']} ps, {res['energy_per_add_fJ']} fJ/add",
                   a.out, a.result)

@@ -3,7 +3,8 @@
 * read_spice (from spice.py): the .subckt blocks of a netlist (schematic or Magic-extracted), with their ports.
 * inst: one instance line connected BY PORT NAME (extracted netlists reorder ports, add
   VSUBS, may merge VPB/VNB into VPWR/VGND).
-* run: one ngspice batch transient, waveforms written with wrdata and read back.
+* run: one ngspice batch transient, waveforms written with wrdata and read back; a failed run raises
+  RuntimeError("ngspice failed: <reason> (log <file>)").
 * cross: interpolated threshold crossings of a waveform.
 Every deck sets `.option rshunt=1e12` (a 1 Tohm shunt on every node) so that a cut, floating
 node is simulated as a defined (leaking) node instead of stopping ngspice; its effect on a
@@ -53,7 +54,7 @@ def run(deck, wd, tag, vecs, tstop_ps, step_ps, maxstep_ps):
     r = ngspice(f.name, wd, tag)
     (wd / f"{tag}.log").write_text(r.stdout + r.stderr)
     if not wave.exists() or r.killed:
-        raise RuntimeError(f"ngspice {tag} failed: {r.reason() or 'no waveform written'}")
+        raise RuntimeError(f"ngspice failed: {r.reason() or 'no waveform written'} (log {wd / tag}.log)")
     rows = [l.split() for l in wave.read_text().splitlines() if l.strip()]
     head = [h.lower() for h in rows[0]]
     cols = {h: [] for h in head}
@@ -61,7 +62,7 @@ def run(deck, wd, tag, vecs, tstop_ps, step_ps, maxstep_ps):
         for h, x in zip(head, r_):
             cols[h].append(float(x))
     if not reached_end(cols["time"][-1], tstop_ps, 1e-12):
-        raise RuntimeError(f"ngspice {tag} stopped at {cols['time'][-1]:.3g} s")
+        raise RuntimeError(f"ngspice failed: stopped at {cols['time'][-1]:.3g} s of {tstop_ps * 1e-12:.3g} s (log {wd / tag}.log)")
     return cols
 
 

@@ -4,7 +4,7 @@ with synthetic numbers (no ngspice run). The limits that the Makefiles pass to a
 wiring bound, views-diff tolerances) are read from the .mk file, so a loosened Makefile fails here
 too; the cases use the stated limits as plain numbers.
 """
-import importlib.util, re, sys
+import contextlib, importlib.util, io, re, sys
 from pathlib import Path
 
 from framework import gate
@@ -615,6 +615,31 @@ g = gate("compare-crossing", check="compare-kit", limit="every carry-chain outpu
 g.case("crossing 1 ps before the period end passes", True, lambda: cadd.crossing_ok(16e-9 - PS, 16e-9))
 g.case("crossing 1 ps after the period end fails", False, lambda: cadd.crossing_ok(16e-9 + PS, 16e-9))
 g.case("no crossing fails", False, lambda: cadd.crossing_ok(None, 16e-9))
+
+
+def _bench_line(failed=None, errors=()):
+    """The result line of an adder bench (adder_bench.finish, which array_adder_bench shares) on
+    synthetic results: True when it passes. A failed ngspice run whose line does not carry the reason
+    breaks the case."""
+    res = {"errors": [failed] if failed else list(errors), **({"failed": failed} if failed else {})}
+    with contextlib.redirect_stdout(io.StringIO()) as out:
+        rc = cadd.finish(res, "adder-tt add16", "14 vectors correct", None, None)
+    line = out.getvalue().strip()
+    if failed and line != f"FAIL adder-tt add16: {failed}":
+        raise AssertionError(f"the failure's reason is not the line: {line}")
+    return rc == 0 and line.startswith("PASS")
+
+
+g = gate("adder-run-failed", check="compare-kit, adder-tt, adder-ss (make compare-table)",
+         limit="PASS only when ngspice ran to the end and every vector is right; an ngspice failure is FAIL with its reason",
+         source="compare/adder_bench.py:finish")
+g.case("a complete run, every vector right, passes", True, lambda: _bench_line())
+g.case("one wrong vector fails", False, lambda: _bench_line(errors=["v3 5555+aaaa+1 bit co=0.00VDD"]))
+g.case("ngspice killed at the memory bound fails with the reason", False,
+       lambda: _bench_line("ngspice failed: stopped at the 4096 MB memory bound (4100 MB, t = 5.77e-08 s); "
+                           "killed by SIGKILL; peak 4100 MB after 3000 s (log adder16_tt.log)"))
+g.case("ngspice stopped early fails with the reason", False,
+       lambda: _bench_line("ngspice failed: stopped at 2.1e-07 s of 4.2e-07 s (log adder16_tt.log)"))
 
 g = gate("adder-array-done", check="adder-tt, adder-ss27 (array_adder_bench.py)",
          limit="on vectors whose CO rises, DONE 50 % no earlier than CO 50 %",

@@ -79,6 +79,10 @@ GDS extracted R+C with Magic, ngspice per corner (carry-chain delay, energy per 
 against A+B+CI), and prints the table beside our column (`make compare-array`: build/array/add16 through
 `make array-add16`, the same kind of bench on its R+C netlist, docs/array.md). The kit side takes
 about 27 CPU-minutes (ngspice on the R+C netlist is most of it), so it is not part of `make check` (reports/compare.md).
+Each long stage says when it starts and ends and prints at least a line a minute (ORFS's stages, the
+extraction, each ngspice run's simulated time, time left and memory). A corner whose ngspice failed (killed at
+the 4 GB bound, stopped early) ends in its FAIL line with the reason, and the next run makes it again. ORFS gets
+NUM_CORES = make's job count (`MAKEFLAGS=-j2 ixslice compare add16`: 2 make jobs, ORFS on 2 threads).
 
 ## Using the cells in your own ORFS block
 
