@@ -16,17 +16,20 @@ set -m   # cmd in its own process group (a background job of a script would igno
 pid=$!
 set +m
 trap 'kill -TERM -- -$pid 2>/dev/null; exit 130' INT TERM
-t0=$SECONDS said=$SECONDS seen=0
+t0=$SECONDS said=$SECONDS seen=0 tick=0
+scan() {  # the new whole lines of the log through the sed script
+  local n hits
+  [ -n "$re" ] || return 0
+  n=$(wc -l < "$log")
+  [ "$n" -gt "$seen" ] || return 0
+  hits=$(sed -n "$((seen + 1)),${n}p" "$log" | sed -nE -- "$re" | cut -c1-120)
+  [ -n "$hits" ] && { sed "s|\$| (at $((SECONDS - t0)) s)|; s|^|$tag: |" <<< "$hits" >&2; said=$SECONDS; }
+  seen=$n
+}
 while kill -0 $pid 2>/dev/null; do
-  sleep 1
-  if [ -n "$re" ]; then
-    n=$(wc -l < "$log")
-    if [ "$n" -gt "$seen" ]; then
-      hits=$(sed -n "$((seen + 1)),${n}p" "$log" | sed -nE -- "$re" | cut -c1-120)
-      [ -n "$hits" ] && { sed "s|\$| (at $((SECONDS - t0)) s)|; s|^|$tag: |" <<< "$hits" >&2; said=$SECONDS; }
-      seen=$n
-    fi
-  fi
+  sleep 0.2   # a short command costs at most this much more; the log is read once a second
+  tick=$((tick + 1)); [ $((tick % 5)) -eq 0 ] || continue
+  scan
   if [ $((SECONDS - said)) -ge 60 ]; then
     last=$(tail -n 20 "$log" | grep -v '^[[:space:]]*$' | tail -n 1 | cut -c1-120)
     echo "progress $tag: $(((SECONDS - t0) / 60)) min${last:+, $last}" >&2
@@ -34,6 +37,7 @@ while kill -0 $pid 2>/dev/null; do
   fi
 done
 wait $pid; rc=$?
+scan
 dt=$((SECONDS - t0))
 if [ $rc -ne 0 ]; then
   echo "$tag: FAILED (exit $rc) after $dt s, log $log" >&2
