@@ -14,9 +14,9 @@
 #                                reports/datasheet/encol.md): tt 1.8 + 1.2 V, ss 1.6 + 1.2 V
 #   dmg-via-lvs                 one via1 removed (row 8's PC landing): LVS must fail
 #   dmg-skew                    the EN line's resistors x100: the skew bound must fail
-# results in build/results/<check>__<array>.txt. The adder benches: a start line, the ngspice runner's
-# progress lines (one a minute) and the result line on the terminal; an ngspice failure's reason in the
-# result line. `make corners-skew`: the same checks of the
+# results in build/results/<check>__<array>.txt. The array's build, its R+C and the adder benches say when
+# they start and end and print a line a minute (views/progress.sh, the ngspice runner's progress lines);
+# an ngspice failure's reason is in the adder bench's result line. `make corners-skew`: the same checks of the
 # 64-bit column, results in build/corners/results (outside `make check`).
 
 comma := ,
@@ -51,7 +51,8 @@ arr_sch = $(patsubst %,cells/%.sch.spice,$(filter-out tap fill_%,$(ARR_CELLS_$(c
 ARR_CORNERS := $(CHK_BUILD)/corners
 define ARR_BASE_T
 $(ARR)/$(1).mag: $(TOOL) $(call arr_leaves,$(1))
-	@mkdir -p $(ARR) && views/progress.sh -q $$@.log "ixslice array $(1)" '' $(TOOL) array $(1) $(ARR_ARGS_$(1)) \
+	@echo "ixslice array $(1): tiling the leaves and routing (log $$@.log)"
+	@mkdir -p $(ARR) && views/progress.sh $$@.log "ixslice array $(1)" '' $(TOOL) array $(1) $(ARR_ARGS_$(1)) \
 	  --leaves $(MAG) -o $$@; rc=$$$$?; cat $$@.log; exit $$$$rc
 $(ARR)/$(1).sch.spice: $(CHK)/array_netlist.py $(call arr_sch,$(1))
 	@mkdir -p $(ARR) && python3 $(CHK)/array_netlist.py $(1) $(ARR_ARGS_$(1)) -o $$@
@@ -64,6 +65,7 @@ $(2)/results/drc-klayout__$(1).txt: $(2)/gds/$(1).gds $(CHK_SRC_KL)
 $(2)/results/lvs__$(1).txt: $(ARR)/$(1).mag $(ARR)/$(1).sch.spice $(CHK_SRC_LVS) $(CHK)/localize.py
 	@CHK_BUILD=$(2) $(CHK_RUN) lvs $(1) $(ARR)/$(1).mag $(ARR)/$(1).sch.spice || true
 $(2)/results/pex__$(1).txt: $(ARR)/$(1).mag $(ARR)/$(1).sch.spice $(CHK)/run.sh $(CHK)/pex.sh $(CHK)/pex.tcl $(CHK)/localize.py
+	@echo "pex $(1): flat R+C extraction (Magic)"
 	@FLATTEN=1 CHK_BUILD=$(2) $(CHK_RUN) pex $(1) $(ARR)/$(1).mag $(ARR)/$(1).sch.spice || true
 endef
 define ARR_T
