@@ -194,18 +194,18 @@ UNMET_LIST    ?= reports/unmet.md
 UNMET_RECORDS ?= $(CHK_BUILD)/unmet
 check: check-results
 	@python3 $(CHK)/unmet.py check $(UNMET_LIST) --records $(UNMET_RECORDS) --result $(CHK_R)/unmet-check__list.txt > /dev/null || true
-	@$(CHK)/progress.sh $(CHK_R) check done
+	@$(CHK)/heartbeat.sh $(CHK_R) check done
 	@$(CHK)/summary.sh $(CHK_R) $(UNMET_LIST)
 # a progress line a minute while the results are made (stops with make)
 .PHONY: check-progress
 check-progress:
-	@$(CHK)/progress.sh $(CHK_R) check $$PPID &
+	@$(CHK)/heartbeat.sh $(CHK_R) check $$PPID &
 check-results: | check-progress
 # the same for the long targets outside `make check`: $(1) target, $(2) its results dir or -
 define PROGRESS_T
 .PHONY: progress-$(1)
 progress-$(1):
-	@$(CHK)/progress.sh $(2) $(1) $$$$PPID &
+	@$(CHK)/heartbeat.sh $(2) $(1) $$$$PPID &
 $(1): | progress-$(1)
 endef
 $(foreach t,array-add16 corners-skew tdc,$(eval $(call PROGRESS_T,$(t),$(CHK_BUILD)/corners/results)))

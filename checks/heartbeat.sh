@@ -1,9 +1,9 @@
 #!/bin/bash
-# progress.sh RESULTS_DIR LABEL PID: while process PID (make) runs, one line a minute: results
+# heartbeat.sh RESULTS_DIR LABEL PID: while process PID (make) runs, one line a minute: results
 # written since the start against the last complete run's count, elapsed minutes, an estimate of
 # the time left (from that count), and the running ngspice / magic / netgen / klayout / openroad jobs.
 # The count of a complete run is kept in RESULTS_DIR/../logs/<LABEL>.count (write it with `done`).
-#   progress.sh DIR LABEL $$PPID &    ...    progress.sh DIR LABEL done
+#   heartbeat.sh DIR LABEL $$PPID &    ...    heartbeat.sh DIR LABEL done
 # DIR "-": no result count, only the time and the running tools.
 dir=$1 label=$2 pid=$3
 count_file=$dir/../logs/$label.count
