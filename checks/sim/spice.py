@@ -15,10 +15,12 @@ SUBSTRATE = {"VSUBS", "VSUB", "SUB", "GND"}
 
 
 # .spiceinit of every run: one OpenMP thread (ngspice starts 2 unless told, and OMP_NUM_THREADS is
-# not read: with `make -j` on every core that oversubscribes the machine). Not `set ngbehavior=hsa`:
-# it changes results (cmmf_sum PS->S at ss 100 C 1.6 V: 3.37 -> 5.27 ns, the resim point; tt the
-# same), and on these small decks it saved little set-up time.
-SPICEINIT = "set num_threads=1\n"
+# not read: with `make -j` on every core that oversubscribes the machine), and `set skywaterpdk`,
+# ngspice's mode for this kit's model files: the same waveforms (tdc48's completion deck, 2708
+# instances: identical wrdata; the cmmf_sum ss resim point: identical) with less than half the
+# set-up (that deck: 200 -> 90 s). Not `set ngbehavior=hsa`: it changes results (cmmf_sum PS->S at
+# ss 100 C 1.6 V: 3.37 -> 5.27 ns, the resim point).
+SPICEINIT = "set num_threads=1\nset skywaterpdk\n"
 # Every ngspice run is bounded: killed when its resident memory passes this (MB).
 MEM_LIMIT_MB = 4096
 # Progress lines (stderr) every PROGRESS_S seconds of a run that lasts longer.

@@ -34,11 +34,9 @@ yet carry #11, the issue that listed them. The `make corners` rows are from one 
 | compare gates | a damaged copy (one cell's output cut) for every kind of compare row | caught in each row kind | kit fa chain only (compare-kit-dmg, outside `make check`) | make compare-kit-dmg | #17 |
 | first-hour compare-memory | compare's ngspice memory | < 4 GB per ngspice on 2 cores | 6.3 GB at 57.7 of 420 ns, killed (no .save) | ixslice compare add16 --corners tt,ss | #13 |
 | first-hour ngspice-setup | faster ngspice set-up on the large extracted decks (compare, arrays) through the one helper | same results, shorter set-up | not applied: `set ngbehavior=hsa` changes results (cmmf_sum PS->S at ss 100 C 1.6 V 3.37 -> 5.27 ns, views-resim); `set skywaterpdk` alone gives the same outputs, no gain measured on the leaf benches (maj3i truth 9.3 s either way) | ngspice -b on build/views/resim/cmmf_sum_ss_spice/points.sp | #13 |
-| first-hour failure-lines | every ngspice failure line gives the reason (signal, last error, memory); a FAIL result is retried on rerun | reason given; retried | empty reason; FAIL counts as up to date | ixslice compare add16 | #13 |
 | first-hour corners-time | `make corners` honours -j and finishes on 2 cores | <= 45 min on 2 cores, < 4 GB per ngspice | did not finish in 60 min; 6 ngspice at once under -j2; sweep 4 GB | make corners | #13 |
 | first-hour progress | progress lines at least every minute on runs longer than that | every minute | silent for 43-46 min | make corners; ixslice compare | #13 |
 | first-hour stale-reports | a generated report names its commit; `make check` fails or flags a stale one | checked | reports/corners predates the current dly_trim (ff 1.8 V 108.8-132.9 ps reported, 97.9-123.0 ps fresh); the plot's log axis hides the 4 ps steps | make check | #13 |
-| first-hour jobs | ORFS honours -j (the cmake build takes make's -jN since issue 13) | -j respected | ORFS takes every core | make -j2 | #13 |
 | library one-description | one library file (recipe, class, function, characterisation kind, resim arc, damage parameters, bench tiers) that generates the Makefile lists | a new cell = recipe + schematic + .v + one entry | about 14 files touched for tdc_latch | cells/ | #14 |
 | library probe-points | damage probe points written by the tool into the .mag, none in Makefiles | no coordinates in Makefiles | CHK_NODE_* and ARR_VIA_NTH in Makefiles | make check | #14 |
 | library corner-table | one corner table with full names (tt_025C_1v80, ss_027C_1v60, ss_100C_1v60) read by every script | one table | corners defined in eight places; "ss" means 27 C and 100 C | make check | #14 |
