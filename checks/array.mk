@@ -12,6 +12,7 @@
 #   lvs, pex                    netgen against the top netlist; flat R+C netlist
 #   skew-tt, skew-ss            enable-column skew (checks/sim/skew_bench.py, bound in
 #                                reports/datasheet/encol.md): tt 1.8 + 1.2 V, ss 1.6 + 1.2 V
+#                                (the runner's minute progress lines on stderr, the rest in the log)
 #   dmg-via-lvs                 one via1 removed (row 8's PC landing): LVS must fail
 #   dmg-skew                    the EN line's resistors x100: the skew bound must fail
 # results in build/results/<check>__<array>.txt. `make corners-skew`: the same checks of the
@@ -70,7 +71,7 @@ $(2)/results/skew-$(c)__$(1).txt: $(2)/results/pex__$(1).txt checks/sim/skew_ben
 	@mkdir -p $(2)/logs
 	@python3 checks/sim/skew_bench.py --netlist $(2)/work/$(1)/pex/$(1).rc.spice --bits $(call arr_bits,$(1)) \
 	  --corner $(c) --vdds $(ARR_VDDS_$(c)) --bound $(ARR_SKEW_BOUND_$(1)) --out $(abspath $(2))/work/$(1)/skew-$(c) \
-	  > $(2)/logs/skew-$(c)__$(1).log 2>&1; \
+	  2>&1 | tee $(2)/logs/skew-$(c)__$(1).log | sed -un 's/^progress ngspice [^:]*: [0-9]/skew-$(c) $(1): &/p' >&2; \
 	 log=$(2)/logs/skew-$(c)__$(1).log; \
 	 if grep -q '^FAIL' $$$$log || ! grep -q '^PASS' $$$$log; \
 	 then echo "FAIL skew-$(c) $(1): $$$$(grep -E '^(FAIL|PASS)' $$$$log | paste -sd';') $$$$(tail -1 $$$$log)"; \

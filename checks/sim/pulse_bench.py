@@ -215,7 +215,7 @@ def main():
         try:
             W = futs[c].result()
         except Exception as e:
-            lines.append(f"FAIL pulse_bench pulsegen {c}: {e}")
+            lines += [f"FAIL pulse_bench pulsegen {c} {v:g}: {e}" for v in a.vdds]
             ok = False
             continue
         for v in a.vdds:

@@ -4,9 +4,11 @@
   python3 checks/sim/skew_bench.py --netlist F --bits N --corner tt --vdds 1.8,1.2 --bound PS
         [--scale-r K] [--out DIR]
 
-One ngspice run per corner (KLU solver), one copy of the column per supply. EN (driver input)
-rises at 1 ns * ts and falls at 4 ns * ts, edges 50 ps * ts (ts as in drive_bench.py); every ENO<i>
-has 5 fF. Skew of an edge = latest - earliest 50 % crossing of ENO0..ENO<N-1>. Bound: PS * ts
+One ngspice run per corner and supply, one after the other (KLU solver). The set-up of the
+extracted column grows faster than its size: one deck holding the 64-bit column at both supplies
+took 8.5 min and 3.0 GB at tt, one deck a supply 2.3 + 3.0 min and 1.5 GB, same skews. EN (driver
+input) rises at 1 ns * ts and falls at 4 ns * ts, edges 50 ps * ts (ts as in drive_bench.py); every
+ENO<i> has 5 fF. Skew of an edge = latest - earliest 50 % crossing of ENO0..ENO<N-1>. Bound: PS * ts
 (stated in reports/datasheet/encol.md before measuring). --scale-r K multiplies the
 resistors of the EN line (the damaged copy: a resistive line must fail the bound).
 stdout: "PASS skew N corner vdd: ..." / "FAIL ...", one line per supply; exit 0 if all pass.
@@ -70,10 +72,10 @@ def main():
     if a.scale_r != 1:
         sub = scale_r(sub, a.scale_r)
     vdds = [float(v) for v in a.vdds.split(",")]
-    deck, vecs, tstop = tb.header(tb.LIB, a.corner) + ".option klu\n" + sub + "\n", [], 0
+    lines, ok = [], True
     for v in vdds:
         t, ts = f"{v:g}".replace(".", "p"), tscale(v)
-        tstop = max(tstop, 7000 * ts)
+        deck, vecs = tb.header(tb.LIB, a.corner) + ".option klu\n" + sub + "\n", []
         deck += f"Vdd_{t} vdd_{t} 0 {v}\nVen_{t} en_{t} 0 " + tb.pwl(
             [(0, 0), (1000 * ts, 0), (1050 * ts, v), (4000 * ts, v), (4050 * ts, 0)]) + "\n"
         nets = {"EN": f"en_{t}", "VPWR": f"vdd_{t}", "VGND": "0"}
@@ -82,10 +84,7 @@ def main():
             deck += f"Cl{i}_{t} eno{i}_{t} 0 {CLOAD}\n"
             vecs.append(f"v(eno{i}_{t})")
         deck += tb.inst(f"col_{t}", name, ports, nets) + "\n"
-    W = tb.run(deck, wd, f"skew_{a.corner}", vecs, tstop, 1, 20)
-    lines, ok = [], True
-    for v in vdds:
-        t, ts = f"{v:g}".replace(".", "p"), tscale(v)
+        W = tb.run(deck, wd, f"skew_{a.corner}_{t}", vecs, 7000 * ts, 1, 20)
         rise = [tb.cross(W["time"], W[f"v(eno{i}_{t})"], v / 2, True) for i in range(a.bits)]
         fall = [tb.cross(W["time"], W[f"v(eno{i}_{t})"], v / 2, False, 4e-9 * ts) for i in range(a.bits)]
         sk = skew(rise, fall, a.bound, ts)

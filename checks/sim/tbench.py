@@ -3,13 +3,14 @@
 * read_spice (from spice.py): the .subckt blocks of a netlist (schematic or Magic-extracted), with their ports.
 * inst: one instance line connected BY PORT NAME (extracted netlists reorder ports, add
   VSUBS, may merge VPB/VNB into VPWR/VGND).
-* run: one ngspice batch transient, waveforms written with wrdata and read back.
+* run: one ngspice batch transient, waveforms written with wrdata and read back; its end on
+  stderr as `progress ngspice <tag>: done in M min, peak N MB` (corners.py reads the peak).
 * cross: interpolated threshold crossings of a waveform.
 Every deck sets `.option rshunt=1e12` (a 1 Tohm shunt on every node) so that a cut, floating
 node is simulated as a defined (leaking) node instead of stopping ngspice; its effect on a
 driven node is nil (1.8 V / 1e12 = 1.8 pA).
 """
-import os
+import os, sys
 from pathlib import Path
 
 from spice import read_spice, connect, ngspice, reached_end, SUBSTRATE  # noqa: F401  (read_spice, SUBSTRATE: used by the benches)
@@ -52,6 +53,7 @@ def run(deck, wd, tag, vecs, tstop_ps, step_ps, maxstep_ps):
     f.write_text(deck + ctl)
     r = ngspice(f.name, wd, tag)
     (wd / f"{tag}.log").write_text(r.stdout + r.stderr)
+    print(f"progress ngspice {tag}: done in {r.seconds / 60:.1f} min, peak {r.peak_mb:.0f} MB", file=sys.stderr, flush=True)
     if not wave.exists() or r.killed:
         raise RuntimeError(f"ngspice {tag} failed: {r.reason() or 'no waveform written'}")
     rows = [l.split() for l in wave.read_text().splitlines() if l.strip()]

@@ -17,6 +17,12 @@ Setup (stated before any dly_trim measurement was made):
 * ONE ngspice run per corner holds every code at every supply (one DUT copy each, each with
   its own trim sources). The kit's sky130_fd_sc_hd__dlygate4sd3_1, same input and load, is
   simulated in a second run per corner (it needs the binned library at ss, see tbench.py).
+* Transient: 1 ps step, max step MAXSTEP_PS = 5 ps for the DUT runs (2 ps before issue 13). At every
+  corner and supply of `make corners` and of the CI trim check (ff, sf, fs, ss@125, ff@-40, ss x
+  1.8/1.2 V; tt x 1.0-1.95 V; extracted dly_trim_1_2_4, one supply a deck), 5 ps moved t_rise and
+  t_fall of every code by at most 0.064 ps against 2 ps (tt 1.0 V; 0.05 ps or less elsewhere), every
+  check's outcome the same, in 0.4-0.7 of the time; 10 ps moved them by up to 0.18 ps (fs 1.2 V),
+  20 ps by 0.9 ps (ff 1.8 V). The kit reference keeps 2 ps.
 Checks, per corner and supply (each prints PASS/FAIL <check> <cell> <corner> <vdd>):
 * monotonic: t_rise, t_fall and mean strictly increase from each code to the next.
 * steps: every step of the mean delay is at least 25 % of the average step
@@ -36,6 +42,7 @@ import tbench as tb
 
 BOUND_REL, BOUND_ABS = 0.03, 2e-12
 STEP_FRAC = 0.25
+MAXSTEP_PS = 5   # transient max step of the DUT runs (module docstring)
 
 
 def no_edge(rows):
@@ -102,7 +109,7 @@ def sim_dut(a, sub, name, ports, weights, corner, wd):
                 nets[f"T{i}"] = f"t1_{vt}" if c >> i & 1 else "0"
             deck += tb.inst(f"d{tag}", name, ports, nets) + f"\nCl_{tag} o_{tag} 0 {a.cload}f\n"
             vecs.append(f"v(o_{tag})")
-    cols = tb.run(deck, wd, f"dut_{corner}", vecs, tstop, 1, 2)
+    cols = tb.run(deck, wd, f"dut_{corner}", vecs, tstop, 1, MAXSTEP_PS)
     res = {}
     for v in a.vdds:
         vt = f"{v:g}".replace(".", "p")

@@ -28,4 +28,6 @@
   `--balance` (`dmg-wiring__`, must exceed the bound).
 - `corners.py`: `make corners` (outside CI; checks/corners.mk): trim, pulse and drive benches at
   ff/sf/fs and other temperatures ("ss@125"), and a supply sweep -> reports/corners/.
-  Corner names "C@T" set `.option temp=T` (tbench.header).
+  Corner names "C@T" set `.option temp=T` (tbench.header). One bench run per corner and supply, all
+  in one pool of `--jobs` (make's -j) so at most that many ngspice run at once; it streams the
+  runner's `progress` lines and prints each run's start and end with an estimate of the time left.
