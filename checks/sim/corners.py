@@ -92,21 +92,20 @@ def plan(a, pex, tmp):
 
 
 class Estimate:
-    """Seconds a run will take: its time in the previous run (durations), else its weight x the
-    seconds per weight of the runs of its bench done so far (of all runs done, else 1)."""
+    """Seconds a run will take: its time in the previous run (durations), else its weight (a first
+    guess in seconds) x the seconds per weight of the runs of its bench done so far."""
 
     def __init__(self, durations):
         self.prev, self.done = durations, {}
 
     def learn(self, run):
-        for k in (run.cmd[0], None):
-            sec, wt = self.done.get(k, (0.0, 0.0))
-            self.done[k] = (sec + run.seconds, wt + run.weight)
+        sec, wt = self.done.get(run.cmd[0], (0.0, 0.0))
+        self.done[run.cmd[0]] = (sec + run.seconds, wt + run.weight)
 
     def __call__(self, run):
         if run.key in self.prev:
             return self.prev[run.key]
-        sec, wt = self.done.get(run.cmd[0]) or self.done.get(None) or (1.0, 1.0)
+        sec, wt = self.done.get(run.cmd[0], (1.0, 1.0))
         return run.weight * sec / wt
 
     def left(self, runs, jobs, now):
@@ -218,7 +217,7 @@ def plot(rows, sweep_corner, vdds, png):
                 ax.plot([p[0] for p in pts], [p[1] for p in pts], "o-", ms=3, label=c)
         ax.set(xlabel="trim code", ylabel="mean delay (ps)", title=f"{TRIM} at {v:g} V, every corner")
         ax.grid(alpha=0.3)
-        ax.legend(fontsize=8, ncol=2)
+        ax.legend(fontsize=8, ncol=2, loc="best")
     sw = [r for r in rows if r[0] == sweep_corner]
     svdds = sorted({r[1] for r in sw})
     a3, a4 = axs[1]
@@ -245,9 +244,16 @@ def git(*args):
     return r.stdout.strip() if r.returncode == 0 else "unknown"
 
 
-def report(a, runs, png, wall):
-    sha, desc = git("rev-parse", "HEAD"), git("describe", "--always", "--dirty")
-    cdate = git("show", "-s", "--format=%cd", "--date=short", "HEAD")
+def source_commit(out):
+    """(sha, `git describe --always --dirty`, commit date) of the tree the run starts from; the
+    report's own folder (out) does not count as a change (a previous run rewrote it)."""
+    sha, desc = git("rev-parse", "HEAD"), git("describe", "--always")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", f":(exclude){Path(out).resolve()}")
+    return sha, desc + ("-dirty" if changed else ""), git("show", "-s", "--format=%cd", "--date=short", "HEAD")
+
+
+def report(a, runs, png, wall, commit):
+    sha, desc, cdate = commit
     now = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     txt = [f"<!-- generated: commit {sha} -->",
            "# Timing leaves at the remaining corners and over supply",
@@ -295,6 +301,7 @@ def main():
         if not pex(c).exists():
             print(f"corners: missing {pex(c)} (make pex/{c})", file=sys.stderr)
             return 1
+    commit = source_commit(out)
     runs = plan(a, pex, tmp)
     dfile = tmp / "durations.json"
     est = Estimate(json.loads(dfile.read_text()) if dfile.exists() else {})
@@ -315,7 +322,7 @@ def main():
         return 1
     png = out / "dly_trim_delay.png"
     plot(table_rows(r.table for r in runs if r.table), a.sweep_corner, [float(v) for v in a.vdds], png)
-    (out / "timing.md").write_text(report(a, runs, png, wall))
+    (out / "timing.md").write_text(report(a, runs, png, wall, commit))
     if a.checks:
         Path(a.checks).parent.mkdir(parents=True, exist_ok=True)
         Path(a.checks).write_text("".join(l + "\n" for r in runs for l in r.checks))
