@@ -8,15 +8,14 @@ asks for and that is not built yet. `make check` prints this table after its res
 unmet-check` (also run by `make check`) fails on a miss that is not a row here and on a row whose
 figure is now met. `make release` refuses while this table holds a row. Ids of measured rows are
 the result line's check and subject (`FAIL <id>: ...`). Figure misses that no open issue takes on
-yet carry #11, the issue that listed them. The `make corners` rows are from one run at 3917fca
-(checks/sim/corners.py with --checks, 2026-12-17). The leaves changed after it (issue 12: the HVTP band, pfets
-0.98 -> 0.86 um, docs/frame.md), so those figures are from the cells before the band until the next
-`make corners` run re-measures them (`make unmet-check` then flags rows now met and new misses).
+yet carry #11, the issue that listed them. The `make corners` rows are from the run at a0272c8
+(checks/sim/corners.py with --checks, 2026-12-17, reports/corners/timing.md), with the leaves of issue 12 (the HVTP
+band, docs/frame.md); `make unmet-check` flags rows now met and new misses after the next run.
 
 | id | what | bound or goal | measured | command | issue |
 |---|---|---|---|---|---|
 | ci-time 2-cores | `CI=true bash .ci/run` on a clean clone pinned to 2 cores | < 45 min (brief) | 53 min 38 s, 99 CPU-min, 557 passed (73e76d6, issue 12, taskset -c 0,1, 2026-12-17 08:08-09:02); 73 min 37 s for c472f32 earlier that day, 41 min 39 s for 04fee64 on 2026-12-16: the machine's speed varies by day (reports/bench.md) | taskset -c 0,1 bash .ci/run | #11 |
-| outside-check corners | timing leaves at ff, sf, fs, ss@125, ff@-40 and the supply sweep are not in `make check` (their misses are the rows with command `make corners`) | in `make check`, or each miss listed | outside CI: 123 min on 8 shared cores at 3917fca, the sweep's ngspice killed at 8.6 GB | make corners | #13 |
+| outside-check corners | timing leaves at ff, sf, fs, ss@125, ff@-40 and the supply sweep are not in `make check` (their misses are the rows with command `make corners`) | in `make check`, or each miss listed | outside CI: 16.8 min on 2 cores from a clean build (corners-skew 4.9 min, corners.py 9.9 min; 10.1 min when the pex results exist), ngspice peak 1.5 GB (8d3f5c7, issue 13) | make corners | #13 |
 | outside-check array-add16 | add16 (cmmf) DRC, LVS, R+C and the adder bench at tt and ss 100 C are not in `make check` | in `make check` | tt bench ~115 min of one core, ss ~30 min (reports/compare.md) | make array-add16 | #17 |
 | outside-check tdc-ss | the TDC bench at ss 27 C and ss 100 C is not in `make check` (tt is, with its per-code DNL) | in `make check` | about 9 min a corner (docs/tdc.md); DNL at ss not measured yet | make tdc | #13 |
 | cmmf done-before-sum | the cmmf array's DONE rises before its last sum settles (S<n-1> follows DONE by one pulse, docs/array.md) | DONE after the last output | add4 tt: EN->S3 4707 ps, EN->DONE 4139 ps (S3 568 ps late); ss27 1047 ps late; add16 tt S15 535 ps late | make check (adder-tt add4, adder-ss27 add4) | #16 |
@@ -38,7 +37,6 @@ yet carry #11, the issue that listed them. The `make corners` rows are from one 
 | first-hour compare-memory | compare's ngspice memory | < 4 GB per ngspice on 2 cores | 6.3 GB at 57.7 of 420 ns, killed (no .save) | ixslice compare add16 --corners tt,ss | #13 |
 | first-hour ngspice-setup | faster ngspice set-up on the large extracted decks (compare, arrays) through the one helper | same results, shorter set-up | not applied: `set ngbehavior=hsa` changes results (cmmf_sum PS->S at ss 100 C 1.6 V 3.37 -> 5.27 ns, views-resim); `set skywaterpdk` alone gives the same outputs, no gain measured on the leaf benches (maj3i truth 9.3 s either way) | ngspice -b on build/views/resim/cmmf_sum_ss_spice/points.sp | #13 |
 | first-hour failure-lines | every ngspice failure line gives the reason (signal, last error, memory); a FAIL result is retried on rerun | reason given; retried | empty reason; FAIL counts as up to date | ixslice compare add16 | #13 |
-| first-hour corners-time | `make corners` honours -j and finishes on 2 cores | <= 45 min on 2 cores, < 4 GB per ngspice | did not finish in 60 min; 6 ngspice at once under -j2; sweep 4 GB | make corners | #13 |
 | first-hour progress | progress lines at least every minute on runs longer than that | every minute | silent for 43-46 min | make corners; ixslice compare | #13 |
 | first-hour stale-reports | a generated report names its commit; `make check` fails or flags a stale one | checked | reports/corners predates the current dly_trim (ff 1.8 V 108.8-132.9 ps reported, 97.9-123.0 ps fresh); the plot's log axis hides the 4 ps steps | make check | #13 |
 | first-hour portable-array | array .mag refers to leaves without absolute paths; leaf folder explicit; an unbalanced dly_trim gets its own name | portable, one name per layout | absolute `use` paths; ./ read before build/mag; same name with and without --balance | ixslice array add16 | #13 |
@@ -64,71 +62,58 @@ yet carry #11, the issue that listed them. The `make corners` rows are from one 
 | static carry-target | best static slice carry chain at tt 1.8 V, extracted | < 1.50 ns (kit Kogge-Stone) | not built | make array-add16 | #16 |
 | static area-target | best static slice area | < 791 um^2 (kit Han-Carlson) | not built | make array-add16 | #16 |
 | static energy-target | best static slice energy per add | < 0.78 pJ (kit fa chain) | not built | make array-add16 | #16 |
-| rf_mismatch dly_trim_1_2_4 ff 1.8 | rise/fall mismatch of dly_trim_1_2_4 at ff 1.8 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 7 6.1 ps > 5.7 | make corners | #11 |
-| rf_mismatch dly_trim_1_2_4 sf 1.8 | rise/fall mismatch of dly_trim_1_2_4 at sf 1.8 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 6 6.6 ps > 6.1, code 7 7.7 ps > 6.2 | make corners | #11 |
-| rf_mismatch dly_trim_1_2_4 sf 1.2 | rise/fall mismatch of dly_trim_1_2_4 at sf 1.2 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 30.3 ps > 10.7, code 1 33.3 ps > 10.9, code 2 37.4 ps > 11.2, code 3 40.3 ps > 11.4, code 4 39.7 ps > 11.6, code 5 42.7 ps > 11.8, code 6 47.0 ps > 12... | make corners | #11 |
-| rf_mismatch dly_trim_1_2_4 fs 1.8 | rise/fall mismatch of dly_trim_1_2_4 at fs 1.8 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 5.4 ps > 5.4 | make corners | #11 |
-| rf_mismatch dly_trim_1_2_4 fs 1.2 | rise/fall mismatch of dly_trim_1_2_4 at fs 1.2 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 34.3 ps > 10.8, code 1 35.8 ps > 11.1, code 2 35.5 ps > 11.3, code 3 36.6 ps > 11.5, code 4 42.5 ps > 11.7, code 5 43.2 ps > 11.9, code 6 42.1 ps > 12... | make corners | #11 |
-| rf_mismatch dly_trim_1_2_4 ss@125 1.8 | rise/fall mismatch of dly_trim_1_2_4 at ss@125 1.8 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 4 6.8 ps > 6.4, code 5 6.7 ps > 6.6 | make corners | #11 |
-| rf_mismatch dly_trim_1_2_4 ss@125 1.2 | rise/fall mismatch of dly_trim_1_2_4 at ss@125 1.2 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 21.2 ps > 10.7, code 1 22.3 ps > 11.0, code 2 22.3 ps > 11.3, code 3 23.1 ps > 11.5, code 4 27.5 ps > 11.7, code 5 27.8 ps > 12.0, code 6 27.1 ps > 12... | make corners | #11 |
-| rf_mismatch dly_trim_1_2_4 ff@-40 1.8 | rise/fall mismatch of dly_trim_1_2_4 at ff@-40 1.8 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 5 6.6 ps > 5.5, code 6 8.4 ps > 5.6, code 7 9.7 ps > 5.7 | make corners | #11 |
-| rf_mismatch dly_trim_1_2_4 ff@-40 1.2 | rise/fall mismatch of dly_trim_1_2_4 at ff@-40 1.2 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 21.7 ps > 9.8, code 1 23.8 ps > 10.0, code 2 27.3 ps > 10.2, code 3 29.4 ps > 10.3, code 4 28.1 ps > 10.5, code 5 30.3 ps > 10.7, code 6 34.1 ps > 10.... | make corners | #11 |
-| trim_bench dly_trim_1_2_4 tt 1 | supply sweep of dly_trim_1_2_4 at tt 1 V (one deck, 6 supplies x 8 codes) | the bench completes | did not: ngspice killed after 123 min at 8.6 GB (no .save, 1 ps steps); its failure line gives no reason | make corners | #13 |
-| trim_bench dly_trim_1_2_4 tt 1.2 | supply sweep of dly_trim_1_2_4 at tt 1.2 V (one deck, 6 supplies x 8 codes) | the bench completes | did not: ngspice killed after 123 min at 8.6 GB (no .save, 1 ps steps); its failure line gives no reason | make corners | #13 |
-| trim_bench dly_trim_1_2_4 tt 1.4 | supply sweep of dly_trim_1_2_4 at tt 1.4 V (one deck, 6 supplies x 8 codes) | the bench completes | did not: ngspice killed after 123 min at 8.6 GB (no .save, 1 ps steps); its failure line gives no reason | make corners | #13 |
-| trim_bench dly_trim_1_2_4 tt 1.6 | supply sweep of dly_trim_1_2_4 at tt 1.6 V (one deck, 6 supplies x 8 codes) | the bench completes | did not: ngspice killed after 123 min at 8.6 GB (no .save, 1 ps steps); its failure line gives no reason | make corners | #13 |
-| trim_bench dly_trim_1_2_4 tt 1.8 | supply sweep of dly_trim_1_2_4 at tt 1.8 V (one deck, 6 supplies x 8 codes) | the bench completes | did not: ngspice killed after 123 min at 8.6 GB (no .save, 1 ps steps); its failure line gives no reason | make corners | #13 |
-| trim_bench dly_trim_1_2_4 tt 1.95 | supply sweep of dly_trim_1_2_4 at tt 1.95 V (one deck, 6 supplies x 8 codes) | the bench completes | did not: ngspice killed after 123 min at 8.6 GB (no .save, 1 ps steps); its failure line gives no reason | make corners | #13 |
-| pc_width pulsegen ff 1.8 | PC pulse width of pulsegen at ff 1.8 V | 1.25-4 x t_eval | cycle 0: width 747 ps vs t_eval 184 ps; cycle 1: width 748 ps vs t_eval 184 ps | make corners | #11 |
-| pc_width pulsegen ff 1.2 | PC pulse width of pulsegen at ff 1.2 V | 1.25-4 x t_eval | cycle 0: width 2002 ps vs t_eval 403 ps; cycle 1: width 2002 ps vs t_eval 403 ps | make corners | #11 |
-| carry pulsegen ff 1.2 | cmmf_carry evaluated by pulsegen's pulse at ff 1.2 V | C2 CO >= 0.9 VDD, C1 CO <= 0.1 VDD | cycle 0: C2 CO 1.20 V, C1 CO 1.20 V; cycle 1: C2 CO 1.20 V, C1 CO 1.20 V | make corners | #11 |
-| pc_width pulsegen sf 1.8 | PC pulse width of pulsegen at sf 1.8 V | 1.25-4 x t_eval | cycle 0: width 900 ps vs t_eval 222 ps; cycle 1: width 900 ps vs t_eval 222 ps | make corners | #11 |
-| pc_width pulsegen sf 1.2 | PC pulse width of pulsegen at sf 1.2 V | 1.25-4 x t_eval | cycle 0: width 3189 ps vs t_eval 486 ps; cycle 1: width 3189 ps vs t_eval 486 ps | make corners | #11 |
+| rf_mismatch dly_trim_1_2_4 sf 1.2 | rise/fall mismatch of dly_trim_1_2_4 at sf 1.2 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 32.7 ps > 11.8, code 1 35.1 ps > 12.0, code 2 38.2 ps > 12.2, code 3 40.6 ps > 12.5, code 4 41.4 ps > 12.7, code 5 43.9 ps > 12.9, code 6 46.8 ps > 13... | make corners | #11 |
+| rf_mismatch dly_trim_1_2_4 fs 1.8 | rise/fall mismatch of dly_trim_1_2_4 at fs 1.8 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 2 6.5 ps > 6.2, code 3 6.9 ps > 6.3, code 4 8.2 ps > 6.5, code 5 8.5 ps > 6.6, code 6 8.9 ps > 6.7, code 7 9.0 ps > 6.9 | make corners | #11 |
+| rf_mismatch dly_trim_1_2_4 fs 1.2 | rise/fall mismatch of dly_trim_1_2_4 at fs 1.2 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 36.6 ps > 12.5, code 1 39.4 ps > 12.8, code 2 41.1 ps > 13.0, code 3 43.5 ps > 13.3, code 4 47.6 ps > 13.5, code 5 49.7 ps > 13.7, code 6 50.7 ps > 14... | make corners | #11 |
+| rf_mismatch dly_trim_1_2_4 ss@125 1.8 | rise/fall mismatch of dly_trim_1_2_4 at ss@125 1.8 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 4 8.2 ps > 7.1, code 5 8.7 ps > 7.3, code 6 9.4 ps > 7.5, code 7 9.8 ps > 7.6 | make corners | #11 |
+| rf_mismatch dly_trim_1_2_4 ss@125 1.2 | rise/fall mismatch of dly_trim_1_2_4 at ss@125 1.2 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 19.3 ps > 12.4, code 1 21.7 ps > 12.6, code 2 23.7 ps > 12.9, code 3 25.7 ps > 13.2, code 4 29.6 ps > 13.5, code 5 31.2 ps > 13.8, code 6 32.3 ps > 14... | make corners | #11 |
+| rf_mismatch dly_trim_1_2_4 ff@-40 1.2 | rise/fall mismatch of dly_trim_1_2_4 at ff@-40 1.2 V | abs(t_rise - t_fall) <= 0.03 x mean + 2 ps at every code | code 0 15.1 ps > 10.7, code 1 16.2 ps > 10.9, code 2 18.1 ps > 11.1, code 3 19.4 ps > 11.3, code 4 18.9 ps > 11.5, code 5 20.3 ps > 11.6, code 6 22.2 ps > 11... | make corners | #11 |
+| pc_width pulsegen sf 1.2 | PC pulse width of pulsegen at sf 1.2 V | 1.25-4 x t_eval | cycle 0: width 3329 ps vs t_eval 589 ps; cycle 1: width 3330 ps vs t_eval 589 ps | make corners | #11 |
 | carry pulsegen sf 1.2 | cmmf_carry evaluated by pulsegen's pulse at sf 1.2 V | C2 CO >= 0.9 VDD, C1 CO <= 0.1 VDD | cycle 0: C2 CO 1.20 V, C1 CO 1.20 V; cycle 1: C2 CO 1.20 V, C1 CO 1.20 V | make corners | #11 |
-| pc_width pulsegen fs 1.2 | PC pulse width of pulsegen at fs 1.2 V | 1.25-4 x t_eval | cycle 0: width 2233 ps vs t_eval 4432 ps; cycle 1: width 2234 ps vs t_eval 4432 ps | make corners | #11 |
+| pc_width pulsegen fs 1.2 | PC pulse width of pulsegen at fs 1.2 V | 1.25-4 x t_eval | cycle 0: width 2242 ps vs t_eval - ps; cycle 1: width 2242 ps vs t_eval - ps | make corners | #11 |
 | carry pulsegen fs 1.2 | cmmf_carry evaluated by pulsegen's pulse at fs 1.2 V | C2 CO >= 0.9 VDD, C1 CO <= 0.1 VDD | cycle 0: C2 CO 0.00 V, C1 CO 0.00 V; cycle 1: C2 CO 0.00 V, C1 CO 0.00 V | make corners | #11 |
+| eno enable fs 1.8 | ENO of enable at fs 1.8 V | rises after the carry's CO 90 %, within 3x, before EN falls | cycle 0: ENO at 902 ps before carry CO 90 % 939 ps; cycle 1: ENO at 901 ps before carry CO 90 % 939 ps | make corners | #11 |
 | eno enable fs 1.2 | ENO of enable at fs 1.2 V | rises after the carry's CO 90 %, within 3x, before EN falls | cycle 0: ENO does not rise; cycle 0: ENO 0.00 V at EN fall; cycle 1: ENO does not rise; cycle 1: ENO 0.00 V at EN fall | make corners | #11 |
-| pc_width pulsegen ss@125 1.2 | PC pulse width of pulsegen at ss@125 1.2 V | 1.25-4 x t_eval | cycle 0: width 2463 ps vs t_eval 5021 ps; cycle 1: width 2463 ps vs t_eval 5021 ps | make corners | #11 |
+| eno enable ss@125 1.8 | ENO of enable at ss@125 1.8 V | rises after the carry's CO 90 %, within 3x, before EN falls | cycle 0: ENO at 1231 ps before carry CO 90 % 1235 ps; cycle 1: ENO at 1229 ps before carry CO 90 % 1235 ps | make corners | #11 |
+| pc_width pulsegen ss@125 1.2 | PC pulse width of pulsegen at ss@125 1.2 V | 1.25-4 x t_eval | cycle 0: width 2422 ps vs t_eval - ps; cycle 1: width 2422 ps vs t_eval - ps | make corners | #11 |
 | carry pulsegen ss@125 1.2 | cmmf_carry evaluated by pulsegen's pulse at ss@125 1.2 V | C2 CO >= 0.9 VDD, C1 CO <= 0.1 VDD | cycle 0: C2 CO 0.00 V, C1 CO 0.00 V; cycle 1: C2 CO 0.00 V, C1 CO 0.00 V | make corners | #11 |
 | eno enable ss@125 1.2 | ENO of enable at ss@125 1.2 V | rises after the carry's CO 90 %, within 3x, before EN falls | cycle 0: ENO does not rise; cycle 0: ENO 0.00 V at EN fall; cycle 1: ENO does not rise; cycle 1: ENO 0.00 V at EN fall | make corners | #11 |
-| pc_width pulsegen ff@-40 1.8 | PC pulse width of pulsegen at ff@-40 1.8 V | 1.25-4 x t_eval | cycle 0: width 711 ps vs t_eval 170 ps; cycle 1: width 711 ps vs t_eval 170 ps | make corners | #11 |
-| carry pulsegen ff@-40 1.8 | cmmf_carry evaluated by pulsegen's pulse at ff@-40 1.8 V | C2 CO >= 0.9 VDD, C1 CO <= 0.1 VDD | cycle 0: C2 CO 1.80 V, C1 CO 1.80 V; cycle 1: C2 CO 1.80 V, C1 CO 1.80 V | make corners | #11 |
-| pc_width pulsegen ff@-40 1.2 | PC pulse width of pulsegen at ff@-40 1.2 V | 1.25-4 x t_eval | cycle 0: width 2685 ps vs t_eval 392 ps; cycle 1: width 2685 ps vs t_eval 392 ps | make corners | #11 |
+| pc_width pulsegen ff@-40 1.2 | PC pulse width of pulsegen at ff@-40 1.2 V | 1.25-4 x t_eval | cycle 0: width 2858 ps vs t_eval 521 ps; cycle 1: width 2858 ps vs t_eval 521 ps | make corners | #11 |
 | carry pulsegen ff@-40 1.2 | cmmf_carry evaluated by pulsegen's pulse at ff@-40 1.2 V | C2 CO >= 0.9 VDD, C1 CO <= 0.1 VDD | cycle 0: C2 CO 1.20 V, C1 CO 1.20 V; cycle 1: C2 CO 1.20 V, C1 CO 1.20 V | make corners | #11 |
-| drive ctrl_drv_4 16 ff 1.8 | far-end EN transition of ctrl_drv_4 at ff 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1300 fall 555 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 64 ff 1.8 | far-end EN transition of ctrl_drv_4 at ff 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 5217 fall 2238 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 16 ff 1.8 | far-end EN transition of ctrl_drv_16 at ff 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 400 fall 222 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 64 ff 1.8 | far-end EN transition of ctrl_drv_16 at ff 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1619 fall 905 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 16 ff 1.2 | far-end EN transition of ctrl_drv_4 at ff 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2291 fall 765 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 64 ff 1.2 | far-end EN transition of ctrl_drv_4 at ff 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 9109 fall 3003 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_16 64 ff 1.2 | far-end EN transition of ctrl_drv_16 at ff 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2571 fall 1064 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 16 sf 1.8 | far-end EN transition of ctrl_drv_4 at sf 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1489 fall 567 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 64 sf 1.8 | far-end EN transition of ctrl_drv_4 at sf 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 5953 fall 2270 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 16 sf 1.8 | far-end EN transition of ctrl_drv_16 at sf 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 449 fall 227 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 64 sf 1.8 | far-end EN transition of ctrl_drv_16 at sf 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1793 fall 900 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 16 sf 1.2 | far-end EN transition of ctrl_drv_4 at sf 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 3490 fall 785 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 64 sf 1.2 | far-end EN transition of ctrl_drv_4 at sf 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 13816 fall 2994 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_16 16 sf 1.2 | far-end EN transition of ctrl_drv_16 at sf 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 984 fall 322 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_16 64 sf 1.2 | far-end EN transition of ctrl_drv_16 at sf 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 3750 fall 1065 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 16 fs 1.8 | far-end EN transition of ctrl_drv_4 at fs 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1257 fall 670 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 64 fs 1.8 | far-end EN transition of ctrl_drv_4 at fs 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 5044 fall 2692 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 16 fs 1.8 | far-end EN transition of ctrl_drv_16 at fs 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 393 fall 249 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 64 fs 1.8 | far-end EN transition of ctrl_drv_16 at fs 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1589 fall 997 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 16 fs 1.2 | far-end EN transition of ctrl_drv_4 at fs 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2198 fall 1104 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 64 fs 1.2 | far-end EN transition of ctrl_drv_4 at fs 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 8728 fall 4339 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_16 64 fs 1.2 | far-end EN transition of ctrl_drv_16 at fs 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2481 fall 1372 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 16 ss@125 1.8 | far-end EN transition of ctrl_drv_4 at ss@125 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1455 fall 823 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 64 ss@125 1.8 | far-end EN transition of ctrl_drv_4 at ss@125 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 5819 fall 3290 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 16 ss@125 1.8 | far-end EN transition of ctrl_drv_16 at ss@125 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 448 fall 293 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 64 ss@125 1.8 | far-end EN transition of ctrl_drv_16 at ss@125 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1785 fall 1147 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 16 ss@125 1.2 | far-end EN transition of ctrl_drv_4 at ss@125 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2460 fall 1275 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 64 ss@125 1.2 | far-end EN transition of ctrl_drv_4 at ss@125 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 9751 fall 5012 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_16 64 ss@125 1.2 | far-end EN transition of ctrl_drv_16 at ss@125 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2746 fall 1557 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 16 ff@-40 1.8 | far-end EN transition of ctrl_drv_4 at ff@-40 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1341 fall 498 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 64 ff@-40 1.8 | far-end EN transition of ctrl_drv_4 at ff@-40 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 5374 fall 2005 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 16 ff@-40 1.8 | far-end EN transition of ctrl_drv_16 at ff@-40 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 407 fall 206 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_16 64 ff@-40 1.8 | far-end EN transition of ctrl_drv_16 at ff@-40 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1641 fall 838 ps > 250 ps | make corners | #11 |
-| drive ctrl_drv_4 16 ff@-40 1.2 | far-end EN transition of ctrl_drv_4 at ff@-40 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2901 fall 693 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_4 64 ff@-40 1.2 | far-end EN transition of ctrl_drv_4 at ff@-40 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 11511 fall 2668 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_16 16 ff@-40 1.2 | far-end EN transition of ctrl_drv_16 at ff@-40 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 821 fall 284 ps > 750 ps | make corners | #11 |
-| drive ctrl_drv_16 64 ff@-40 1.2 | far-end EN transition of ctrl_drv_16 at ff@-40 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 3164 fall 972 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 16 ff 1.8 | far-end EN transition of ctrl_drv_4 at ff 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1239 fall 496 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 64 ff 1.8 | far-end EN transition of ctrl_drv_4 at ff 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 4965 fall 1986 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 16 ff 1.8 | far-end EN transition of ctrl_drv_16 at ff 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 385 fall 201 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 64 ff 1.8 | far-end EN transition of ctrl_drv_16 at ff 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1550 fall 797 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 16 ff 1.2 | far-end EN transition of ctrl_drv_4 at ff 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2211 fall 691 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 64 ff 1.2 | far-end EN transition of ctrl_drv_4 at ff 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 8782 fall 2679 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_16 64 ff 1.2 | far-end EN transition of ctrl_drv_16 at ff 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2487 fall 952 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 16 sf 1.8 | far-end EN transition of ctrl_drv_4 at sf 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1481 fall 510 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 64 sf 1.8 | far-end EN transition of ctrl_drv_4 at sf 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 5911 fall 2016 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 16 sf 1.8 | far-end EN transition of ctrl_drv_16 at sf 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 447 fall 208 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 64 sf 1.8 | far-end EN transition of ctrl_drv_16 at sf 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1773 fall 795 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 16 sf 1.2 | far-end EN transition of ctrl_drv_4 at sf 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 3532 fall 718 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 64 sf 1.2 | far-end EN transition of ctrl_drv_4 at sf 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 13969 fall 2673 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_16 16 sf 1.2 | far-end EN transition of ctrl_drv_16 at sf 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 997 fall 310 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_16 64 sf 1.2 | far-end EN transition of ctrl_drv_16 at sf 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 3790 fall 962 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 16 fs 1.8 | far-end EN transition of ctrl_drv_4 at fs 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1232 fall 600 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 64 fs 1.8 | far-end EN transition of ctrl_drv_4 at fs 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 4933 fall 2395 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 16 fs 1.8 | far-end EN transition of ctrl_drv_16 at fs 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 386 fall 227 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 64 fs 1.8 | far-end EN transition of ctrl_drv_16 at fs 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1549 fall 884 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 16 fs 1.2 | far-end EN transition of ctrl_drv_4 at fs 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2168 fall 995 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 64 fs 1.2 | far-end EN transition of ctrl_drv_4 at fs 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 8599 fall 3883 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_16 64 fs 1.2 | far-end EN transition of ctrl_drv_16 at fs 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2444 fall 1240 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 16 ss@125 1.8 | far-end EN transition of ctrl_drv_4 at ss@125 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1448 fall 737 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 64 ss@125 1.8 | far-end EN transition of ctrl_drv_4 at ss@125 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 5779 fall 2929 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 16 ss@125 1.8 | far-end EN transition of ctrl_drv_16 at ss@125 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 447 fall 268 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 64 ss@125 1.8 | far-end EN transition of ctrl_drv_16 at ss@125 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1762 fall 1021 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 16 ss@125 1.2 | far-end EN transition of ctrl_drv_4 at ss@125 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2472 fall 1147 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 64 ss@125 1.2 | far-end EN transition of ctrl_drv_4 at ss@125 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 9784 fall 4476 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_16 64 ss@125 1.2 | far-end EN transition of ctrl_drv_16 at ss@125 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2749 fall 1402 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 16 ff@-40 1.8 | far-end EN transition of ctrl_drv_4 at ff@-40 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1265 fall 446 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 64 ff@-40 1.8 | far-end EN transition of ctrl_drv_4 at ff@-40 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 5063 fall 1780 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 16 ff@-40 1.8 | far-end EN transition of ctrl_drv_16 at ff@-40 1.8 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 388 fall 187 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_16 64 ff@-40 1.8 | far-end EN transition of ctrl_drv_16 at ff@-40 1.8 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 1560 fall 737 ps > 250 ps | make corners | #11 |
+| drive ctrl_drv_4 16 ff@-40 1.2 | far-end EN transition of ctrl_drv_4 at ff@-40 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 2767 fall 629 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_4 64 ff@-40 1.2 | far-end EN transition of ctrl_drv_4 at ff@-40 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 10970 fall 2384 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_16 16 ff@-40 1.2 | far-end EN transition of ctrl_drv_16 at ff@-40 1.2 V into 16 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 787 fall 267 ps > 750 ps | make corners | #11 |
+| drive ctrl_drv_16 64 ff@-40 1.2 | far-end EN transition of ctrl_drv_16 at ff@-40 1.2 V into 64 rows | 10-90 % <= 250 ps x ts (ts = 1 at 1.8 V, 3 at 1.2 V) | far-end transition rise 3030 fall 873 ps > 750 ps | make corners | #11 |
