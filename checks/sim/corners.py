@@ -32,8 +32,15 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 import trim_bench, pulse_bench, drive_bench  # noqa: E402  (their stimulus lengths: the run weights)
+from report_stamp import stamp_md, png_metadata, python_sources, leaf_mags, EXTRACTION  # noqa: E402
 
 TRIM = "dly_trim_1_2_4"
+LEAVES = [TRIM, "pulsegen", "enable", "cmmf_carry", "cmmf_sum", "ctrl_drv_4", "ctrl_drv_16"]
+
+
+def sources():
+    """What the report is made of (checks/sim/report_stamp.py), read before the runs start."""
+    return python_sources(__file__) + leaf_mags(*LEAVES) + EXTRACTION
 GROUPS = {"trim at the corners": "trim", "trim supply sweep": "sweep", "pulsegen / enable": "pulse",
           "ctrl_drv": "drive"}   # report section: short name of its runs
 SILENCE_S = 50          # a status line when nothing was printed for this long (checked every 2 s)
@@ -201,7 +208,7 @@ def table_rows(tables):
     return out
 
 
-def plot(rows, sweep_corner, vdds, png):
+def plot(rows, sweep_corner, vdds, png, meta):
     """Linear delay axes, so the ~4 ps trim steps show: (1, 2) mean delay against code at each
     corner supply, every corner (the sweep corner's points from the sweep); (3) delay minus the
     code-0 delay against code, one line per sweep supply; (4) code 0 and the top code against supply."""
@@ -236,29 +243,14 @@ def plot(rows, sweep_corner, vdds, png):
     a4.grid(alpha=0.3)
     a4.legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(png, dpi=100)
+    fig.savefig(png, dpi=100, metadata=meta)
 
 
-def git(*args):
-    r = subprocess.run(["git", *args], capture_output=True, text=True, cwd=ROOT)
-    return r.stdout.strip() if r.returncode == 0 else "unknown"
-
-
-def source_commit(out):
-    """(sha, `git describe --always --dirty`, commit date) of the tree the run starts from; the
-    report's own folder (out) does not count as a change (a previous run rewrote it)."""
-    sha, desc = git("rev-parse", "HEAD"), git("describe", "--always")
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".", f":(exclude){Path(out).resolve()}")
-    return sha, desc + ("-dirty" if changed else ""), git("show", "-s", "--format=%cd", "--date=short", "HEAD")
-
-
-def report(a, runs, png, wall, commit):
-    sha, desc, cdate = commit
+def report(a, runs, png, wall, stamp):
     now = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    txt = [f"<!-- generated: commit {sha} -->",
-           "# Timing leaves at the remaining corners and over supply",
+    txt = ["# Timing leaves at the remaining corners and over supply", ""] + stamp + [
            "",
-           f"Made from commit {desc} ({cdate}) on {now} by `make corners` (checks/corners.mk,",
+           f"Run {now} by `make corners` (checks/corners.mk,",
            "checks/sim/corners.py) from the extracted R+C netlists; not part of `make check`. Benches and",
            f"bounds as in CI (checks/sim/README.md); corners {','.join(a.corners)} (C@T: T C, else 27 C) at",
            f"{' and '.join(a.vdds)} V; supply sweep {','.join(a.sweep)} V at {a.sweep_corner} 27 C for {TRIM}.",
@@ -297,11 +289,11 @@ def main():
     tmp.mkdir(parents=True, exist_ok=True)
     out.mkdir(parents=True, exist_ok=True)
     pex = lambda c: W / c / "pex" / f"{c}.rc.spice"
-    for c in (TRIM, "pulsegen", "enable", "cmmf_carry", "cmmf_sum", "ctrl_drv_4", "ctrl_drv_16"):
+    for c in LEAVES:
         if not pex(c).exists():
             print(f"corners: missing {pex(c)} (make pex/{c})", file=sys.stderr)
             return 1
-    commit = source_commit(out)
+    stamp, png_meta = stamp_md("make corners", sources()), png_metadata("make corners", sources())
     runs = plan(a, pex, tmp)
     dfile = tmp / "durations.json"
     est = Estimate(json.loads(dfile.read_text()) if dfile.exists() else {})
@@ -321,8 +313,8 @@ def main():
             log(f"corners: {r.name}: {r.err}")
         return 1
     png = out / "dly_trim_delay.png"
-    plot(table_rows(r.table for r in runs if r.table), a.sweep_corner, [float(v) for v in a.vdds], png)
-    (out / "timing.md").write_text(report(a, runs, png, wall, commit))
+    plot(table_rows(r.table for r in runs if r.table), a.sweep_corner, [float(v) for v in a.vdds], png, png_meta)
+    (out / "timing.md").write_text(report(a, runs, png, wall, stamp))
     if a.checks:
         Path(a.checks).parent.mkdir(parents=True, exist_ok=True)
         Path(a.checks).write_text("".join(l + "\n" for r in runs for l in r.checks))
