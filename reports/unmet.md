@@ -8,8 +8,8 @@ asks for and that is not built yet. `make check` prints this table after its res
 unmet-check` (also run by `make check`) fails on a miss that is not a row here and on a row whose
 figure is now met. `make release` refuses while this table holds a row. Ids of measured rows are
 the result line's check and subject (`FAIL <id>: ...`). Figure misses that no open issue takes on
-yet carry #11, the issue that listed them. The `make corners` rows are from the run at a0272c8
-(checks/sim/corners.py with --checks, 2026-12-17, reports/corners/timing.md), with the leaves of issue 12 (the HVTP
+yet carry #11, the issue that listed them. The `make corners` rows are from the run of 2026-12-17 12:16 UTC (issue 13)
+(checks/sim/corners.py with --checks, reports/corners/timing.md names its commit), with the leaves of issue 12 (the HVTP
 band, docs/frame.md); `make unmet-check` flags rows now met and new misses after the next run.
 
 | id | what | bound or goal | measured | command | issue |
@@ -32,7 +32,6 @@ band, docs/frame.md); `make unmet-check` flags rows now met and new misses after
 | compare time | the whole compare (both corners, all rows) | <= 30 min on 2 cores | array tt bench ~115 min of one core; killed at 6.3 GB (no .save) at 97c6907 | ixslice compare add16 --corners tt,ss | #17 |
 | compare gates | a damaged copy (one cell's output cut) for every kind of compare row | caught in each row kind | kit fa chain only (compare-kit-dmg, outside `make check`) | make compare-kit-dmg | #17 |
 | first-hour compare-memory | compare's ngspice memory | < 4 GB per ngspice on 2 cores | 6.3 GB at 57.7 of 420 ns, killed (no .save) | ixslice compare add16 --corners tt,ss | #13 |
-| first-hour stale-reports | a generated report names its commit; `make check` fails or flags a stale one | checked | reports/corners predates the current dly_trim (ff 1.8 V 108.8-132.9 ps reported, 97.9-123.0 ps fresh); the plot's log axis hides the 4 ps steps | make check | #13 |
 | library one-description | one library file (recipe, class, function, characterisation kind, resim arc, damage parameters, bench tiers) that generates the Makefile lists | a new cell = recipe + schematic + .v + one entry | about 14 files touched for tdc_latch | cells/ | #14 |
 | library probe-points | damage probe points written by the tool into the .mag, none in Makefiles | no coordinates in Makefiles | CHK_NODE_* and ARR_VIA_NTH in Makefiles | make check | #14 |
 | library corner-table | one corner table with full names (tt_025C_1v80, ss_027C_1v60, ss_100C_1v60) read by every script | one table | corners defined in eight places; "ss" means 27 C and 100 C | make check | #14 |

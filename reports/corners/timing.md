@@ -1,7 +1,9 @@
-<!-- generated: commit a0272c8eefe5d8cfd2dcf8701a128f7b5f12120f -->
 # Timing leaves at the remaining corners and over supply
 
-Made from commit a0272c8 (2026-12-17) on 2026-12-17 12:02 UTC by `make corners` (checks/corners.mk,
+Made by `make corners` at commit cb148a2; `make check` fails when one of its sources changes (checks/sim/report_stamp.py).
+<!-- ixslice-stamp target=make_corners commit=cb148a2 date=2026-12-17 sources: build/mag/cmmf_carry.mag:ec3246f50aaa build/mag/cmmf_sum.mag:6531b581032c build/mag/ctrl_drv_16.mag:834f1e5f6717 build/mag/ctrl_drv_4.mag:609933b013ca build/mag/dly_trim_1_2_4.mag:5dc9f7f52b0c build/mag/enable.mag:4f36a119e98b build/mag/pulsegen.mag:c691a5b60c45 checks/pex.sh:44a94963321c checks/pex.tcl:b0e4db527b78 checks/sim/corners.py:5239eec494fa checks/sim/drive_bench.py:96f5a52c517f checks/sim/pulse_bench.py:2655341fc3b3 checks/sim/report_stamp.py:5ec3c4f63d14 checks/sim/trim_bench.py:fb2fbdd212b6 -->
+
+Run 2026-12-17 12:30 UTC by `make corners` (checks/corners.mk,
 checks/sim/corners.py) from the extracted R+C netlists; not part of `make check`. Benches and
 bounds as in CI (checks/sim/README.md); corners ff,sf,fs,ss@125,ff@-40 (C@T: T C, else 27 C) at
 1.8 and 1.2 V; supply sweep 1.0,1.2,1.4,1.6,1.8,1.95 V at tt 27 C for dly_trim_1_2_4.
@@ -159,43 +161,43 @@ Failing checks:
     FAIL drive ctrl_drv_16 16 ff@-40 1.2: far-end transition rise 787 fall 267 ps > 750 ps
     FAIL drive ctrl_drv_16 64 ff@-40 1.2: far-end transition rise 3030 fall 873 ps > 750 ps
 
-## Runs: 36 in 10.1 min with 2 at a time, ngspice peak 263 MB
+## Runs: 36 in 10.5 min with 2 at a time, ngspice peak 263 MB
 
 | bench | corner | VDD | minutes | ngspice peak MB |
 |---|---|---|---|---|
-| trim at the corners | ff | 1.8 | 0.7 | 262 |
-| trim at the corners | ff | 1.2 | 0.7 | 262 |
-| trim at the corners | sf | 1.8 | 0.5 | 262 |
+| trim at the corners | ff | 1.8 | 0.5 | 262 |
+| trim at the corners | ff | 1.2 | 0.9 | 262 |
+| trim at the corners | sf | 1.8 | 0.4 | 262 |
 | trim at the corners | sf | 1.2 | 0.8 | 262 |
-| trim at the corners | fs | 1.8 | 0.4 | 262 |
-| trim at the corners | fs | 1.2 | 0.8 | 262 |
-| trim at the corners | ss@125 | 1.8 | 0.4 | 262 |
-| trim at the corners | ss@125 | 1.2 | 0.7 | 262 |
-| trim at the corners | ff@-40 | 1.8 | 0.4 | 262 |
+| trim at the corners | fs | 1.8 | 0.6 | 262 |
+| trim at the corners | fs | 1.2 | 0.7 | 262 |
+| trim at the corners | ss@125 | 1.8 | 0.5 | 262 |
+| trim at the corners | ss@125 | 1.2 | 0.6 | 262 |
+| trim at the corners | ff@-40 | 1.8 | 0.6 | 262 |
 | trim at the corners | ff@-40 | 1.2 | 0.7 | 262 |
-| trim supply sweep | tt | 1.0 | 2.0 | 263 |
-| trim supply sweep | tt | 1.2 | 0.9 | 262 |
-| trim supply sweep | tt | 1.4 | 0.6 | 262 |
+| trim supply sweep | tt | 1.0 | 2.7 | 263 |
+| trim supply sweep | tt | 1.2 | 0.7 | 262 |
+| trim supply sweep | tt | 1.4 | 0.7 | 262 |
 | trim supply sweep | tt | 1.6 | 0.5 | 262 |
-| trim supply sweep | tt | 1.8 | 0.5 | 262 |
-| trim supply sweep | tt | 1.95 | 0.4 | 262 |
+| trim supply sweep | tt | 1.8 | 0.6 | 262 |
+| trim supply sweep | tt | 1.95 | 0.5 | 262 |
 | pulsegen / enable | ff | 1.8 | 0.3 | 113 |
-| ctrl_drv | ff | 1.8 | 0.3 | 110 |
-| pulsegen / enable | ff | 1.2 | 0.6 | 113 |
-| ctrl_drv | ff | 1.2 | 0.7 | 110 |
+| ctrl_drv | ff | 1.8 | 0.4 | 110 |
+| pulsegen / enable | ff | 1.2 | 0.5 | 113 |
+| ctrl_drv | ff | 1.2 | 0.6 | 110 |
 | pulsegen / enable | sf | 1.8 | 0.3 | 113 |
-| ctrl_drv | sf | 1.8 | 0.3 | 110 |
+| ctrl_drv | sf | 1.8 | 0.4 | 110 |
 | pulsegen / enable | sf | 1.2 | 0.6 | 113 |
 | ctrl_drv | sf | 1.2 | 0.7 | 110 |
-| pulsegen / enable | fs | 1.8 | 0.3 | 113 |
+| pulsegen / enable | fs | 1.8 | 0.2 | 112 |
 | ctrl_drv | fs | 1.8 | 0.4 | 110 |
-| pulsegen / enable | fs | 1.2 | 0.6 | 113 |
-| ctrl_drv | fs | 1.2 | 0.5 | 110 |
+| pulsegen / enable | fs | 1.2 | 0.5 | 113 |
+| ctrl_drv | fs | 1.2 | 0.6 | 110 |
 | pulsegen / enable | ss@125 | 1.8 | 0.3 | 113 |
 | ctrl_drv | ss@125 | 1.8 | 0.4 | 110 |
-| pulsegen / enable | ss@125 | 1.2 | 0.6 | 113 |
+| pulsegen / enable | ss@125 | 1.2 | 0.5 | 113 |
 | ctrl_drv | ss@125 | 1.2 | 0.6 | 110 |
-| pulsegen / enable | ff@-40 | 1.8 | 0.2 | 112 |
+| pulsegen / enable | ff@-40 | 1.8 | 0.3 | 113 |
 | ctrl_drv | ff@-40 | 1.8 | 0.4 | 110 |
-| pulsegen / enable | ff@-40 | 1.2 | 0.6 | 113 |
-| ctrl_drv | ff@-40 | 1.2 | 0.6 | 110 |
+| pulsegen / enable | ff@-40 | 1.2 | 0.5 | 113 |
+| ctrl_drv | ff@-40 | 1.2 | 0.7 | 110 |
