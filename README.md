@@ -26,12 +26,12 @@ limits, corners, model files) in docs/spec.md.
 Outside `make check` (longer, or not yet passing; each is a row of reports/unmet.md):
 
 ```
-make corners            # timing leaves at ff/sf/fs/ss@125/ff@-40, supply sweep, 64-bit enable column -> reports/corners/
+make corners            # timing leaves at ff/sf/fs/ss@125/ff@-40, supply sweep, 64-bit enable column -> reports/corners/ (~15 min on 2 cores)
 make datasheets         # adder datasheets beside fa_1 / maj3_1 -> reports/datasheet/
 make timing-datasheets  # timing-leaf datasheets beside dlygate4sd3_1
 make latch-datasheet    # tdc_latch beside dlxtn_1, from the Liberty files
 make trim               # dly_trim code sweep with the rise/fall bound alone (also in make check)
-make array-add16        # the 16-bit adder array: DRC, LVS, R+C, self-timed bench at tt and ss
+make array-add16        # the 16-bit adder array: DRC, LVS, R+C, self-timed bench at tt and ss (the tt bench: CPU-hours)
 make tdc                # the TDC bench at tt (also in make check), ss 27 C and ss 100 C (docs/tdc.md)
 make compare-array      # our column of the compare table (runs array-add16)
 make compare-table      # = ixslice compare add16 (kit side), ~27 CPU-min

@@ -92,3 +92,31 @@ Issue 12 (the HVTP band, corner wrappers, the user's block, ctrl_drv kept, LEF/G
 * `make check` on 8 cores (incremental build dir, all results stale): 18 min 51 s wall, 557 passed.
 * cebb772 (final of the issue), clean clone, empty HOME, `CI=true bash .ci/run` on all 8 cores, nothing
   else running: 19 min 50 s wall, 103 CPU-min (user), 557 passed, 0 failed.
+
+Issue 13 (a new user's first hour), 2026-12-17:
+* `ixslice array add16`: the router's one z3 problem over all 16 rows had not finished after
+  44 CPU-min (killed); with windows of four rows (two kept per window) it takes 34 s on one core of
+  a loaded machine. add4 (four rows: one window, the same layout as before) and tdc48 build in
+  seconds; the landing search reads its rule values once (add4 20 s -> 2 s with the same landings).
+* ngspice set-up with `set skywaterpdk` (the runner's .spiceinit): tdc48's completion deck (2708
+  instances) with a 300 ps transient, one core: 199.9 s -> 89.9 s, peak 2.66 GB either way, the
+  wrdata output identical; the cmmf_sum ss resim point and every number of the adder and latch
+  datasheets identical.
+* `make corners` on 2 cores (`taskset -c 4,5 make -j2 corners`, tool and leaf pex in place, the
+  64-row enable column built, checked and simulated in the run): 837 s wall; corners.py 36 runs in
+  10.5 min, 2 at a time, ngspice peak 263 MB; the 64-row skew decks 1.5 GB. The helper's run from an
+  empty build dir (`rm -rf build && taskset -c 4,5 make -j2 corners`): 16.8 min, peak 1508 MB.
+  Before: not finished in 60 min, 6 ngspice at once, the sweep deck 4-8.6 GB.
+  | corners.py bench | runs | run-minutes | longest run | ngspice peak |
+  |---|---|---|---|---|
+  | trim at the corners | 10 | 6.1 | sf 1.2 V 0.8 min | 262 MB |
+  | trim supply sweep | 6 | 4.9 | tt 1.0 V 2.0 min | 263 MB |
+  | pulsegen / enable | 10 | 4.4 | ff 1.2 V 0.6 min | 113 MB |
+  | ctrl_drv | 10 | 4.9 | ff 1.2 V 0.7 min | 110 MB |
+  (the helper's run; trim max step 5 ps instead of 2 ps moves no delay by more than 0.064 ps)
+* `ixslice compare add16 --corners tt,ss` from a fresh clone on 2 cores (`taskset -c 6,7`, while
+  the rest of the machine ran CI and checks): tool and leaves 4 min; ORFS 173 s; the array 27 s,
+  its R+C under a minute; then our add16's two benches hold both job slots: ngspice peak 2.3 GB each
+  (before: killed at 6.3 GB without `save`). After 28 min the tt bench had simulated 24 of 420 ns
+  (about 7.5 h to go) and the ss bench 19 of 122 ns; the kit side waits for a slot. It does not finish
+  in an afternoon: a row of reports/unmet.md (#17 takes the compare's time).

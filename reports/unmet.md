@@ -29,9 +29,9 @@ band, docs/frame.md); `make unmet-check` flags rows now met and new misses after
 | compare kit-best | the kit's best adder (`a + b + ci` through Yosys/ABC at 1 ns and 10 ns clocks) is not a row of the compare | rows: Kogge-Stone 1.50 ns / 1306 um^2, Han-Carlson 2.33 ns / 791 um^2 | not built (only the fa chain, 3.09 ns / 843 um^2) | ixslice compare add16 | #17 |
 | compare slices | mf5 and mirror add16 are not rows of the compare | every slice a row | not built | ixslice compare add16 | #17 |
 | compare generated | reports/compare.md is typed from table.py's output, with no ratios at the top and no delay-area plot | written by the command | hand-typed | ixslice compare add16 | #17 |
-| compare time | the whole compare (both corners, all rows) | <= 30 min on 2 cores | array tt bench ~115 min of one core; killed at 6.3 GB (no .save) at 97c6907 | ixslice compare add16 --corners tt,ss | #17 |
+| compare time | the whole compare (both corners, all rows) | <= 30 min on 2 cores | our add16 tt bench alone about 8 h on one core of a loaded machine (6 % of 420 ns in 28 min, issue 13's run); the kit side ~27 CPU-min | ixslice compare add16 --corners tt,ss | #17 |
 | compare gates | a damaged copy (one cell's output cut) for every kind of compare row | caught in each row kind | kit fa chain only (compare-kit-dmg, outside `make check`) | make compare-kit-dmg | #17 |
-| first-hour compare-memory | compare's ngspice memory | < 4 GB per ngspice on 2 cores | 6.3 GB at 57.7 of 420 ns, killed (no .save) | ixslice compare add16 --corners tt,ss | #13 |
+| first-hour compare-finish | `ixslice compare add16 --corners tt,ss` runs to its table on 2 cores | finishes, wall time and peak memory in reports/bench.md | memory met (ngspice peak 2.3 GB, was killed at 6.3 GB); not finished: after 28 min our add16's tt bench had simulated 24 of 420 ns (about 7.5 h to go), ss 19 of 122 ns, the kit side waiting for a job slot (2026-12-17, taskset -c 6,7) | ixslice compare add16 --corners tt,ss | #13 |
 | library one-description | one library file (recipe, class, function, characterisation kind, resim arc, damage parameters, bench tiers) that generates the Makefile lists | a new cell = recipe + schematic + .v + one entry | about 14 files touched for tdc_latch | cells/ | #14 |
 | library probe-points | damage probe points written by the tool into the .mag, none in Makefiles | no coordinates in Makefiles | CHK_NODE_* and ARR_VIA_NTH in Makefiles | make check | #14 |
 | library corner-table | one corner table with full names (tt_025C_1v80, ss_027C_1v60, ss_100C_1v60) read by every script | one table | corners defined in eight places; "ss" means 27 C and 100 C | make check | #14 |
