@@ -22,11 +22,11 @@ while kill -0 "$pid" 2>/dev/null; do
   [ $((tick % 60)) -eq 0 ] || continue
   n=$(find "$dir" -maxdepth 1 -name '*.txt' -newer "$mark" 2>/dev/null | wc -l)
   el=$(( ($(date +%s) - start) / 60 ))
-  # the tools among make's descendants
+  # the tools (and Python scripts) among make's descendants
   jobs=$(ps -eo pid=,ppid=,comm= | awk -v top="$pid" '
            {par[$1] = $2; name[$1] = $3}
            END {for (p in par) {q = p; while (q in par && q != top && q > 1) q = par[q]
-                                if (q == top && name[p] ~ /^(ngspice|magic[a-z]*|netgen[a-z]*|klayout|openroad|ixslice|yosys)$/) n[name[p]]++}
+                                if (q == top && name[p] ~ /^(ngspice|magic[a-z]*|netgen[a-z]*|klayout|openroad|sta|ixslice|yosys|python[0-9.]*)$/) n[name[p]]++}
                 for (k in n) printf "%s%d %s", (c++ ? ", " : ""), n[k], k}')
   eta=""
   if [ "$expect" -gt 0 ] && [ "$n" -gt 0 ] && [ "$n" -lt "$expect" ]; then
