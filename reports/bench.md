@@ -95,9 +95,10 @@ Issue 12 (the HVTP band, corner wrappers, the user's block, ctrl_drv kept, LEF/G
 
 Issue 13 (a new user's first hour), 2026-12-17:
 * `ixslice array add16`: the router's one z3 problem over all 16 rows had not finished after
-  44 CPU-min (killed); with windows of four rows (two kept per window) it takes 34 s on one core of
-  a loaded machine. add4 (four rows: one window, the same layout as before) and tdc48 build in
-  seconds; the landing search reads its rule values once (add4 20 s -> 2 s with the same landings).
+  44 CPU-min (killed); with windows of four rows (two kept per window), on one core (`taskset -c 4`,
+  CI on two others): add16 29.0 s, add4 4.8 s (four rows: one window, the same layout as before),
+  tdc48 0.9 s, encol16 0.02 s. The landing search reads its rule values once (add4's landings
+  20 s -> 2 s, the same landings).
 * ngspice set-up with `set skywaterpdk` (the runner's .spiceinit): tdc48's completion deck (2708
   instances) with a 300 ps transient, one core: 199.9 s -> 89.9 s, peak 2.66 GB either way, the
   wrdata output identical; the cmmf_sum ss resim point and every number of the adder and latch
