@@ -136,8 +136,10 @@ whose flow output is absent says NOT READ (a FAIL with `--require`, as make runs
 | sim | trim-ss | `models=combined section=ss temp=27 vdd=1.8,1.2` | ss models at 1.8 V and 1.2 V: writer `tbench(ss)`; decks `build/work/dly_trim_1_2_4/trim/dut_ss.sp` |
 | sim | trim-ref-tt | `models=combined section=tt temp=27 vdd=1.8,1.2` | the kit's dlygate4sd3_1 beside it: writer `tbench(tt)`; decks `build/work/dly_trim_1_2_4/trim/ref_tt.sp` |
 | sim | trim-ref-ss | `models=ngspice section=ss temp=27 vdd=1.8,1.2` | combined stops ngspice on the kit cell at ss (pfet_01v8_hvt bin 46), the bench falls back to the binned library: writer `tbench_legacy(ss)`; decks `build/work/dly_trim_1_2_4/trim/ref_ss.sp` |
-| sim | skew-tt | `models=combined section=tt temp=27 vdd=1.8,1.2` | checks/sim/skew_bench.py on encol16: writer `tbench(tt)`; decks `build/work/encol16/skew-tt/skew_tt.sp` |
-| sim | skew-ss | `models=combined section=ss temp=27 vdd=1.6,1.2` | writer `tbench(ss)`; decks `build/work/encol16/skew-ss/skew_ss.sp` |
+| sim | skew-tt-1.8 | `models=combined section=tt temp=27 vdd=1.8` | checks/sim/skew_bench.py on encol16, one deck a supply: writer `tbench(tt)`; decks `build/work/encol16/skew-tt/skew_tt_1p8.sp` |
+| sim | skew-tt-1.2 | `models=combined section=tt temp=27 vdd=1.2` | writer `tbench(tt)`; decks `build/work/encol16/skew-tt/skew_tt_1p2.sp` |
+| sim | skew-ss-1.6 | `models=combined section=ss temp=27 vdd=1.6` | writer `tbench(ss)`; decks `build/work/encol16/skew-ss/skew_ss_1p6.sp` |
+| sim | skew-ss-1.2 | `models=combined section=ss temp=27 vdd=1.2` | writer `tbench(ss)`; decks `build/work/encol16/skew-ss/skew_ss_1p2.sp` |
 | sim | adder-tt | `models=combined section=tt temp=25 vdd=1.8` | checks/sim/array_adder_bench.py CORNERS tt (= char.py's) on add4: writer `array_adder_bench(tt)`; decks `build/work/add4/adder-tt/*.sp` |
 | sim | adder-ss27 | `models=combined section=ss temp=27 vdd=1.6` | CORNERS ss27, the leaves' own ss corner: writer `array_adder_bench(ss27)`; decks `build/work/add4/adder-ss27/*.sp` |
 | sim | tdc-tt | `models=combined section=tt temp=25 vdd=1.8` | checks/sim/tdc_bench.py (array_adder_bench CORNERS) on tdc48 + add4: writer `tdc_bench(tt)`; decks `build/work/tdc48/tdc-tt/*.sp` |
