@@ -121,3 +121,11 @@ Issue 13 (a new user's first hour), 2026-12-17:
   (before: killed at 6.3 GB without `save`). After 28 min the tt bench had simulated 24 of 420 ns
   (about 7.5 h to go) and the ss bench 19 of 122 ns; the kit side waits for a slot. It does not finish
   in an afternoon: a row of reports/unmet.md (#17 takes the compare's time).
+* 9867bd4, clean clone, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` (another session's
+  compare ngspice on cores 6,7, nothing else heavy): 46 min 24 s wall, 86 CPU-min (user), 612 passed,
+  1 failed (spec sim_decks: the skew bench's decks now one a supply, docs/spec.md named the old file;
+  fixed in 2dc0ef2). Issue 12's 73e76d6 took 53 min 38 s and 99 CPU-min that morning. Cheaper now:
+  the trim bench's 5 ps max step, `set skywaterpdk`, `ixslice array` (add4 and its re-solved copy
+  about 20 s -> 5 s each). Added: tests/readme.sh 35 s, report-fresh under a second, 30 more cli cases.
+* `make check` on main, 4 cores (`taskset -c 2-5 make -j4 check`, all results stale): 21 min 47 s wall,
+  81 CPU-min, 612 passed, 1 failed (docs/gates.md after the merges; regenerated).

@@ -14,7 +14,7 @@ band, docs/frame.md); `make unmet-check` flags rows now met and new misses after
 
 | id | what | bound or goal | measured | command | issue |
 |---|---|---|---|---|---|
-| ci-time 2-cores | `CI=true bash .ci/run` on a clean clone pinned to 2 cores | < 45 min (brief) | 53 min 38 s, 99 CPU-min, 557 passed (73e76d6, issue 12, taskset -c 0,1, 2026-12-17 08:08-09:02); 73 min 37 s for c472f32 earlier that day, 41 min 39 s for 04fee64 on 2026-12-16: the machine's speed varies by day (reports/bench.md) | taskset -c 0,1 bash .ci/run | #11 |
+| ci-time 2-cores | `CI=true bash .ci/run` on a clean clone pinned to 2 cores | < 45 min (brief) | 46 min 24 s, 86 CPU-min (user), 612 passed and 1 failed (9867bd4, issue 13, taskset -c 0,1, empty HOME, 2026-12-17 12:57-13:43; the failure, a spec deck name, fixed in 2dc0ef2); 53 min 38 s at 73e76d6 (issue 12) that morning: the machine's speed varies by day (reports/bench.md) | taskset -c 0,1 bash .ci/run | #11 |
 | outside-check corners | timing leaves at ff, sf, fs, ss@125, ff@-40 and the supply sweep are not in `make check` (their misses are the rows with command `make corners`) | in `make check`, or each miss listed | outside CI: 16.8 min on 2 cores from a clean build (corners-skew 4.9 min, corners.py 9.9 min; 10.1 min when the pex results exist), ngspice peak 1.5 GB (8d3f5c7, issue 13) | make corners | #13 |
 | outside-check array-add16 | add16 (cmmf) DRC, LVS, R+C and the adder bench at tt and ss 100 C are not in `make check` | in `make check` | tt bench ~115 min of one core, ss ~30 min (reports/compare.md) | make array-add16 | #17 |
 | outside-check tdc-ss | the TDC bench at ss 27 C and ss 100 C is not in `make check` (tt is, with its per-code DNL) | in `make check` | about 9 min a corner (docs/tdc.md); DNL at ss not measured yet | make tdc | #13 |
