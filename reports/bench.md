@@ -115,12 +115,15 @@ Issue 13 (a new user's first hour), 2026-12-17:
   | pulsegen / enable | 10 | 4.4 | ff 1.2 V 0.6 min | 113 MB |
   | ctrl_drv | 10 | 4.9 | ff 1.2 V 0.7 min | 110 MB |
   (the helper's run; trim max step 5 ps instead of 2 ps moves no delay by more than 0.064 ps)
-* `ixslice compare add16 --corners tt,ss` from a fresh clone on 2 cores (`taskset -c 6,7`, while
-  the rest of the machine ran CI and checks): tool and leaves 4 min; ORFS 173 s; the array 27 s,
-  its R+C under a minute; then our add16's two benches hold both job slots: ngspice peak 2.3 GB each
-  (before: killed at 6.3 GB without `save`). After 28 min the tt bench had simulated 24 of 420 ns
-  (about 7.5 h to go) and the ss bench 19 of 122 ns; the kit side waits for a slot. It does not finish
-  in an afternoon: a row of reports/unmet.md (#17 takes the compare's time).
+* `ixslice compare add16 --corners tt,ss` on 2 cores (`/usr/bin/time -v taskset -c 6,7 ixslice compare
+  add16 --corners tt,ss`, a clone at 05017ef with the tool and leaves built, 12:10-14:02; for its
+  first 18 minutes a second compare shared the two cores): 1 h 52 min wall, largest process 2.36 GB
+  (before: an ngspice killed at 6.3 GB without `save`). Our ss bench 31.0 min and our tt bench
+  (14 vectors, 420 ns) 110.9 min, ngspice peak 2.3 GB each; beside them ORFS 249 s wall, the kit's
+  R+C 13 s, its tt bench 276 s and ss bench 554 s (`make compare-times`). In the other run, from a
+  fresh clone: ORFS 173 s, `ixslice array add16` 27 s, its R+C under a minute. The table came out;
+  our tt bench failed (S13-S15 not reset at the period's end), a row of reports/unmet.md. The
+  compare's 30-minute goal is #17's.
 * 9867bd4, clean clone, empty HOME, `CI=true taskset -c 0,1 bash .ci/run` (another session's
   compare ngspice on cores 6,7, nothing else heavy): 46 min 24 s wall, 86 CPU-min (user), 612 passed,
   1 failed (spec sim_decks: the skew bench's decks now one a supply, docs/spec.md named the old file;

@@ -1,5 +1,11 @@
 # `ixslice compare add16`: the kit side and our array
 
+> **Stale:** the table below was typed from the run at d4e361c, before issue 12's leaves. Issue 13's
+> run (`ixslice compare add16 --corners tt,ss` at 05017ef, 1 h 52 min on 2 cores) gave our array
+> 4444.26 um^2, tt EN->CO 18208 ps, 31490 fJ/add, ss EN->CO 34272 ps, and its tt bench failed (S13-S15
+> not reset at the period's end); the kit side was unchanged (5939 / 9193 ps, 783 / 621 fJ). Issue 17
+> makes this file generated (reports/unmet.md).
+
 `ixslice compare add16 --corners tt,ss` (= `make compare-table`, checks/compare.mk) puts the same
 16-bit ripple adder (tests/cases/add16/add16.v, an explicit full-adder chain) through the kit flow
 and measures the routed layout. Our side is the bit-sliced self-timed array

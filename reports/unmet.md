@@ -21,17 +21,17 @@ band, docs/frame.md); `make unmet-check` flags rows now met and new misses after
 | cmmf done-before-sum | the cmmf array's DONE rises before its last sum settles (S<n-1> follows DONE by one pulse, docs/array.md) | DONE after the last output | add4 tt: EN->S3 4707 ps, EN->DONE 4139 ps (S3 568 ps late); ss27 1047 ps late; add16 tt S15 535 ps late | make check (adder-tt add4, adder-ss27 add4) | #16 |
 | outside-check compare | the kit side of the compare (ORFS add16, R+C, ngspice tt/ss) is not in `make check` | in `make check` (a cheap form) | ~27 CPU-min kit side plus the array benches | make compare-table | #17 |
 | outside-check encol64 | the 64-bit enable column checks are not in `make check` | in `make check` | outside CI | make corners-skew | #13 |
-| compare add16 area | cmmf add16 array area against the kit's fa chain through ORFS | <= kit 963.42 um^2 (cells incl. taps) | 4404.22 um^2 (4.6x) | make compare-table (reports/compare.md, d4e361c) | #17 |
-| compare add16 tt delay | cmmf add16 EN->CO against the kit's CI->CO at tt 1.8 V | <= kit 5939 ps | 16614 ps (2.8x) | make compare-table (reports/compare.md, d4e361c) | #17 |
-| compare add16 tt energy | cmmf add16 energy per add at tt 1.8 V | <= kit 783 fJ | 30704 fJ (39x) | make compare-table (reports/compare.md, d4e361c) | #17 |
-| compare add16 ss delay | cmmf add16 EN->CO at ss 100 C 1.6 V | <= kit 9193 ps | 31512 ps (3.4x) | make compare-table (reports/compare.md, d4e361c) | #17 |
+| compare add16 area | cmmf add16 array area against the kit's fa chain through ORFS | <= kit 963.42 um^2 (cells incl. taps) | 4444.26 um^2 (4.6x) | ixslice compare add16 (issue 13's run at 05017ef, 2026-12-17) | #17 |
+| compare add16 tt delay | cmmf add16 EN->CO against the kit's CI->CO at tt 1.8 V | <= kit 5939 ps | 18208 ps (3.1x) | ixslice compare add16 (issue 13's run at 05017ef, 2026-12-17) | #17 |
+| compare add16 tt energy | cmmf add16 energy per add at tt 1.8 V | <= kit 783 fJ | 31490 fJ (40x) | ixslice compare add16 (issue 13's run at 05017ef, 2026-12-17) | #17 |
+| compare add16 ss delay | cmmf add16 EN->CO at ss 100 C 1.6 V | <= kit 9193 ps | 34272 ps (3.7x) | ixslice compare add16 (issue 13's run at 05017ef, 2026-12-17) | #17 |
 | compare add16 ss energy | cmmf add16 energy per add at ss 100 C 1.6 V | measured, <= kit 621 fJ | not measured (2 carry-chain vectors, no random ones) | make array-add16 | #17 |
 | compare kit-best | the kit's best adder (`a + b + ci` through Yosys/ABC at 1 ns and 10 ns clocks) is not a row of the compare | rows: Kogge-Stone 1.50 ns / 1306 um^2, Han-Carlson 2.33 ns / 791 um^2 | not built (only the fa chain, 3.09 ns / 843 um^2) | ixslice compare add16 | #17 |
 | compare slices | mf5 and mirror add16 are not rows of the compare | every slice a row | not built | ixslice compare add16 | #17 |
 | compare generated | reports/compare.md is typed from table.py's output, with no ratios at the top and no delay-area plot | written by the command | hand-typed | ixslice compare add16 | #17 |
-| compare time | the whole compare (both corners, all rows) | <= 30 min on 2 cores | our add16 tt bench alone about 8 h on one core of a loaded machine (6 % of 420 ns in 28 min, issue 13's run); the kit side ~27 CPU-min | ixslice compare add16 --corners tt,ss | #17 |
+| compare time | the whole compare (both corners, all rows) | <= 30 min on 2 cores | 1 h 52 min wall on 2 cores (taskset -c 6,7, issue 13's run at 05017ef; another compare shared the cores for its first 18 min); our add16's tt bench alone 107 min | ixslice compare add16 --corners tt,ss | #17 |
 | compare gates | a damaged copy (one cell's output cut) for every kind of compare row | caught in each row kind | kit fa chain only (compare-kit-dmg, outside `make check`) | make compare-kit-dmg | #17 |
-| first-hour compare-finish | `ixslice compare add16 --corners tt,ss` runs to its table on 2 cores | finishes, wall time and peak memory in reports/bench.md | memory met (ngspice peak 2.3 GB, was killed at 6.3 GB); not finished: after 28 min our add16's tt bench had simulated 24 of 420 ns (about 7.5 h to go), ss 19 of 122 ns, the kit side waiting for a job slot (2026-12-17, taskset -c 6,7) | ixslice compare add16 --corners tt,ss | #13 |
+| adder-tt add16 | the cmmf add16 array's tt bench: every output right before EN falls and reset at the period's end | all 14 vectors right | 46 wrong: S13-S15 not reset at the end of the period (reset window 1 ns + 0.5 ns a bit; EN->CO now 18.2 ns, 16.6 ns at d4e361c) | make array-add16 (issue 13's compare run, 05017ef) | #17 |
 | library one-description | one library file (recipe, class, function, characterisation kind, resim arc, damage parameters, bench tiers) that generates the Makefile lists | a new cell = recipe + schematic + .v + one entry | about 14 files touched for tdc_latch | cells/ | #14 |
 | library probe-points | damage probe points written by the tool into the .mag, none in Makefiles | no coordinates in Makefiles | CHK_NODE_* and ARR_VIA_NTH in Makefiles | make check | #14 |
 | library corner-table | one corner table with full names (tt_025C_1v80, ss_027C_1v60, ss_100C_1v60) read by every script | one table | corners defined in eight places; "ss" means 27 C and 100 C | make check | #14 |
