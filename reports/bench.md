@@ -132,3 +132,5 @@ Issue 13 (a new user's first hour), 2026-12-17:
   about 20 s -> 5 s each). Added: tests/readme.sh 35 s, report-fresh under a second, 30 more cli cases.
 * `make check` on main, 4 cores (`taskset -c 2-5 make -j4 check`, all results stale): 21 min 47 s wall,
   81 CPU-min, 612 passed, 1 failed (docs/gates.md after the merges; regenerated).
+* 2dc0ef2 (final code of the issue), clean clone, empty HOME, `CI=true taskset -c 0-5 bash .ci/run`
+  (the compare on cores 6,7): 18 min 18 s wall, 88 CPU-min (user), 613 passed, 0 failed.
