@@ -15,12 +15,12 @@ band, docs/frame.md); `make unmet-check` flags rows now met and new misses after
 | id | what | bound or goal | measured | command | issue |
 |---|---|---|---|---|---|
 | ci-time 2-cores | `CI=true bash .ci/run` on a clean clone pinned to 2 cores | < 45 min (brief) | 46 min 24 s, 86 CPU-min (user), 612 passed and 1 failed (9867bd4, issue 13, taskset -c 0,1, empty HOME, 2026-12-17 12:57-13:43; the failure, a spec deck name, fixed in 2dc0ef2); 53 min 38 s at 73e76d6 (issue 12) that morning: the machine's speed varies by day (reports/bench.md) | taskset -c 0,1 bash .ci/run | #11 |
-| outside-check corners | timing leaves at ff, sf, fs, ss@125, ff@-40 and the supply sweep are not in `make check` (their misses are the rows with command `make corners`) | in `make check`, or each miss listed | outside CI: 16.8 min on 2 cores from a clean build (corners-skew 4.9 min, corners.py 9.9 min; 10.1 min when the pex results exist), ngspice peak 1.5 GB (8d3f5c7, issue 13) | make corners | #13 |
+| outside-check corners | timing leaves at ff, sf, fs, ss@125, ff@-40 and the supply sweep are not in `make check` (their misses are the rows with command `make corners`) | in `make check`, or each miss listed | outside CI: 16.8 min on 2 cores from a clean build (corners-skew 4.9 min, corners.py 9.9 min; 10.1 min when the pex results exist), ngspice peak 1.5 GB (8d3f5c7, issue 13) | make corners | #11 |
 | outside-check array-add16 | add16 (cmmf) DRC, LVS, R+C and the adder bench at tt and ss 100 C are not in `make check` | in `make check` | tt bench ~115 min of one core, ss ~30 min (reports/compare.md) | make array-add16 | #17 |
-| outside-check tdc-ss | the TDC bench at ss 27 C and ss 100 C is not in `make check` (tt is, with its per-code DNL) | in `make check` | about 9 min a corner (docs/tdc.md); DNL at ss not measured yet | make tdc | #13 |
+| outside-check tdc-ss | the TDC bench at ss 27 C and ss 100 C is not in `make check` (tt is, with its per-code DNL) | in `make check` | outside CI: `make tdc` 438 s on 2 cores, tt, ss27 and ss all pass (2026-12-17, issue 13) | make tdc | #11 |
 | cmmf done-before-sum | the cmmf array's DONE rises before its last sum settles (S<n-1> follows DONE by one pulse, docs/array.md) | DONE after the last output | add4 tt: EN->S3 4707 ps, EN->DONE 4139 ps (S3 568 ps late); ss27 1047 ps late; add16 tt S15 535 ps late | make check (adder-tt add4, adder-ss27 add4) | #16 |
 | outside-check compare | the kit side of the compare (ORFS add16, R+C, ngspice tt/ss) is not in `make check` | in `make check` (a cheap form) | ~27 CPU-min kit side plus the array benches | make compare-table | #17 |
-| outside-check encol64 | the 64-bit enable column checks are not in `make check` | in `make check` | outside CI | make corners-skew | #13 |
+| outside-check encol64 | the 64-bit enable column checks are not in `make check` | in `make check` | outside CI: in `make corners` (corners-skew, 4.9 min on 2 cores, one deck a supply, 1.5 GB) | make corners-skew | #11 |
 | compare add16 area | cmmf add16 array area against the kit's fa chain through ORFS | <= kit 963.42 um^2 (cells incl. taps) | 4444.26 um^2 (4.6x) | ixslice compare add16 (issue 13's run at 05017ef, 2026-12-17) | #17 |
 | compare add16 tt delay | cmmf add16 EN->CO against the kit's CI->CO at tt 1.8 V | <= kit 5939 ps | 18208 ps (3.1x) | ixslice compare add16 (issue 13's run at 05017ef, 2026-12-17) | #17 |
 | compare add16 tt energy | cmmf add16 energy per add at tt 1.8 V | <= kit 783 fJ | 31490 fJ (40x) | ixslice compare add16 (issue 13's run at 05017ef, 2026-12-17) | #17 |
