@@ -10,8 +10,7 @@ TOOL := $(BUILD)/tool/ixslice
 MAG := $(BUILD)/mag
 LEAVES := $(shell awk '!/^\#/ && NF {print $$1}' cells/leaves.txt)
 
-# The job count make was given (-jN in MAKEFLAGS; the line above adds one), else every core.
-JOBS := $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(shell nproc))
+include checks/jobs.mk
 PREFIX ?= $(HOME)/.local
 
 .PHONY: all setup tool library install check bench clean

@@ -8,10 +8,8 @@ CORNERS_EXTRA ?=
 CORNERS_LIST  ?= ff,sf,fs,ss@125,ff@-40
 CORNERS_SWEEP ?= 1.0,1.2,1.4,1.6,1.8,1.95
 CORNERS_LEAVES := dly_trim_1_2_4 pulsegen enable cmmf_carry cmmf_sum ctrl_drv_4 ctrl_drv_16
-# ngspice runs at once: make's -jN (GNU make 4.4 puts it in MAKEFLAGS; the top Makefile adds
-# -j$(nproc) when none is given; a bare -j: every core), 1 without -j.
-corners_j = $(lastword $(filter -j%,$(MAKEFLAGS)))
-CORNERS_JOBS ?= $(if $(filter -j,$(corners_j)),$(shell nproc),$(or $(patsubst -j%,%,$(corners_j)),1))
+# ngspice runs at once: make's job count (JOBS, checks/jobs.mk)
+CORNERS_JOBS ?= $(JOBS)
 
 .PHONY: corners
 corners: $(foreach c,$(CORNERS_LEAVES),$(CHK_R)/pex__$(c).txt) $(CORNERS_EXTRA)

@@ -39,9 +39,9 @@ PDK_ROOT    ?= /opt/pdk
 # the Python with klayout.db (views/lefgds.py)
 VW_KPY      ?= $(or $(PYTHON_EXE),python3)
 FLOW_HOME   ?= /opt/orfs/flow
-# NUM_CORES of every ORFS run (this block, useradd, the compare's kit side): the job count make was given
-# (-jN; the top Makefile gives -j`nproc` when there is none), every core for a bare -j, 1 without -j
-ORFS_CORES  := $(or $(patsubst -j%,%,$(lastword $(filter -j%,$(MAKEFLAGS)))),$(if $(filter -j,$(MAKEFLAGS)),$(shell nproc),1))
+# NUM_CORES of every ORFS run (this block, useradd, the compare's kit side): make's job count
+include $(VW)/../checks/jobs.mk
+ORFS_CORES  := $(JOBS)
 # ORFS's stages, from the lines of its log that start them, shown on the terminal as they come (views/progress.sh)
 ORFS_STAGES := s|^Running [^ ]+, stage (.+)|stage \1|p; s|.*scripts/synth[.]sh .*/([^/ ]+)[.]log$$|stage \1|p; \
   s|.*/(6_1_merge)[.]log$$|stage \1|p
